@@ -1,0 +1,241 @@
+Design review
+=============
+
+The plan ("ZoneGridSynth architecture") had one design review before any design work, kept as
+"Design review of the architecture", and it raised findings R1 to R14. R15 came afterwards from a
+short trial of signoff's logic check on hand-written netlists of three cells, with no layout.
+Every finding changed the plan except R14, which has no fix. This page keeps the findings with
+the evidence that the project itself holds, and it is updated as the parts of the plan land.
+
+State of this landing
+---------------------
+
+This is the first landing. The first version of zgs builds only the two simplest central cells,
+the keeper output inverter ``zgs_kpinv_1`` and the CK/CKB driver ``zgs_ckdrv_4``, and signoff
+runs drc, abutment, lvs, pex, lef, original and logic on both. The other findings are carried by
+later parts of the plan, and every item that is not built yet is also a row of
+``signoff/pending``, which CI prints on every landing.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 17 17
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status now
+   * - R1
+     - high
+     - The generate stack took P1 = A1 ^ B1 as an input, but no cell of the slice drives P1, P3,
+       P5 or P7, so four gate inputs float. The paper's two patterns hide this, because
+       P(i+1) G(i) is 0 in both.
+     - The stack forms the XOR of A1 and B1 itself, as in the first stage of "Design of a
+       High-Speed 32-Bit Adder Using a New Dynamic CMOS Logic" (translated title, section III).
+       ``zgs_modl_gen2_1`` takes A1, A1_N, B1 and B1_N and has 11 devices. No sneak path can
+       form, so every dual-rail vector is legal.
+     - signoff logic on ``zgs_modl_gen2_1`` with every dual-rail vector, and the generate ripple
+       pattern of R2 in the slice bench
+     - Not built yet. Carried by the core cells' schematics and sign-off.
+   * - R2
+     - high
+     - Both of the paper's patterns give C8 = 1, neither turns on a series generate-propagate
+       branch (EP3 EG1, EP5 GG3, EP7 X), and no node has to stay high after a cycle in which it
+       fell. A period search on them times a path one domino level short and misses precharge
+       failures.
+     - The sequence keeps the paper's patterns and interleaves a generate ripple from bit 0 and
+       zero-carry patterns. The order makes every raw node, P output and C8 discharge in one
+       cycle and hold in the next. Each cycle is compared with the Python model, and the static
+       twin runs the same sequence.
+     - slice match bench and toggle bench at tt and ss
+     - Not built yet. Carried by the slice and block and by the studies.
+   * - R3
+     - high
+     - The keeper of ``zgs_kpinv_1`` was 0.15/0.26 um, but a contact needs 0.30 um of Activ
+       (``Cnt_a + 2 Cnt_c``). At 0.15 um the contact breaks Cnt.c, and widened to 0.30 um it
+       gives LVS twice the W.
+     - The keeper is 0.30/0.52 um, with the same W/L. The template gives the narrowest device
+       from the rules, and zgs refuses a narrower one with a clear error.
+     - signoff drc and lvs on ``zgs_kpinv_1``, and a unit test with a 0.15 um device that must
+       fail with that error
+     - In this landing. The keeper is 0.30/0.52 um and goes through drc and lvs in sign-off.
+       The unit test feeds a 0.15 um device from ``tests/cases`` and expects the error.
+   * - R4
+     - high
+     - By default ORFS adds about 39 port buffers, tie cells and repair buffers, and it resizes
+       cells. The hand-written block CDL holds none of these, so block LVS fails, and ORFS would
+       also synthesise the static twin again.
+     - The block sets ``DONT_BUFFER_PORTS = 1`` and runs no repair step. Tie cells are
+       instances in both the Verilog and the CDL, and the twin's structural netlist goes to ORFS
+       without a new synthesis.
+     - signoff routed and lvs on ``zgs_carry8`` and ``zgs_carry8_static``
+     - Not built yet. Carried by the slice and block.
+   * - R5
+     - high
+     - The first arc rule gave the P-block cells no data arcs, because their inputs fall during
+       evaluation, and gave the footless cells a CKB-falling arc that turns on no device. Thirty
+       tables were missing and the EZMODL cells could not be characterised.
+     - Arcs follow the direction in which each input moves during evaluation. P blocks get each
+       input falling, CKB falling exists only where there is a head device, and the EZMODL
+       pre-discharge arc is the last low input rising while CKB is high.
+     - signoff liberty and arcs on the four P-block cells
+     - Not built yet. Carried by the core cells' schematics and sign-off and by the
+       characteriser.
+   * - R6
+     - high
+     - In an EZMODL cell with CKB high and one input low, the 1.12 um PMOS overpowers the
+       0.30 um pre-discharge NMOS and the output stays high, while the model ``!CKB & f`` gives 0.
+       signoff's logic check would apply that vector.
+     - Both EZMODL cells declare their operating assumption as a legal set, which is
+       ``legal = "!CKB | (EG3_N & EP3_N & EG1_N)"`` for the gg4 cell and the equivalent for gp4.
+     - signoff logic on both EZMODL cells
+     - Not built yet. Carried by the core cells' schematics and sign-off.
+   * - R7
+     - high
+     - A completion bar of 9 of 11 allowed two misses where the requirement allows one, and a
+       miss wrote no GDS, which failed every check of that cell and of the block.
+     - The bar is at least 10 of 11. A cell that does not route is placed again one site wider,
+       up to four sites, with no hand edits. The report prints first-pass and final results, and
+       a remaining miss goes into ``signoff/pending`` with the checks that it blocks.
+     - router completion bench (spec row ``router_completion``)
+     - Not built yet. Carried by the placer and router.
+   * - R8
+     - high
+     - The CI budget added up to exactly 60 minutes. Characterisation alone needs about
+       21 minutes on 2 cores (about 10,000 transients at 0.25 s), and the KLayout runs and four
+       zgs rebuilds of the faults add about 16 minutes to sign-off.
+     - Place and route reads the committed Liberty and runs beside characterisation. Each cell
+       and corner is one ngspice process whose transients end at their last measurement. Fault
+       builds use a fresh build folder with relative paths. CI characterises tt and ss, adds ff
+       only when the measured time allows, and keeps 10 minutes to spare.
+     - the time of each step that ``.ci/run`` prints on every landing
+     - Partly in this landing. ``.ci/run`` prints the measured time of each step. The
+       characterisation budget comes with the characteriser.
+   * - R9
+     - medium
+     - ``zgs_ckdrv_4`` drives about 55 fF of gate on CK and 5 fF on CKB. With equal last stages
+       CKB leads CK by about 31 ps at tt and 49 ps to 65 ps at ss, which is the harmful direction
+       for EZMODL, and a margin that assumes equal loads is overstated by that much.
+     - Each driver output is sized for its own load. The skew is measured at the cells' clock
+       pins in the extracted block at every corner, and the margin row subtracts that figure.
+     - EZMODL precharge margin bench on the extracted ``zgs_carry8``, and a clock skew figure per
+       corner
+     - Partly in this landing. CK is sized for about 55 fF and CKB for about 5 fF, and our own
+       bench measures the CK/CKB skew on the extracted driver at tt and ss. The block
+       measurement and the margin row come with the slice and block.
+   * - R10
+     - medium
+     - P-block outputs have no keeper. With the clock stopped high at the slow corner, about
+       0.44 nA through the off PMOS network lifts GG3 (about 4.5 fF) to VDD/2 in about 6 us, and
+       C8 then reads 1 for A = FF, B = 00, C0 = 0.
+     - The hold bench watches every dynamic node, P outputs included, at 125 C. The datasheet
+       gives the longest evaluation phase and states that the clock stops low. The same bench
+       decides whether a weak NMOS half-keeper is added.
+     - longest hold bench
+     - Not built yet. Carried by the slice and block and by the studies.
+   * - R11
+     - medium
+     - The droop row judged every raw node against the threshold of ``zgs_kpinv_1`` (about
+       0.6 V), but a raw node that drives zipper PMOS gates turns them on once it falls one PMOS
+       threshold below VDD. P outputs also rise by charge sharing (about 0.2 V when only EG1_N
+       falls) and had no row.
+     - A raw node with a zipper reader is judged by the rise of that P block's output against the
+       threshold of its stage-3 reader. Pre-discharged outputs get a row of their own with their
+       worst rising pattern.
+     - droop bench and P output rise bench
+     - Not built yet. Carried by the slice and block and by the studies.
+   * - R12
+     - medium
+     - On a 0.42 um by 0.48 um grid, neighbouring Metal1 wires are already 0.26 um apart, above
+       ``M1_b`` (0.18 um), so a router that loses the spacing value can draw the same layout and
+       the planted fault goes unseen. Tracks at 0.42 um and 3.36 um also sit 0.12 um from the
+       rails.
+     - The inner routing grid comes from ``M1_a + M1_b`` and ``M2_a + M2_b``, so a changed
+       spacing moves the wires, and positions next to the rails are blocked by the rail spacing.
+       Only pin access points follow the LEF tracks.
+     - planted fault ``drops_metal1_spacing`` (drc), and the rule-change unit test
+     - Partly in this landing. The inner grid is derived from the rules. The planted fault and
+       the rule-change test come with the placer and router (see the open point below).
+   * - R13
+     - low
+     - The kit's rule files contain ``"LBE_h": "No value"``, so a reader that parses every value
+       stops on the unmodified kit.
+     - Only the keys that zgs uses are parsed.
+     - rule reader unit test on the kit's own files
+     - In this landing. The unit test loads the kit's own files.
+   * - R14
+     - low
+     - A contacted gate costs 0.96 um on the site pitch against 0.51 um in the kit's cells, so a
+       footed domino AO21 needs about 7 to 8 sites where the kit's ``a21oi_1`` uses 6.
+     - No fix, because gates on the site pitch are a requirement. Series stacks gain 0.03 um per
+       gate, and area is reported beside the kit's in every datasheet and in the slice
+       comparison.
+     - area figures from signoff lvs (``CELL.area_um2``)
+     - No fix. The area figures of the core cells come with the placer and router.
+   * - R15
+     - medium
+     - In a footless GP3 stack the node between the two series PMOS keeps VDD from the last
+       evaluation, so when only EP1_N falls the unloaded output rises to 0.122 V at tt against a
+       bar of 0.12 V. With ``precharge = "CKB"`` and the legal set of R6, the logic check also
+       samples only three steps and never sees the output evaluate.
+     - Every inner node of a series PMOS path gets a pre-discharge NMOS on CKB, as in the paper's
+       multi-output precharge. P blocks are judged on explicit ``vectors`` with the contention
+       step marked ``?``. With both changes the trial netlist passed at tt and ss.
+     - signoff logic on the four P-block cells, and the P output rise bench
+     - Not built yet. Carried by the core cells' schematics and sign-off, with the P output rise
+       bench carried by the studies.
+
+Rule precedence in the kit's DRC deck
+-------------------------------------
+
+The plan reads the default rule file first and lets the tech file win where both set a key
+(ZoneGridSynth architecture, section "Rules, layers and template"), and zgs reads the rules in
+that order. The kit's KLayout deck merges the two files in Ruby as
+``tech_rules.merge(default_rules)``, and a Ruby hash merge keeps the value of its argument, so in
+the deck the default file wins. The two files of the kit as installed agree on every key that
+both set, so zgs and the deck see the same values today.
+
+The difference shows when a modified tech file is passed to the deck with ``--drc_json``. A
+changed value for a key that the default file also sets never reaches the deck's checks. The
+rule-change test planned with the placer and router can therefore show that the moved layout
+stays legal, but it cannot show through the deck that the changed value is enforced. This is an
+open point for the placer and router issue.
+
+Second review of the plan
+-------------------------
+
+Four cases came in after the first review. None of them is built yet, and each is carried by
+the part of the plan named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 25 15
+
+   * - Case
+     - Failing case
+     - Carried by
+     - Status now
+   * - 1
+     - The ``slice_match`` sequence can pass a block whose carry logic drops a term, such as EG5
+       in EGG7. No pattern generates at one bit with every higher bit propagating and C0 = 0, and
+       none kills at one bit with every other bit propagating and C0 = 1.
+     - slice bench
+     - not built yet
+   * - 2
+     - Nothing states in which clock phase the data inputs may change, and Liberty has no setup
+       or hold constraint for the data edges that are not monotonic.
+     - characteriser and datasheets
+     - not built yet
+   * - 3
+     - The EZMODL skew margin is judged without a clock period, so a slow bench passes it. The
+       rated rate must be a period at which the margin still holds.
+     - studies
+     - not built yet
+   * - 4
+     - Liberty delays of a cell with more than one output ignore the load on the other output.
+     - characteriser
+     - not built yet

@@ -1,0 +1,42 @@
+// The symbolic grid of a cell: rows, gate columns, routing tracks and the fixed
+// drawing of taps, rails, wells and implants, all derived from the rule table.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "geom/geom.hpp"
+#include "geom/layout.hpp"
+#include "rules/rules.hpp"
+
+namespace zgs {
+
+struct TemplateOptions {
+    Coord n_strip = 740;   // widest N finger
+    Coord p_strip = 1120;  // widest P finger
+};
+
+// Vertical template and grid pitches of the library, in nm.
+struct Frame {
+    Coord height = 0, site = 0, rail_half = 0;
+    Coord tap_half = 0;                 // tap strip half height
+    Coord n_y0 = 0, n_y1 = 0;           // N diffusion strip
+    Coord p_y0 = 0, p_y1 = 0;           // P diffusion strip
+    Coord nwell_y0 = 0, nwell_top = 0, nwell_side = 0;
+    Coord psd_y0 = 0, psd_y1 = 0;       // pSD over the P strip
+    Coord psd_tap = 0;                  // pSD half height over the VSS tap
+    Coord psd_side = 0;                 // pSD beyond the cell edge at the VSS tap
+    Coord n_margin = 0, p_margin = 0;   // Activ to the cell edge
+    Coord poly_window_lo = 0, poly_window_hi = 0;  // gate contact centres
+    Coord contactable = 0;              // narrowest finger with a contact
+    Coord m1_pitch = 0, m2_pitch = 0;   // inner routing pitches
+    std::vector<Coord> m1_tracks;       // inner horizontal Metal1 tracks
+    Coord column_x(int k) const { return site / 2 + site * k; }
+};
+
+Frame make_frame(const Technology& tech, const TemplateOptions& options);
+
+// taps, rails, wells and implants of a cell of that width
+std::vector<Shape> frame_shapes(const Technology& tech, const Frame& frame, Coord width);
+
+}  // namespace zgs

@@ -1,0 +1,59 @@
+// Device placement: fingers in diffusion rows, gates on site centres, and the
+// drawn devices with their terminals for the router.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cdl/cdl.hpp"
+#include "geom/layout.hpp"
+#include "grid/grid.hpp"
+
+namespace zgs {
+
+struct Finger {
+    std::string device;
+    MosType type = MosType::N;
+    std::string gate, left, right;  // nets
+    Coord w = 0, l = 0;
+};
+
+// a finger placed at a gate column
+struct PlacedGate {
+    Finger finger;
+    int column = 0;
+    Coord x = 0;
+    Rect activ;                     // Activ under the gate
+    Rect poly;                      // drawn gate poly
+};
+
+// a contacted source or drain
+struct DiffusionTerminal {
+    MosType type = MosType::N;
+    std::string net;
+    Coord x = 0;
+    Rect metal;                     // Metal1 over the contacts
+};
+
+struct PlacedCell {
+    std::string name;
+    Coord width = 0;
+    Frame frame;
+    std::vector<Shape> shapes;      // drawn devices and the frame
+    std::vector<PlacedGate> gates;
+    std::vector<DiffusionTerminal> terminals;
+    int extra_sites = 0;
+};
+
+struct PlaceOptions {
+    TemplateOptions frame;
+    int extra_sites = 0;            // widening after a failed route
+};
+
+// Every failure (a finger below the contactable width, an unknown net) throws ZgsError.
+PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOptions& options);
+
+// fingers of one device, alternating source and drain
+std::vector<Finger> split_fingers(const Device& device, const Frame& frame);
+
+}  // namespace zgs

@@ -1,0 +1,459 @@
+#include "route/route.hpp"
+
+#include <algorithm>
+#include <limits>
+#include <set>
+
+#include <boost/graph/adjacency_list.hpp>
+#include <boost/graph/astar_search.hpp>
+
+#include "geom/error.hpp"
+
+namespace zgs {
+
+namespace {
+
+enum Level { POLY = 0, M1 = 1, M2 = 2 };
+const Layer kLevelLayer[3] = {Layer::GatPoly, Layer::Metal1, Layer::Metal2};
+
+bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
+
+struct RouteRules {
+    Coord width[3], space[3];
+    Coord gat_d, cnt, cnt_b, cnt_d, cnt_e, m1_c1, v1, v1_b, v1_c, v1_c1, m2_c, m2_c1;
+
+    explicit RouteRules(const RuleTable& r)
+    {
+        width[POLY] = r.nm("Gat_a");
+        width[M1] = r.nm("M1_a");
+        width[M2] = r.nm("Mn_a");
+        space[POLY] = r.nm("Gat_b");
+        space[M1] = r.nm("M1_b");
+        space[M2] = r.nm("Mn_b");
+        gat_d = r.nm("Gat_d");
+        cnt = r.nm("Cnt_a");
+        cnt_b = r.nm("Cnt_b");
+        cnt_d = r.nm("Cnt_d");
+        cnt_e = r.nm("Cnt_e");
+        m1_c1 = r.nm("M1_c1");
+        v1 = r.nm("V1_a");
+        v1_b = r.nm("V1_b");
+        v1_c = r.nm("V1_c");
+        v1_c1 = r.nm("V1_c1");
+        m2_c = r.nm("Mn_c");
+        // the kit's files hold no Mn_c1; Vn_c1 carries the same Metal2 endcap of a via
+        m2_c1 = r.nm("Vn_c1");
+    }
+
+    Coord level_space(Layer layer) const
+    {
+        if (layer == Layer::GatPoly)
+            return space[POLY];
+        if (layer == Layer::Metal1)
+            return space[M1];
+        return space[M2];
+    }
+};
+
+// shapes of every net drawn so far; new shapes are legal against them by construction
+struct World {
+    const RouteRules& rules;
+    std::vector<Shape> shapes;
+
+    bool legal(const Shape& c, const std::string& net) const
+    {
+        for (const Shape& e : shapes) {
+            if (c.layer == e.layer) {
+                switch (c.layer) {
+                case Layer::GatPoly:
+                case Layer::Metal1:
+                case Layer::Metal2:
+                    if (e.net != net && closer_than(c.rect, e.rect, rules.level_space(c.layer)))
+                        return false;
+                    break;
+                case Layer::Cont:
+                    if (!(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.cnt_b))
+                        return false;
+                    break;
+                case Layer::Via1:
+                    if (!(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.v1_b))
+                        return false;
+                    break;
+                default:
+                    break;
+                }
+            } else if (e.layer == Layer::Activ) {
+                if (c.layer == Layer::GatPoly && closer_than(c.rect, e.rect, rules.gat_d))
+                    return false;
+                if (c.layer == Layer::Cont && closer_than(c.rect, e.rect, rules.cnt_e))
+                    return false;
+            }
+        }
+        return true;
+    }
+};
+
+struct Lattice {
+    std::vector<Coord> xs, ys;
+    size_t nx() const { return xs.size(); }
+    size_t ny() const { return ys.size(); }
+    size_t size() const { return 3 * nx() * ny(); }
+    size_t index(int z, size_t xi, size_t yi) const { return (z * ny() + yi) * nx() + xi; }
+    int level(size_t v) const { return static_cast<int>(v / (nx() * ny())); }
+    size_t xi(size_t v) const { return v % nx(); }
+    size_t yi(size_t v) const { return (v / nx()) % ny(); }
+    Coord x(size_t v) const { return xs[xi(v)]; }
+    Coord y(size_t v) const { return ys[yi(v)]; }
+    size_t find_x(Coord x) const { return std::lower_bound(xs.begin(), xs.end(), x) - xs.begin(); }
+    size_t find_y(Coord y) const { return std::lower_bound(ys.begin(), ys.end(), y) - ys.begin(); }
+};
+
+std::vector<Shape> via_shapes(int lower, Coord x, Coord y, const RouteRules& r, const std::string& net)
+{
+    std::vector<Shape> s;
+    if (lower == POLY) {
+        s.push_back({Layer::Cont, centred(x, y, r.cnt, r.cnt), net});
+        s.push_back({Layer::GatPoly, centred(x, y, r.cnt + 2 * r.cnt_d, r.cnt + 2 * r.cnt_d), net});
+        s.push_back({Layer::Metal1, centred(x, y, r.cnt + 2 * r.m1_c1, r.cnt), net});
+    } else {
+        s.push_back({Layer::Via1, centred(x, y, r.v1, r.v1), net});
+        s.push_back({Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c), net});
+        s.push_back({Layer::Metal2, centred(x, y, r.v1 + 2 * r.m2_c, r.v1 + 2 * r.m2_c1), net});
+    }
+    return s;
+}
+
+Shape segment(int z, Coord xa, Coord ya, Coord xb, Coord yb, const RouteRules& r, const std::string& net)
+{
+    Coord h = r.width[z] / 2;
+    return {kLevelLayer[z], {std::min(xa, xb) - h, std::min(ya, yb) - h, std::max(xa, xb) + h, std::max(ya, yb) + h}, net};
+}
+
+// landing for a Via1 dropped by the block router on a pin crossing
+Shape access_pad(Coord x, Coord y, const RouteRules& r, const std::string& net)
+{
+    return {Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c), net};
+}
+
+struct Found {
+    size_t vertex;
+};
+
+using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS, boost::no_property,
+                                    boost::property<boost::edge_weight_t, Coord>>;
+using Vertex = boost::graph_traits<Graph>::vertex_descriptor;
+
+struct GoalVisitor : boost::default_astar_visitor {
+    const std::vector<char>* goal;
+    template <class G>
+    void examine_vertex(Vertex u, const G&)
+    {
+        if (u < goal->size() && (*goal)[u])
+            throw Found{u};
+    }
+};
+
+struct Heuristic : boost::astar_heuristic<Graph, Coord> {
+    const Lattice* lattice;
+    const std::vector<std::pair<Coord, Coord>>* goals;
+    Coord operator()(Vertex v) const
+    {
+        if (v >= lattice->size())
+            return 0;
+        Coord best = std::numeric_limits<Coord>::max();
+        for (const auto& g : *goals)
+            best = std::min(best, std::abs(g.first - lattice->x(v)) + std::abs(g.second - lattice->y(v)));
+        return best;
+    }
+};
+
+class NetRouter {
+public:
+    NetRouter(const Lattice& lattice, World& world, const RouteRules& rules, const RouteOptions& options,
+              const std::string& net)
+        : lattice_(lattice), world_(world), rules_(rules), options_(options), net_(net),
+          edge_state_(lattice.size() * 6, -1)
+    {
+    }
+
+    // cheapest path from the tree to any goal; false when none exists
+    bool connect(std::vector<char>& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
+    {
+        size_t n = lattice_.size();
+        Graph g(n + 1);
+        for (size_t v = 0; v < n; ++v)
+            for (int d = 0; d < 6; ++d) {
+                size_t u;
+                Coord cost;
+                if (step(v, d, u, cost))
+                    boost::add_edge(v, u, cost, g);
+            }
+        for (size_t v = 0; v < n; ++v)
+            if (tree[v])
+                boost::add_edge(n, v, 0, g);
+
+        std::vector<char> goal(n + 1, 0);
+        std::vector<std::pair<Coord, Coord>> points;
+        for (size_t v : goals) {
+            goal[v] = 1;
+            points.push_back({lattice_.x(v), lattice_.y(v)});
+        }
+        std::vector<Vertex> pred(n + 1);
+        std::vector<Coord> dist(n + 1), rank(n + 1);
+        GoalVisitor visitor;
+        visitor.goal = &goal;
+        Heuristic heuristic;
+        heuristic.lattice = &lattice_;
+        heuristic.goals = &points;
+        try {
+            boost::astar_search(g, n, heuristic,
+                                boost::visitor(visitor)
+                                    .predecessor_map(boost::make_iterator_property_map(pred.begin(), boost::get(boost::vertex_index, g)))
+                                    .distance_map(boost::make_iterator_property_map(dist.begin(), boost::get(boost::vertex_index, g)))
+                                    .rank_map(boost::make_iterator_property_map(rank.begin(), boost::get(boost::vertex_index, g))));
+        } catch (const Found& found) {
+            path.clear();
+            for (size_t v = found.vertex; v != n; v = pred[v]) {
+                path.push_back(v);
+                if (pred[v] == v)
+                    return false;
+            }
+            std::reverse(path.begin(), path.end());
+            return true;
+        }
+        return false;
+    }
+
+    // shapes of a path, appended to the world
+    void commit(const std::vector<size_t>& path)
+    {
+        for (size_t k = 0; k + 1 < path.size(); ++k) {
+            for (const Shape& s : edge_shapes(path[k], path[k + 1]))
+                world_.shapes.push_back(s);
+        }
+        if (path.size() == 1)
+            world_.shapes.push_back(segment(lattice_.level(path[0]), lattice_.x(path[0]), lattice_.y(path[0]),
+                                            lattice_.x(path[0]), lattice_.y(path[0]), rules_, net_));
+    }
+
+private:
+    // neighbour in direction d: -x +x -y +y -z +z
+    bool neighbour(size_t v, int d, size_t& u) const
+    {
+        int z = lattice_.level(v);
+        size_t xi = lattice_.xi(v), yi = lattice_.yi(v);
+        switch (d) {
+        case 0: if (xi == 0) return false; --xi; break;
+        case 1: if (xi + 1 >= lattice_.nx()) return false; ++xi; break;
+        case 2: if (yi == 0) return false; --yi; break;
+        case 3: if (yi + 1 >= lattice_.ny()) return false; ++yi; break;
+        case 4: if (z == 0) return false; --z; break;
+        case 5: if (z == 2) return false; ++z; break;
+        }
+        u = lattice_.index(z, xi, yi);
+        return true;
+    }
+
+    std::vector<Shape> edge_shapes(size_t a, size_t b) const
+    {
+        int za = lattice_.level(a), zb = lattice_.level(b);
+        if (za == zb)
+            return {segment(za, lattice_.x(a), lattice_.y(a), lattice_.x(b), lattice_.y(b), rules_, net_)};
+        return via_shapes(std::min(za, zb), lattice_.x(a), lattice_.y(a), rules_, net_);
+    }
+
+    bool step(size_t v, int d, size_t& u, Coord& cost)
+    {
+        if (!neighbour(v, d, u))
+            return false;
+        signed char& state = edge_state_[v * 6 + d];
+        if (state < 0) {
+            state = 1;
+            for (const Shape& s : edge_shapes(v, u))
+                if (!world_.legal(s, net_)) {
+                    state = 0;
+                    break;
+                }
+        }
+        if (!state)
+            return false;
+        int z = lattice_.level(v), zu = lattice_.level(u);
+        if (z != zu)
+            cost = std::min(z, zu) == POLY ? options_.cont_cost : options_.via_cost;
+        else {
+            Coord length = std::abs(lattice_.x(v) - lattice_.x(u)) + std::abs(lattice_.y(v) - lattice_.y(u));
+            int factor = z == POLY ? options_.poly_factor : z == M2 ? options_.metal2_factor : 1;
+            cost = std::max<Coord>(1, length * factor);
+        }
+        return true;
+    }
+
+    const Lattice& lattice_;
+    World& world_;
+    const RouteRules& rules_;
+    const RouteOptions& options_;
+    std::string net_;
+    std::vector<signed char> edge_state_;
+};
+
+struct NetPlan {
+    std::string net;
+    std::vector<std::vector<size_t>> groups;  // each group is joined already
+    bool needs_access = false;
+};
+
+}  // namespace
+
+RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech, const RouteOptions& options)
+{
+    RouteRules rules(tech.rules);
+    const Frame& fr = placed.frame;
+    Coord site = fr.site;
+
+    // lattice: columns, site edges, contact positions and both kinds of tracks
+    Lattice lattice;
+    std::set<Coord> xs, ys;
+    for (Coord x = site / 2; x < placed.width; x += site)
+        xs.insert(x);
+    for (Coord x = site; x < placed.width; x += site)
+        xs.insert(x);
+    for (const auto& t : placed.terminals)
+        xs.insert(t.x);
+    for (const auto& g : placed.gates)
+        xs.insert(g.x);
+    for (Coord y : fr.m1_tracks)
+        ys.insert(y);
+    Coord pitch = tech.cell.m1_track_pitch, offset = tech.cell.m1_track_offset;
+    for (Coord y = offset; y <= fr.height; y += pitch)
+        if (y >= fr.m1_tracks.front() && y <= fr.m1_tracks.back())
+            ys.insert(y);
+    lattice.xs.assign(xs.begin(), xs.end());
+    lattice.ys.assign(ys.begin(), ys.end());
+
+    // terminal groups of each routed net
+    std::map<std::string, NetPlan> plans;
+    std::set<std::string> ports;
+    for (const Port& p : cell.ports)
+        ports.insert(p.name);
+    for (const auto& g : placed.gates) {
+        std::vector<size_t> group;
+        Coord h = rules.width[POLY] / 2;
+        for (size_t yi = 0; yi < lattice.ny(); ++yi)
+            if (lattice.ys[yi] - h >= g.poly.y0 && lattice.ys[yi] + h <= g.poly.y1)
+                group.push_back(lattice.index(POLY, lattice.find_x(g.x), yi));
+        plans[g.finger.gate].net = g.finger.gate;
+        plans[g.finger.gate].groups.push_back(group);
+    }
+    // a tied gate reaches the rail through the straps of its supply, which the rail joins into one group
+    std::map<std::string, std::vector<size_t>> supply_group;
+    for (const auto& t : placed.terminals) {
+        std::vector<size_t> group;
+        Coord h = rules.width[M1] / 2;
+        for (size_t yi = 0; yi < lattice.ny(); ++yi)
+            if (lattice.ys[yi] - h >= t.metal.y0 && lattice.ys[yi] + h <= t.metal.y1)
+                group.push_back(lattice.index(M1, lattice.find_x(t.x), yi));
+        if (is_supply(t.net)) {
+            supply_group[t.net].insert(supply_group[t.net].end(), group.begin(), group.end());
+            continue;
+        }
+        if (group.empty())
+            throw ZgsError("terminal of " + t.net + " at x = " + std::to_string(t.x) + " reaches no Metal1 track");
+        plans[t.net].net = t.net;
+        plans[t.net].groups.push_back(group);
+    }
+    for (auto& [net, group] : supply_group)
+        if (plans.count(net)) {
+            if (group.empty())
+                throw ZgsError("gate tied to " + net + " but no " + net + " strap reaches a track");
+            plans[net].groups.insert(plans[net].groups.begin(), group);
+        }
+    for (const auto& [net, plan] : plans)
+        if (is_supply(net) && !supply_group.count(net))
+            throw ZgsError("gate tied to " + net + " but the cell has no " + net + " strap");
+    for (auto& [net, plan] : plans)
+        plan.needs_access = ports.count(net) > 0 && !is_supply(net);
+    for (const Port& p : cell.ports)
+        if (!is_supply(p.name) && !plans.count(p.name))
+            throw ZgsError("port " + p.name + " of " + cell.name + " connects to no device");
+
+    // pin crossings inside the cell, clear of the rails
+    std::vector<size_t> crossings;
+    for (size_t xi = 0; xi < lattice.nx(); ++xi) {
+        Coord x = lattice.xs[xi];
+        if ((x - tech.cell.m2_track_offset) % tech.cell.m2_track_pitch != 0 || x <= 0 || x >= placed.width)
+            continue;
+        for (size_t yi = 0; yi < lattice.ny(); ++yi)
+            if ((lattice.ys[yi] - offset) % pitch == 0)
+                crossings.push_back(lattice.index(M1, xi, yi));
+    }
+
+    // bigger nets first; failures move to the front in the next round
+    std::vector<std::string> order;
+    for (const auto& [net, plan] : plans)
+        order.push_back(net);
+    std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) {
+        return plans[a].groups.size() > plans[b].groups.size();
+    });
+
+    RouteResult result;
+    for (int round = 0; round < options.rounds; ++round) {
+        World world{rules, placed.shapes};
+        std::vector<std::string> failed;
+        std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
+        for (const std::string& net : order) {
+            const NetPlan& plan = plans[net];
+            NetRouter router(lattice, world, rules, options, net);
+            std::vector<char> tree(lattice.size(), 0);
+            for (size_t v : plan.groups[0])
+                tree[v] = 1;
+            bool ok = true;
+            for (size_t k = 1; k < plan.groups.size() && ok; ++k) {
+                const auto& group = plan.groups[k];
+                bool joined = std::any_of(group.begin(), group.end(), [&](size_t v) { return tree[v]; });
+                if (!joined) {
+                    std::vector<size_t> path;
+                    ok = router.connect(tree, group, path);
+                    if (ok) {
+                        router.commit(path);
+                        for (size_t v : path)
+                            tree[v] = 1;
+                    }
+                }
+                for (size_t v : group)
+                    tree[v] = 1;
+            }
+            if (ok && plan.needs_access) {
+                std::vector<size_t> goals;
+                for (size_t v : crossings)
+                    if (world.legal(access_pad(lattice.x(v), lattice.y(v), rules, net), net))
+                        goals.push_back(v);
+                std::vector<size_t> path;
+                ok = !goals.empty() && router.connect(tree, goals, path);
+                if (ok) {
+                    router.commit(path);
+                    size_t v = path.back();
+                    world.shapes.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
+                    access[net].push_back({lattice.x(v), lattice.y(v)});
+                }
+            }
+            if (!ok)
+                failed.push_back(net);
+        }
+        result.rounds_used = round + 1;
+        if (failed.empty()) {
+            result.complete = true;
+            result.shapes.assign(world.shapes.begin() + placed.shapes.size(), world.shapes.end());
+            result.access = access;
+            return result;
+        }
+        result.unrouted = failed;
+        std::vector<std::string> next = failed;
+        for (const std::string& net : order)
+            if (std::find(failed.begin(), failed.end(), net) == failed.end())
+                next.push_back(net);
+        order = next;
+    }
+    return result;
+}
+
+}  // namespace zgs
