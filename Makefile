@@ -1,0 +1,56 @@
+# ZoneGridSynth: `make` builds zgs, the cells and their views; `make test` runs the tests.
+SHELL := /bin/bash
+PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+JOBS ?= $(shell nproc)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+CELLS := $(basename $(notdir $(wildcard cells/*.cdl)))
+ZGS := build/cmake/zgs
+GDS := $(CELLS:%=build/gds/%.gds)
+LIBS := $(CORNERS:%=build/lib/zgs_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all setup zgs cells views update-views test test-cpp test-py signoff clean
+.DELETE_ON_ERROR:
+
+all: cells views
+
+setup: build/.setup
+build/.setup: .ci/setup
+	bash .ci/setup
+	@mkdir -p build && touch $@
+
+zgs: $(ZGS)
+$(ZGS): build/.setup CMakeLists.txt $(wildcard src/*/*.cpp src/*/*.hpp src/main.cpp tests/cpp/*.cpp)
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake --build build/cmake -j$(JOBS)
+
+cells: $(GDS)
+build/gds/%.gds: cells/%.cdl $(ZGS)
+	$(ZGS) $< --kit $(KIT) --out build
+
+views: $(LIBS) $(VERILOG)
+$(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS)
+	$(PYTHON) char/views.py --lef-dir build/lef --cdl-dir cells build
+
+# the committed views, which signoff's rebuilt check holds equal to build/
+update-views: all
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+test: all test-cpp test-py
+
+test-cpp: $(ZGS)
+	cd build/cmake && ctest --output-on-failure
+
+test-py: all
+	$(PYTHON) -m pytest -q tests/py
+
+signoff: all
+	signoff run signoff/zgs.toml
+
+clean:
+	rm -rf build

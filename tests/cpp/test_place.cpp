@@ -1,0 +1,99 @@
+#define BOOST_TEST_MODULE place
+#include <boost/test/included/unit_test.hpp>
+
+#include <cstdlib>
+#include <set>
+#include <string>
+
+#include "cdl/cdl.hpp"
+#include "geom/error.hpp"
+#include "grid/grid.hpp"
+#include "place/place.hpp"
+#include "route/route.hpp"
+#include "rules/rules.hpp"
+#include "write/finish.hpp"
+
+namespace {
+
+std::string kit() { return std::string(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk") + "/ihp-sg13g2"; }
+std::string source(const std::string& path) { return std::string(ZGS_SOURCE_DIR) + "/" + path; }
+
+zgs::CellLayout build(const std::string& cdl, const std::string& name, const zgs::Technology& tech)
+{
+    auto subckts = zgs::read_cdl(source(cdl));
+    const auto& cell = zgs::find_subckt(subckts, name);
+    auto placed = zgs::place_cell(cell, tech, {});
+    auto routed = zgs::route_cell(placed, cell, tech, {});
+    BOOST_REQUIRE(routed.complete);
+    return zgs::finish_cell(placed, routed, cell, tech);
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(narrowest_device_is_refused)
+{
+    auto tech = zgs::load_technology(kit());
+    auto subckts = zgs::read_cdl(source("tests/cases/cells/narrow_keeper.cdl"));
+    try {
+        zgs::place_cell(zgs::find_subckt(subckts, "narrow_keeper"), tech, {});
+        BOOST_FAIL("a 150 nm finger was placed");
+    } catch (const zgs::ZgsError& e) {
+        std::string what = e.what();
+        BOOST_TEST(what.find("MP1") != std::string::npos);
+        BOOST_TEST(what.find("150 nm") != std::string::npos);
+        BOOST_TEST(what.find("contactable Activ width 300 nm") != std::string::npos);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(contactable_width_passes_at_the_limit)
+{
+    auto tech = zgs::load_technology(kit());
+    auto layout = build("cells/zgs_kpinv_1.cdl", "zgs_kpinv_1", tech);
+    BOOST_TEST(layout.width % tech.cell.site_width == 0);
+    BOOST_TEST(layout.height == tech.cell.site_height);
+}
+
+// the inner Metal1 tracks follow M1_a + M1_b, so a wider spacing moves them
+BOOST_AUTO_TEST_CASE(tracks_follow_metal1_spacing)
+{
+    auto kit_tech = zgs::load_technology(kit());
+    auto wide_tech = zgs::load_technology(kit(), source("tests/cases/rules/tech_m1b_wider.json"));
+    auto kit_frame = zgs::make_frame(kit_tech, {});
+    auto wide_frame = zgs::make_frame(wide_tech, {});
+    BOOST_TEST(kit_frame.m1_pitch == kit_tech.rules.nm("M1_a") + kit_tech.rules.nm("M1_b"));
+    BOOST_TEST(wide_frame.m1_pitch == wide_tech.rules.nm("M1_a") + wide_tech.rules.nm("M1_b"));
+    BOOST_TEST(wide_frame.m1_pitch > kit_frame.m1_pitch);
+    BOOST_TEST(wide_frame.m1_tracks.front() > kit_frame.m1_tracks.front());
+}
+
+BOOST_AUTO_TEST_CASE(frame_matches_the_kit_template)
+{
+    auto tech = zgs::load_technology(kit());
+    auto frame = zgs::make_frame(tech, {});
+    BOOST_TEST(frame.column_x(0) == 240);
+    BOOST_TEST(frame.column_x(3) == 1680);
+    BOOST_TEST(frame.contactable == 300);
+    // pSD keeps pSD_j from the NFET gates and pSD_i around the PFET gates
+    BOOST_TEST(frame.n_y0 - frame.psd_tap >= tech.rules.nm("pSD_j"));
+    BOOST_TEST(frame.p_y0 - frame.psd_y0 >= tech.rules.nm("pSD_i"));
+    BOOST_TEST(frame.nwell_y0 - frame.n_y1 >= tech.rules.nm("NW_d"));
+}
+
+// wires of different nets keep M1_b apart in the finished cell
+BOOST_AUTO_TEST_CASE(routed_metal1_keeps_spacing)
+{
+    auto tech = zgs::load_technology(kit());
+    for (auto [cdl, name] : {std::pair<std::string, std::string>{"cells/zgs_kpinv_1.cdl", "zgs_kpinv_1"},
+                             {"cells/zgs_ckdrv_4.cdl", "zgs_ckdrv_4"}}) {
+        auto layout = build(cdl, name, tech);
+        zgs::Coord space = tech.rules.nm("M1_b");
+        int pairs = 0;
+        for (const auto& a : layout.shapes)
+            for (const auto& b : layout.shapes)
+                if (a.layer == zgs::Layer::Metal1 && b.layer == zgs::Layer::Metal1 && a.net < b.net) {
+                    ++pairs;
+                    BOOST_TEST(!zgs::closer_than(a.rect, b.rect, space), name << ": " << a.net << " and " << b.net);
+                }
+        BOOST_TEST(pairs > 0);
+    }
+}

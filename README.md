@@ -1,0 +1,57 @@
+# ZoneGridSynth
+
+ZoneGridSynth (`zgs`) is a layout synthesiser for the IHP SG13G2 kit and the dynamic carry cell
+library that we build with it. It reads a transistor netlist in CDL, places the devices on a grid
+of site-centred gate columns, routes them with an A* router over GatPoly, Metal1 and Metal2, and
+writes GDS, LEF and a pin report. Every spacing, width and layer number is read from the kit at run
+time, and the cell template (site, rails, tracks) from the kit's LEF files.
+
+The library so far holds two cells, both built by `zgs` from their schematics in `cells/`.
+
+| Cell | Function | Note |
+|---|---|---|
+| `zgs_kpinv_1` | Y = !X, with a weak PMOS keeper holding X high | restores a precharged node |
+| `zgs_ckdrv_4` | CK = CLK, CKB = !CLK | CK sized for about 55 fF and CKB for about 5 fF, so the edges match in the carry block |
+
+## Set-up and use
+
+On a fresh machine of the `chip` kind, two commands do everything, including the installation of
+the few packages that the image lacks (through `.ci/setup`):
+
+    make          # builds zgs, the cells and their views in build/
+    make test     # C++ unit tests (ctest) and Python tests (pytest)
+
+`make update-views` copies the views just built into the committed `lef/`, `lib/` and `verilog/`.
+Run it after a change that moves a layout or a view, and commit the result. One cell is built with
+
+    build/cmake/zgs cells/zgs_kpinv_1.cdl --out build
+
+which writes `build/gds/zgs_kpinv_1.gds`, `build/lef/zgs_kpinv_1.lef` and
+`build/pins/zgs_kpinv_1.txt`. `--rules FILE` replaces the kit's tech rule file, `--kit DIR` points
+at another copy of the kit, and `zgs --help` lists the remaining options.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and judges what we
+build: DRC and LVS with the kit's decks, extraction, LEF, abutment, the Liberty and Verilog views
+against ngspice, and our own benches.
+
+    signoff run signoff/zgs.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending` with its reason, and that list also names every cell, row and fault of
+the plan that is not built yet. `.ci/run` runs the set-up, `make`, `make test` and the whole sign-off,
+prints the pending list and the time of each step, and fails on any other verdict.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `src/` | zgs sources, one folder per stage (rules, cdl, grid, place, route, geom, write) |
+| `cells/` | one CDL schematic per cell, the synthesiser's input and the LVS reference |
+| `char/` | view generators (Liberty, Verilog) |
+| `benches/` | ngspice benches of our own studies and their post scripts |
+| `lef/`, `lib/`, `verilog/` | committed views, generated, each naming its generator |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | C++ and Python tests, our own cases in `tests/cases/`, deliberate faults in `tests/faults/` |
+| `doc/` | design review and cell notes |
