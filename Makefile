@@ -7,7 +7,8 @@ JOBS ?= $(shell nproc)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 CELLS := $(basename $(notdir $(wildcard cells/*.cdl)))
-ZGS := build/cmake/zgs
+CMAKE_DIR ?= build/cmake
+ZGS := $(CMAKE_DIR)/zgs
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBS := $(CORNERS:%=build/lib/zgs_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -24,8 +25,8 @@ build/.setup: .ci/setup
 
 zgs: $(ZGS)
 $(ZGS): build/.setup CMakeLists.txt $(wildcard src/*/*.cpp src/*/*.hpp src/main.cpp tests/cpp/*.cpp)
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-	cmake --build build/cmake -j$(JOBS)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake --build $(CMAKE_DIR) -j$(JOBS) --target zgs
 
 cells: $(GDS)
 build/gds/%.gds: cells/%.cdl $(ZGS)
@@ -44,7 +45,8 @@ update-views: all
 test: all test-cpp test-py
 
 test-cpp: $(ZGS)
-	cd build/cmake && ctest --output-on-failure
+	cmake --build $(CMAKE_DIR) -j$(JOBS)
+	cd $(CMAKE_DIR) && ctest --output-on-failure
 
 test-py: all
 	$(PYTHON) -m pytest -q tests/py

@@ -1,6 +1,7 @@
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -17,9 +18,33 @@ namespace {
 
 const char* kUsage =
     "usage: zgs CELL.cdl [--cell NAME] [--kit DIR] [--rules FILE] [--out DIR]\n"
-    "           [--n-strip NM] [--p-strip NM] [--cont-cost NM] [--via-cost NM]\n"
+    "           [--n-strip NM] [--p-strip NM] [--cont-cost NM] [--via-cost NM] [--report FILE]\n"
     "Builds one cell from its CDL: OUT/gds/NAME.gds, OUT/lef/NAME.lef, OUT/pins/NAME.txt.\n"
-    "--kit defaults to $PDK_ROOT/ihp-sg13g2, --out to build, --cell to the file's name.\n";
+    "--kit defaults to $PDK_ROOT/ihp-sg13g2, --out to build, --cell to the file's name.\n"
+    "--report FILE writes the completion record of the cell, also when it does not route.\n";
+
+struct Completion {
+    std::string cell;
+    int first_sites = 0, final_sites = 0;
+    bool first_routed = false, routed = false;
+    std::vector<std::string> unrouted;
+    double seconds = 0;
+
+    void write(const std::string& path) const
+    {
+        if (path.empty())
+            return;
+        std::ofstream out(path);
+        std::string nets;
+        for (const auto& n : unrouted)
+            nets += (nets.empty() ? "" : " ") + n;
+        out << "cell = " << cell << "\nfirst_sites = " << first_sites << "\nfirst_routed = " << first_routed
+            << "\nfinal_sites = " << final_sites << "\nrouted = " << routed << "\nunrouted = " << nets
+            << "\nseconds = " << seconds << "\n";
+        if (!out)
+            throw zgs::ZgsError("cannot write " + path);
+    }
+};
 
 long number(const std::string& option, const std::string& text)
 {
@@ -36,7 +61,8 @@ int main(int argc, char** argv)
 {
     namespace fs = std::filesystem;
     std::vector<std::string> args(argv + 1, argv + argc);
-    std::string cdl, cell_name, kit, rules_file, out = "build";
+    std::string cdl, cell_name, kit, rules_file, out = "build", report;
+    Completion completion;
     zgs::PlaceOptions place_options;
     zgs::RouteOptions route_options;
     if (const char* root = std::getenv("PDK_ROOT"))
@@ -61,6 +87,8 @@ int main(int argc, char** argv)
                 rules_file = value();
             else if (a == "--out")
                 out = value();
+            else if (a == "--report")
+                report = value();
             else if (a == "--n-strip")
                 place_options.frame.n_strip = number(a, value());
             else if (a == "--p-strip")
@@ -99,13 +127,22 @@ int main(int argc, char** argv)
             placed = zgs::place_cell(cell, tech, place_options);
             if (extra == 0)
                 first_width = static_cast<int>(placed.width / placed.frame.site);
+            completion.final_sites = static_cast<int>(placed.width / placed.frame.site);
             routed = zgs::route_cell(placed, cell, tech, route_options);
+            if (extra == 0)
+                completion.first_routed = routed.complete;
             std::cerr << "zgs: " << cell_name << ": " << placed.width / placed.frame.site << " sites, "
                       << (routed.complete ? "routed" : "unrouted") << " after " << routed.rounds_used << " round(s)\n";
             if (routed.complete)
                 break;
         }
+        completion.cell = cell_name;
+        completion.first_sites = first_width;
+        completion.routed = routed.complete;
+        completion.unrouted = routed.unrouted;
+        completion.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         if (!routed.complete) {
+            completion.write(report);
             std::string nets;
             for (const auto& n : routed.unrouted)
                 nets += " " + n;
@@ -120,6 +157,8 @@ int main(int argc, char** argv)
         zgs::write_lef(layout, tech.cell, (fs::path(out) / "lef" / (cell_name + ".lef")).string());
         zgs::write_pin_report(layout, (fs::path(out) / "pins" / (cell_name + ".txt")).string());
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        completion.seconds = seconds;
+        completion.write(report);
         std::cerr << "zgs: " << cell_name << ": " << layout.width / 1000.0 << " x " << layout.height / 1000.0
                   << " um, " << (placed.extra_sites ? "widened by " + std::to_string(placed.extra_sites) + " site(s), " : "")
                   << "written in " << seconds << " s\n";

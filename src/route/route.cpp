@@ -170,9 +170,9 @@ struct Heuristic : boost::astar_heuristic<Graph, Coord> {
 class NetRouter {
 public:
     NetRouter(const Lattice& lattice, World& world, const RouteRules& rules, const RouteOptions& options,
-              const std::string& net)
+              const std::string& net, const std::vector<Coord>& history)
         : lattice_(lattice), world_(world), rules_(rules), options_(options), net_(net),
-          edge_state_(lattice.size() * 6, -1)
+          history_(history), edge_state_(lattice.size() * 6, -1)
     {
     }
 
@@ -285,6 +285,7 @@ private:
             int factor = z == POLY ? options_.poly_factor : z == M2 ? options_.metal2_factor : 1;
             cost = std::max<Coord>(1, length * factor);
         }
+        cost += history_[u];
         return true;
     }
 
@@ -293,6 +294,7 @@ private:
     const RouteRules& rules_;
     const RouteOptions& options_;
     std::string net_;
+    const std::vector<Coord>& history_;
     std::vector<signed char> edge_state_;
 };
 
@@ -395,14 +397,17 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         return plans[a].groups.size() > plans[b].groups.size();
     });
 
+    // negotiated congestion: nodes that other nets took from a failed net grow dearer each round
     RouteResult result;
+    std::vector<Coord> history(lattice.size(), 0);
     for (int round = 0; round < options.rounds; ++round) {
         World world{rules, placed.shapes};
         std::vector<std::string> failed;
+        std::map<std::string, std::vector<size_t>> taken;
         std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
         for (const std::string& net : order) {
             const NetPlan& plan = plans[net];
-            NetRouter router(lattice, world, rules, options, net);
+            NetRouter router(lattice, world, rules, options, net, history);
             std::vector<char> tree(lattice.size(), 0);
             for (size_t v : plan.groups[0])
                 tree[v] = 1;
@@ -415,6 +420,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                     ok = router.connect(tree, group, path);
                     if (ok) {
                         router.commit(path);
+                        taken[net].insert(taken[net].end(), path.begin(), path.end());
                         for (size_t v : path)
                             tree[v] = 1;
                     }
@@ -431,6 +437,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                 ok = !goals.empty() && router.connect(tree, goals, path);
                 if (ok) {
                     router.commit(path);
+                    taken[net].insert(taken[net].end(), path.begin(), path.end());
                     size_t v = path.back();
                     world.shapes.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
                     access[net].push_back({lattice.x(v), lattice.y(v)});
@@ -442,11 +449,15 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         result.rounds_used = round + 1;
         if (failed.empty()) {
             result.complete = true;
+            result.unrouted.clear();
             result.shapes.assign(world.shapes.begin() + placed.shapes.size(), world.shapes.end());
             result.access = access;
             return result;
         }
         result.unrouted = failed;
+        for (const auto& [net, nodes] : taken)
+            for (size_t v : nodes)
+                history[v] += options.history_cost;
         std::vector<std::string> next = failed;
         for (const std::string& net : order)
             if (std::find(failed.begin(), failed.end(), net) == failed.end())

@@ -16,6 +16,7 @@ struct RouteOptions {
     int metal2_factor = 2;
     int poly_factor = 3;
     int rounds = 6;            // rip-up and reroute
+    Coord history_cost = 500;  // added per round to nodes that routed nets held
 };
 
 struct RouteResult {

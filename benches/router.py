@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Router completion over the core cells: builds each with zgs and prints completed_cells."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+CORE_CELLS = [
+    "zgs_ckdrv_4", "zgs_kpinv_1", "zgs_modl_gen2_1", "zgs_modl_prop2_1", "zgs_zmodl_gg4_1",
+    "zgs_domino_ao21_1", "zgs_modl_ao21d_1", "zgs_zmodl_gp4_1", "zgs_ezmodl_gg4_1",
+    "zgs_ezmodl_gp4_1", "zgs_dxor2_1",
+]
+FIELDS = ("cell", "first_sites", "first_routed", "final_sites", "routed", "unrouted", "seconds")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_report(path):
+    """The key = value record that zgs --report writes."""
+    if not path.is_file():
+        raise ReportError(f"{path}: no completion record")
+    record = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        key, sep, value = line.partition(" = ")
+        if not sep and line.endswith(" ="):
+            key, sep, value = line[:-2], " =", ""
+        if not sep or key not in FIELDS or key in record:
+            raise ReportError(f"{path}:{number}: cannot read '{line}'")
+        record[key] = value.strip()
+    missing = [f for f in FIELDS if f not in record]
+    if missing:
+        raise ReportError(f"{path}: missing {', '.join(missing)}")
+    try:
+        return {
+            "cell": record["cell"],
+            "first_sites": int(record["first_sites"]),
+            "first_routed": bool(int(record["first_routed"])),
+            "final_sites": int(record["final_sites"]),
+            "routed": bool(int(record["routed"])),
+            "unrouted": record["unrouted"].split(),
+            "seconds": float(record["seconds"]),
+        }
+    except ValueError as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+def build(zgs, cell, cells_dir, out):
+    """Runs zgs on one cell; a clean miss leaves a record, anything else is an error."""
+    cdl = cells_dir / f"{cell}.cdl"
+    if not cdl.is_file():
+        raise ReportError(f"{cdl}: no schematic")
+    report = out / "reports" / f"{cell}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.unlink(missing_ok=True)
+    result = subprocess.run([str(zgs), str(cdl), "--out", str(out), "--report", str(report)],
+                            capture_output=True, text=True)
+    if result.returncode not in (0, 1):
+        raise ReportError(f"zgs crashed on {cell} (exit {result.returncode}): {result.stderr.strip()}")
+    record = read_report(report)
+    if record["cell"] != cell:
+        raise ReportError(f"{report}: record of {record['cell']}, expected {cell}")
+    if result.returncode == 1 and record["routed"]:
+        raise ReportError(f"zgs failed on {cell} after routing: {result.stderr.strip()}")
+    return record
+
+
+def summary(records):
+    lines = ["# cell                 first  sites  final  sites  unrouted          seconds"]
+    for r in records:
+        lines.append("# {:<20} {:<6} {:>5}  {:<6} {:>5}  {:<17} {:.3f}".format(
+            r["cell"], "yes" if r["first_routed"] else "no", r["first_sites"],
+            "yes" if r["routed"] else "MISS", r["final_sites"], " ".join(r["unrouted"]) or "-", r["seconds"]))
+    completed = sum(1 for r in records if r["routed"])
+    lines.append(f"completed_cells = {completed}")
+    lines.append(f"first_pass_cells = {sum(1 for r in records if r['first_routed'])}")
+    lines.append(f"seconds_total = {sum(r['seconds'] for r in records):.3f}")
+    lines.append(f"seconds_max = {max((r['seconds'] for r in records), default=0):.3f}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--zgs", default="build/cmake/zgs")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/router"))
+    parser.add_argument("cells", nargs="*", default=CORE_CELLS)
+    args = parser.parse_args(argv)
+    zgs = Path(args.zgs)
+    if not os.access(zgs, os.X_OK):
+        print(f"router: {zgs} is not built; run make first", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    try:
+        records = [build(zgs, cell, Path(args.cells_dir), out) for cell in args.cells]
+    except ReportError as error:
+        print(f"router: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(summary(records)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

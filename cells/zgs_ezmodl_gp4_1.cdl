@@ -1,0 +1,9 @@
+.SUBCKT zgs_ezmodl_gp4_1 EP3_N EP1_N CKB GP3 VDD VSS
+*.PININFO EP3_N:I EP1_N:I CKB:I GP3:O VDD:B VSS:B
+* propagate network
+MP0 mid EP3_N VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 GP3 EP1_N mid VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+* pre-discharge devices
+MN0 GP3 CKB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN1 mid CKB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+.ENDS

@@ -1,0 +1,53 @@
+// Diffusion ordering: Euler trails through the N and P diffusion graphs.
+#pragma once
+
+#include <vector>
+
+#include "place/place.hpp"
+
+namespace zgs {
+
+// a finger of the input list, with left and right exchanged when flipped
+struct OrderedFinger {
+    size_t index = 0;
+    bool flipped = false;
+};
+
+// islands of one row, left to right; neighbours inside an island share a net
+struct RowOrder {
+    std::vector<std::vector<OrderedFinger>> islands;
+};
+
+struct OrderScore {
+    int breaks = 0;        // diffusion breaks in both rows
+    int columns = 0;       // estimated cell width in gate columns
+    int misaligned = 0;    // N and P gates of one net that cannot share a column
+    long density = 0;      // routing density estimate: summed column spans of the nets
+    bool operator<(const OrderScore& o) const;
+};
+
+struct PairOrder {
+    RowOrder n, p;
+    OrderScore score;
+    bool exact = true;     // false when the greedy search decided a row
+};
+
+struct OrderOptions {
+    int exact_limit = 12;        // devices of a type searched exactly
+    int greedy_iterations = 2000;
+    unsigned seed = 1;
+};
+
+// Width steps in gate columns between two neighbouring gates, given by the
+// placer from the rules: shared net uncontacted, shared net contacted, break.
+struct ColumnSteps {
+    int uncontacted = 1;
+    int contacted = 2;
+    int broken = 3;
+};
+
+// outside_nets: nets that also reach a gate or a port, so their diffusion is always contacted
+PairOrder order_rows(const std::vector<Finger>& n, const std::vector<Finger>& p, const ColumnSteps& steps,
+                     const std::vector<std::string>& outside_nets, const OrderOptions& options = {});
+
+}  // namespace zgs
