@@ -5,6 +5,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CORE_CELLS = [
@@ -84,11 +85,27 @@ def summary(records):
     return lines
 
 
+def bar(limits, row):
+    """The min of a specification row in the limits file."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{limits}: {error}") from None
+    for spec in data.get("spec", []):
+        if spec.get("name") == row:
+            if not isinstance(spec.get("min"), int):
+                raise ReportError(f"{limits}: row {row} has no whole-number min")
+            return spec["min"]
+    raise ReportError(f"{limits}: no row {row}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--zgs", default="build/cmake/zgs")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/router"))
+    parser.add_argument("--limits", help="fail below the min of --row in this limits file")
+    parser.add_argument("--row", default="router_completion")
     parser.add_argument("cells", nargs="*", default=CORE_CELLS)
     args = parser.parse_args(argv)
     zgs = Path(args.zgs)
@@ -97,11 +114,16 @@ def main(argv=None):
         return 2
     out = Path(args.out)
     try:
+        least = bar(args.limits, args.row) if args.limits else None
         records = [build(zgs, cell, Path(args.cells_dir), out) for cell in args.cells]
     except ReportError as error:
         print(f"router: {error}", file=sys.stderr)
         return 2
     print("\n".join(summary(records)))
+    completed = sum(1 for r in records if r["routed"])
+    if least is not None and completed < least:
+        print(f"router: {completed} cells routed, below {least} ({args.row})", file=sys.stderr)
+        return 1
     return 0
 
 

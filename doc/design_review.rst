@@ -10,10 +10,11 @@ the evidence that the project itself holds, and it is updated as the parts of th
 State of this landing
 ---------------------
 
-This is the first landing. The first version of zgs builds only the two simplest central cells,
-the keeper output inverter ``zgs_kpinv_1`` and the CK/CKB driver ``zgs_ckdrv_4``, and signoff
-runs drc, abutment, lvs, pex, lef, original and logic on both. The other findings are carried by
-later parts of the plan, and every item that is not built yet is also a row of
+The project signs off the two simplest central cells, the keeper output inverter
+``zgs_kpinv_1`` and the CK/CKB driver ``zgs_ckdrv_4``, through drc, abutment, lvs, pex, lef,
+original and logic. The placer and router are complete: zgs builds all eleven core cells from
+their schematics, and the router completion script routes all of them. The other findings are
+carried by later parts of the plan, and every item that is not built yet is also a row of
 ``signoff/pending``, which CI prints on every landing.
 
 Findings
@@ -102,7 +103,10 @@ Findings
        up to four sites, with no hand edits. The report prints first-pass and final results, and
        a remaining miss goes into ``signoff/pending`` with the checks that it blocks.
      - router completion bench (spec row ``router_completion``)
-     - Not built yet. Carried by the placer and router.
+     - In this landing. A cell that does not route tries the next placement of the same width,
+       then one site wider, up to four sites. ``benches/router.py`` prints first-pass and final
+       results and routes 11 of 11. signoff cannot run it as a bench (see ``signoff/pending``), so
+       ``.ci/run`` runs it and fails below the row's minimum.
    * - R8
      - high
      - The CI budget added up to exactly 60 minutes. Characterisation alone needs about
@@ -158,8 +162,9 @@ Findings
        spacing moves the wires, and positions next to the rails are blocked by the rail spacing.
        Only pin access points follow the LEF tracks.
      - planted fault ``drops_metal1_spacing`` (drc), and the rule-change unit test
-     - Partly in this landing. The inner grid is derived from the rules. The planted fault and
-       the rule-change test come with the placer and router (see the open point below).
+     - In this landing. The inner grid is derived from the rules, the planted fault
+       ``drops_metal1_spacing`` is caught by drc, and the rule-change test moves the wires of
+       ``zgs_ckdrv_4`` with a wider ``M1_b`` (see the point on rule precedence below).
    * - R13
      - low
      - The kit's rule files contain ``"LBE_h": "No value"``, so a reader that parses every value
@@ -175,7 +180,10 @@ Findings
        gate, and area is reported beside the kit's in every datasheet and in the slice
        comparison.
      - area figures from signoff lvs (``CELL.area_um2``)
-     - No fix. The area figures of the core cells come with the placer and router.
+     - No fix. The widths of all eleven core cells are in the router completion table of
+       "Placement and routing of the core cells". ``zgs_kpinv_1`` takes 10.886 um2 against the
+       5.44 um2 of ``sg13g2_inv_1``, and ``zgs_ckdrv_4`` 34.474 um2 against the 14.52 um2 of
+       ``sg13g2_buf_4``.
    * - R15
      - medium
      - In a footless GP3 stack the node between the two series PMOS keeps VDD from the last
@@ -200,10 +208,21 @@ the deck the default file wins. The two files of the kit as installed agree on e
 both set, so zgs and the deck see the same values today.
 
 The difference shows when a modified tech file is passed to the deck with ``--drc_json``. A
-changed value for a key that the default file also sets never reaches the deck's checks. The
-rule-change test planned with the placer and router can therefore show that the moved layout
-stays legal, but it cannot show through the deck that the changed value is enforced. This is an
-open point for the placer and router issue.
+changed value for a key that the default file also sets never reaches the deck's checks. We saw
+this with a copy whose ``M1_b`` is 0.25 um: the deck passed a layout built with the kit's 0.18 um.
+The rule-change test therefore runs the deck with the copy, which shows that the moved layout is
+still legal, and adds a KLayout spacing check of its own at the new value, which passes on the
+moved layout and fails on the layout built with the kit's rules.
+
+Findings while building
+-----------------------
+
+The rule-change test found two faults of the first router, both fixed. Wires on the first inner
+track ran 0.18 um from the rails, which are wider than ``M1_e_w``, so a long parallel run broke
+``M1.e`` (0.22 um). The tracks now keep ``M1_e`` from the rails, and the router applies ``M1_e``
+next to any Metal1 line wider than ``M1_e_w``. The router also cached the legality of a via for a
+whole net, so a later path of the same net could place a contact closer than ``Cnt_b`` to one that
+it had just drawn. The cache is now cleared around every new cut.
 
 Second review of the plan
 -------------------------

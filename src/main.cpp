@@ -9,7 +9,7 @@
 #include "cdl/cdl.hpp"
 #include "geom/error.hpp"
 #include "place/place.hpp"
-#include "route/route.hpp"
+#include "route/synth.hpp"
 #include "rules/rules.hpp"
 #include "write/finish.hpp"
 #include "write/writers.hpp"
@@ -19,9 +19,11 @@ namespace {
 const char* kUsage =
     "usage: zgs CELL.cdl [--cell NAME] [--kit DIR] [--rules FILE] [--out DIR]\n"
     "           [--n-strip NM] [--p-strip NM] [--cont-cost NM] [--via-cost NM] [--report FILE]\n"
+    "           [--verbose]\n"
     "Builds one cell from its CDL: OUT/gds/NAME.gds, OUT/lef/NAME.lef, OUT/pins/NAME.txt.\n"
     "--kit defaults to $PDK_ROOT/ihp-sg13g2, --out to build, --cell to the file's name.\n"
-    "--report FILE writes the completion record of the cell, also when it does not route.\n";
+    "--report FILE writes the completion record of the cell, also when it does not route.\n"
+    "--verbose prints the gate columns of both rows.\n";
 
 struct Completion {
     std::string cell;
@@ -63,6 +65,7 @@ int main(int argc, char** argv)
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string cdl, cell_name, kit, rules_file, out = "build", report;
     Completion completion;
+    bool verbose = false;
     zgs::PlaceOptions place_options;
     zgs::RouteOptions route_options;
     if (const char* root = std::getenv("PDK_ROOT"))
@@ -89,6 +92,8 @@ int main(int argc, char** argv)
                 out = value();
             else if (a == "--report")
                 report = value();
+            else if (a == "--verbose")
+                verbose = true;
             else if (a == "--n-strip")
                 place_options.frame.n_strip = number(a, value());
             else if (a == "--p-strip")
@@ -118,24 +123,12 @@ int main(int argc, char** argv)
         auto subckts = zgs::read_cdl(cdl);
         const zgs::Subckt& cell = zgs::find_subckt(subckts, cell_name);
 
-        // widen by one site at a time when the router gives up
-        zgs::RouteResult routed;
-        zgs::PlacedCell placed;
-        int first_width = 0;
-        for (int extra = 0; extra <= 4; ++extra) {
-            place_options.extra_sites = extra;
-            placed = zgs::place_cell(cell, tech, place_options);
-            if (extra == 0)
-                first_width = static_cast<int>(placed.width / placed.frame.site);
-            completion.final_sites = static_cast<int>(placed.width / placed.frame.site);
-            routed = zgs::route_cell(placed, cell, tech, route_options);
-            if (extra == 0)
-                completion.first_routed = routed.complete;
-            std::cerr << "zgs: " << cell_name << ": " << placed.width / placed.frame.site << " sites, "
-                      << (routed.complete ? "routed" : "unrouted") << " after " << routed.rounds_used << " round(s)\n";
-            if (routed.complete)
-                break;
-        }
+        zgs::Synthesis synthesis = zgs::place_and_route(cell, tech, place_options, route_options, &std::cerr, verbose);
+        const zgs::PlacedCell& placed = synthesis.placed;
+        const zgs::RouteResult& routed = synthesis.routed;
+        int first_width = synthesis.first_sites;
+        completion.first_routed = synthesis.first_routed;
+        completion.final_sites = static_cast<int>(placed.width / placed.frame.site);
         completion.cell = cell_name;
         completion.first_sites = first_width;
         completion.routed = routed.complete;
@@ -150,7 +143,7 @@ int main(int argc, char** argv)
                                 std::to_string(first_width + 4) + " sites; unrouted nets:" + nets);
         }
 
-        zgs::CellLayout layout = zgs::finish_cell(placed, routed, cell, tech);
+        const zgs::CellLayout& layout = synthesis.layout;
         for (const char* sub : {"gds", "lef", "pins"})
             fs::create_directories(fs::path(out) / sub);
         zgs::write_gds(layout, tech.layers, (fs::path(out) / "gds" / (cell_name + ".gds")).string());

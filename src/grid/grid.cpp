@@ -50,15 +50,31 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
     if (f.poly_window_lo > f.poly_window_hi)
         throw ZgsError("template: no room for a gate contact between the strips (Cnt_e)");
 
-    // inner Metal1 tracks clear of both rails
+    // inner Metal1 tracks clear of both rails, which are wide lines
     f.m1_pitch = r.nm("M1_a") + r.nm("M1_b");
     f.m2_pitch = r.nm("Mn_a") + r.nm("Mn_b");
     Coord half = r.nm("M1_a") / 2;
-    Coord first = r.on_grid(f.rail_half + r.nm("M1_b") + half);
-    Coord last = f.height - f.rail_half - r.nm("M1_b") - half;
+    Coord rail_space = 2 * f.rail_half > r.nm("M1_e_w") ? std::max(r.nm("M1_b"), r.nm("M1_e")) : r.nm("M1_b");
+    Coord first = r.on_grid(f.rail_half + rail_space + half);
+    Coord last = f.height - f.rail_half - rail_space - half;
     for (Coord y = first; y <= last; y += f.m1_pitch)
         f.m1_tracks.push_back(y);
     return f;
+}
+
+Coord required_space(const RuleTable& r, Layer layer, const Rect& a, const Rect& b)
+{
+    switch (layer) {
+    case Layer::GatPoly:
+        return r.nm("Gat_b");
+    case Layer::Metal1: {
+        Coord wide = r.nm("M1_e_w");
+        bool a_wide = std::min(a.width(), a.height()) > wide, b_wide = std::min(b.width(), b.height()) > wide;
+        return a_wide || b_wide ? std::max(r.nm("M1_b"), r.nm("M1_e")) : r.nm("M1_b");
+    }
+    default:
+        return r.nm("Mn_b");
+    }
 }
 
 std::vector<Shape> frame_shapes(const Technology& tech, const Frame& f, Coord width)

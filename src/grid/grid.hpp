@@ -36,6 +36,11 @@ struct Frame {
 
 Frame make_frame(const Technology& tech, const TemplateOptions& options);
 
+// Least space between shapes of two nets on a routing layer. Next to a Metal1
+// line wider than M1_e_w the deck wants M1_e; the parallel run that it also
+// asks for is not weighed, which errs on the safe side.
+Coord required_space(const RuleTable& rules, Layer layer, const Rect& a, const Rect& b);
+
 // taps, rails, wells and implants of a cell of that width
 std::vector<Shape> frame_shapes(const Technology& tech, const Frame& frame, Coord width);
 

@@ -32,12 +32,6 @@ struct PairOrder {
     bool exact = true;     // false when the greedy search decided a row
 };
 
-struct OrderOptions {
-    int exact_limit = 12;        // devices of a type searched exactly
-    int greedy_iterations = 2000;
-    unsigned seed = 1;
-};
-
 // Width steps in gate columns between two neighbouring gates, given by the
 // placer from the rules: shared net uncontacted, shared net contacted, break.
 struct ColumnSteps {
@@ -49,5 +43,10 @@ struct ColumnSteps {
 // outside_nets: nets that also reach a gate or a port, so their diffusion is always contacted
 PairOrder order_rows(const std::vector<Finger>& n, const std::vector<Finger>& p, const ColumnSteps& steps,
                      const std::vector<std::string>& outside_nets, const OrderOptions& options = {});
+
+// the count best pairs by score, best first
+std::vector<PairOrder> order_candidates(const std::vector<Finger>& n, const std::vector<Finger>& p,
+                                        const ColumnSteps& steps, const std::vector<std::string>& outside_nets,
+                                        size_t count, const OrderOptions& options = {});
 
 }  // namespace zgs

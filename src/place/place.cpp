@@ -3,8 +3,10 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include "geom/error.hpp"
+#include "place/order.hpp"
 
 namespace zgs {
 
@@ -18,61 +20,17 @@ struct RowPlan {
     std::vector<std::vector<Finger>> islands;
 };
 
-// Chain fingers so that neighbours share a diffusion net; a finger that
-// cannot continue the chain starts a new island.
-RowPlan chain_row(std::vector<Finger> fingers)
-{
-    RowPlan plan;
-    std::vector<bool> used(fingers.size(), false);
-    for (size_t start = 0; start < fingers.size(); ++start) {
-        if (used[start])
-            continue;
-        std::vector<Finger> island{fingers[start]};
-        used[start] = true;
-        // grow at the right end, then at the left
-        for (;;) {
-            const std::string right = island.back().right, left = island.front().left;
-            bool found = false;
-            for (size_t i = 0; i < fingers.size() && !found; ++i) {
-                if (used[i])
-                    continue;
-                Finger f = fingers[i];
-                if (f.left != right && f.right == right)
-                    std::swap(f.left, f.right);
-                if (f.left == right) {
-                    island.push_back(f);
-                    used[i] = found = true;
-                }
-            }
-            for (size_t i = 0; i < fingers.size() && !found; ++i) {
-                if (used[i])
-                    continue;
-                Finger f = fingers[i];
-                if (f.right != left && f.left == left)
-                    std::swap(f.left, f.right);
-                if (f.right == left) {
-                    island.insert(island.begin(), f);
-                    used[i] = found = true;
-                }
-            }
-            if (!found)
-                break;
-        }
-        plan.islands.push_back(island);
-    }
-    return plan;
-}
-
-// a net is contacted unless it joins exactly two diffusion sides and nothing else
-std::map<std::string, int> net_uses(const Subckt& cell)
+// a net is contacted unless it joins exactly two finger sides and nothing else
+std::map<std::string, int> net_uses(const Subckt& cell, const std::vector<Finger>& fingers)
 {
     std::map<std::string, int> uses;
     for (const Port& port : cell.ports)
         uses[port.name] += 2;
-    for (const Device& d : cell.devices) {
+    for (const Device& d : cell.devices)
         uses[d.gate] += 2;
-        uses[d.drain] += 1;
-        uses[d.source] += 1;
+    for (const Finger& f : fingers) {
+        uses[f.left] += 1;
+        uses[f.right] += 1;
     }
     return uses;
 }
@@ -135,7 +93,9 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         auto& row = d.type == MosType::N ? n_fingers : p_fingers;
         row.insert(row.end(), fingers.begin(), fingers.end());
     }
-    auto uses = net_uses(cell);
+    std::vector<Finger> all_fingers = n_fingers;
+    all_fingers.insert(all_fingers.end(), p_fingers.begin(), p_fingers.end());
+    auto uses = net_uses(cell, all_fingers);
     auto contacted = [&](const std::string& net) { return uses[net] != 2; };
 
     // minimum column steps from the rules
@@ -169,53 +129,139 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         }
         return gates;
     };
-    RowPlan n_plan = chain_row(n_fingers), p_plan = chain_row(p_fingers);
-    std::vector<RowGate> ng = row_gates(n_plan, fr.n_margin), pg = row_gates(p_plan, fr.p_margin);
-
-    // columns: pair N and P gates of one net, keep unlike gates out of a shared column
-    std::map<int, std::string> n_at, p_at;
-    auto earliest = [&](std::vector<RowGate>& row, size_t i) {
-        return i == 0 ? row[0].min_gap : row[i - 1].column + row[i].min_gap;
-    };
-    auto free_column = [&](int c, const std::string& net, const std::map<int, std::string>& other) {
-        for (;;) {
-            auto it = other.find(c);
-            if (it == other.end() || it->second == net)
-                return c;
-            ++c;
+    // diffusion order from Euler trails, with the column steps of the rules
+    ColumnSteps steps;
+    Coord gate = r.nm("Gat_a");
+    steps.uncontacted = static_cast<int>(ceil_div(gate + r.nm("Gat_b"), site));
+    steps.contacted = static_cast<int>(ceil_div(gate + 2 * cnt_f + cnt, site));
+    steps.broken = static_cast<int>(ceil_div(gate + 2 * end_reach + r.nm("Act_b"), site));
+    std::vector<std::string> outside;
+    for (const Port& port : cell.ports)
+        outside.push_back(port.name);
+    for (const Device& d : cell.devices)
+        outside.push_back(d.gate);
+    std::vector<PairOrder> candidates = order_candidates(n_fingers, p_fingers, steps, outside, 8, options.order);
+    auto plan_of = [](const RowOrder& row, const std::vector<Finger>& fingers) {
+        RowPlan plan;
+        for (const auto& island : row.islands) {
+            std::vector<Finger> placed_island;
+            for (const OrderedFinger& f : island) {
+                Finger finger = fingers.at(f.index);
+                if (f.flipped)
+                    std::swap(finger.left, finger.right);
+                placed_island.push_back(finger);
+            }
+            plan.islands.push_back(placed_island);
         }
+        return plan;
     };
-    size_t i = 0, j = 0;
-    while (i < ng.size() || j < pg.size()) {
-        size_t k = pg.size();
-        if (i < ng.size())
-            for (size_t q = j; q < pg.size(); ++q)
+    // columns: pair N and P gates of one net, keep unlike gates out of a shared column
+    using Pairs = std::vector<std::pair<size_t, size_t>>;
+    auto assign = [&](const Pairs& pairs, std::vector<RowGate>& nrow, std::vector<RowGate>& prow) {
+        std::map<int, std::string> n_at, p_at;
+        auto earliest = [](const std::vector<RowGate>& row, size_t i) {
+            return i == 0 ? row[0].min_gap : row[i - 1].column + row[i].min_gap;
+        };
+        auto clash = [](int c, const std::string& net, const std::map<int, std::string>& other) {
+            auto it = other.find(c);
+            return it != other.end() && it->second != net;
+        };
+        auto put = [&](std::vector<RowGate>& row, size_t i, std::map<int, std::string>& own,
+                       const std::map<int, std::string>& other) {
+            int c = earliest(row, i);
+            while (clash(c, row[i].finger.gate, other))
+                ++c;
+            row[i].column = c;
+            own[c] = row[i].finger.gate;
+        };
+        size_t i = 0, k = 0;
+        for (const auto& [pi, pk] : pairs) {
+            for (; i < pi; ++i)
+                put(nrow, i, n_at, p_at);
+            for (; k < pk; ++k)
+                put(prow, k, p_at, n_at);
+            int c = std::max(earliest(nrow, i), earliest(prow, k));
+            const std::string& net = nrow[i].finger.gate;
+            while (clash(c, net, p_at) || clash(c, net, n_at))
+                ++c;
+            nrow[i].column = prow[k].column = c;
+            n_at[c] = p_at[c] = net;
+            ++i;
+            ++k;
+        }
+        for (; i < nrow.size(); ++i)
+            put(nrow, i, n_at, p_at);
+        for (; k < prow.size(); ++k)
+            put(prow, k, p_at, n_at);
+        int last = 0;
+        for (const auto* row : {&nrow, &prow})
+            if (!row->empty())
+                last = std::max(last, row->back().column);
+        return last;
+    };
+
+    // pairings of a row order: the longest common subsequence, the first later match, none
+    auto pairings = [](const std::vector<RowGate>& ng, const std::vector<RowGate>& pg) {
+        Pairs first_match, common;
+        for (size_t i = 0, k = 0; i < ng.size(); ++i)
+            for (size_t q = k; q < pg.size(); ++q)
                 if (pg[q].finger.gate == ng[i].finger.gate) {
-                    k = q;
+                    first_match.push_back({i, q});
+                    k = q + 1;
                     break;
                 }
-        if (i < ng.size() && k < pg.size()) {
-            for (; j < k; ++j) {
-                pg[j].column = free_column(earliest(pg, j), pg[j].finger.gate, n_at);
-                p_at[pg[j].column] = pg[j].finger.gate;
-            }
-            int c = std::max(earliest(ng, i), earliest(pg, k));
-            while (free_column(c, ng[i].finger.gate, p_at) != c || free_column(c, ng[i].finger.gate, n_at) != c)
-                ++c;
-            ng[i].column = pg[k].column = c;
-            n_at[c] = p_at[c] = ng[i].finger.gate;
-            ++i;
-            j = k + 1;
-        } else if (i < ng.size()) {
-            ng[i].column = free_column(earliest(ng, i), ng[i].finger.gate, p_at);
-            n_at[ng[i].column] = ng[i].finger.gate;
-            ++i;
-        } else {
-            pg[j].column = free_column(earliest(pg, j), pg[j].finger.gate, n_at);
-            p_at[pg[j].column] = pg[j].finger.gate;
-            ++j;
+        std::vector<std::vector<int>> table(ng.size() + 1, std::vector<int>(pg.size() + 1, 0));
+        for (size_t i = ng.size(); i-- > 0;)
+            for (size_t k = pg.size(); k-- > 0;)
+                table[i][k] = ng[i].finger.gate == pg[k].finger.gate ? table[i + 1][k + 1] + 1
+                                                                     : std::max(table[i + 1][k], table[i][k + 1]);
+        for (size_t i = 0, k = 0; i < ng.size() && k < pg.size();) {
+            if (ng[i].finger.gate == pg[k].finger.gate && table[i][k] == table[i + 1][k + 1] + 1) {
+                common.push_back({i, k});
+                ++i;
+                ++k;
+            } else if (table[i + 1][k] >= table[i][k + 1])
+                ++i;
+            else
+                ++k;
+        }
+        return std::vector<Pairs>{common, first_match, Pairs{}};
+    };
+
+    // every candidate order and pairing, narrowest first; an earlier one wins a tie
+    struct Layout {
+        int last;
+        size_t pairs;
+        std::vector<RowGate> n, p;
+    };
+    std::vector<Layout> layouts;
+    for (const PairOrder& order : candidates) {
+        std::vector<RowGate> n_order = row_gates(plan_of(order.n, n_fingers), fr.n_margin);
+        std::vector<RowGate> p_order = row_gates(plan_of(order.p, p_fingers), fr.p_margin);
+        for (const Pairs& pairs : pairings(n_order, p_order)) {
+            Layout layout{0, pairs.size(), n_order, p_order};
+            layout.last = assign(pairs, layout.n, layout.p);
+            auto same = [&](const Layout& other) {
+                auto key = [](const std::vector<RowGate>& row) {
+                    std::vector<std::tuple<int, std::string, std::string, std::string>> k;
+                    for (const RowGate& g : row)
+                        k.emplace_back(g.column, g.finger.left, g.finger.gate, g.finger.right);
+                    return k;
+                };
+                return key(other.n) == key(layout.n) && key(other.p) == key(layout.p);
+            };
+            if (std::none_of(layouts.begin(), layouts.end(), same))
+                layouts.push_back(layout);
         }
     }
+    std::stable_sort(layouts.begin(), layouts.end(), [](const Layout& a, const Layout& b) {
+        return a.last != b.last ? a.last < b.last : a.pairs > b.pairs;
+    });
+    placed.variants = static_cast<int>(layouts.size());
+    if (options.variant < 0 || options.variant >= placed.variants)
+        throw ZgsError(cell.name + ": placement variant " + std::to_string(options.variant) + " of " +
+                       std::to_string(placed.variants) + " asked for");
+    std::vector<RowGate> ng = layouts[options.variant].n, pg = layouts[options.variant].p;
 
     // cell width from the last Activ end
     Coord right = 0;

@@ -43,11 +43,20 @@ struct PlacedCell {
     std::vector<PlacedGate> gates;
     std::vector<DiffusionTerminal> terminals;
     int extra_sites = 0;
+    int variants = 1;               // distinct placements at hand, narrowest first
+};
+
+struct OrderOptions {
+    int exact_limit = 12;        // devices of a type searched exactly
+    int greedy_iterations = 2000;
+    unsigned seed = 1;
 };
 
 struct PlaceOptions {
     TemplateOptions frame;
+    OrderOptions order;
     int extra_sites = 0;            // widening after a failed route
+    int variant = 0;                // which placement, narrowest first
 };
 
 // Every failure (a finger below the contactable width, an unknown net) throws ZgsError.

@@ -21,6 +21,7 @@ bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
 struct RouteRules {
     Coord width[3], space[3];
     Coord gat_d, cnt, cnt_b, cnt_d, cnt_e, m1_c1, v1, v1_b, v1_c, v1_c1, m2_c, m2_c1;
+    Coord m1_wide_width, m1_wide_space;
 
     explicit RouteRules(const RuleTable& r)
     {
@@ -43,53 +44,93 @@ struct RouteRules {
         m2_c = r.nm("Mn_c");
         // the kit's files hold no Mn_c1; Vn_c1 carries the same Metal2 endcap of a via
         m2_c1 = r.nm("Vn_c1");
+        m1_wide_width = r.nm("M1_e_w");
+        m1_wide_space = std::max(space[M1], r.nm("M1_e"));
     }
 
-    Coord level_space(Layer layer) const
+    // as required_space of the grid, from the values held here
+    Coord between(Layer layer, const Rect& a, const Rect& b) const
     {
         if (layer == Layer::GatPoly)
             return space[POLY];
-        if (layer == Layer::Metal1)
-            return space[M1];
-        return space[M2];
+        if (layer == Layer::Metal2)
+            return space[M2];
+        bool wide = std::min(a.width(), a.height()) > m1_wide_width || std::min(b.width(), b.height()) > m1_wide_width;
+        return wide ? m1_wide_space : space[M1];
     }
 };
 
-// shapes of every net drawn so far; new shapes are legal against them by construction
+// Shapes of every net drawn so far; new shapes are legal against them by
+// construction. Shapes are binned along x with a halo wider than any spacing.
 struct World {
+    static constexpr Coord kBin = 960;
+    static constexpr Coord kHalo = 400;
+
     const RouteRules& rules;
     std::vector<Shape> shapes;
+    std::vector<std::vector<size_t>> bins;
+    mutable std::vector<unsigned> seen;
+    mutable unsigned stamp = 0;
+
+    World(const RouteRules& r, const std::vector<Shape>& fixed) : rules(r)
+    {
+        for (const Shape& s : fixed)
+            add(s);
+    }
+
+    static long bin_of(Coord x) { return x < 0 ? 0 : x / kBin; }
+
+    void add(const Shape& s)
+    {
+        shapes.push_back(s);
+        seen.push_back(0);
+        if (s.layer == Layer::NWell || s.layer == Layer::pSD || s.layer == Layer::Boundary)
+            return;
+        long last = bin_of(s.rect.x1 + kHalo);
+        if (static_cast<long>(bins.size()) <= last)
+            bins.resize(last + 1);
+        for (long b = bin_of(s.rect.x0 - kHalo); b <= last; ++b)
+            bins[b].push_back(shapes.size() - 1);
+    }
 
     bool legal(const Shape& c, const std::string& net) const
     {
-        for (const Shape& e : shapes) {
-            if (c.layer == e.layer) {
-                switch (c.layer) {
-                case Layer::GatPoly:
-                case Layer::Metal1:
-                case Layer::Metal2:
-                    if (e.net != net && closer_than(c.rect, e.rect, rules.level_space(c.layer)))
-                        return false;
-                    break;
-                case Layer::Cont:
-                    if (!(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.cnt_b))
-                        return false;
-                    break;
-                case Layer::Via1:
-                    if (!(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.v1_b))
-                        return false;
-                    break;
-                default:
-                    break;
-                }
-            } else if (e.layer == Layer::Activ) {
-                if (c.layer == Layer::GatPoly && closer_than(c.rect, e.rect, rules.gat_d))
-                    return false;
-                if (c.layer == Layer::Cont && closer_than(c.rect, e.rect, rules.cnt_e))
+        ++stamp;
+        long last = std::min<long>(bin_of(c.rect.x1), static_cast<long>(bins.size()) - 1);
+        for (long b = bin_of(c.rect.x0); b <= last; ++b)
+            for (size_t i : bins[b]) {
+                if (seen[i] == stamp)
+                    continue;
+                seen[i] = stamp;
+                if (conflicts(c, shapes[i], net))
                     return false;
             }
-        }
         return true;
+    }
+
+    bool conflicts(const Shape& c, const Shape& e, const std::string& net) const
+    {
+        if (c.layer == e.layer) {
+            switch (c.layer) {
+            case Layer::GatPoly:
+            case Layer::Metal1:
+            case Layer::Metal2:
+                return e.net != net && closer_than(c.rect, e.rect, rules.between(c.layer, c.rect, e.rect));
+            case Layer::Cont:
+                return !(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.cnt_b);
+            case Layer::Via1:
+                return !(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.v1_b);
+            default:
+                return false;
+            }
+        }
+        if (e.layer == Layer::Activ) {
+            if (c.layer == Layer::GatPoly && closer_than(c.rect, e.rect, rules.gat_d))
+                return true;
+            if (c.layer == Layer::Cont && closer_than(c.rect, e.rect, rules.cnt_e))
+                return true;
+        }
+        return false;
     }
 };
 
@@ -158,11 +199,11 @@ struct Heuristic : boost::astar_heuristic<Graph, Coord> {
     const std::vector<std::pair<Coord, Coord>>* goals;
     Coord operator()(Vertex v) const
     {
-        if (v >= lattice->size())
+        if (v >= 2 * lattice->size())
             return 0;
         Coord best = std::numeric_limits<Coord>::max();
         for (const auto& g : *goals)
-            best = std::min(best, std::abs(g.first - lattice->x(v)) + std::abs(g.second - lattice->y(v)));
+            best = std::min(best, std::abs(g.first - lattice->x(v / 2)) + std::abs(g.second - lattice->y(v / 2)));
         return best;
     }
 };
@@ -176,45 +217,102 @@ public:
     {
     }
 
-    // cheapest path from the tree to any goal; false when none exists
+    // Cheapest path from the tree to any goal; false when none exists. Each
+    // node is held twice, moving along x or along y, so that a bend costs.
     bool connect(std::vector<char>& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
     {
+        // the world does not yet hold the path's own cuts, so two of them may crowd each other
+        for (int attempt = 0; attempt < 8; ++attempt) {
+            if (!search(tree, goals, path))
+                return false;
+            size_t crowded = crowded_via(path);
+            if (crowded == 0)
+                return true;
+            edge_state_[path[crowded] * 6 + direction(path[crowded], path[crowded + 1])] = 0;
+            edge_state_[path[crowded + 1] * 6 + direction(path[crowded + 1], path[crowded])] = 0;
+        }
+        return false;
+    }
+
+private:
+    // index k of a via step path[k] -> path[k + 1] whose cut is too close to an earlier cut of the path, or 0
+    size_t crowded_via(const std::vector<size_t>& path) const
+    {
+        std::vector<Shape> cuts;
+        for (size_t k = 0; k + 1 < path.size(); ++k) {
+            if (lattice_.level(path[k]) == lattice_.level(path[k + 1]))
+                continue;
+            for (const Shape& s : edge_shapes(path[k], path[k + 1])) {
+                if (s.layer != Layer::Cont && s.layer != Layer::Via1)
+                    continue;
+                Coord space = s.layer == Layer::Cont ? rules_.cnt_b : rules_.v1_b;
+                for (const Shape& c : cuts)
+                    if (c.layer == s.layer && closer_than(c.rect, s.rect, space))
+                        return k;
+                cuts.push_back(s);
+            }
+        }
+        return 0;
+    }
+
+    int direction(size_t from, size_t to) const
+    {
+        for (int d = 0; d < 6; ++d) {
+            size_t u;
+            if (neighbour(from, d, u) && u == to)
+                return d;
+        }
+        throw ZgsError("route: path steps between nodes that are not neighbours");
+    }
+
+public:
+    bool search(std::vector<char>& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
+    {
         size_t n = lattice_.size();
-        Graph g(n + 1);
+        size_t source = 2 * n;
+        Graph g(2 * n + 1);
         for (size_t v = 0; v < n; ++v)
             for (int d = 0; d < 6; ++d) {
                 size_t u;
                 Coord cost;
-                if (step(v, d, u, cost))
-                    boost::add_edge(v, u, cost, g);
+                if (!step(v, d, u, cost))
+                    continue;
+                for (int from = 0; from < 2; ++from) {
+                    int to = d < 2 ? 0 : d < 4 ? 1 : from;
+                    Coord bend = d < 4 && from != to ? options_.bend_cost : 0;
+                    boost::add_edge(2 * v + from, 2 * u + to, cost + bend, g);
+                }
             }
         for (size_t v = 0; v < n; ++v)
-            if (tree[v])
-                boost::add_edge(n, v, 0, g);
+            if (tree[v]) {
+                boost::add_edge(source, 2 * v, 0, g);
+                boost::add_edge(source, 2 * v + 1, 0, g);
+            }
 
-        std::vector<char> goal(n + 1, 0);
+        std::vector<char> goal(2 * n + 1, 0);
         std::vector<std::pair<Coord, Coord>> points;
         for (size_t v : goals) {
-            goal[v] = 1;
+            goal[2 * v] = goal[2 * v + 1] = 1;
             points.push_back({lattice_.x(v), lattice_.y(v)});
         }
-        std::vector<Vertex> pred(n + 1);
-        std::vector<Coord> dist(n + 1), rank(n + 1);
+        std::vector<Vertex> pred(2 * n + 1);
+        std::vector<Coord> dist(2 * n + 1), rank(2 * n + 1);
         GoalVisitor visitor;
         visitor.goal = &goal;
         Heuristic heuristic;
         heuristic.lattice = &lattice_;
         heuristic.goals = &points;
         try {
-            boost::astar_search(g, n, heuristic,
+            boost::astar_search(g, source, heuristic,
                                 boost::visitor(visitor)
                                     .predecessor_map(boost::make_iterator_property_map(pred.begin(), boost::get(boost::vertex_index, g)))
                                     .distance_map(boost::make_iterator_property_map(dist.begin(), boost::get(boost::vertex_index, g)))
                                     .rank_map(boost::make_iterator_property_map(rank.begin(), boost::get(boost::vertex_index, g))));
         } catch (const Found& found) {
             path.clear();
-            for (size_t v = found.vertex; v != n; v = pred[v]) {
-                path.push_back(v);
+            for (size_t v = found.vertex; v != source; v = pred[v]) {
+                if (path.empty() || path.back() != v / 2)
+                    path.push_back(v / 2);
                 if (pred[v] == v)
                     return false;
             }
@@ -229,11 +327,25 @@ public:
     {
         for (size_t k = 0; k + 1 < path.size(); ++k) {
             for (const Shape& s : edge_shapes(path[k], path[k + 1]))
-                world_.shapes.push_back(s);
+                world_.add(s);
         }
         if (path.size() == 1)
-            world_.shapes.push_back(segment(lattice_.level(path[0]), lattice_.x(path[0]), lattice_.y(path[0]),
+            world_.add(segment(lattice_.level(path[0]), lattice_.x(path[0]), lattice_.y(path[0]),
                                             lattice_.x(path[0]), lattice_.y(path[0]), rules_, net_));
+        // the new cuts bind this net's later vias too
+        std::vector<Rect> cuts;
+        for (size_t k = 0; k + 1 < path.size(); ++k)
+            if (lattice_.level(path[k]) != lattice_.level(path[k + 1]))
+                for (const Shape& s : edge_shapes(path[k], path[k + 1]))
+                    if (s.layer == Layer::Cont || s.layer == Layer::Via1)
+                        cuts.push_back(s.rect);
+        Coord reach = std::max(rules_.cnt_b + rules_.cnt, rules_.v1_b + rules_.v1);
+        for (size_t v = 0; v < lattice_.size() && !cuts.empty(); ++v)
+            for (const Rect& cut : cuts)
+                if (closer_than(cut, centred(lattice_.x(v), lattice_.y(v), 0, 0), reach)) {
+                    edge_state_[v * 6 + 4] = edge_state_[v * 6 + 5] = -1;
+                    break;
+                }
     }
 
 private:
@@ -401,7 +513,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
     RouteResult result;
     std::vector<Coord> history(lattice.size(), 0);
     for (int round = 0; round < options.rounds; ++round) {
-        World world{rules, placed.shapes};
+        World world(rules, placed.shapes);
         std::vector<std::string> failed;
         std::map<std::string, std::vector<size_t>> taken;
         std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
@@ -439,7 +551,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                     router.commit(path);
                     taken[net].insert(taken[net].end(), path.begin(), path.end());
                     size_t v = path.back();
-                    world.shapes.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
+                    world.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
                     access[net].push_back({lattice.x(v), lattice.y(v)});
                 }
             }

@@ -13,6 +13,7 @@ namespace zgs {
 struct RouteOptions {
     Coord cont_cost = 600;     // GatPoly to Metal1, in nm of Metal1
     Coord via_cost = 900;      // Metal1 to Metal2
+    Coord bend_cost = 300;     // per change between x and y
     int metal2_factor = 2;
     int poly_factor = 3;
     int rounds = 6;            // rip-up and reroute

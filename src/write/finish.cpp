@@ -5,6 +5,7 @@
 
 #include "geom/error.hpp"
 #include "geom/merge.hpp"
+#include "grid/grid.hpp"
 
 namespace zgs {
 
@@ -43,9 +44,6 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
     auto area_of = [&](Layer layer) {
         return layer == Layer::GatPoly ? r.area_nm2("Gat_e") : layer == Layer::Metal1 ? r.area_nm2("M1_d") : r.area_nm2("Mn_d");
     };
-    auto width_of = [&](Layer layer) {
-        return layer == Layer::GatPoly ? r.nm("Gat_a") : layer == Layer::Metal1 ? r.nm("M1_a") : r.nm("Mn_a");
-    };
 
     std::map<std::pair<Layer, std::string>, std::vector<Rect>> merged;
     for (auto& [key, rects] : groups)
@@ -62,18 +60,18 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
             if (have >= need_area)
                 continue;
             Rect b = bounds(piece);
-            bool vertical = b.height() >= b.width();
-            Coord side = vertical ? std::max(b.width(), width_of(layer)) : std::max(b.height(), width_of(layer));
-            Coord grow = r.on_grid((need_area - have + side - 1) / side);
-            std::vector<Rect> options;
-            if (vertical)
-                options = {{b.x0, b.y1, b.x0 + side, b.y1 + grow},
-                           {b.x0, b.y0 - grow, b.x0 + side, b.y0},
-                           {b.x0, b.y0 - grow / 2 - 5, b.x0 + side, b.y1 + grow / 2 + 5}};
-            else
-                options = {{b.x1, b.y0, b.x1 + grow, b.y0 + side},
-                           {b.x0 - grow, b.y0, b.x0, b.y0 + side},
-                           {b.x0 - grow / 2 - 5, b.y0, b.x1 + grow / 2 + 5, b.y0 + side}};
+            // grow along the long side first, then across
+            Coord grow_y = r.on_grid((need_area - have + b.width() - 1) / b.width());
+            Coord grow_x = r.on_grid((need_area - have + b.height() - 1) / b.height());
+            std::vector<Rect> along_y = {{b.x0, b.y1, b.x1, b.y1 + grow_y},
+                                         {b.x0, b.y0 - grow_y, b.x1, b.y0},
+                                         {b.x0, b.y0 - grow_y / 2 - 5, b.x1, b.y1 + grow_y / 2 + 5}};
+            std::vector<Rect> along_x = {{b.x1, b.y0, b.x1 + grow_x, b.y1},
+                                         {b.x0 - grow_x, b.y0, b.x0, b.y1},
+                                         {b.x0 - grow_x / 2 - 5, b.y0, b.x1 + grow_x / 2 + 5, b.y1}};
+            std::vector<Rect> options = b.height() >= b.width() ? along_y : along_x;
+            const auto& across = b.height() >= b.width() ? along_x : along_y;
+            options.insert(options.end(), across.begin(), across.end());
             bool done = false;
             for (const Rect& o : options) {
                 bool clear = true;
@@ -81,7 +79,7 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
                     if (other.first != layer || other.second == key.second)
                         continue;
                     for (const Rect& e : other_rects)
-                        if (closer_than(o, e, space))
+                        if (closer_than(o, e, required_space(r, layer, o, e)))
                             clear = false;
                 }
                 if (layer == Layer::GatPoly)
@@ -96,7 +94,8 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
             }
             if (!done)
                 throw ZgsError(std::string("no room to grow a ") + layer_name(layer) + " piece of net " + key.second +
-                               " to the minimum area");
+                               " at (" + std::to_string(b.x0) + ", " + std::to_string(b.y0) + ")-(" +
+                               std::to_string(b.x1) + ", " + std::to_string(b.y1) + ") nm to the minimum area");
         }
         if (!added.empty()) {
             rects.insert(rects.end(), added.begin(), added.end());

@@ -9,7 +9,7 @@
 #include "geom/error.hpp"
 #include "grid/grid.hpp"
 #include "place/place.hpp"
-#include "route/route.hpp"
+#include "route/synth.hpp"
 #include "rules/rules.hpp"
 #include "write/finish.hpp"
 
@@ -22,10 +22,9 @@ zgs::CellLayout build(const std::string& cdl, const std::string& name, const zgs
 {
     auto subckts = zgs::read_cdl(source(cdl));
     const auto& cell = zgs::find_subckt(subckts, name);
-    auto placed = zgs::place_cell(cell, tech, {});
-    auto routed = zgs::route_cell(placed, cell, tech, {});
-    BOOST_REQUIRE(routed.complete);
-    return zgs::finish_cell(placed, routed, cell, tech);
+    auto synthesis = zgs::place_and_route(cell, tech, {}, {});
+    BOOST_REQUIRE(synthesis.routed.complete);
+    return synthesis.layout;
 }
 
 }  // namespace
