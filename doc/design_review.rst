@@ -162,9 +162,11 @@ Findings
        spacing moves the wires, and positions next to the rails are blocked by the rail spacing.
        Only pin access points follow the LEF tracks.
      - planted fault ``drops_metal1_spacing`` (drc), and the rule-change unit test
-     - In this landing. The inner grid is derived from the rules, the planted fault
-       ``drops_metal1_spacing`` is caught by drc, and the rule-change test moves the wires of
-       ``zgs_ckdrv_4`` with a wider ``M1_b`` (see the point on rule precedence below).
+     - In this landing for Metal1. The horizontal Metal1 tracks follow ``M1_a + M1_b``, the
+       planted fault ``drops_metal1_spacing`` is caught by drc, and the rule-change test moves the
+       wires of ``zgs_ckdrv_4`` with a wider ``M1_b`` (see the point on rule precedence below).
+       Metal2 runs on the same lattice as Metal1 and keeps ``Mn_b`` by its spacing check, not on
+       a grid of its own pitch.
    * - R13
      - low
      - The kit's rule files contain ``"LBE_h": "No value"``, so a reader that parses every value
