@@ -10,9 +10,10 @@ the evidence that the project itself holds, and it is updated as the parts of th
 State of this landing
 ---------------------
 
-The project signs off the two simplest central cells, the keeper output inverter
-``zgs_kpinv_1`` and the CK/CKB driver ``zgs_ckdrv_4``, through drc, abutment, lvs, pex, lef,
-original and logic. The placer and router are complete: zgs builds all eleven core cells from
+The two simplest central cells, the keeper output inverter ``zgs_kpinv_1`` and the CK/CKB
+driver ``zgs_ckdrv_4``, pass signoff's drc, abutment, lvs, pex, lef, original and logic checks.
+Their Liberty and arc checks wait for the characteriser, so the verdict is still OPEN.
+The placer and router are complete: zgs builds all eleven core cells from
 their schematics, and the router completion script routes all of them. The other findings are
 carried by later parts of the plan, and every item that is not built yet is also a row of
 ``signoff/pending``, which CI prints on every landing.

@@ -8,6 +8,8 @@
 
 namespace zgs {
 
+inline bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
+
 struct Shape {
     Layer layer;
     Rect rect;

@@ -52,7 +52,6 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
 
     // inner Metal1 tracks clear of both rails, which are wide lines
     f.m1_pitch = r.nm("M1_a") + r.nm("M1_b");
-    f.m2_pitch = r.nm("Mn_a") + r.nm("Mn_b");
     Coord half = r.nm("M1_a") / 2;
     Coord rail_space = 2 * f.rail_half > r.nm("M1_e_w") ? std::max(r.nm("M1_b"), r.nm("M1_e")) : r.nm("M1_b");
     Coord first = r.on_grid(f.rail_half + rail_space + half);
@@ -62,19 +61,20 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
     return f;
 }
 
-Coord required_space(const RuleTable& r, Layer layer, const Rect& a, const Rect& b)
+Spacing::Spacing(const RuleTable& r)
+    : poly(r.nm("Gat_b")), metal1(r.nm("M1_b")), metal2(r.nm("Mn_b")), wide_width(r.nm("M1_e_w")),
+      wide_metal1(std::max(r.nm("M1_b"), r.nm("M1_e")))
 {
-    switch (layer) {
-    case Layer::GatPoly:
-        return r.nm("Gat_b");
-    case Layer::Metal1: {
-        Coord wide = r.nm("M1_e_w");
-        bool a_wide = std::min(a.width(), a.height()) > wide, b_wide = std::min(b.width(), b.height()) > wide;
-        return a_wide || b_wide ? std::max(r.nm("M1_b"), r.nm("M1_e")) : r.nm("M1_b");
-    }
-    default:
-        return r.nm("Mn_b");
-    }
+}
+
+Coord Spacing::between(Layer layer, const Rect& a, const Rect& b) const
+{
+    if (layer == Layer::GatPoly)
+        return poly;
+    if (layer == Layer::Metal2)
+        return metal2;
+    bool wide = std::min(a.width(), a.height()) > wide_width || std::min(b.width(), b.height()) > wide_width;
+    return wide ? wide_metal1 : metal1;
 }
 
 std::vector<Shape> frame_shapes(const Technology& tech, const Frame& f, Coord width)

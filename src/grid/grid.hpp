@@ -29,7 +29,7 @@ struct Frame {
     Coord n_margin = 0, p_margin = 0;   // Activ to the cell edge
     Coord poly_window_lo = 0, poly_window_hi = 0;  // gate contact centres
     Coord contactable = 0;              // narrowest finger with a contact
-    Coord m1_pitch = 0, m2_pitch = 0;   // inner routing pitches
+    Coord m1_pitch = 0;                 // inner Metal1 pitch
     std::vector<Coord> m1_tracks;       // inner horizontal Metal1 tracks
     Coord column_x(int k) const { return site / 2 + site * k; }
 };
@@ -39,7 +39,12 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options);
 // Least space between shapes of two nets on a routing layer. Next to a Metal1
 // line wider than M1_e_w the deck wants M1_e; the parallel run that it also
 // asks for is not weighed, which errs on the safe side.
-Coord required_space(const RuleTable& rules, Layer layer, const Rect& a, const Rect& b);
+struct Spacing {
+    Coord poly = 0, metal1 = 0, metal2 = 0, wide_width = 0, wide_metal1 = 0;
+
+    explicit Spacing(const RuleTable& rules);
+    Coord between(Layer layer, const Rect& a, const Rect& b) const;
+};
 
 // taps, rails, wells and implants of a cell of that width
 std::vector<Shape> frame_shapes(const Technology& tech, const Frame& frame, Coord width);

@@ -699,6 +699,26 @@ RowOrder to_row_order(const Row& row, const Sequence& sequence)
 
 }  // namespace
 
+std::set<std::string> uncontacted_nets(const std::vector<Finger>& n, const std::vector<Finger>& p,
+                                       const std::vector<std::string>& outside_nets)
+{
+    std::map<std::string, int> sides;
+    for (const auto* row : {&n, &p})
+        for (const Finger& f : *row) {
+            ++sides[f.left];
+            ++sides[f.right];
+        }
+    std::set<std::string> outside(outside_nets.begin(), outside_nets.end());
+    for (const auto* row : {&n, &p})
+        for (const Finger& f : *row)
+            outside.insert(f.gate);
+    std::set<std::string> bare;
+    for (const auto& [net, count] : sides)
+        if (count == 2 && !outside.count(net))
+            bare.insert(net);
+    return bare;
+}
+
 PairOrder order_rows(const std::vector<Finger>& n, const std::vector<Finger>& p, const ColumnSteps& steps,
                      const std::vector<std::string>& outside_nets, const OrderOptions& options)
 {
@@ -734,19 +754,10 @@ std::vector<PairOrder> order_candidates(const std::vector<Finger>& n, const std:
         id = next_id++;
 
     // diffusion joining exactly two sides and nothing else needs no contact
-    std::vector<int> sides(ids.size(), 0);
-    std::vector<bool> contacted(ids.size(), false);
-    for (const auto* row : {&n, &p})
-        for (const Finger& f : *row) {
-            ++sides[ids[f.left]];
-            ++sides[ids[f.right]];
-            contacted[ids[f.gate]] = true;
-        }
-    for (const std::string& net : outside_nets)
-        contacted[ids[net]] = true;
-    for (size_t net = 0; net < ids.size(); ++net)
-        if (sides[net] != 2)
-            contacted[net] = true;
+    std::set<std::string> bare = uncontacted_nets(n, p, outside_nets);
+    std::vector<bool> contacted(ids.size(), true);
+    for (const auto& [net, id] : ids)
+        contacted[id] = bare.count(net) == 0;
 
     Row rows[2] = {build_row(n, ids, contacted, steps), build_row(p, ids, contacted, steps)};
     PairOrder result;

@@ -1,6 +1,8 @@
 // Diffusion ordering: Euler trails through the N and P diffusion graphs.
 #pragma once
 
+#include <set>
+#include <string>
 #include <vector>
 
 #include "place/place.hpp"
@@ -39,6 +41,11 @@ struct ColumnSteps {
     int contacted = 2;
     int broken = 3;
 };
+
+// Nets whose diffusion needs no contact: exactly two finger sides and no gate
+// or port (outside_nets) among both rows.
+std::set<std::string> uncontacted_nets(const std::vector<Finger>& n, const std::vector<Finger>& p,
+                                       const std::vector<std::string>& outside_nets);
 
 // outside_nets: nets that also reach a gate or a port, so their diffusion is always contacted
 PairOrder order_rows(const std::vector<Finger>& n, const std::vector<Finger>& p, const ColumnSteps& steps,

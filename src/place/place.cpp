@@ -12,33 +12,15 @@ namespace zgs {
 
 namespace {
 
-bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
-
 Coord ceil_div(Coord a, Coord b) { return (a + b - 1) / b; }
 
 struct RowPlan {
     std::vector<std::vector<Finger>> islands;
 };
 
-// a net is contacted unless it joins exactly two finger sides and nothing else
-std::map<std::string, int> net_uses(const Subckt& cell, const std::vector<Finger>& fingers)
-{
-    std::map<std::string, int> uses;
-    for (const Port& port : cell.ports)
-        uses[port.name] += 2;
-    for (const Device& d : cell.devices)
-        uses[d.gate] += 2;
-    for (const Finger& f : fingers) {
-        uses[f.left] += 1;
-        uses[f.right] += 1;
-    }
-    return uses;
-}
-
 struct RowGate {
     Finger finger;
     int min_gap = 0;      // columns after the previous gate, or first column
-    bool contact_before = true;
     bool island_start = true;
     int column = -1;
 };
@@ -93,10 +75,13 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         auto& row = d.type == MosType::N ? n_fingers : p_fingers;
         row.insert(row.end(), fingers.begin(), fingers.end());
     }
-    std::vector<Finger> all_fingers = n_fingers;
-    all_fingers.insert(all_fingers.end(), p_fingers.begin(), p_fingers.end());
-    auto uses = net_uses(cell, all_fingers);
-    auto contacted = [&](const std::string& net) { return uses[net] != 2; };
+    std::vector<std::string> outside;
+    for (const Port& port : cell.ports)
+        outside.push_back(port.name);
+    for (const Device& d : cell.devices)
+        outside.push_back(d.gate);
+    std::set<std::string> bare = uncontacted_nets(n_fingers, p_fingers, outside);
+    auto contacted = [&](const std::string& net) { return bare.count(net) == 0; };
 
     // minimum column steps from the rules
     Coord cnt = r.nm("Cnt_a"), cnt_f = r.nm("Cnt_f"), cnt_c = r.nm("Cnt_c");
@@ -122,7 +107,6 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
                     bool c = contacted(g.finger.left);
                     Coord dx = c ? prev + 2 * cnt_f + cnt + half : prev + r.nm("Gat_b") + half;
                     g.min_gap = static_cast<int>(ceil_div(dx, site));
-                    g.contact_before = c;
                 }
                 gates.push_back(g);
             }
@@ -135,11 +119,6 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
     steps.uncontacted = static_cast<int>(ceil_div(gate + r.nm("Gat_b"), site));
     steps.contacted = static_cast<int>(ceil_div(gate + 2 * cnt_f + cnt, site));
     steps.broken = static_cast<int>(ceil_div(gate + 2 * end_reach + r.nm("Act_b"), site));
-    std::vector<std::string> outside;
-    for (const Port& port : cell.ports)
-        outside.push_back(port.name);
-    for (const Device& d : cell.devices)
-        outside.push_back(d.gate);
     std::vector<PairOrder> candidates = order_candidates(n_fingers, p_fingers, steps, outside, 8, options.order);
     auto plan_of = [](const RowOrder& row, const std::vector<Finger>& fingers) {
         RowPlan plan;

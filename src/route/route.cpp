@@ -8,6 +8,7 @@
 #include <boost/graph/astar_search.hpp>
 
 #include "geom/error.hpp"
+#include "grid/grid.hpp"
 
 namespace zgs {
 
@@ -16,21 +17,16 @@ namespace {
 enum Level { POLY = 0, M1 = 1, M2 = 2 };
 const Layer kLevelLayer[3] = {Layer::GatPoly, Layer::Metal1, Layer::Metal2};
 
-bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
-
 struct RouteRules {
-    Coord width[3], space[3];
+    Coord width[3];
     Coord gat_d, cnt, cnt_b, cnt_d, cnt_e, m1_c1, v1, v1_b, v1_c, v1_c1, m2_c, m2_c1;
-    Coord m1_wide_width, m1_wide_space;
+    Spacing spacing;
 
-    explicit RouteRules(const RuleTable& r)
+    explicit RouteRules(const RuleTable& r) : spacing(r)
     {
         width[POLY] = r.nm("Gat_a");
         width[M1] = r.nm("M1_a");
         width[M2] = r.nm("Mn_a");
-        space[POLY] = r.nm("Gat_b");
-        space[M1] = r.nm("M1_b");
-        space[M2] = r.nm("Mn_b");
         gat_d = r.nm("Gat_d");
         cnt = r.nm("Cnt_a");
         cnt_b = r.nm("Cnt_b");
@@ -44,19 +40,6 @@ struct RouteRules {
         m2_c = r.nm("Mn_c");
         // the kit's files hold no Mn_c1; Vn_c1 carries the same Metal2 endcap of a via
         m2_c1 = r.nm("Vn_c1");
-        m1_wide_width = r.nm("M1_e_w");
-        m1_wide_space = std::max(space[M1], r.nm("M1_e"));
-    }
-
-    // as required_space of the grid, from the values held here
-    Coord between(Layer layer, const Rect& a, const Rect& b) const
-    {
-        if (layer == Layer::GatPoly)
-            return space[POLY];
-        if (layer == Layer::Metal2)
-            return space[M2];
-        bool wide = std::min(a.width(), a.height()) > m1_wide_width || std::min(b.width(), b.height()) > m1_wide_width;
-        return wide ? m1_wide_space : space[M1];
     }
 };
 
@@ -115,7 +98,7 @@ struct World {
             case Layer::GatPoly:
             case Layer::Metal1:
             case Layer::Metal2:
-                return e.net != net && closer_than(c.rect, e.rect, rules.between(c.layer, c.rect, e.rect));
+                return e.net != net && closer_than(c.rect, e.rect, rules.spacing.between(c.layer, c.rect, e.rect));
             case Layer::Cont:
                 return !(c.rect == e.rect && e.net == net) && closer_than(c.rect, e.rect, rules.cnt_b);
             case Layer::Via1:
@@ -146,7 +129,6 @@ struct Lattice {
     Coord x(size_t v) const { return xs[xi(v)]; }
     Coord y(size_t v) const { return ys[yi(v)]; }
     size_t find_x(Coord x) const { return std::lower_bound(xs.begin(), xs.end(), x) - xs.begin(); }
-    size_t find_y(Coord y) const { return std::lower_bound(ys.begin(), ys.end(), y) - ys.begin(); }
 };
 
 std::vector<Shape> via_shapes(int lower, Coord x, Coord y, const RouteRules& r, const std::string& net)

@@ -11,8 +11,6 @@ namespace zgs {
 
 namespace {
 
-bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
-
 bool conducting(Layer layer) { return layer == Layer::GatPoly || layer == Layer::Metal1 || layer == Layer::Metal2; }
 
 }  // namespace
@@ -38,8 +36,9 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
         if (!conducting(key.first) && key.first != Layer::Cont && key.first != Layer::Via1)
             plain[key.first].insert(plain[key.first].end(), rects.begin(), rects.end());
 
+    Spacing spacing(r);
     auto space_of = [&](Layer layer) {
-        return layer == Layer::GatPoly ? r.nm("Gat_b") : layer == Layer::Metal1 ? r.nm("M1_b") : r.nm("Mn_b");
+        return layer == Layer::GatPoly ? spacing.poly : layer == Layer::Metal1 ? spacing.metal1 : spacing.metal2;
     };
     auto area_of = [&](Layer layer) {
         return layer == Layer::GatPoly ? r.area_nm2("Gat_e") : layer == Layer::Metal1 ? r.area_nm2("M1_d") : r.area_nm2("Mn_d");
@@ -79,7 +78,7 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
                     if (other.first != layer || other.second == key.second)
                         continue;
                     for (const Rect& e : other_rects)
-                        if (closer_than(o, e, required_space(r, layer, o, e)))
+                        if (closer_than(o, e, spacing.between(layer, o, e)))
                             clear = false;
                 }
                 if (layer == Layer::GatPoly)

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import run_schematic  # noqa: E402
+import run_study  # noqa: E402
 import skew  # noqa: E402
 
 VDD = 1.2
@@ -279,13 +279,17 @@ def estimate_delays():
 
 
 @pytest.fixture(scope="module")
-def schematic_tt(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ckdrv_skew_tt")
-    corner = run_schematic.corners()["typ_1p20V_25C"]
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run_schematic.build(ROOT / "benches" / "ckdrv_skew.sp", corner, folder, pdk_root)
-    run_schematic.simulate(folder, pdk_root)
-    return skew.read_waveforms(folder / skew.WAVE_FILE), corner["vdd"]
+def schematic_tt():
+    """The skew bench on the schematic at tt, run by signoff sim; its run folder holds the waveforms."""
+    corner = "typ_1p20V_25C"
+    done = subprocess.run(["signoff", "sim", "signoff/zgs.toml", "ckdrv_skew", "--schematic", "--corner", corner],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = re.search(r"runs in (\S+)", done.stdout + done.stderr)
+    assert found, done.stdout
+    waves = ROOT / found.group(1) / "ckdrv_skew" / corner / skew.WAVE_FILE
+    vdd = run_study.corners()[corner]["vdd"]
+    return skew.read_waveforms(waves), vdd
 
 
 def test_hand_estimate_within_band_of_schematic(schematic_tt):
@@ -306,18 +310,21 @@ def test_ckb_falls_after_clk_rises(schematic_tt):
     assert skew.measure(data, vdd)["ckb_fall_ps"] > 0
 
 
-# schematic runner
-
-def test_runner_turns_only_m_cards_into_x_cards():
-    text = run_schematic.schematic(".SUBCKT c A Y VDD VSS\n*.PININFO A:I Y:O\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
-    assert text.split("\n")[1:4] == ["*.PININFO A:I Y:O", "XMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u", ".ENDS"]
-
+# study runner
 
 def test_runner_fails_on_ngspice_error(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("broken\nXdut CLK CK CKB VDD VSS no_such_cell\n.control\ntran 1p 10p\n.endc\n.end\n")
-    corner = run_schematic.corners()["typ_1p20V_25C"]
+    corner = run_study.corners()["typ_1p20V_25C"]
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run_schematic.build(deck, corner, tmp_path / "run", pdk_root)
-    with pytest.raises(run_schematic.RunError, match="ngspice failed"):
-        run_schematic.simulate(tmp_path / "run", pdk_root)
+    run_study.build(deck, corner, tmp_path / "run", pdk_root)
+    with pytest.raises(run_study.RunError, match="ngspice failed"):
+        run_study.simulate(tmp_path / "run", pdk_root)
+
+
+def test_runner_refuses_a_foreign_folder(tmp_path):
+    (tmp_path / "notes.txt").write_text("kept\n")
+    corner = run_study.corners()["typ_1p20V_25C"]
+    with pytest.raises(run_study.RunError, match="no earlier run folder"):
+        run_study.build(ROOT / "benches" / "ckdrv_size.sp", corner, tmp_path, Path("/opt/pdk"))
+    assert (tmp_path / "notes.txt").read_text() == "kept\n"

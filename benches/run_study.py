@@ -1,4 +1,8 @@
-"""Runs one of our bench decks on the schematic netlists of its cells at one corner, as signoff runs it on the extracted ones."""
+"""Runs a self-contained study deck (one that holds its own devices, such as a sizing sweep) with the kit's models at one corner.
+
+Decks that instantiate our cells go through `signoff sim`, which supplies the cells' netlists; signoff
+refuses a deck that instantiates none of them, so this runner serves those alone.
+"""
 
 import argparse
 import os
@@ -29,37 +33,13 @@ def corners(limits=LIMITS):
         raise RunError(f"{limits}: no readable [[corner]] table ({error})") from None
 
 
-def schematic(cdl_text):
-    """The CDL with its M cards as X cards, since ngspice reads the kit's MOS models as subcircuits."""
-    lines = []
-    for line in cdl_text.splitlines():
-        if re.match(r"(?i)m\w*\s", line):
-            line = "X" + line
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def instantiated_cells(deck_text, cells_folder):
-    names = []
-    for line in deck_text.splitlines():
-        words = re.split(r"\s+", line.split("$")[0].strip())
-        if words[0][:1].lower() == "x" and len(words) > 1:
-            model = next((word for word in reversed(words) if "=" not in word), "")
-            if (cells_folder / f"{model}.cdl").is_file() and model not in names:
-                names.append(model)
-    return names
-
-
 def deck_body(deck_text):
     """The deck less its title line and .end, since both are written around it."""
     lines = deck_text.splitlines()[1:]
     return "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
 
 
-def build(deck, corner, folder, pdk_root, cells_folder=ROOT / "cells"):
-    deck_text = Path(deck).read_text()
-    names = instantiated_cells(deck_text, cells_folder)
-
+def build(deck, corner, folder, pdk_root):
     # Files of an earlier run would pass for this run's output if ngspice stopped early.
     if folder.exists():
         files = [path for path in folder.iterdir() if path.is_file()]
@@ -71,13 +51,10 @@ def build(deck, corner, folder, pdk_root, cells_folder=ROOT / "cells"):
     init = (Path(pdk_root) / KIT_FOLDER / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
-    parts = [f"* {Path(deck).name} at {corner['name']}, schematic netlists",
+    parts = [f"* {Path(deck).name} at {corner['name']}",
              f".lib {pdk_root}/{KIT_FOLDER}/models/cornerMOSlv.lib mos_{corner['process']}",
-             f".temp {corner['temp']}"]
-    parts += [schematic((cells_folder / f"{name}.cdl").read_text()) for name in names]
-    parts += [deck_body(deck_text), f".param vdd={corner['vdd']}", ".end", ""]
+             f".temp {corner['temp']}", deck_body(Path(deck).read_text()), f".param vdd={corner['vdd']}", ".end", ""]
     (folder / "run.sp").write_text("\n".join(parts))
-    return names
 
 
 def simulate(folder, pdk_root):
@@ -91,24 +68,11 @@ def simulate(folder, pdk_root):
     return log
 
 
-def post(command, folder, corner):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(corner["vdd"]),
-                                "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_CORNER": corner["name"],
-                                "SIGNOFF_PROCESS": corner["process"], "PYTHON_EXE": os.environ.get("PYTHON_EXE", sys.executable)}
-    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    (folder / "post.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RunError(f"post '{command}' exited with {done.returncode}: {done.stderr.strip()}")
-    return done.stdout
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--corner", required=True, help="a corner name of signoff/zgs.limits.toml")
     parser.add_argument("--out", required=True, type=Path, help="run folder, outside the repository's tracked folders")
-    parser.add_argument("--post", help="command run from the project root after ngspice, as a bench's post")
     args = parser.parse_args(argv)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -116,14 +80,11 @@ def main(argv=None):
         table = corners()
         if args.corner not in table:
             raise RunError(f"unknown corner {args.corner}; {LIMITS.name} has {', '.join(table)}")
-        corner = table[args.corner]
         folder = args.out.resolve()
-        build(args.deck, corner, folder, pdk_root)
+        build(args.deck, table[args.corner], folder, pdk_root)
         simulate(folder, pdk_root)
-        if args.post:
-            sys.stdout.write(post(args.post, folder, corner))
     except (RunError, OSError) as error:
-        print(f"run_schematic.py: {error}", file=sys.stderr)
+        print(f"run_study.py: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -6,7 +6,9 @@ of site-centred gate columns, routes them with an A* router over GatPoly, Metal1
 writes GDS, LEF and a pin report. Every spacing, width and layer number is read from the kit at run
 time, and the cell template (site, rails, tracks) from the kit's LEF files.
 
-The library so far holds two cells, both built by `zgs` from their schematics in `cells/`.
+`zgs` builds all eleven core cells of the plan from their schematics in `cells/`
+(`benches/router.py` reports their completion). The two below are the library that `signoff`
+judges so far, and its verdict is still OPEN (see Sign-off).
 
 | Cell | Function | Note |
 |---|---|---|

@@ -31,8 +31,8 @@ The CK branch was sized first, and the two channel lengths of the CKB branch wer
 The sweep is `benches/ckdrv_size.sp`, run at each corner with
 
 ```
-$PYTHON_EXE benches/run_schematic.py benches/ckdrv_size.sp --corner typ_1p20V_25C --out build/bench/ckdrv_size/typ_1p20V_25C
-$PYTHON_EXE benches/run_schematic.py benches/ckdrv_size.sp --corner slow_1p08V_125C --out build/bench/ckdrv_size/slow_1p08V_125C
+$PYTHON_EXE benches/run_study.py benches/ckdrv_size.sp --corner typ_1p20V_25C --out build/bench/ckdrv_size/typ_1p20V_25C
+$PYTHON_EXE benches/run_study.py benches/ckdrv_size.sp --corner slow_1p08V_125C --out build/bench/ckdrv_size/slow_1p08V_125C
 ```
 
 and its results are the `sweep` lines of `run.log` in each folder. The table gives the best point of each structure, the one with the smallest worst skew over both corners.
@@ -49,8 +49,8 @@ The transmission gate was chosen. Its worst skew is about half that of the inver
 These figures come from the skew testbench `benches/ckdrv_skew.sp` run on the schematic of `cells/zgs_ckdrv_4.cdl`, with no wiring parasitics. The commands are
 
 ```
-$PYTHON_EXE benches/run_schematic.py benches/ckdrv_skew.sp --corner typ_1p20V_25C --out build/bench/ckdrv_skew/typ_1p20V_25C --post '$PYTHON_EXE benches/skew.py'
-$PYTHON_EXE benches/run_schematic.py benches/ckdrv_skew.sp --corner slow_1p08V_125C --out build/bench/ckdrv_skew/slow_1p08V_125C --post '$PYTHON_EXE benches/skew.py'
+signoff sim signoff/zgs.toml ckdrv_skew --schematic --corner typ_1p20V_25C
+signoff sim signoff/zgs.toml ckdrv_skew --schematic --corner slow_1p08V_125C
 ```
 
 All values are in ps. Delays are from the 50% point of CLK to the 50% point of the output.

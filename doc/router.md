@@ -38,7 +38,7 @@ routed, and "final" whether the cell routed at all.
 | `zgs_dxor2_1` | yes | 9 | yes | 9 | 0.036 |
 
 All eleven cells routed (10 on their first placement), in 1.0 s together. `zgs_ckdrv_4` routed on
-its second placement of the same width. The nine cells beyond the two signed-off ones were also run
+its second placement of the same width. The nine cells beyond the two that signoff/zgs.toml judges were also run
 through signoff's drc, lvs, pex, lef, original and abutment checks, with a configuration of the same
 form kept in `build/` and not committed, and all passed. Their logic, Liberty and arc checks are not built yet.
 
