@@ -27,9 +27,21 @@ struct Rect {
     }
 };
 
-inline Rect centred(Coord cx, Coord cy, Coord w, Coord h)
+// multiples of a grid step at or below, and at or above, a value
+inline Coord grid_floor(Coord value, Coord step)
 {
-    return {cx - w / 2, cy - h / 2, cx - w / 2 + w, cy - h / 2 + h};
+    Coord rest = value % step;
+    return rest < 0 ? value - rest - step : value - rest;
+}
+
+inline Coord grid_ceil(Coord value, Coord step) { return -grid_floor(-value, step); }
+
+// A w by h box around (cx, cy) with its lower edges on the grid. A size of an
+// odd number of steps puts the box half a step below the centre.
+inline Rect centred(Coord cx, Coord cy, Coord w, Coord h, Coord step)
+{
+    Coord x0 = grid_floor(cx - w / 2, step), y0 = grid_floor(cy - h / 2, step);
+    return {x0, y0, x0 + w, y0 + h};
 }
 
 // overlapping or touching

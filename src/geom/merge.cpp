@@ -30,6 +30,44 @@ std::vector<Rect> to_rects(const PolygonSet& set)
     return rects;
 }
 
+// the span between two intervals, or their overlap when they overlap
+std::pair<Coord, Coord> between(Coord a0, Coord a1, Coord b0, Coord b1)
+{
+    if (a1 < b0)
+        return {a1, b0};
+    if (b1 < a0)
+        return {b1, a0};
+    return {std::max(a0, b0), std::min(a1, b1)};
+}
+
+struct Span {
+    Coord lo, hi;
+    bool into_a, into_b;  // shares more than a point with a, with b
+};
+
+// Spans across the gap between two intervals, reaching up to width into either
+// side or not, or the overlap of the intervals widened to width.
+std::vector<Span> spans_across(Coord a0, Coord a1, Coord b0, Coord b1, Coord width)
+{
+    if (b1 <= a0) {
+        std::vector<Span> spans = spans_across(b0, b1, a0, a1, width);
+        for (Span& s : spans)
+            std::swap(s.into_a, s.into_b);
+        return spans;
+    }
+    if (a1 <= b0) {
+        Coord reach_a = std::min(width, a1 - a0), reach_b = std::min(width, b1 - b0);
+        return {{a1 - reach_a, b0 + reach_b, true, true},
+                {a1 - reach_a, b0, true, false},
+                {a1, b0 + reach_b, false, true},
+                {a1, b0, false, false}};
+    }
+    Coord lo = std::max(a0, b0), hi = std::min(a1, b1);
+    hi = std::max(hi, std::min(lo + width, std::max(a1, b1)));
+    lo = std::min(lo, std::max(hi - width, std::min(a0, b0)));
+    return {{lo, hi, true, true}};
+}
+
 }  // namespace
 
 std::vector<Rect> merge_rects(const std::vector<Rect>& rects) { return to_rects(to_set(rects)); }
@@ -41,6 +79,50 @@ std::vector<Rect> close_gaps(const std::vector<Rect>& rects, Coord space)
     set.bloat(half, half, half, half);
     set.shrink(half, half, half, half);
     return to_rects(set);
+}
+
+std::vector<std::pair<Rect, Rect>> narrow_gaps(const std::vector<Rect>& rects, Coord space)
+{
+    std::vector<Rect> parts = merge_rects(rects);
+    PolygonSet set = to_set(parts);
+    std::vector<std::pair<Rect, Rect>> gaps;
+    for (size_t i = 0; i < parts.size(); ++i)
+        for (size_t k = i + 1; k < parts.size(); ++k) {
+            const Rect& a = parts[i];
+            const Rect& b = parts[k];
+            if (touches(a, b) || !closer_than(a, b, space))
+                continue;
+            auto [x0, x1] = between(a.x0, a.x1, b.x0, b.x1);
+            auto [y0, y1] = between(a.y0, a.y1, b.y0, b.y1);
+            // a gap of no width lies between two edges that meet end to end
+            Rect gap{x0, y0, x1, y1};
+            if (gap.x0 == gap.x1)
+                gap = {x0 - 1, y0, x1 + 1, y1};
+            if (gap.y0 == gap.y1)
+                gap = {gap.x0, y0 - 1, gap.x1, y1 + 1};
+            // any of the union inside the gap shields the two sides from each other
+            using namespace bp::operators;
+            if (area(to_rects(set & to_set({gap}))) == 0)
+                gaps.push_back({a, b});
+        }
+    return gaps;
+}
+
+std::vector<Rect> bridges(const Rect& a, const Rect& b, Coord width)
+{
+    std::vector<std::pair<int, Rect>> ranked;
+    for (const Span& x : spans_across(a.x0, a.x1, b.x0, b.x1, width))
+        for (const Span& y : spans_across(a.y0, a.y1, b.y0, b.y1, width)) {
+            Rect joint{x.lo, y.lo, x.hi, y.hi};
+            bool joins = (x.into_a || y.into_a) && (x.into_b || y.into_b);
+            if (joins && joint.width() >= width && joint.height() >= width)
+                ranked.push_back({x.into_a + x.into_b + y.into_a + y.into_b, joint});
+        }
+    std::stable_sort(ranked.begin(), ranked.end(), [](const auto& p, const auto& q) { return p.first > q.first; });
+    std::vector<Rect> result;
+    for (const auto& entry : ranked)
+        result.push_back(entry.second);
+    return result;
 }
 
 std::vector<std::vector<Rect>> pieces(const std::vector<Rect>& rects)

@@ -10,11 +10,17 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
 {
     const RuleTable& r = tech.rules;
     Frame f;
+    f.grid = r.grid();
     f.height = tech.cell.site_height;
     f.site = tech.cell.site_width;
     f.rail_half = tech.cell.rail_width / 2;
+    for (auto [item, value] : {std::pair<const char*, Coord>{"cell height", f.height}, {"column centre", f.site / 2},
+                               {"site width", f.site}, {"rail half width", f.rail_half}})
+        if (value % f.grid != 0)
+            throw ZgsError(std::string("template: ") + item + " " + std::to_string(value) +
+                           " nm is off the manufacturing grid of " + std::to_string(f.grid) + " nm");
     f.contactable = r.on_grid(r.nm("Cnt_a") + 2 * r.nm("Cnt_c"));
-    f.tap_half = f.contactable / 2;
+    f.tap_half = r.on_grid((f.contactable + 1) / 2);
 
     // N strip above the VSS tap and its pSD
     f.psd_tap = f.tap_half + r.nm("pSD_c1");
@@ -22,14 +28,14 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
     f.n_y0 = std::max({f.tap_half + r.nm("Act_b"), f.psd_tap + r.nm("pSD_d"), f.psd_tap + r.nm("pSD_j"),
                        f.tap_half + r.nm("Gat_d") + r.nm("Gat_c")});
     f.n_y0 = r.on_grid(f.n_y0);
-    f.n_y1 = f.n_y0 + options.n_strip;
+    f.n_y1 = f.n_y0 + grid_floor(options.n_strip, f.grid);
 
     // P strip below the VDD tap, inside pSD
     f.psd_y1 = f.height - f.tap_half - r.nm("pSD_d1");
     f.p_y1 = std::min({f.height - f.tap_half - r.nm("Act_b"), f.psd_y1 - r.nm("pSD_c"), f.psd_y1 - r.nm("pSD_i"),
                        f.height - f.tap_half - r.nm("Gat_d") - r.nm("Gat_c")});
-    f.p_y1 -= f.p_y1 % r.grid();
-    f.p_y0 = f.p_y1 - options.p_strip;
+    f.p_y1 = grid_floor(f.p_y1, f.grid);
+    f.p_y0 = f.p_y1 - grid_floor(options.p_strip, f.grid);
     f.psd_y0 = f.p_y0 - r.nm("pSD_i");
 
     // NWell from below the P strip to past the top edge
@@ -92,8 +98,8 @@ std::vector<Shape> frame_shapes(const Technology& tech, const Frame& f, Coord wi
     shapes.push_back({Layer::Activ, {0, h - f.tap_half, width, h + f.tap_half}, "VDD"});
     Coord cont = r.nm("Cnt_a");
     for (Coord x = f.site / 2; x + cont / 2 + r.nm("Cnt_c") <= width; x += f.site) {
-        shapes.push_back({Layer::Cont, centred(x, 0, cont, cont), "VSS"});
-        shapes.push_back({Layer::Cont, centred(x, h, cont, cont), "VDD"});
+        shapes.push_back({Layer::Cont, centred(x, 0, cont, cont, f.grid), "VSS"});
+        shapes.push_back({Layer::Cont, centred(x, h, cont, cont, f.grid), "VDD"});
     }
 
     // wells and implants

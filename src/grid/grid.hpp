@@ -18,6 +18,7 @@ struct TemplateOptions {
 
 // Vertical template and grid pitches of the library, in nm.
 struct Frame {
+    Coord grid = 0;                     // manufacturing grid
     Coord height = 0, site = 0, rail_half = 0;
     Coord tap_half = 0;                 // tap strip half height
     Coord n_y0 = 0, n_y1 = 0;           // N diffusion strip
@@ -32,6 +33,9 @@ struct Frame {
     Coord m1_pitch = 0;                 // inner Metal1 pitch
     std::vector<Coord> m1_tracks;       // inner horizontal Metal1 tracks
     Coord column_x(int k) const { return site / 2 + site * k; }
+    // drawn extent of a gate of length l to the left and right of its column
+    Coord gate_left(Coord l) const { return grid_ceil(l / 2, grid); }
+    Coord gate_right(Coord l) const { return l - gate_left(l); }
 };
 
 Frame make_frame(const Technology& tech, const TemplateOptions& options);

@@ -31,8 +31,7 @@ std::vector<Finger> split_fingers(const Device& device, const Frame& frame)
 {
     Coord strip = device.type == MosType::N ? frame.n_y1 - frame.n_y0 : frame.p_y1 - frame.p_y0;
     int per_copy = std::max<int>(device.ng, static_cast<int>(ceil_div(device.w, strip)));
-    Coord w = device.w / per_copy;
-    w -= w % 5;
+    Coord w = grid_floor(device.w / per_copy, frame.grid);
     if (w < frame.contactable)
         throw ZgsError("device " + device.name + ": finger width " + std::to_string(w) +
                        " nm is below the contactable Activ width " + std::to_string(frame.contactable) +
@@ -65,9 +64,13 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
 
     if (cell.devices.empty())
         throw ZgsError(cell.name + ": no devices");
-    for (const Device& d : cell.devices)
+    for (const Device& d : cell.devices) {
         if (d.l < r.nm("Gat_a"))
             throw ZgsError("device " + d.name + ": length " + std::to_string(d.l) + " nm is below Gat_a");
+        if (d.l % fr.grid != 0)
+            throw ZgsError("device " + d.name + ": length " + std::to_string(d.l) +
+                           " nm is off the manufacturing grid of " + std::to_string(fr.grid) + " nm");
+    }
 
     std::vector<Finger> n_fingers, p_fingers;
     for (const Device& d : cell.devices) {
@@ -94,18 +97,18 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
                 RowGate g;
                 g.finger = island[i];
                 g.island_start = i == 0;
-                Coord half = g.finger.l / 2;
+                Coord left = fr.gate_left(g.finger.l);
                 if (gates.empty()) {
-                    Coord x = margin + end_reach + half;
+                    Coord x = margin + end_reach + left;
                     g.min_gap = static_cast<int>(ceil_div(std::max<Coord>(0, x - site / 2), site));
                 } else if (i == 0) {
-                    Coord prev = gates.back().finger.l / 2;
-                    Coord dx = prev + 2 * end_reach + r.nm("Act_b") + half;
+                    Coord prev = fr.gate_right(gates.back().finger.l);
+                    Coord dx = prev + 2 * end_reach + r.nm("Act_b") + left;
                     g.min_gap = static_cast<int>(ceil_div(dx, site));
                 } else {
-                    Coord prev = gates.back().finger.l / 2;
+                    Coord prev = fr.gate_right(gates.back().finger.l);
                     bool c = contacted(g.finger.left);
-                    Coord dx = c ? prev + 2 * cnt_f + cnt + half : prev + r.nm("Gat_b") + half;
+                    Coord dx = c ? prev + 2 * cnt_f + cnt + left : prev + r.nm("Gat_b") + left;
                     g.min_gap = static_cast<int>(ceil_div(dx, site));
                 }
                 gates.push_back(g);
@@ -246,7 +249,7 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
     Coord right = 0;
     auto last_end = [&](const std::vector<RowGate>& row, Coord margin) {
         if (!row.empty())
-            right = std::max(right, fr.column_x(row.back().column) + row.back().finger.l / 2 + end_reach + margin);
+            right = std::max(right, fr.column_x(row.back().column) + fr.gate_right(row.back().finger.l) + end_reach + margin);
     };
     last_end(ng, fr.n_margin);
     last_end(pg, fr.p_margin);
@@ -271,24 +274,27 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
             int count = static_cast<int>(span / (cnt + r.nm("Cnt_b"))) + 1;
             Coord total = count * cnt + (count - 1) * r.nm("Cnt_b");
             Coord lo = y0 + (h - total) / 2;
-            lo -= lo % 5;
+            lo = grid_floor(lo, fr.grid);
             for (int c = 0; c < count; ++c) {
                 Coord cy = lo + c * (cnt + r.nm("Cnt_b"));
-                placed.shapes.push_back({Layer::Cont, {x - cnt / 2, cy, x + cnt / 2, cy + cnt}, net});
+                placed.shapes.push_back({Layer::Cont, centred(x, cy + cnt / 2, cnt, cnt, fr.grid), net});
             }
-            Rect m{x - r.nm("M1_a") / 2, lo - r.nm("M1_c1"), x + r.nm("M1_a") / 2, lo + total + r.nm("M1_c1")};
+            Coord strap_x0 = grid_floor(x - r.nm("M1_a") / 2, fr.grid);
+            Rect m{strap_x0, lo - r.nm("M1_c1"), strap_x0 + r.nm("M1_a"), lo + total + r.nm("M1_c1")};
             // long enough for M1_d and reaching a track, grown towards the gap
             auto covers_track = [&](const Rect& s) {
-                for (Coord t : fr.m1_tracks)
-                    if (t - r.nm("M1_a") / 2 >= s.y0 && t + r.nm("M1_a") / 2 <= s.y1)
+                for (Coord t : fr.m1_tracks) {
+                    Rect wire = centred(x, t, r.nm("M1_a"), r.nm("M1_a"), fr.grid);
+                    if (wire.y0 >= s.y0 && wire.y1 <= s.y1)
                         return true;
+                }
                 return false;
             };
             while (m.height() < min_strip || !covers_track(m)) {
                 if (is_n)
-                    m.y1 += 5;
+                    m.y1 += fr.grid;
                 else
-                    m.y0 -= 5;
+                    m.y0 -= fr.grid;
             }
             if (net == "VSS" && is_n)
                 m.y0 = -fr.rail_half;
@@ -302,39 +308,39 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         for (size_t k = 0; k < row.size(); ++k) {
             const RowGate& g = row[k];
             Coord x = fr.column_x(g.column);
-            Coord half = g.finger.l / 2;
+            Coord gx0 = x - fr.gate_left(g.finger.l), gx1 = x + fr.gate_right(g.finger.l);
             Coord y0 = strip_y0(g.finger.w);
-            Rect activ{x - half, y0, x + half, y0 + g.finger.w};
+            Rect activ{gx0, y0, gx1, y0 + g.finger.w};
             placed.shapes.push_back({Layer::Activ, activ, ""});
 
             // diffusion to the left
             if (!g.island_start) {
                 const RowGate& p = row[k - 1];
-                Coord px = fr.column_x(p.column), phalf = p.finger.l / 2;
-                Coord mid = (px + x) / 2;
-                placed.shapes.push_back({Layer::Activ, {px + phalf, strip_y0(p.finger.w), mid, strip_y0(p.finger.w) + p.finger.w}, ""});
-                placed.shapes.push_back({Layer::Activ, {mid, y0, x - half, y0 + g.finger.w}, ""});
+                Coord px = fr.column_x(p.column), px1 = px + fr.gate_right(p.finger.l);
+                Coord mid = grid_floor((px + x) / 2, fr.grid);
+                placed.shapes.push_back({Layer::Activ, {px1, strip_y0(p.finger.w), mid, strip_y0(p.finger.w) + p.finger.w}, ""});
+                placed.shapes.push_back({Layer::Activ, {mid, y0, gx0, y0 + g.finger.w}, ""});
                 if (contacted(g.finger.left))
                     add_terminal(g.finger.left, mid, std::min(p.finger.w, g.finger.w));
             } else {
-                Coord cx = x - half - cnt_f - cnt / 2;
-                placed.shapes.push_back({Layer::Activ, {x - half - end_reach, y0, x - half, y0 + g.finger.w}, ""});
+                Coord cx = gx0 - cnt_f - cnt / 2;
+                placed.shapes.push_back({Layer::Activ, {gx0 - end_reach, y0, gx0, y0 + g.finger.w}, ""});
                 add_terminal(g.finger.left, cx, g.finger.w);
             }
             // diffusion end to the right
             if (k + 1 == row.size() || row[k + 1].island_start) {
-                Coord cx = x + half + cnt_f + cnt / 2;
-                placed.shapes.push_back({Layer::Activ, {x + half, y0, x + half + end_reach, y0 + g.finger.w}, ""});
+                Coord cx = gx1 + cnt_f + cnt / 2;
+                placed.shapes.push_back({Layer::Activ, {gx1, y0, gx1 + end_reach, y0 + g.finger.w}, ""});
                 add_terminal(g.finger.right, cx, g.finger.w);
             }
 
             // gate poly with its stub to the contact window
             Coord py0 = activ.y0 - r.nm("Gat_c"), py1 = activ.y1 + r.nm("Gat_c");
             if (is_n)
-                py1 = std::max(py1, window.front() + r.nm("Gat_a") / 2);
+                py1 = std::max(py1, centred(x, window.front(), r.nm("Gat_a"), r.nm("Gat_a"), fr.grid).y1);
             else
-                py0 = std::min(py0, window.back() - r.nm("Gat_a") / 2);
-            Rect poly{x - half, py0, x + half, py1};
+                py0 = std::min(py0, centred(x, window.back(), r.nm("Gat_a"), r.nm("Gat_a"), fr.grid).y0);
+            Rect poly{gx0, py0, gx1, py1};
             placed.shapes.push_back({Layer::GatPoly, poly, g.finger.gate});
             placed.gates.push_back({g.finger, g.column, x, activ, poly});
         }
@@ -347,8 +353,8 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         for (const auto& b : placed.gates)
             if (a.finger.type == MosType::N && b.finger.type == MosType::P && a.column == b.column &&
                 a.finger.gate == b.finger.gate) {
-                Coord half = std::min(a.finger.l, b.finger.l) / 2;
-                placed.shapes.push_back({Layer::GatPoly, {a.x - half, a.poly.y1 - 5, a.x + half, b.poly.y0 + 5}, a.finger.gate});
+                const Rect& narrow = a.finger.l <= b.finger.l ? a.poly : b.poly;
+                placed.shapes.push_back({Layer::GatPoly, {narrow.x0, a.poly.y1 - fr.grid, narrow.x1, b.poly.y0 + fr.grid}, a.finger.gate});
             }
 
     auto frame = frame_shapes(tech, fr, placed.width);

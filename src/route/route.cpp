@@ -18,12 +18,14 @@ enum Level { POLY = 0, M1 = 1, M2 = 2 };
 const Layer kLevelLayer[3] = {Layer::GatPoly, Layer::Metal1, Layer::Metal2};
 
 struct RouteRules {
+    Coord grid;
     Coord width[3];
     Coord gat_d, cnt, cnt_b, cnt_d, cnt_e, m1_c1, v1, v1_b, v1_c, v1_c1, m2_c, m2_c1;
     Spacing spacing;
 
     explicit RouteRules(const RuleTable& r) : spacing(r)
     {
+        grid = r.grid();
         width[POLY] = r.nm("Gat_a");
         width[M1] = r.nm("M1_a");
         width[M2] = r.nm("Mn_a");
@@ -41,21 +43,28 @@ struct RouteRules {
         // the kit's files hold no Mn_c1; Vn_c1 carries the same Metal2 endcap of a via
         m2_c1 = r.nm("Vn_c1");
     }
+
+    // farthest distance at which World::conflicts can find a conflict
+    Coord reach() const
+    {
+        return std::max({spacing.poly, spacing.metal1, spacing.wide_metal1, spacing.metal2, cnt_b, v1_b, gat_d, cnt_e});
+    }
 };
 
 // Shapes of every net drawn so far; new shapes are legal against them by
-// construction. Shapes are binned along x with a halo wider than any spacing.
+// construction. Shapes are binned along x with a halo as wide as the farthest
+// conflict that the rules allow.
 struct World {
     static constexpr Coord kBin = 960;
-    static constexpr Coord kHalo = 400;
 
     const RouteRules& rules;
+    const Coord halo;
     std::vector<Shape> shapes;
     std::vector<std::vector<size_t>> bins;
     mutable std::vector<unsigned> seen;
     mutable unsigned stamp = 0;
 
-    World(const RouteRules& r, const std::vector<Shape>& fixed) : rules(r)
+    World(const RouteRules& r, const std::vector<Shape>& fixed) : rules(r), halo(r.reach())
     {
         for (const Shape& s : fixed)
             add(s);
@@ -69,10 +78,10 @@ struct World {
         seen.push_back(0);
         if (s.layer == Layer::NWell || s.layer == Layer::pSD || s.layer == Layer::Boundary)
             return;
-        long last = bin_of(s.rect.x1 + kHalo);
+        long last = bin_of(s.rect.x1 + halo);
         if (static_cast<long>(bins.size()) <= last)
             bins.resize(last + 1);
-        for (long b = bin_of(s.rect.x0 - kHalo); b <= last; ++b)
+        for (long b = bin_of(s.rect.x0 - halo); b <= last; ++b)
             bins[b].push_back(shapes.size() - 1);
     }
 
@@ -134,28 +143,32 @@ struct Lattice {
 std::vector<Shape> via_shapes(int lower, Coord x, Coord y, const RouteRules& r, const std::string& net)
 {
     std::vector<Shape> s;
+    Coord g = r.grid;
     if (lower == POLY) {
-        s.push_back({Layer::Cont, centred(x, y, r.cnt, r.cnt), net});
-        s.push_back({Layer::GatPoly, centred(x, y, r.cnt + 2 * r.cnt_d, r.cnt + 2 * r.cnt_d), net});
-        s.push_back({Layer::Metal1, centred(x, y, r.cnt + 2 * r.m1_c1, r.cnt), net});
+        s.push_back({Layer::Cont, centred(x, y, r.cnt, r.cnt, g), net});
+        s.push_back({Layer::GatPoly, centred(x, y, r.cnt + 2 * r.cnt_d, r.cnt + 2 * r.cnt_d, g), net});
+        s.push_back({Layer::Metal1, centred(x, y, r.cnt + 2 * r.m1_c1, r.cnt, g), net});
     } else {
-        s.push_back({Layer::Via1, centred(x, y, r.v1, r.v1), net});
-        s.push_back({Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c), net});
-        s.push_back({Layer::Metal2, centred(x, y, r.v1 + 2 * r.m2_c, r.v1 + 2 * r.m2_c1), net});
+        s.push_back({Layer::Via1, centred(x, y, r.v1, r.v1, g), net});
+        s.push_back({Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c, g), net});
+        s.push_back({Layer::Metal2, centred(x, y, r.v1 + 2 * r.m2_c, r.v1 + 2 * r.m2_c1, g), net});
     }
     return s;
 }
 
+// the wire from (xa, ya) to (xb, yb): the union of the square ends drawn at both points
 Shape segment(int z, Coord xa, Coord ya, Coord xb, Coord yb, const RouteRules& r, const std::string& net)
 {
-    Coord h = r.width[z] / 2;
-    return {kLevelLayer[z], {std::min(xa, xb) - h, std::min(ya, yb) - h, std::max(xa, xb) + h, std::max(ya, yb) + h}, net};
+    Coord w = r.width[z];
+    Rect low = centred(std::min(xa, xb), std::min(ya, yb), w, w, r.grid);
+    Rect high = centred(std::max(xa, xb), std::max(ya, yb), w, w, r.grid);
+    return {kLevelLayer[z], bounding(low, high), net};
 }
 
 // landing for a Via1 dropped by the block router on a pin crossing
 Shape access_pad(Coord x, Coord y, const RouteRules& r, const std::string& net)
 {
-    return {Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c), net};
+    return {Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c, r.grid), net};
 }
 
 struct Found {
@@ -324,7 +337,7 @@ public:
         Coord reach = std::max(rules_.cnt_b + rules_.cnt, rules_.v1_b + rules_.v1);
         for (size_t v = 0; v < lattice_.size() && !cuts.empty(); ++v)
             for (const Rect& cut : cuts)
-                if (closer_than(cut, centred(lattice_.x(v), lattice_.y(v), 0, 0), reach)) {
+                if (closer_than(cut, Rect{lattice_.x(v), lattice_.y(v), lattice_.x(v), lattice_.y(v)}, reach)) {
                     edge_state_[v * 6 + 4] = edge_state_[v * 6 + 5] = -1;
                     break;
                 }
@@ -400,6 +413,8 @@ struct NetPlan {
 
 }  // namespace
 
+Coord conflict_reach(const RuleTable& rules) { return RouteRules(rules).reach(); }
+
 RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech, const RouteOptions& options)
 {
     RouteRules rules(tech.rules);
@@ -431,11 +446,15 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
     std::set<std::string> ports;
     for (const Port& p : cell.ports)
         ports.insert(p.name);
+    // a node joins a terminal when its square wire end lies inside the terminal's shape
+    auto inside = [&](int z, Coord x, Coord y, const Rect& shape) {
+        Rect end = segment(z, x, y, x, y, rules, "").rect;
+        return end.y0 >= shape.y0 && end.y1 <= shape.y1;
+    };
     for (const auto& g : placed.gates) {
         std::vector<size_t> group;
-        Coord h = rules.width[POLY] / 2;
         for (size_t yi = 0; yi < lattice.ny(); ++yi)
-            if (lattice.ys[yi] - h >= g.poly.y0 && lattice.ys[yi] + h <= g.poly.y1)
+            if (inside(POLY, g.x, lattice.ys[yi], g.poly))
                 group.push_back(lattice.index(POLY, lattice.find_x(g.x), yi));
         plans[g.finger.gate].net = g.finger.gate;
         plans[g.finger.gate].groups.push_back(group);
@@ -444,9 +463,8 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
     std::map<std::string, std::vector<size_t>> supply_group;
     for (const auto& t : placed.terminals) {
         std::vector<size_t> group;
-        Coord h = rules.width[M1] / 2;
         for (size_t yi = 0; yi < lattice.ny(); ++yi)
-            if (lattice.ys[yi] - h >= t.metal.y0 && lattice.ys[yi] + h <= t.metal.y1)
+            if (inside(M1, t.x, lattice.ys[yi], t.metal))
                 group.push_back(lattice.index(M1, lattice.find_x(t.x), yi));
         if (is_supply(t.net)) {
             supply_group[t.net].insert(supply_group[t.net].end(), group.begin(), group.end());

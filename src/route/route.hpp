@@ -31,4 +31,7 @@ struct RouteResult {
 RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech,
                        const RouteOptions& options);
 
+// the farthest distance at which the router looks for a conflict between two shapes
+Coord conflict_reach(const RuleTable& rules);
+
 }  // namespace zgs

@@ -97,8 +97,22 @@ void merge_rules(RuleTable& table, const RuleFile& defaults, const RuleFile& tec
     for (const std::string& key : used_area_keys())
         take(key, true);
 
-    if (table.values.at("grid") <= 0)
+    Coord grid = table.values.at("grid");
+    if (grid <= 0)
         throw ZgsError(table.sources.at("grid") + ": key grid: must be positive");
+
+    // Every length goes onto the manufacturing grid. Least distances round up
+    // and the wide-line threshold rounds down, both towards the safe side; a
+    // cut has one exact size, so a cut off the grid cannot be drawn.
+    for (const std::string& key : used_length_keys()) {
+        Coord& value = table.values.at(key);
+        if (key == "grid" || value % grid == 0)
+            continue;
+        if (key == "Cnt_a" || key == "V1_a")
+            throw ZgsError(table.sources.at(key) + ": key " + key + ": " + std::to_string(value) +
+                           " nm is off the manufacturing grid of " + std::to_string(grid) + " nm");
+        value = key == "M1_e_w" ? grid_floor(value, grid) : grid_ceil(value, grid);
+    }
 }
 
 // layer numbers
@@ -392,14 +406,7 @@ Coord RuleTable::area_nm2(const std::string& key) const
     return rule_lookup(*this, key);
 }
 
-Coord RuleTable::on_grid(Coord value) const
-{
-    Coord step = grid();
-    Coord steps = value / step;
-    if (value % step != 0 && value > 0)
-        ++steps;
-    return steps * step;
-}
+Coord RuleTable::on_grid(Coord value) const { return grid_ceil(value, grid()); }
 
 const std::string& RuleTable::source(const std::string& key) const
 {

@@ -1,5 +1,6 @@
 #include "write/finish.hpp"
 
+#include <algorithm>
 #include <map>
 #include <set>
 
@@ -43,11 +44,34 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
     auto area_of = [&](Layer layer) {
         return layer == Layer::GatPoly ? r.area_nm2("Gat_e") : layer == Layer::Metal1 ? r.area_nm2("M1_d") : r.area_nm2("Mn_d");
     };
+    auto width_of = [&](Layer layer) {
+        return layer == Layer::GatPoly ? r.nm("Gat_a") : layer == Layer::Metal1 ? r.nm("M1_a") : r.nm("Mn_a");
+    };
 
     std::map<std::pair<Layer, std::string>, std::vector<Rect>> merged;
     for (auto& [key, rects] : groups)
         if (conducting(key.first))
             merged[key] = close_gaps(rects, space_of(key.first));
+
+    // room for added metal or poly of a net beside every other net
+    auto clear = [&](Layer layer, const std::string& net, const Rect& added) {
+        for (auto& [other, other_rects] : merged) {
+            if (other.first != layer || other.second == net)
+                continue;
+            for (const Rect& e : other_rects)
+                if (closer_than(added, e, spacing.between(layer, added, e)))
+                    return false;
+        }
+        if (layer == Layer::GatPoly)
+            for (const Rect& e : plain[Layer::Activ])
+                if (closer_than(added, e, r.nm("Gat_d")))
+                    return false;
+        return true;
+    };
+    auto where = [](const Rect& b) {
+        return "(" + std::to_string(b.x0) + ", " + std::to_string(b.y0) + ")-(" + std::to_string(b.x1) + ", " +
+               std::to_string(b.y1) + ") nm";
+    };
 
     // small pieces grow along their long side where other nets leave room
     for (auto& [key, rects] : merged) {
@@ -59,45 +83,58 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
             if (have >= need_area)
                 continue;
             Rect b = bounds(piece);
-            // grow along the long side first, then across
+            // grow along the long side first, then across; both ends take half and a grid step
             Coord grow_y = r.on_grid((need_area - have + b.width() - 1) / b.width());
             Coord grow_x = r.on_grid((need_area - have + b.height() - 1) / b.height());
+            Coord half_y = r.on_grid(grow_y / 2) + r.grid(), half_x = r.on_grid(grow_x / 2) + r.grid();
             std::vector<Rect> along_y = {{b.x0, b.y1, b.x1, b.y1 + grow_y},
                                          {b.x0, b.y0 - grow_y, b.x1, b.y0},
-                                         {b.x0, b.y0 - grow_y / 2 - 5, b.x1, b.y1 + grow_y / 2 + 5}};
+                                         {b.x0, b.y0 - half_y, b.x1, b.y1 + half_y}};
             std::vector<Rect> along_x = {{b.x1, b.y0, b.x1 + grow_x, b.y1},
                                          {b.x0 - grow_x, b.y0, b.x0, b.y1},
-                                         {b.x0 - grow_x / 2 - 5, b.y0, b.x1 + grow_x / 2 + 5, b.y1}};
+                                         {b.x0 - half_x, b.y0, b.x1 + half_x, b.y1}};
             std::vector<Rect> options = b.height() >= b.width() ? along_y : along_x;
             const auto& across = b.height() >= b.width() ? along_x : along_y;
             options.insert(options.end(), across.begin(), across.end());
-            bool done = false;
-            for (const Rect& o : options) {
-                bool clear = true;
-                for (auto& [other, other_rects] : merged) {
-                    if (other.first != layer || other.second == key.second)
-                        continue;
-                    for (const Rect& e : other_rects)
-                        if (closer_than(o, e, spacing.between(layer, o, e)))
-                            clear = false;
-                }
-                if (layer == Layer::GatPoly)
-                    for (const Rect& e : plain[Layer::Activ])
-                        if (closer_than(o, e, r.nm("Gat_d")))
-                            clear = false;
-                if (clear) {
-                    added.push_back(o);
-                    done = true;
-                    break;
-                }
-            }
-            if (!done)
+            auto room = std::find_if(options.begin(), options.end(),
+                                     [&](const Rect& o) { return clear(layer, key.second, o); });
+            if (room == options.end())
                 throw ZgsError(std::string("no room to grow a ") + layer_name(layer) + " piece of net " + key.second +
-                               " at (" + std::to_string(b.x0) + ", " + std::to_string(b.y0) + ")-(" +
-                               std::to_string(b.x1) + ", " + std::to_string(b.y1) + ") nm to the minimum area");
+                               " at " + where(b) + " to the minimum area");
+            added.push_back(*room);
         }
         if (!added.empty()) {
             rects.insert(rects.end(), added.begin(), added.end());
+            rects = close_gaps(rects, space);
+        }
+    }
+
+    // The deck measures spacing within one net as well, so a notch or a
+    // corner-to-corner gap that the closing left is bridged. Each bridge can
+    // open a new gap, hence the rounds.
+    const int bridge_rounds = 4;
+    for (auto& [key, rects] : merged) {
+        Layer layer = key.first;
+        Coord space = space_of(layer);
+        for (int round = 0;; ++round) {
+            auto gaps = narrow_gaps(rects, space);
+            if (gaps.empty())
+                break;
+            if (round == bridge_rounds)
+                throw ZgsError(std::string("gaps below ") + std::to_string(space) + " nm remain in " +
+                               layer_name(layer) + " of net " + key.second + " after " +
+                               std::to_string(bridge_rounds) + " rounds of bridging, first at " +
+                               where(bounding(gaps[0].first, gaps[0].second)));
+            for (const auto& [a, b] : gaps) {
+                std::vector<Rect> options = bridges(a, b, width_of(layer));
+                auto room = std::find_if(options.begin(), options.end(),
+                                         [&](const Rect& o) { return clear(layer, key.second, o); });
+                if (room == options.end())
+                    throw ZgsError(std::string("no room to bridge a gap below ") + std::to_string(space) + " nm in " +
+                                   layer_name(layer) + " of net " + key.second + " between " + where(a) + " and " +
+                                   where(b));
+                rects.push_back(*room);
+            }
             rects = close_gaps(rects, space);
         }
     }

@@ -96,3 +96,63 @@ BOOST_AUTO_TEST_CASE(routed_metal1_keeps_spacing)
         BOOST_TEST(pairs > 0);
     }
 }
+
+namespace {
+
+bool on_grid(const zgs::Rect& r, zgs::Coord step)
+{
+    return r.x0 % step == 0 && r.y0 % step == 0 && r.x1 % step == 0 && r.y1 % step == 0;
+}
+
+}  // namespace
+
+// every shape, pin and label of every core cell lands on a 10 nm grid from the rule file
+BOOST_AUTO_TEST_CASE(core_cells_on_the_file_grid)
+{
+    auto tech = zgs::load_technology(kit(), source("tests/cases/rules/tech_grid_coarser.json"));
+    BOOST_TEST_REQUIRE(tech.rules.grid() == 10);
+    for (const char* name : {"zgs_ckdrv_4", "zgs_domino_ao21_1", "zgs_dxor2_1", "zgs_ezmodl_gg4_1", "zgs_ezmodl_gp4_1",
+                             "zgs_kpinv_1", "zgs_modl_ao21d_1", "zgs_modl_gen2_1", "zgs_modl_prop2_1", "zgs_zmodl_gg4_1",
+                             "zgs_zmodl_gp4_1"}) {
+        auto layout = build(std::string("cells/") + name + ".cdl", name, tech);
+        int off = 0;
+        for (const auto& shape : layout.shapes)
+            off += !on_grid(shape.rect, 10);
+        for (const auto& pin : layout.pins)
+            for (const auto& rect : pin.rects)
+                off += !on_grid(rect, 10);
+        for (const auto& label : layout.labels)
+            off += label.x % 10 != 0 || label.y % 10 != 0;
+        BOOST_TEST(off == 0, name);
+    }
+}
+
+// a 0.135 um gate is drawn exactly that long on the kit's 5 nm grid and refused on a 10 nm one
+BOOST_AUTO_TEST_CASE(gate_length_against_the_grid)
+{
+    auto subckts = zgs::read_cdl(source("tests/cases/cells/odd_length.cdl"));
+    const auto& cell = zgs::find_subckt(subckts, "odd_length");
+
+    auto kit_tech = zgs::load_technology(kit());
+    auto placed = zgs::place_cell(cell, kit_tech, {});
+    bool found = false;
+    for (const auto& gate : placed.gates)
+        if (gate.finger.device == "MN0") {
+            found = true;
+            BOOST_TEST(gate.poly.width() == 135);
+            BOOST_TEST(gate.activ.width() == 135);
+            BOOST_TEST(on_grid(gate.poly, 5));
+        }
+    BOOST_TEST(found);
+    for (const auto& shape : placed.shapes)
+        BOOST_TEST(on_grid(shape.rect, 5), zgs::layer_name(shape.layer));
+
+    auto coarse = zgs::load_technology(kit(), source("tests/cases/rules/tech_grid_coarser.json"));
+    try {
+        zgs::place_cell(cell, coarse, {});
+        BOOST_FAIL("a 135 nm gate was placed on a 10 nm grid");
+    } catch (const zgs::ZgsError& e) {
+        std::string what = e.what();
+        BOOST_TEST(what.find("device MN0: length 135 nm is off the manufacturing grid of 10 nm") != std::string::npos, what);
+    }
+}

@@ -161,6 +161,53 @@ BOOST_AUTO_TEST_CASE(grid_rounding)
     BOOST_TEST(rules.on_grid(-7) == -5);
 }
 
+BOOST_AUTO_TEST_CASE(grid_rounding_on_a_coarser_grid)
+{
+    RuleTable rules;
+    rules.values["grid"] = 10;
+    BOOST_TEST(rules.on_grid(181) == 190);
+    BOOST_TEST(rules.on_grid(190) == 190);
+    BOOST_TEST(rules.on_grid(-15) == -10);
+}
+
+// On a 10 nm grid the least distances round up (Mn_b 0.215 um, Mn_c 0.005 um),
+// the wide-line threshold rounds down (M1_e_w 0.305 um) and values on the grid stay.
+BOOST_AUTO_TEST_CASE(lengths_go_onto_the_file_grid)
+{
+    Technology technology = load_technology(kit_root(), case_file("tech_grid_coarser.json"));
+    BOOST_TEST(technology.rules.grid() == 10);
+    BOOST_TEST(technology.rules.nm("Mn_b") == 220);
+    BOOST_TEST(technology.rules.nm("Mn_c") == 10);
+    BOOST_TEST(technology.rules.nm("M1_e_w") == 300);
+    BOOST_TEST(technology.rules.nm("Cnt_a") == 160);
+    BOOST_TEST(technology.rules.nm("V1_a") == 190);
+    BOOST_TEST(technology.rules.nm("Gat_a") == 130);
+    BOOST_TEST(technology.rules.area_nm2("M1_d") == 90000);
+
+    Technology kit = load_technology(kit_root());
+    BOOST_TEST(kit.rules.nm("Mn_c") == 5);
+    BOOST_TEST(kit.rules.nm("M1_e_w") == 300);
+}
+
+// a Via1 of 0.19 um cannot be drawn on a 20 nm grid
+BOOST_AUTO_TEST_CASE(cut_off_the_grid)
+{
+    std::string message = load_error(kit_root(), case_file("tech_grid_too_coarse.json"));
+    BOOST_TEST(message.find(kit_root() + "/" + default_rules + ": key V1_a: 190 nm is off the manufacturing grid of 20 nm") !=
+                   std::string::npos,
+               message);
+}
+
+BOOST_AUTO_TEST_CASE(zero_or_garbled_grid)
+{
+    std::string zero = load_error(kit_root(), case_file("tech_grid_zero.json"));
+    BOOST_TEST(zero.find(case_file("tech_grid_zero.json") + ": key grid: must be positive") != std::string::npos, zero);
+    std::string garbled = load_error(kit_root(), case_file("tech_grid_garbled.json"));
+    BOOST_TEST(garbled.find(case_file("tech_grid_garbled.json") + ": key grid: value \"five\" is not a number") !=
+                   std::string::npos,
+               garbled);
+}
+
 BOOST_AUTO_TEST_CASE(unknown_names)
 {
     RuleTable rules;

@@ -6,20 +6,24 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from kit_deck import run_deck
+
 ROOT = Path(__file__).resolve().parents[2]
 ZGS = ROOT / "build" / "cmake" / "zgs"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TECH = KIT / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
-RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 CELL = "zgs_ckdrv_4"
 # wider Metal1 spacings; at 0.25 um the router misses CLK of zgs_ckdrv_4 today, a listed miss
 WIDER = [0.20, pytest.param(0.25, marks=pytest.mark.xfail(reason="listed miss: CLK unrouted at M1_b = 0.25 um", strict=False))]
+# a manufacturing grid of twice the kit's 5 nm, and a Metal2 spacing above 0.40 um
+GRID = 0.01
+WIDE_METAL2 = 0.45
 
 
-def tech_copy(tmp_path, value):
+def tech_copy(tmp_path, value, key="M1_b"):
     data = json.loads(TECH.read_text())
-    data["drc_rules"]["M1_b"] = value
-    path = tmp_path / "tech.json"
+    data["drc_rules"][key] = value
+    path = tmp_path / f"tech_{key}.json"
     path.write_text(json.dumps(data, indent=1))
     return path
 
@@ -32,11 +36,36 @@ def build(out, rules=None):
     return subprocess.run(command, capture_output=True, text=True)
 
 
-def metal1(gds):
+def merged_layer(gds, layer):
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(CELL)
-    return kdb.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+    return kdb.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
+
+
+def metal1(gds):
+    return merged_layer(gds, 8)
+
+
+def metal2(gds):
+    return merged_layer(gds, 10)
+
+
+def off_grid(gds, step):
+    """Vertices and label origins of every layer that do not lie on the grid, in nm."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    found = []
+    for index in layout.layer_indexes():
+        for item in layout.cell(CELL).begin_shapes_rec(index):
+            shape = item.shape()
+            if shape.is_text():
+                points = [shape.text.transformed(item.trans()).trans.disp]
+            else:
+                polygon = shape.polygon.transformed(item.trans())
+                points = list(polygon.each_point_hull())
+            found += [(str(layout.get_info(index)), p.x, p.y) for p in points if p.x % step or p.y % step]
+    return found
 
 
 def spacing_faults(region, space_um):
@@ -45,13 +74,7 @@ def spacing_faults(region, space_um):
 
 @pytest.fixture(scope="module", params=WIDER)
 def layouts(request, tmp_path_factory):
-    tmp = tmp_path_factory.mktemp("rules")
-    rules = tech_copy(tmp, request.param)
-    kit, wider = build(tmp / "kit"), build(tmp / "wider", rules)
-    assert kit.returncode == 0, kit.stderr
-    assert wider.returncode == 0, wider.stderr
-    return {"space": request.param, "rules": rules, "kit": tmp / "kit" / "gds" / f"{CELL}.gds",
-            "wider": tmp / "wider" / "gds" / f"{CELL}.gds"}
+    return {"space": request.param, **kit_and_copy(tmp_path_factory.mktemp("rules"), request.param, "M1_b", "wider")}
 
 
 def test_wider_spacing_moves_the_wires(layouts):
@@ -69,16 +92,68 @@ def test_spacing_check_finds_the_old_layout_too_tight(layouts):
 
 
 def test_kit_deck_passes_with_the_same_copy(layouts, tmp_path):
-    result = subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(RUN_DRC), f"--path={layouts['wider']}",
-                             f"--topcell={CELL}", f"--run_dir={tmp_path}", "--mp=2", "--no_density",
-                             f"--drc_json={layouts['rules']}"], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert "No DRC violations" in log, log[-2000:]
+    assert run_deck(layouts["wider"], CELL, tmp_path, layouts["rules"]) == {}
 
 
-def test_garbled_value_fails_naming_file_and_key(tmp_path):
-    rules = tech_copy(tmp_path, "abc")
+@pytest.mark.parametrize("key", ["M1_b", "Mn_b"])
+def test_garbled_value_fails_naming_file_and_key(key, tmp_path):
+    rules = tech_copy(tmp_path, "abc", key)
     result = build(tmp_path / "out", rules)
     assert result.returncode != 0
-    assert str(rules) in result.stderr and "M1_b" in result.stderr
+    assert str(rules) in result.stderr and key in result.stderr
     assert not (tmp_path / "out" / "gds" / f"{CELL}.gds").exists()
+
+
+def kit_and_copy(tmp, value, key, name):
+    """The cell built with the kit's rules and with a copy that sets key to value."""
+    rules = tech_copy(tmp, value, key)
+    kit, changed = build(tmp / "kit"), build(tmp / name, rules)
+    assert kit.returncode == 0, kit.stderr
+    assert changed.returncode == 0, changed.stderr
+    return {"rules": rules, "kit": tmp / "kit" / "gds" / f"{CELL}.gds", name: tmp / name / "gds" / f"{CELL}.gds"}
+
+
+@pytest.fixture(scope="module")
+def grid_layouts(tmp_path_factory):
+    return kit_and_copy(tmp_path_factory.mktemp("grid"), GRID, "grid", "coarse")
+
+
+def test_every_vertex_on_the_copied_grid(grid_layouts):
+    assert off_grid(grid_layouts["coarse"], 10) == []
+
+
+def test_grid_check_finds_the_kit_layout_between_steps(grid_layouts):
+    assert off_grid(grid_layouts["kit"], 10)
+    assert off_grid(grid_layouts["kit"], 5) == []
+
+
+# The deck's offgrid table checks a fixed 5 nm grid and does not read grid from
+# the copy, so a layout on the 10 nm grid meets it too.
+def test_kit_deck_passes_with_the_grid_copy(grid_layouts, tmp_path):
+    assert run_deck(grid_layouts["coarse"], CELL, tmp_path, grid_layouts["rules"]) == {}
+
+
+# a 0.02 um grid cannot hold the 0.19 um Via1
+@pytest.mark.parametrize("value,complaint", [(0.02, "key V1_a: 190 nm is off the manufacturing grid of 20 nm"),
+                                             (0, "key grid: must be positive"),
+                                             ("five", "key grid: value \"five\" is not a number")])
+def test_unusable_grid_fails(value, complaint, tmp_path):
+    rules = tech_copy(tmp_path, value, "grid")
+    result = build(tmp_path / "out", rules)
+    assert result.returncode != 0
+    assert complaint in result.stderr
+    assert not (tmp_path / "out" / "gds" / f"{CELL}.gds").exists()
+
+
+@pytest.fixture(scope="module")
+def metal2_layouts(tmp_path_factory):
+    return kit_and_copy(tmp_path_factory.mktemp("metal2"), WIDE_METAL2, "Mn_b", "wide")
+
+
+def test_wide_metal2_spacing_is_kept(metal2_layouts):
+    assert spacing_faults(metal2(metal2_layouts["wide"]), WIDE_METAL2) == 0
+
+
+def test_metal2_check_finds_the_kit_layout_too_tight(metal2_layouts):
+    assert spacing_faults(metal2(metal2_layouts["kit"]), WIDE_METAL2) > 0
+    assert spacing_faults(metal2(metal2_layouts["kit"]), 0.21) == 0

@@ -15,7 +15,23 @@ checked against the shapes of other nets when it is considered, so a route that 
 is legal by construction. A net that fails is routed first in the next round, and the nodes that
 other nets held grow dearer (negotiated congestion, six rounds). When a cell still does not route,
 or a finished piece cannot grow to its minimum area, zgs tries the next placement of the same width
-(four at most) and then a placement one site wider, up to four sites wider.
+(four at most) and then a placement one site wider, up to four sites wider. The search for a
+conflict reaches as far as the largest distance that the router checks (the GatPoly, Metal1, wide
+Metal1 and Metal2 spacings, the Cont and Via1 spacings, and the GatPoly and Cont distances to
+Activ), so a larger rule value widens it.
+
+The finished shapes are merged per net and layer, notches below the spacing are closed, and small
+pieces grow to their minimum area. The deck measures spacing inside one net as well, also from
+corner to corner, which the closing does not reach. Two pieces of one net whose corners come closer
+than the layer's spacing are therefore joined by a bridge at least as wide as the layer's least
+width, placed only where every other net keeps its spacing. A gap that cannot be bridged counts as
+a failed route, so the next placement is tried.
+
+Every length that zgs reads from the rule file is put on the manufacturing grid (`grid`) as it is
+read. Spacing, enclosure and extension values round up, the wide-line width `M1_e_w` rounds down,
+and a cut size (`Cnt_a`, `V1_a`) or a channel length off the grid stops the run. A shape whose size
+is an odd number of grid steps, such as a 0.13 um gate on a 10 nm grid, is drawn half a step below
+its centre, so every vertex lies on the grid.
 
 ## Completion
 
@@ -53,7 +69,18 @@ is listed in `tests/cases/stress/misses.txt` and does not fail CI.
 | `stress_aoi222` | 12 | 13 | yes, first placement | 0.107 |
 | `stress_chain16` | 32 | 34 | yes, on a later placement | 1.77 |
 
+The cases in `tests/cases/notch/` are small AND-OR-invert and OR-AND-invert stacks with unequal
+finger widths and channel lengths. Before bridging, each of them had one same-net gap that the
+deck reported (M1.b at 0.156 um in `notch_a21oi`, M2.b at 0.136 um in `notch_a22oi`, Gat.b at
+0.127 um in `notch_o22ai`). `notch_a21oi` leaves no room for a Metal1 bridge at 11 sites and is
+built at 12.
+
 ## Known weaknesses
 
 With a tech file whose `M1_b` is 0.25 um, CLK of `zgs_ckdrv_4` does not route at any width. The
 rule-change test keeps that case as a listed miss beside the 0.20 um case, which passes.
+
+Where a finger shares diffusion with a narrower neighbour, the wider finger's Activ ends at the
+midpoint between the two gates. That step can lie closer to its gate than `Act_c` (0.23 um), and
+the deck then reports Act.c. It was seen on stacks with channel lengths of 0.16 and 0.20 um beside
+0.13 um ones. None of the core cells or of the cases in `tests/cases/` has it.
