@@ -18,7 +18,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_waveforms(path):
+def read_waveforms(path, signals=SIGNALS, axis="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file, so the deck wrote no waveforms")
@@ -27,9 +28,9 @@ def read_waveforms(path):
         raise MeasureError(f"{path}: empty")
 
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: the first line must name time and each vector once, not {' '.join(lines[0])}")
-    missing = [name for name in SIGNALS if name not in names]
+    if names[0] != axis or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the first line must name {axis} and each vector once, not {' '.join(lines[0])}")
+    missing = [name for name in signals if name not in names]
     if missing:
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
 
@@ -49,7 +50,7 @@ def read_waveforms(path):
 
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise at every row")
+        raise MeasureError(f"{path}: {axis} does not rise at every row")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 

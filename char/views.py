@@ -88,6 +88,23 @@ def pins_of(tree):
     return set().union(*map(pins_of, tree[1]))
 
 
+def evaluate(tree, values):
+    """The value (0 or 1) of a tree for a dictionary of pin values; a pin that is missing is an error."""
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in values:
+            raise ViewsError(f"no value for pin {tree[1]}")
+        return int(bool(values[tree[1]]))
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    terms = [evaluate(term, values) for term in tree[1]]
+    if kind == "and":
+        return int(all(terms))
+    if kind == "or":
+        return int(any(terms))
+    return sum(terms) % 2
+
+
 def render(tree, symbols):
     """Text of a tree; every nested operation is bracketed, since Liberty and Verilog rank ^ and & differently."""
     if tree[0] == "pin":
@@ -122,7 +139,7 @@ def check_cell(path, name, entry):
     where = f"{path}: {name}"
     if not NAME.fullmatch(name) or not isinstance(entry, dict):
         raise ViewsError(f"{where}: a cell is a table named by an identifier")
-    if unknown := set(entry) - {"pins", "clock"}:
+    if unknown := set(entry) - {"pins", "clock", "precharge"}:
         raise ViewsError(f"{where}: unknown key {', '.join(sorted(unknown))}")
     pins = entry.get("pins")
     if not isinstance(pins, list) or not pins:
@@ -160,7 +177,11 @@ def check_cell(path, name, entry):
     clock = entry.get("clock")
     if clock is not None and clock not in inputs:
         raise ViewsError(f"{where}: clock {clock!r} is not an input pin")
-    return {"name": name, "pins": checked, "clock": clock}
+    precharge = entry.get("precharge")
+    if precharge is not None:
+        if not isinstance(precharge, str) or clock is None or precharge.lstrip("!") != clock or precharge.count("!") > 1:
+            raise ViewsError(f"{where}: precharge must be the clock or its inverse (CK or !CK), not {precharge!r}")
+    return {"name": name, "pins": checked, "clock": clock, "precharge": precharge}
 
 
 def check_against_cdl(cell, cdl_folder):
@@ -240,6 +261,10 @@ def verilog(cell):
     lines = [f"// {HEADER}", f"module {cell['name']} ({', '.join(ports)});"]
     lines += [f"  {pin['direction']} {pin['name']};" for pin in cell["pins"]]
     lines.append("")
+    if cell.get("precharge"):
+        level = 0 if cell["precharge"].startswith("!") else 1
+        lines += [f"  // precharge while {cell['clock']} = {level}, which sets every output to its precharge level;",
+                  f"  // evaluation while {cell['clock']} = {1 - level}"]
     lines += [f"  assign {pin['name']} = {render(pin['tree'], VERILOG)};" for pin in cell["pins"] if pin["function"]]
     lines += ["endmodule", ""]
     return "\n".join(lines)

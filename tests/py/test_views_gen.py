@@ -86,8 +86,11 @@ def test_project_description():
     cells = views.read_description(ROOT / "char" / "cells.toml")
     functions = {pin["name"]: views.render(pin["tree"], views.LIBERTY)
                  for cell in cells.values() for pin in cell["pins"] if pin["function"]}
-    assert functions == {"Y": "!X", "CK": "CLK", "CKB": "!CLK"}
+    assert functions["Y"] == "!X" and functions["CK"] == "CLK" and functions["CKB"] == "!CLK"
+    assert functions["G0_N"] == "!(CK & A0 & B0)"
+    assert functions["GG3"] == "!CKB & (!EG3_N | (!EP3_N & !EG1_N))"
     assert cells["zgs_ckdrv_4"]["clock"] == "CLK" and cells["zgs_kpinv_1"]["clock"] is None
+    assert cells["zgs_modl_gen2_1"]["precharge"] == "!CK" and cells["zgs_zmodl_gg4_1"]["precharge"] == "CKB"
     for cell in cells.values():
         views.check_against_cdl(cell, ROOT / "cells")
 
@@ -174,11 +177,44 @@ def test_area_override_limits(folder, override, passes):
     ('[c]\npins = [{ name = "A", direction = "input" }, { name = "A", direction = "output", function = "A" }]', "named twice"),
     ('[c]\npins = [{ name = "VDD", direction = "input" }, { name = "Y", direction = "output", function = "VDD" }]', "pin name"),
     ('[c]\npins = [{ name = "Y", direction = "output", function = "Y" }]', "one input and one output"),
+    ('[c]\nprecharge = "!A"\npins = [{ name = "A", direction = "input" }, { name = "Y", direction = "output", function = "A" }]', "precharge"),
+    ('[c]\nclock = "A"\nprecharge = "!!A"\npins = [{ name = "A", direction = "input" }, { name = "Y", direction = "output", function = "A" }]', "precharge"),
+    ('[c]\nclock = "A"\nprecharge = "!B"\npins = [{ name = "A", direction = "input" }, { name = "B", direction = "input" }, { name = "Y", direction = "output", function = "A" }]', "precharge"),
 ])
 def test_garbled_description_fails(folder, text, complaint):
     (folder / "bad.toml").write_text(text)
     with pytest.raises(views.ViewsError, match=complaint):
         generate(folder, description="bad.toml")
+
+
+@pytest.mark.parametrize("precharge, level", [("!CK", 0), ("CK", 1)])
+def test_verilog_states_the_phases(folder, precharge, level):
+    (folder / "cells.toml").write_text(SMALL.replace('clock = "CK"', f'clock = "CK"\nprecharge = "{precharge}"'))
+    generate(folder)
+    model = (folder / "out" / "verilog" / "tst_and2_1.v").read_text()
+    assert f"// precharge while CK = {level}, which sets every output to its precharge level;" in model
+    assert f"// evaluation while CK = {1 - level}" in model
+
+
+def test_no_phases_without_precharge(folder):
+    generate(folder)
+    assert "precharge" not in (folder / "out" / "verilog" / "tst_and2_1.v").read_text()
+
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("A & B", {"A": 1, "B": 0}, 0), ("A & B", {"A": 0, "B": 1}, 0), ("A & B", {"A": 1, "B": 1}, 1),
+    ("A | B", {"A": 1, "B": 0}, 1), ("A | B", {"A": 0, "B": 1}, 1), ("A | B", {"A": 0, "B": 0}, 0),
+    ("A ^ B", {"A": 1, "B": 0}, 1), ("A ^ B", {"A": 0, "B": 1}, 1), ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("!(CK & (A | B & C))", {"CK": 1, "A": 0, "B": 1, "C": 1}, 0),
+    ("!(CK & (A | B & C))", {"CK": 0, "A": 1, "B": 1, "C": 1}, 1),
+])
+def test_evaluate(text, values, expected):
+    assert views.evaluate(views.parse_function(text), values) == expected
+
+
+def test_evaluate_without_a_value_fails():
+    with pytest.raises(views.ViewsError, match="no value for pin B"):
+        views.evaluate(views.parse_function("A & B"), {"A": 1})
 
 
 def test_description_against_cdl(folder):
@@ -196,7 +232,8 @@ def test_description_against_cdl(folder):
 def test_opensta_and_yosys_read_liberty(folder, project):
     if project:
         views.generate(folder / "out", ROOT / "char" / "cells.toml", folder / "corners.toml", folder / "lef",
-                       overrides=["zgs_kpinv_1=10.8864", "zgs_ckdrv_4=32.6592"])
+                       overrides=["zgs_kpinv_1=10.8864", "zgs_ckdrv_4=32.6592", "zgs_modl_gen2_1=29.0",
+                                  "zgs_modl_prop2_1=27.2", "zgs_zmodl_gg4_1=18.1"])
     else:
         generate(folder)
     for path in sorted((folder / "out" / "lib").glob("*.lib")):
@@ -204,7 +241,7 @@ def test_opensta_and_yosys_read_liberty(folder, project):
         script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
         said = done.stdout + done.stderr
-        assert done.returncode == 0 and f"CELLS {2 if project else 1}" in said, said
+        assert done.returncode == 0 and f"CELLS {5 if project else 1}" in said, said
         assert not re.search(r"(?im)^\[?(warning|error)", said), said
         done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr

@@ -1,0 +1,357 @@
+"""Charge-sharing droop of the precharged nodes of the N stacks, against the threshold of zgs_kpinv_1.
+
+`droop.py deck` writes benches/droop.sp, and without arguments the script is the bench's post script.
+Every legal input vector is tested, each after evaluations that together discharge every inner node of
+the cell. Every input is low when an evaluation starts, so the inner nodes are still at ground when the
+test inputs rise after CK has settled high. A raw node is judged in each test in which its function keeps it
+high. Its margin is its lowest voltage there less the switching threshold of zgs_kpinv_1, which a DC
+sweep of the extracted cell in the same run gives.
+"""
+
+import itertools
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import skew  # noqa: E402
+import views  # noqa: E402
+from skew import MeasureError  # noqa: E402
+
+GENERATOR = "benches/droop.py deck"
+DECK = ROOT / "benches" / "droop.sp"
+TRAN_FILE = "droop_tran.txt"
+DC_FILE = "droop_dc.txt"
+REPORT_FILE = "droop_nodes.txt"
+SWEEP = ("v(threshold_in)", "v(threshold_out)")
+
+# cells under test and the prefix of their nets in the deck
+CELLS = {"zgs_modl_gen2_1": "gen", "zgs_modl_prop2_1": "prop"}
+KEEPER = "zgs_kpinv_1"
+DRIVER = "zgs_ckdrv_4"
+WIRE_FF = 5
+CK_LOAD_FF, CKB_LOAD_FF = 55, 5
+
+# One cycle in ps, precharge first. The inputs rise once CK has settled high. In a discharging cycle
+# they fall again before CK falls, so that no inner node is charged at the start of precharge. In a
+# test cycle they fall in the next precharge, so that their coupling does not reach a judged node.
+PERIOD = 2000
+CLK_RISE = 800
+INPUT_RISE = 1200
+DISCHARGE_FALL = 1700
+TEST_FALL = PERIOD + 400
+RAMP = 66.667
+
+# levels as shares of the supply
+SETTLED = 0.9
+DISCHARGED = 0.1
+LOGIC = 0.1
+
+
+# cells and their sequences
+
+def cell_inputs(cell):
+    """Input pins, free inputs (single-rail, or the true rail of a dual-rail pair) and the clock."""
+    names = [pin["name"] for pin in cell["pins"] if pin["direction"] == "input"]
+    clock = cell["clock"]
+    if clock is None:
+        raise MeasureError(f"{cell['name']}: the description names no clock")
+    free = [name for name in names if name != clock and not (name.endswith("_N") and name[:-2] in names)]
+    return names, free, clock
+
+
+def outputs(cell):
+    return [pin for pin in cell["pins"] if pin["direction"] == "output"]
+
+
+def schedule(cell):
+    """(input levels, role) of each evaluation: for every test vector, the discharging vectors, then the test.
+
+    Dual-rail partners are complementary. Discharging vectors are the legal vectors that take every output
+    low, and test vectors the others.
+    """
+    names, free, clock = cell_inputs(cell)
+    discharge, tests = [], []
+    for bits in itertools.product((0, 1), repeat=len(free)):
+        assignment = dict(zip(free, bits))
+        values = {clock: 1}
+        for name in names:
+            if name != clock:
+                values[name] = assignment[name] if name in assignment else 1 - assignment[name[:-2]]
+        levels = [views.evaluate(pin["tree"], values) for pin in outputs(cell)]
+        (tests if any(levels) else discharge).append(values)
+    if not discharge:
+        raise MeasureError(f"{cell['name']}: no legal vector takes every output low")
+    entries = []
+    for values in tests:
+        entries += [(vector, "discharge") for vector in discharge]
+        entries.append((values, "test"))
+    return entries
+
+
+def inner_nets(path, cell_name):
+    """Nets of the schematic's devices that are no port."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    header = re.search(rf"(?im)^\.subckt\s+{re.escape(cell_name)}\s+([^\n]*)", text)
+    if not header:
+        raise MeasureError(f"{path}: no .SUBCKT {cell_name} line")
+    ports = set(header[1].split())
+    nets = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Mm":
+            if len(words) < 6:
+                raise MeasureError(f"{path}: cannot read device line '{line}'")
+            nets.update(words[1:5])
+    return sorted(nets - ports)
+
+
+def read_cells(description=ROOT / "char" / "cells.toml", cdl_folder=ROOT / "cells", prefixes=CELLS):
+    """Each cell under test: its description, net prefix, inner nets and sequence."""
+    table = views.read_description(description)
+    missing = [name for name in prefixes if name not in table]
+    if missing:
+        raise MeasureError(f"{description}: no description of {', '.join(missing)}")
+    return {name: {"cell": table[name], "prefix": prefix, "inner": inner_nets(Path(cdl_folder) / f"{name}.cdl", name),
+                   "schedule": schedule(table[name])}
+            for name, prefix in prefixes.items()}
+
+
+def cycle_count(cells):
+    return max(len(entry["schedule"]) for entry in cells.values())
+
+
+def net(prefix, pin):
+    return f"{prefix}_{pin}"
+
+
+def probe(name):
+    """The column that wrdata gives a node voltage; ngspice writes names in lower case."""
+    return f"v({name})".lower()
+
+
+def probes(cells):
+    names = ["v(ck)"]
+    for entry in cells.values():
+        cell, prefix = entry["cell"], entry["prefix"]
+        names += [probe(net(prefix, pin["name"])) for pin in outputs(cell)]
+        names += [probe(net(prefix, pin)) for pin in cell_inputs(cell)[0] if pin != cell["clock"]]
+        names += [probe(f"x{prefix}.{inner}") for inner in entry["inner"]]
+    return names
+
+
+# the deck
+
+def pwl(levels):
+    """PWL text for one input from the (level, role) of each cycle."""
+    points = ["0 0"]
+    for cycle, (level, role) in enumerate(levels):
+        if not level:
+            continue
+        rise = cycle * PERIOD + INPUT_RISE
+        fall = cycle * PERIOD + (DISCHARGE_FALL if role == "discharge" else TEST_FALL)
+        points += [f"{rise}p 0", f"{rise + RAMP:.3f}p {{vdd}}", f"{fall}p {{vdd}}", f"{fall + RAMP:.3f}p 0"]
+    rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
+
+
+def deck_text(cells):
+    stop = cycle_count(cells) * PERIOD + CLK_RISE // 2
+    lines = [
+        f"zgs droop: charge sharing on the raw nodes of {' and '.join(cells)}",
+        f"* Generated by {GENERATOR}; do not edit.",
+        f".param tramp = {RAMP}p",
+        "",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        "",
+        "* clock driver at the loads of the slice",
+        f"Vclk CLK 0 PULSE(0 {{vdd}} {CLK_RISE - RAMP / 2:.3f}p {{tramp}} {{tramp}} {PERIOD / 2 - RAMP:.3f}p {PERIOD}p)",
+        f"Xdriver CLK CK CKB VDD VSS {DRIVER}",
+        f"Cck CK 0 {CK_LOAD_FF}f",
+        f"Cckb CKB 0 {CKB_LOAD_FF}f",
+    ]
+    for name, entry in cells.items():
+        cell, prefix = entry["cell"], entry["prefix"]
+        nets = ["CK" if pin["name"] == cell["clock"] else net(prefix, pin["name"]) for pin in cell["pins"]]
+        lines += ["", f"* {name}, each raw node with its keeper inverter and {WIRE_FF} fF of wire",
+                  f"X{prefix} {' '.join(nets)} VDD VSS {name}"]
+        for pin in outputs(cell):
+            node = net(prefix, pin["name"])
+            lines += [f"X{node}_keeper {node} {node}_out VDD VSS {KEEPER}", f"C{node}_wire {node} 0 {WIRE_FF}f"]
+        for pin in cell_inputs(cell)[0]:
+            if pin != cell["clock"]:
+                levels = [(values[pin], role) for values, role in entry["schedule"]]
+                lines.append(f"V{net(prefix, pin)} {net(prefix, pin)} 0 {pwl(levels)}")
+
+    lines += ["", f"* switching threshold of {KEEPER}, swept as a share of the supply",
+              f"Xthreshold threshold_in threshold_out VDD VSS {KEEPER}",
+              "Vshare share 0 0",
+              "Bthreshold threshold_in 0 V = {vdd} * v(share)",
+              "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop}p 0 10p",
+              f"wrdata {TRAN_FILE} {' '.join(probes(cells))}",
+              "dc Vshare 0 1 0.0005",
+              f"wrdata {DC_FILE} {' '.join(SWEEP)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# the measurement
+
+def switching_threshold(sweep):
+    """Input level at which the swept inverter's output equals its input, which must happen once."""
+    x, y = sweep[SWEEP[0]], sweep[SWEEP[1]]
+    found = skew.crossings(x, y - x, 0.0, "fall")
+    if len(found) != 1:
+        raise MeasureError(f"the threshold sweep has {len(found)} points where output equals input, not one")
+    return float(found[0])
+
+
+def phases(time, ck, vdd):
+    """Evaluation phases: each CK rise through half the supply, to the fall after it."""
+    rises = skew.crossings(time, ck, 0.5 * vdd, "rise")
+    falls = skew.crossings(time, ck, 0.5 * vdd, "fall")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise MeasureError(f"CK rises at {rise * 1e12:.1f} ps and does not fall after it")
+        found.append((float(rise), float(later[0])))
+    return found
+
+
+def level_at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def logic(value, vdd, name, moment):
+    if value > (1 - LOGIC) * vdd:
+        return 1
+    if value < LOGIC * vdd:
+        return 0
+    raise MeasureError(f"{name} is at {value:.3f} V at {moment * 1e12:.1f} ps, no logic level")
+
+
+def check_cycle(waves, entry, cycle, phase, vdd):
+    """The inputs are those of the sequence, rise only after CK has settled, and a test starts discharged."""
+    time, ck = waves["time"], waves["v(ck)"]
+    cell, prefix = entry["cell"], entry["prefix"]
+    values, role = entry["schedule"][cycle]
+    start, end = phase
+    settle = (cycle * PERIOD + (INPUT_RISE + RAMP + DISCHARGE_FALL) / 2) * 1e-12
+    if not start < settle < end:
+        raise MeasureError(f"{cell['name']}, cycle {cycle}: the inputs settle outside the evaluation phase")
+
+    read = {cell["clock"]: 1}
+    rises = []
+    for pin in cell_inputs(cell)[0]:
+        if pin != cell["clock"]:
+            signal = probe(net(prefix, pin))
+            read[pin] = logic(level_at(time, waves[signal], settle), vdd, signal, settle)
+            rises += [t for t in skew.crossings(time, waves[signal], LOGIC * vdd, "rise") if start - 1e-9 < t < end]
+    if read != values:
+        raise MeasureError(f"{cell['name']}, cycle {cycle}: the inputs read {read}, not the sequence's {values}")
+    if rises and level_at(time, ck, min(rises)) < SETTLED * vdd:
+        raise MeasureError(f"{cell['name']}, cycle {cycle}: an input rises at {min(rises) * 1e12:.1f} ps, "
+                           f"before CK has reached {SETTLED:.0%} of the supply")
+
+    if role == "test":
+        for inner in entry["inner"]:
+            signal = probe(f"x{prefix}.{inner}")
+            level = level_at(time, waves[signal], start)
+            if level > DISCHARGED * vdd:
+                raise MeasureError(f"{cell['name']}, cycle {cycle}: {signal} is at {level:.3f} V as evaluation "
+                                   f"starts, so the test does not start from discharged inner nodes")
+
+
+def lowest_levels(waves, cells, vdd):
+    """For every raw node: its lowest voltage in the tests that keep it high, with that cycle and its inputs."""
+    time = waves["time"]
+    found = phases(time, waves["v(ck)"], vdd)
+    if len(found) != cycle_count(cells):
+        raise MeasureError(f"{len(found)} evaluation phases where the sequence has {cycle_count(cells)}")
+
+    lowest = {}
+    for name, entry in cells.items():
+        cell = entry["cell"]
+        for pin in outputs(cell):
+            if pin["name"] in lowest:
+                raise MeasureError(f"raw node {pin['name']} is named in two cells")
+            lowest[pin["name"]] = (math.inf, None, None)
+        for cycle, (values, role) in enumerate(entry["schedule"]):
+            check_cycle(waves, entry, cycle, found[cycle], vdd)
+            if role != "test":
+                continue
+            span = (time >= found[cycle][0]) & (time <= found[cycle][1])
+            for pin in outputs(cell):
+                if views.evaluate(pin["tree"], values):
+                    low = float(np.min(waves[probe(net(entry["prefix"], pin["name"]))][span]))
+                    if low < lowest[pin["name"]][0]:
+                        lowest[pin["name"]] = (low, cycle, values)
+        for pin in outputs(cell):
+            if lowest[pin["name"]][1] is None:
+                raise MeasureError(f"{name}: {pin['name']} stays high in no test of the sequence")
+    return lowest
+
+
+def measure(waves, sweep, cells, vdd):
+    """Figures in mV: the threshold, each raw node's lowest voltage and margin, and the worst margin."""
+    threshold = switching_threshold(sweep)
+    lowest = lowest_levels(waves, cells, vdd)
+    figures = {"threshold_mv": threshold * 1e3}
+    for node, (low, _, _) in lowest.items():
+        figures[f"{node.lower()}_low_mv"] = low * 1e3
+        figures[f"{node.lower()}_margin_mv"] = (low - threshold) * 1e3
+    figures["margin_mv"] = min(figures[f"{node.lower()}_margin_mv"] for node in lowest)
+    return figures, lowest
+
+
+def report(lowest, threshold_mv):
+    lines = ["# node lowest_mv margin_mv cycle inputs"]
+    for node, (low, cycle, values) in lowest.items():
+        inputs = " ".join(f"{pin}={level}" for pin, level in values.items())
+        lines.append(f"{node} {low * 1e3:.1f} {low * 1e3 - threshold_mv:.1f} {cycle} {inputs}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None, environ=None, cells=None):
+    argv = sys.argv[1:] if argv is None else argv
+    environ = os.environ if environ is None else environ
+    try:
+        cells = read_cells() if cells is None else cells
+        if argv == ["deck"]:
+            DECK.write_text(deck_text(cells))
+            print(DECK)
+            return 0
+        if argv:
+            raise MeasureError(f"unknown arguments '{' '.join(argv)}'; give 'deck' or none")
+        if not environ.get("SIGNOFF_DIR"):
+            raise MeasureError("SIGNOFF_DIR is not set")
+        vdd = skew.supply(environ)
+        folder = Path(environ["SIGNOFF_DIR"])
+        waves = skew.read_waveforms(folder / TRAN_FILE, probes(cells))
+        sweep = skew.read_waveforms(folder / DC_FILE, SWEEP, axis="v-sweep")
+        figures, lowest = measure(waves, sweep, cells, vdd)
+        (folder / REPORT_FILE).write_text(report(lowest, figures["threshold_mv"]))
+    except (MeasureError, views.ViewsError, OSError) as error:
+        print(f"droop.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,13 +7,17 @@ writes GDS, LEF and a pin report. Every spacing, width and layer number is read 
 time, and the cell template (site, rails, tracks) from the kit's LEF files.
 
 `zgs` builds all eleven core cells of the plan from their schematics in `cells/`
-(`benches/router.py` reports their completion). The two below are the library that `signoff`
-judges so far, and its verdict is still OPEN (see Sign-off).
+(`benches/router.py` reports their completion). The five below are the library that `signoff`
+judges so far, and its verdict is still OPEN (see Sign-off). `doc/core_cells.md` describes the
+dynamic cells and their droop figures.
 
 | Cell | Function | Note |
 |---|---|---|
 | `zgs_kpinv_1` | Y = !X, with a weak PMOS keeper holding X high | restores a precharged node |
 | `zgs_ckdrv_4` | CK = CLK, CKB = !CLK | CK sized for about 55 fF and CKB for about 5 fF, so the edges match in the carry block |
+| `zgs_modl_gen2_1` | G0_N = !(A0 B0), EG1_N = !(A1 B1 + (A1 ^ B1) A0 B0) while CK is high | MODL 2-bit generate, dual-rail A1 and B1 |
+| `zgs_modl_prop2_1` | P0_N = !(A0 ^ B0), EP1_N = !((A1 ^ B1)(A0 ^ B0)) while CK is high | MODL 2-bit propagate, dual-rail inputs |
+| `zgs_zmodl_gg4_1` | GG3 = EG3 + EP3 EG1 while CKB is low | ZMODL group generate, a P block read from raw nodes |
 
 ## Set-up and use
 
