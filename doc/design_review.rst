@@ -10,9 +10,12 @@ the evidence that the project itself holds, and it is updated as the parts of th
 State of this landing
 ---------------------
 
-The two simplest central cells, the keeper output inverter ``zgs_kpinv_1`` and the CK/CKB
-driver ``zgs_ckdrv_4``, pass signoff's drc, abutment, lvs, pex, lef, original and logic checks.
-Their Liberty and arc checks wait for the characteriser, so the verdict is still OPEN.
+Five cells pass signoff's drc, abutment, lvs, pex, lef, original and logic checks: the keeper
+output inverter ``zgs_kpinv_1``, the CK/CKB driver ``zgs_ckdrv_4``, the MODL generate and
+propagate stacks ``zgs_modl_gen2_1`` and ``zgs_modl_prop2_1``, and the ZMODL group generate
+``zgs_zmodl_gg4_1``. The droop bench holds the raw nodes of the two stacks above the threshold of
+``zgs_kpinv_1``. The Liberty and arc checks wait for the characteriser, so the verdict is still
+OPEN.
 The placer and router are complete: zgs builds all eleven core cells from
 their schematics, and the router completion script routes all of them. The other findings are
 carried by later parts of the plan, and every item that is not built yet is also a row of
@@ -42,7 +45,10 @@ Findings
        form, so every dual-rail vector is legal.
      - signoff logic on ``zgs_modl_gen2_1`` with every dual-rail vector, and the generate ripple
        pattern of R2 in the slice bench
-     - Not built yet. Carried by the core cells' schematics and sign-off.
+     - In this landing for the cell. ``zgs_modl_gen2_1`` passes the logic items
+       ``zgs_modl_gen2_1/CORNER/liberty`` and ``verilog`` for G0_N and EG1_N at tt and ss, on the
+       extracted netlist with every dual-rail vector that ``legal`` allows (79 steps per output).
+       The generate ripple pattern comes with the slice bench.
    * - R2
      - high
      - Both of the paper's patterns give C8 = 1, neither turns on a series generate-propagate
@@ -64,8 +70,13 @@ Findings
        from the rules, and zgs refuses a narrower one with a clear error.
      - signoff drc and lvs on ``zgs_kpinv_1``, and a unit test with a 0.15 um device that must
        fail with that error
-     - In this landing. The keeper is 0.30/0.52 um and goes through drc and lvs in sign-off.
-       The unit test feeds a 0.15 um device from ``tests/cases`` and expects the error.
+     - Done. The keeper is 0.30/0.52 um and goes through drc and lvs in sign-off.
+       The unit test feeds a 0.15 um device from ``tests/cases`` and expects the error. The
+       logic items ``zgs_kpinv_1/CORNER/liberty/Y`` and ``verilog/Y`` pass at tt and ss, a
+       ``zgs_kpinv_1`` fixture holds every raw node in the logic items of the two N stacks, and
+       the droop bench loads each raw node with the extracted cell and sweeps its threshold. The fault
+       ``keeper_contact_removed`` now cuts only the keeper's drain contact and is caught by
+       ``lvs:zgs_kpinv_1``.
    * - R4
      - high
      - By default ORFS adds about 39 port buffers, tie cells and repair buffers, and it resizes
@@ -152,7 +163,10 @@ Findings
        threshold of its stage-3 reader. Pre-discharged outputs get a row of their own with their
        worst rising pattern.
      - droop bench and P output rise bench
-     - Not built yet. Carried by the slice and block and by the studies.
+     - Partly in this landing. The droop bench judges G0_N, EG1_N, P0_N and EP1_N against the
+       threshold of ``zgs_kpinv_1`` at tt and ss (``droop.margin_mv``, row ``droop_margin``,
+       figures in "Core cells", section "Charge-sharing droop"). The rise of the P outputs against
+       the stage-3 reader comes with the P output rise bench.
    * - R12
      - medium
      - On a 0.42 um by 0.48 um grid, neighbouring Metal1 wires are already 0.26 um apart, above
@@ -197,8 +211,11 @@ Findings
        multi-output precharge. P blocks are judged on explicit ``vectors`` with the contention
        step marked ``?``. With both changes the trial netlist passed at tt and ss.
      - signoff logic on the four P-block cells, and the P output rise bench
-     - Not built yet. Carried by the core cells' schematics and sign-off, with the P output rise
-       bench carried by the studies.
+     - Partly in this landing. ``zgs_zmodl_gg4_1`` has a pre-discharge NMOS on ``mid`` and
+       passes the logic items ``zgs_zmodl_gg4_1/CORNER/liberty/GG3`` and ``verilog/GG3`` at tt and
+       ss on 23 vectors of its own, which charge ``mid`` in one evaluation and let only EG1_N fall
+       in the next. It has a head device, so no step needs ``?``. The other three P blocks and the
+       P output rise bench come with the rest of the core.
 
 Rule precedence in the kit's DRC deck
 -------------------------------------
@@ -226,6 +243,11 @@ track ran 0.18 um from the rails, which are wider than ``M1_e_w``, so a long par
 next to any Metal1 line wider than ``M1_e_w``. The router also cached the legality of a via for a
 whole net, so a later path of the same net could place a contact closer than ``Cnt_b`` to one that
 it had just drawn. The cache is now cleared around every new cut.
+
+The first version of the droop bench let the test inputs fall again before CK fell, to keep
+the inner nodes discharged for the next test. Their gate overlaps then pulled the floating raw
+node down by about 80 mV at tt, which the bench read as droop. The inputs of a test now fall in
+the next precharge, and only the discharging cycles let them fall before CK does.
 
 Second review of the plan
 -------------------------

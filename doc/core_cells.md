@@ -38,8 +38,39 @@ In `zgs_zmodl_gp4_1`, the head PMOS on CKB is followed by the series pair EP3_N,
 
 The inner node of each series PMOS pair has a pre-discharge NMOS. Without it, the node keeps VDD from an evaluation in which only the upper device conducted, and when later only the device next to the output turns on, that charge lifts the output.
 
-## Schematic check
+## Sign-off of the central cells
 
-We checked each schematic once at tt (the kit's `mos_tt` models, 1.20 V, 25 C) with 10 fF on each output. A short script turned each CDL into an ngspice deck with the M cards as X cards of the kit's models and ran one single-threaded batch transient per cell. Each vector took 2 ns, with 1 ns of precharge (or pre-discharge) and 1 ns of evaluation and 50 ps clock and input edges. N-stack inputs changed while CK was low. P-block inputs were high during pre-discharge and the true ones fell 100 ps after CKB fell. They rose again 100 ps after CKB rose for the ZMODL cells and 100 ps before CKB rose for the EZMODL cells, so the footless cells saw only vectors where CKB is low or every input is high. All combinations of the data inputs were applied (dual-rail pairs complementary), first in ascending and then in descending order, so each vector followed two different predecessors. The outputs were sampled at the middle of each precharge phase and just before the end of each evaluation phase, and a high had to exceed 90% of VDD and a low had to stay below 10%.
+`zgs_modl_gen2_1`, `zgs_modl_prop2_1` and `zgs_zmodl_gg4_1` are in the library that `signoff` judges, beside `zgs_kpinv_1` and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty files keep the function only, so the liberty and arcs items stand in `signoff/pending` until the characteriser writes the tables.
 
-All outputs matched their functions in all vectors, and no vector failed. The lowest high was 1.199 V, and the highest low was 2.6 mV (EG1_N of `zgs_modl_gen2_1`). Precharged nodes that stay high during evaluation rise to about 1.22 V from CK coupling through the precharge PMOS, and P-block outputs that stay low dip to about -76 mV when CKB falls.
+The Verilog models and the Liberty functions include the clock, for example `G0_N = !(CK & A0 & B0)`, so an output is at its precharge level while CK is low (CKB high for the P block). The models say so in a comment.
+
+The two N stacks are judged with `precharge = "!CK"`, so the inputs change only while CK is low, and with a `legal` expression that keeps each dual-rail pair complementary. Each raw node carries a `zgs_kpinv_1` as a fixture, as it does in the block. The P block is judged on a list of vectors of our own. They pre-discharge with every input high, evaluate each path (EG3_N alone, then EP3_N and EG1_N), pre-discharge again with the inputs still low and then return them high. Steps 11 to 16 charge `mid` in one evaluation (EP3_N alone) and then let only EG1_N fall, so a missing pre-discharge device on `mid` would show as a raised GG3. The head device is off while CKB is high, so no step sets the network against the pre-discharge devices and every step is judged.
+
+| Cell | Sites | Area (um2) | Wiring (fF) | Logic steps per output |
+|---|---|---|---|---|
+| `zgs_modl_gen2_1` | 16 | 29.030 | 5.55 | 79 |
+| `zgs_modl_prop2_1` | 15 | 27.216 | 7.03 | 59 |
+| `zgs_zmodl_gg4_1` | 10 | 18.144 | 3.08 | 23 |
+
+Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` in the `.ci/run` of commit ca43671 on a clean clone (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`).
+
+## Charge-sharing droop
+
+The droop bench (`[[bench]] droop`, deck `benches/droop.sp`, written by `benches/droop.py deck`) drives the extracted `zgs_modl_gen2_1` and `zgs_modl_prop2_1` from an extracted `zgs_ckdrv_4` that carries the slice's 55 fF on CK and 5 fF on CKB, so CK has the driver's own edge at that load. Each raw node carries an extracted `zgs_kpinv_1` and 5 fF of wire.
+
+Every legal input vector is applied once as a test. Before each test, the vectors that take both outputs low run one cycle each, which discharges every inner node of the stack (n1 to n4 and the foot). In these cycles the inputs fall again 100 ps before CLK falls, so no inner node is charged when precharge starts, and the floating inner nodes are coupled about 0.2 V below ground, which makes the test slightly harsher. Every input is low when an evaluation starts, as it is when it comes from a domino stage, so the inner nodes stay discharged until the test inputs rise, 400 ps after CLK, when CK has settled high. In a test the inputs fall only in the next precharge, so their coupling does not reach a node that is being judged. This is the sequence that shares the most charge with a node that must stay high. The bench checks each of these conditions in the waveforms and fails when one does not hold. A raw node is judged in every test whose function keeps it high, and its margin is its lowest voltage there less the switching threshold of `zgs_kpinv_1` (where its output equals its input), found by a DC sweep of the extracted cell in the same run.
+
+| Node | Corner | Lowest (mV) | Threshold (mV) | Margin (mV) | Worst test |
+|---|---|---|---|---|---|
+| G0_N | `typ_1p20V_25C` | 1180.2 | 635.9 | 544.4 | A0=1 B0=0 A1=1 B1=1 |
+| G0_N | `slow_1p08V_125C` | 1057.7 | 574.0 | 483.8 | A0=1 B0=0 A1=1 B1=1 |
+| EG1_N | `typ_1p20V_25C` | 1180.9 | 635.9 | 545.0 | A0=1 B0=1 A1=0 B1=0 |
+| EG1_N | `slow_1p08V_125C` | 1064.4 | 574.0 | 490.5 | A0=1 B0=1 A1=0 B1=0 |
+| P0_N | `typ_1p20V_25C` | 1187.8 | 635.9 | 551.9 | A0=1 B0=1 A1=1 B1=1 |
+| P0_N | `slow_1p08V_125C` | 1066.6 | 574.0 | 492.6 | A0=1 B0=1 A1=1 B1=1 |
+| EP1_N | `typ_1p20V_25C` | 1178.1 | 635.9 | 542.2 | A0=0 B0=1 A1=1 B1=1 |
+| EP1_N | `slow_1p08V_125C` | 1061.0 | 574.0 | 487.1 | A0=0 B0=1 A1=1 B1=1 |
+
+The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N at the slow corner, 483.8 mV above the threshold, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The lowest voltages lie only 12 mV to 23 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit ca43671 on a clean clone, and `.ci/run` prints the per-node report (`droop_nodes.txt`) of every run.
+
+A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the 13.2 fF of G0_N. Run with `pytest -s` in the same clone, the test printed an estimate of 32.4 mV against 29.5 mV simulated, and it allows 35%.
