@@ -33,7 +33,8 @@ REPORT_FILE = "droop_nodes.txt"
 SWEEP = ("v(threshold_in)", "v(threshold_out)")
 
 # cells under test and the prefix of their nets in the deck
-CELLS = {"zgs_modl_gen2_1": "gen", "zgs_modl_prop2_1": "prop"}
+CELLS = {"zgs_modl_gen2_1": "gen", "zgs_modl_prop2_1": "prop", "zgs_domino_ao21_1": "ao21",
+         "zgs_modl_ao21d_1": "ao21d", "zgs_dxor2_1": "xor"}
 KEEPER = "zgs_kpinv_1"
 DRIVER = "zgs_ckdrv_4"
 WIRE_FF = 5
@@ -277,7 +278,8 @@ def check_cycle(waves, entry, cycle, phase, vdd):
 
 
 def lowest_levels(waves, cells, vdd):
-    """For every raw node: its lowest voltage in the tests that keep it high, with that cycle and its inputs."""
+    """For every raw node, by its net in the deck: its lowest voltage in the tests that keep it high, with
+    that cycle and its inputs."""
     time = waves["time"]
     found = phases(time, waves["v(ck)"], vdd)
     if len(found) != cycle_count(cells):
@@ -285,11 +287,12 @@ def lowest_levels(waves, cells, vdd):
 
     lowest = {}
     for name, entry in cells.items():
-        cell = entry["cell"]
+        cell, prefix = entry["cell"], entry["prefix"]
         for pin in outputs(cell):
-            if pin["name"] in lowest:
-                raise MeasureError(f"raw node {pin['name']} is named in two cells")
-            lowest[pin["name"]] = (math.inf, None, None)
+            node = net(prefix, pin["name"])
+            if node in lowest:
+                raise MeasureError(f"raw node {node} is named in two cells")
+            lowest[node] = (math.inf, None, None)
         for cycle, (values, role) in enumerate(entry["schedule"]):
             check_cycle(waves, entry, cycle, found[cycle], vdd)
             if role != "test":
@@ -297,11 +300,12 @@ def lowest_levels(waves, cells, vdd):
             span = (time >= found[cycle][0]) & (time <= found[cycle][1])
             for pin in outputs(cell):
                 if views.evaluate(pin["tree"], values):
-                    low = float(np.min(waves[probe(net(entry["prefix"], pin["name"]))][span]))
-                    if low < lowest[pin["name"]][0]:
-                        lowest[pin["name"]] = (low, cycle, values)
+                    node = net(prefix, pin["name"])
+                    low = float(np.min(waves[probe(node)][span]))
+                    if low < lowest[node][0]:
+                        lowest[node] = (low, cycle, values)
         for pin in outputs(cell):
-            if lowest[pin["name"]][1] is None:
+            if lowest[net(prefix, pin["name"])][1] is None:
                 raise MeasureError(f"{name}: {pin['name']} stays high in no test of the sequence")
     return lowest
 

@@ -103,19 +103,19 @@ def test_committed_deck_matches_generator():
 
 # measurement
 
-@pytest.mark.parametrize("lows, worst_node", [({"X_N": 1.00, "Y_N": 1.10}, "x_n"), ({"X_N": 1.10, "Y_N": 1.00}, "y_n")])
+@pytest.mark.parametrize("lows, worst_node", [({"X_N": 1.00, "Y_N": 1.10}, "tst_x_n"), ({"X_N": 1.10, "Y_N": 1.00}, "tst_y_n")])
 def test_worst_node_in_both_orders(cells, lows, worst_node):
     figures, lowest = droop.measure(synthetic(cells, lows), sweep(0.6), cells, VDD)
     assert figures["threshold_mv"] == pytest.approx(600, abs=1)
-    assert figures["x_n_low_mv"] == pytest.approx(lows["X_N"] * 1e3, abs=1)
-    assert figures["y_n_low_mv"] == pytest.approx(lows["Y_N"] * 1e3, abs=1)
+    assert figures["tst_x_n_low_mv"] == pytest.approx(lows["X_N"] * 1e3, abs=1)
+    assert figures["tst_y_n_low_mv"] == pytest.approx(lows["Y_N"] * 1e3, abs=1)
     assert figures["margin_mv"] == pytest.approx(400, abs=1)
     assert figures[f"{worst_node}_margin_mv"] == figures["margin_mv"]
 
 
 def test_lowest_cycle_is_the_test_with_the_dip(cells):
     _, lowest = droop.measure(synthetic(cells, {"X_N": 1.0, "Y_N": 1.1}), sweep(0.6), cells, VDD)
-    low, cycle, values = lowest["X_N"]
+    low, cycle, values = lowest["tst_X_N"]
     assert cells["tst_two_1"]["schedule"][cycle][1] == "test" and values["A"] == 0
 
 
@@ -195,8 +195,8 @@ def test_main_prints_figures_and_node_report(tmp_path, cells, capsys):
     assert run_main(tmp_path, cells) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     assert float(printed["margin_mv"]) == pytest.approx(400, abs=1)
-    assert set(printed) == {"threshold_mv", "x_n_low_mv", "x_n_margin_mv", "y_n_low_mv", "y_n_margin_mv", "margin_mv"}
-    assert (tmp_path / droop.REPORT_FILE).read_text().splitlines()[1].startswith("X_N 1000.0 400.0 1 ")
+    assert set(printed) == {"threshold_mv", "tst_x_n_low_mv", "tst_x_n_margin_mv", "tst_y_n_low_mv", "tst_y_n_margin_mv", "margin_mv"}
+    assert (tmp_path / droop.REPORT_FILE).read_text().splitlines()[1].startswith("tst_X_N 1000.0 400.0 1 ")
 
 
 def test_main_fails_without_the_sweep(tmp_path, cells, capsys):

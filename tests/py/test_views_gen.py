@@ -230,10 +230,10 @@ def test_description_against_cdl(folder):
 
 @pytest.mark.parametrize("project", [False, True])
 def test_opensta_and_yosys_read_liberty(folder, project):
+    described = views.read_description(ROOT / "char" / "cells.toml")
     if project:
         views.generate(folder / "out", ROOT / "char" / "cells.toml", folder / "corners.toml", folder / "lef",
-                       overrides=["zgs_kpinv_1=10.8864", "zgs_ckdrv_4=32.6592", "zgs_modl_gen2_1=29.0",
-                                  "zgs_modl_prop2_1=27.2", "zgs_zmodl_gg4_1=18.1"])
+                       overrides=[f"{name}={10 + index:.1f}" for index, name in enumerate(described)])
     else:
         generate(folder)
     for path in sorted((folder / "out" / "lib").glob("*.lib")):
@@ -241,7 +241,7 @@ def test_opensta_and_yosys_read_liberty(folder, project):
         script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
         said = done.stdout + done.stderr
-        assert done.returncode == 0 and f"CELLS {5 if project else 1}" in said, said
+        assert done.returncode == 0 and f"CELLS {len(described) if project else 1}" in said, said
         assert not re.search(r"(?im)^\[?(warning|error)", said), said
         done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
