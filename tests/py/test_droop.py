@@ -97,6 +97,16 @@ def test_dual_rail_partners_are_complementary():
     assert sum(role == "test" for _, role in entry["schedule"]) == 13
 
 
+def test_sequences_of_the_stage_three_and_sum_cells():
+    cells = droop.read_cells()
+    tests = {name: [values for values, role in entry["schedule"] if role == "test"] for name, entry in cells.items()}
+    # F1_N = !(A + B C): three vectors keep it high
+    assert len(tests["zgs_domino_ao21_1"]) == 3
+    # F2_N = !(D (A + B C)): the five vectors with D and A + B C discharge both nodes, the other 11 are tests
+    assert len(tests["zgs_modl_ao21d_1"]) == 11
+    assert {(v["P"], v["C"]) for v in tests["zgs_dxor2_1"]} == {(0, 0), (1, 1)}
+
+
 def test_committed_deck_matches_generator():
     assert droop.DECK.read_text() == droop.deck_text(droop.read_cells())
 

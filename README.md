@@ -7,9 +7,9 @@ writes GDS, LEF and a pin report. Every spacing, width and layer number is read 
 time, and the cell template (site, rails, tracks) from the kit's LEF files.
 
 `zgs` builds all eleven core cells of the plan from their schematics in `cells/`
-(`benches/router.py` reports their completion). The five below are the library that `signoff`
-judges so far, and its verdict is still OPEN (see Sign-off). `doc/core_cells.md` describes the
-dynamic cells and their droop figures.
+(`benches/router.py` reports their completion), and all eleven are the library that `signoff`
+judges. Its verdict is still OPEN (see Sign-off). `doc/core_cells.md` describes the dynamic cells,
+their rules of use and the figures of our benches.
 
 | Cell | Function | Note |
 |---|---|---|
@@ -18,6 +18,12 @@ dynamic cells and their droop figures.
 | `zgs_modl_gen2_1` | G0_N = !(A0 B0), EG1_N = !(A1 B1 + (A1 ^ B1) A0 B0) while CK is high | MODL 2-bit generate, dual-rail A1 and B1 |
 | `zgs_modl_prop2_1` | P0_N = !(A0 ^ B0), EP1_N = !((A1 ^ B1)(A0 ^ B0)) while CK is high | MODL 2-bit propagate, dual-rail inputs |
 | `zgs_zmodl_gg4_1` | GG3 = EG3 + EP3 EG1 while CKB is low | ZMODL group generate, a P block read from raw nodes |
+| `zgs_zmodl_gp4_1` | GP3 = EP3 EP1 while CKB is low | ZMODL group propagate, with a head device on CKB |
+| `zgs_ezmodl_gg4_1` | GG3 = EG3 + EP3 EG1 while CKB is low | EZMODL group generate, footless: CKB may be high only while every input is high |
+| `zgs_ezmodl_gp4_1` | GP3 = EP3 EP1 while CKB is low | EZMODL group propagate, footless, under the same rule |
+| `zgs_domino_ao21_1` | F1_N = !(A + B C) while CK is high | footed domino AO21 of stage 3 |
+| `zgs_modl_ao21d_1` | F1_N = !(A + B C), F2_N = !(D (A + B C)) while CK is high | MODL AO21 with a second precharged output through D |
+| `zgs_dxor2_1` | S_N = !(P ^ C) while CK is high | dynamic sum XOR, dual-rail inputs |
 
 ## Set-up and use
 
