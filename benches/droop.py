@@ -31,6 +31,7 @@ TRAN_FILE = "droop_tran.txt"
 DC_FILE = "droop_dc.txt"
 REPORT_FILE = "droop_nodes.txt"
 SWEEP = ("v(threshold_in)", "v(threshold_out)")
+SHARE_SWEEP = "dc Vshare 0 1 0.0005"
 
 # cells under test and the prefix of their nets in the deck
 CELLS = {"zgs_modl_gen2_1": "gen", "zgs_modl_prop2_1": "prop", "zgs_domino_ao21_1": "ao21",
@@ -167,6 +168,19 @@ def pwl(levels):
     return "PWL(" + "\n+ ".join(rows) + ")"
 
 
+def clock_lines(period=PERIOD):
+    """CK and CKB from the extracted driver at the slice loads, CLK rising at CLK_RISE of every period in ps."""
+    pulse = f"{CLK_RISE - RAMP / 2:.3f}p {{tramp}} {{tramp}} {period / 2 - RAMP:.3f}p {period}p"
+    return [f"Vclk CLK 0 PULSE(0 {{vdd}} {pulse})", f"Xdriver CLK CK CKB VDD VSS {DRIVER}",
+            f"Cck CK 0 {CK_LOAD_FF}f", f"Cckb CKB 0 {CKB_LOAD_FF}f"]
+
+
+def threshold_lines():
+    """The keeper inverter whose input follows the source Vshare as a share of the supply."""
+    return [f"Xthreshold threshold_in threshold_out VDD VSS {KEEPER}", "Vshare share 0 0",
+            "Bthreshold threshold_in 0 V = {vdd} * v(share)"]
+
+
 def deck_text(cells):
     stop = cycle_count(cells) * PERIOD + CLK_RISE // 2
     lines = [
@@ -178,10 +192,7 @@ def deck_text(cells):
         "Vss VSS 0 0",
         "",
         "* clock driver at the loads of the slice",
-        f"Vclk CLK 0 PULSE(0 {{vdd}} {CLK_RISE - RAMP / 2:.3f}p {{tramp}} {{tramp}} {PERIOD / 2 - RAMP:.3f}p {PERIOD}p)",
-        f"Xdriver CLK CK CKB VDD VSS {DRIVER}",
-        f"Cck CK 0 {CK_LOAD_FF}f",
-        f"Cckb CKB 0 {CKB_LOAD_FF}f",
+        *clock_lines(),
     ]
     for name, entry in cells.items():
         cell, prefix = entry["cell"], entry["prefix"]
@@ -196,14 +207,11 @@ def deck_text(cells):
                 levels = [(values[pin], role) for values, role in entry["schedule"]]
                 lines.append(f"V{net(prefix, pin)} {net(prefix, pin)} 0 {pwl(levels)}")
 
-    lines += ["", f"* switching threshold of {KEEPER}, swept as a share of the supply",
-              f"Xthreshold threshold_in threshold_out VDD VSS {KEEPER}",
-              "Vshare share 0 0",
-              "Bthreshold threshold_in 0 V = {vdd} * v(share)",
+    lines += ["", f"* switching threshold of {KEEPER}, swept as a share of the supply", *threshold_lines(),
               "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop}p 0 10p",
               f"wrdata {TRAN_FILE} {' '.join(probes(cells))}",
-              "dc Vshare 0 1 0.0005",
+              SHARE_SWEEP,
               f"wrdata {DC_FILE} {' '.join(SWEEP)}",
               ".endc", ".end", ""]
     return "\n".join(lines)
