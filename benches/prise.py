@@ -1,10 +1,10 @@
 """Rise of the pre-discharged P-block outputs while their function keeps them low, against the threshold of
 the stage-3 gate that reads them.
 
-The bench runs three decks on the extracted cells, each in its own folder. The droop deck gives the lowest
-level of the raw nodes that drive the P blocks. DC sweeps of zgs_domino_ao21_1 give, for each input, the
-level at which its raw node reaches the threshold of zgs_kpinv_1. A transient then runs every test vector
-of each P block after the evaluations that charge its inner nodes, with its high inputs at that lowest level.
+Each deck runs on the extracted cells in a folder of its own. The droop deck gives the lowest level of the
+raw nodes that drive the P blocks, and DC sweeps of zgs_domino_ao21_1 give the input level at which its raw
+node reaches the threshold of zgs_kpinv_1. A transient then runs every test vector of each P block after the
+evaluations that charge its inner nodes, with its high inputs at that lowest level.
 """
 
 import itertools
