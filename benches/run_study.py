@@ -39,8 +39,10 @@ def deck_body(deck_text):
     return "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
 
 
-def build(deck, corner, folder, pdk_root):
+def prepare(folder, pdk_root):
+    """Empties an earlier run folder, or makes a new one, and gives it the kit's .spiceinit with one thread."""
     # Files of an earlier run would pass for this run's output if ngspice stopped early.
+    folder = Path(folder)
     if folder.exists():
         files = [path for path in folder.iterdir() if path.is_file()]
         if files and not (folder / "run.sp").is_file():
@@ -51,6 +53,9 @@ def build(deck, corner, folder, pdk_root):
     init = (Path(pdk_root) / KIT_FOLDER / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
+
+def build(deck, corner, folder, pdk_root):
+    prepare(folder, pdk_root)
     parts = [f"* {Path(deck).name} at {corner['name']}",
              f".lib {pdk_root}/{KIT_FOLDER}/models/cornerMOSlv.lib mos_{corner['process']}",
              f".temp {corner['temp']}", deck_body(Path(deck).read_text()), f".param vdd={corner['vdd']}", ".end", ""]
