@@ -42,6 +42,7 @@ def deck_body(deck_text):
 def prepare(folder, pdk_root):
     """An empty run folder with the kit's start-up file, which loads the OSDI models, and one thread."""
     # Files of an earlier run would pass for this run's output if ngspice stopped early.
+    folder = Path(folder)
     if folder.exists():
         files = [path for path in folder.iterdir() if path.is_file()]
         if files and not (folder / "run.sp").is_file():
