@@ -17,7 +17,9 @@ import skew  # noqa: E402
 VDD = 1.2
 PS = 1e-12
 CASES = ROOT / "tests" / "cases" / "ezmargin"
-HALF = ezmargin.RATED_PERIOD_PS / 2
+# The synthetic waveforms below are drawn for a 2000 ps clock, whatever the rated period is.
+PERIOD = 2000
+HALF = PERIOD / 2
 THRESHOLD = 0.6
 
 # Synthetic harness: clock edges 100 ps wide from 0 to 100%, so CKB starts to rise 40 ps before its 50%
@@ -30,6 +32,11 @@ EVALUATE = 300.0
 PRECHARGE = 150.0
 EARLY_BOUND = HALF - EVALUATE - 45 - 40
 LATE_BOUND = HALF - 25
+
+
+@pytest.fixture(autouse=True)
+def synthetic_period(monkeypatch):
+    monkeypatch.setattr(ezmargin, "RATED_PERIOD_PS", PERIOD)
 
 
 @pytest.fixture(scope="module")
@@ -401,7 +408,7 @@ def test_main_prints_figures_and_writes_the_report(tmp_path, placed, capsys):
     simulator = FakeSimulator(placed)
     assert ezmargin.main(environment(tmp_path), simulator) == 0
     figures = printed(capsys.readouterr().out)
-    assert figures["rated_period_ps"] == 2000 and figures["rated_duty_pct"] == 50
+    assert figures["rated_period_ps"] == PERIOD and figures["rated_duty_pct"] == 50
     assert figures["driver_skew_ps"] == pytest.approx(-8, abs=0.05)
     assert figures["early_tolerated_ps"] == 613.28
     assert figures["late_tolerated_ps"] == 972.66
