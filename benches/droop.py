@@ -360,8 +360,7 @@ def main(argv=None, environ=None, cells=None):
     except (MeasureError, views.ViewsError, OSError) as error:
         print(f"droop.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
+    skew.print_figures(figures)
     return 0
 
 

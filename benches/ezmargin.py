@@ -289,11 +289,9 @@ def threshold_text():
         f"zgs ezmargin: switching threshold of {KEEPER}",
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        f"Xthreshold threshold_in threshold_out VDD VSS {KEEPER}",
-        "Vshare share 0 0",
-        "Bthreshold threshold_in 0 V = {vdd} * v(share)",
+        *droop.threshold_lines(),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "dc Vshare 0 1 0.0005",
+        droop.SHARE_SWEEP,
         f"wrdata {SWEEP_FILE} {' '.join(SWEEP)}",
         ".endc", ""])
 
@@ -309,11 +307,7 @@ class Simulator:
         self.header, self.netlist, self.pdk_root = Path(header).resolve(), Path(netlist).resolve(), Path(pdk_root)
 
     def run(self, folder, text):
-        run_study.prepare(folder, self.pdk_root)
-        title, _, body = text.partition("\n")
-        parts = [title, f".include {self.header}", f".include {self.netlist}", run_study.deck_body("\n" + body), ".end", ""]
-        (folder / "run.sp").write_text("\n".join(parts))
-        run_study.simulate(folder, self.pdk_root)
+        run_study.run_deck(text, folder, self.header, self.netlist, self.pdk_root)
 
 
 # the judgement
@@ -569,8 +563,7 @@ def main(environ=None, simulator=None):
     except (MeasureError, run_study.RunError, views.ViewsError, OSError) as error:
         print(f"ezmargin.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
+    skew.print_figures(figures)
     return 0
 
 

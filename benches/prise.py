@@ -409,12 +409,8 @@ def simulate(text, folder, environ):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not environ.get(key):
             raise MeasureError(f"{key} is not set")
-    pdk_root = Path(environ.get("PDK_ROOT", "/opt/pdk"))
-    folder = Path(folder).resolve()
-    run_study.prepare(folder, pdk_root)
-    includes = [f'.include "{Path(environ[key]).resolve()}"' for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-    (folder / "run.sp").write_text("\n".join([text.splitlines()[0], *includes, run_study.deck_body(text), ".end", ""]))
-    run_study.simulate(folder, pdk_root)
+    run_study.run_deck(text, folder, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+                       Path(environ.get("PDK_ROOT", "/opt/pdk")))
 
 
 def main(argv=None, environ=None, bench=None, run=simulate):
@@ -454,8 +450,7 @@ def main(argv=None, environ=None, bench=None, run=simulate):
     except (MeasureError, views.ViewsError, run_study.RunError, OSError) as error:
         print(f"prise.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
+    skew.print_figures(figures)
     return 0
 
 

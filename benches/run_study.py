@@ -1,7 +1,8 @@
 """Runs a self-contained study deck (one that holds its own devices, such as a sizing sweep) with the kit's models at one corner.
 
 Decks that instantiate our cells go through `signoff sim`, which supplies the cells' netlists; signoff
-refuses a deck that instantiates none of them, so this runner serves those alone.
+refuses a deck that instantiates none of them, so this runner serves those. The command benches run their
+own decks through `run_deck`, with the header and extracted netlist that signoff gives them.
 """
 
 import argparse
@@ -71,6 +72,15 @@ def simulate(folder, pdk_root):
     if done.returncode != 0 or failures:
         raise RunError(f"ngspice failed in {folder}: {failures[0] if failures else f'exit code {done.returncode}'}")
     return log
+
+
+def run_deck(text, folder, header, netlist, pdk_root):
+    """Runs a deck of our cells in its own folder, with a corner's header and the extracted cells after its title."""
+    folder = Path(folder).resolve()
+    prepare(folder, pdk_root)
+    includes = [f'.include "{Path(path).resolve()}"' for path in (header, netlist)]
+    (folder / "run.sp").write_text("\n".join([text.splitlines()[0], *includes, deck_body(text), ".end", ""]))
+    return simulate(folder, pdk_root)
 
 
 def main(argv=None):

@@ -140,6 +140,12 @@ def supply(environ):
     return vdd
 
 
+def print_figures(figures):
+    """Each figure as "name = value", the form in which signoff reads a bench's results."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+
+
 def main(environ=None):
     environ = os.environ if environ is None else environ
     try:
@@ -150,8 +156,7 @@ def main(environ=None):
     except MeasureError as error:
         print(f"skew.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
+    print_figures(figures)
     return 0
 
 

@@ -10,12 +10,12 @@ the evidence that the project itself holds, and it is updated as the parts of th
 State of this landing
 ---------------------
 
-Five cells pass signoff's drc, abutment, lvs, pex, lef, original and logic checks: the keeper
-output inverter ``zgs_kpinv_1``, the CK/CKB driver ``zgs_ckdrv_4``, the MODL generate and
-propagate stacks ``zgs_modl_gen2_1`` and ``zgs_modl_prop2_1``, and the ZMODL group generate
-``zgs_zmodl_gg4_1``. The droop bench holds the raw nodes of the two stacks above the threshold of
-``zgs_kpinv_1``. The Liberty and arc checks wait for the characteriser, so the verdict is still
-OPEN.
+All eleven core cells pass signoff's drc, abutment, lvs, pex, lef, original and logic checks at
+tt and ss. The droop bench holds every raw node of the five N stacks above the threshold of
+``zgs_kpinv_1``, the P output rise bench holds the four P blocks below the threshold of their
+stage-3 reader, and the EZMODL precharge margin bench measures the CK/CKB skew that the footless
+cells tolerate at their rated period. The Liberty and arc checks wait for the characteriser, so
+the verdict is still OPEN.
 The placer and router are complete: zgs builds all eleven core cells from
 their schematics, and the router completion script routes all of them. The other findings are
 carried by later parts of the plan, and every item that is not built yet is also a row of
@@ -96,8 +96,9 @@ Findings
        input falling, CKB falling exists only where there is a head device, and the EZMODL
        pre-discharge arc is the last low input rising while CKB is high.
      - signoff liberty and arcs on the four P-block cells
-     - Not built yet. Carried by the core cells' schematics and sign-off and by the
-       characteriser.
+     - Partly in this landing. The four P blocks are in the library, and their Liberty files
+       hold the function only. Their arcs, the EZMODL pre-discharge arc among them, come with the
+       characteriser, and their liberty and arcs items stand in ``signoff/pending`` until then.
    * - R6
      - high
      - In an EZMODL cell with CKB high and one input low, the 1.12 um PMOS overpowers the
@@ -106,7 +107,13 @@ Findings
      - Both EZMODL cells declare their operating assumption as a legal set, which is
        ``legal = "!CKB | (EG3_N & EP3_N & EG1_N)"`` for the gg4 cell and the equivalent for gp4.
      - signoff logic on both EZMODL cells
-     - Not built yet. Carried by the core cells' schematics and sign-off.
+     - In this landing. Both EZMODL cells pass the logic items ``CELL/CORNER/liberty`` and
+       ``verilog`` at tt and ss on vectors of their own, in which CKB is high only while every
+       input is high, and CKB rises with the inputs in one step, as it does when CK falls in the
+       block. ``tests/py/test_logic_vectors.py`` holds both lists to that rule and checks that it
+       finds a list that breaks it. The rule is given as a rule of use in "Core cells". A
+       ``legal`` expression was not used, because the vectors set every step, and in a trial
+       signoff did not hold the vectors to it.
    * - R7
      - high
      - A completion bar of 9 of 11 allowed two misses where the requirement allows one, and a
@@ -140,9 +147,11 @@ Findings
        pins in the extracted block at every corner, and the margin row subtracts that figure.
      - EZMODL precharge margin bench on the extracted ``zgs_carry8``, and a clock skew figure per
        corner
-     - Partly in this landing. CK is sized for about 55 fF and CKB for about 5 fF, and our own
-       bench measures the CK/CKB skew on the extracted driver at tt and ss. The block
-       measurement and the margin row come with the slice and block.
+     - Partly in this landing. CK is sized for about 55 fF and CKB for about 5 fF. The EZMODL
+       precharge margin bench (``ezmargin.margin_ps``, row ``ezmodl_skew_margin``) subtracts the
+       CK/CKB skew of the extracted driver at those loads, measured in the same run. The skew at
+       the cells' clock pins in the extracted block replaces it when the block exists
+       (``plan:bench:block_clock_skew`` in ``signoff/pending``).
    * - R10
      - medium
      - P-block outputs have no keeper. With the clock stopped high at the slow corner, about
@@ -163,10 +172,14 @@ Findings
        threshold of its stage-3 reader. Pre-discharged outputs get a row of their own with their
        worst rising pattern.
      - droop bench and P output rise bench
-     - Partly in this landing. The droop bench judges G0_N, EG1_N, P0_N and EP1_N against the
-       threshold of ``zgs_kpinv_1`` at tt and ss (``droop.margin_mv``, row ``droop_margin``,
-       figures in "Core cells", section "Charge-sharing droop"). The rise of the P outputs against
-       the stage-3 reader comes with the P output rise bench.
+     - In this landing. The droop bench judges every raw node of the five N stacks against the
+       threshold of ``zgs_kpinv_1`` (row ``droop_margin``), and the P output rise bench judges
+       the four P blocks with their high inputs at the lowest level that the droop run finds on
+       the raw nodes that drive them, against the input level at which a stage-3
+       ``zgs_domino_ao21_1`` switches (row ``p_output_margin``). Figures are in "Core cells". With
+       the pre-discharge device of R15 on ``mid``, GG3 no longer rises when only EG1_N falls. The
+       largest rise left comes from coupling of ``mid`` into GP3 of ``zgs_zmodl_gp4_1``, about
+       27 mV at tt.
    * - R12
      - medium
      - On a 0.42 um by 0.48 um grid, neighbouring Metal1 wires are already 0.26 um apart, above
@@ -211,11 +224,12 @@ Findings
        multi-output precharge. P blocks are judged on explicit ``vectors`` with the contention
        step marked ``?``. With both changes the trial netlist passed at tt and ss.
      - signoff logic on the four P-block cells, and the P output rise bench
-     - Partly in this landing. ``zgs_zmodl_gg4_1`` has a pre-discharge NMOS on ``mid`` and
-       passes the logic items ``zgs_zmodl_gg4_1/CORNER/liberty/GG3`` and ``verilog/GG3`` at tt and
-       ss on 23 vectors of its own, which charge ``mid`` in one evaluation and let only EG1_N fall
-       in the next. It has a head device, so no step needs ``?``. The other three P blocks and the
-       P output rise bench come with the rest of the core.
+     - In this landing. Each of the four P blocks has a pre-discharge NMOS on ``mid`` and passes
+       the logic items at tt and ss on vectors of its own that charge ``mid`` in one evaluation and
+       let only the device next to the output turn on in a later one, and the P output rise bench
+       runs every such pattern with the drooped input levels. No step needs ``?``, because the
+       cells with a head device return their inputs while it is off, and the footless cells
+       never see CKB high with an input low.
 
 Rule precedence in the kit's DRC deck
 -------------------------------------
@@ -249,11 +263,23 @@ the inner nodes discharged for the next test. Their gate overlaps then pulled th
 node down by about 80 mV at tt, which the bench read as droop. The inputs of a test now fall in
 the next precharge, and only the discharging cycles let them fall before CK does.
 
+The EZMODL precharge margin bench first ran at the droop bench's 2000 ps period, and at the slow
+corner it failed with no skew at all. GG3 through EP3 and EG1, where EG1 comes by the ripple path
+of the bit pair below, and GP3 need about 1190 ps from the rise of CK to pass 90% of the supply,
+while CK is high for 1000 ps. The rated EZMODL period is therefore 3000 ps, at which the bench
+passes at both corners (see "Core cells").
+
+R6 holds for the single EG3 path of ``zgs_ezmodl_gg4_1``, where the output stays high against the
+pre-discharge device. In one run of the same bench at tt with CKB late by 804.7 ps, the series pair
+EP3, EG1 behaved otherwise. With CKB high and both inputs near ground, GG3 stayed at 0.07 V to
+0.13 V, because ``mid`` and GG3 each have a pre-discharge device of their own. The rule of use
+covers both cases.
+
 Second review of the plan
 -------------------------
 
-Four cases came in after the first review. None of them is built yet, and each is carried by
-the part of the plan named below.
+Four cases came in after the first review. Each is carried by the part of the plan named below,
+and one of them is built.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +304,8 @@ the part of the plan named below.
      - The EZMODL skew margin is judged without a clock period, so a slow bench passes it. The
        rated rate must be a period at which the margin still holds.
      - studies
-     - not built yet
+     - In this landing. The EZMODL cells are rated at 3000 ps with CK high for half of it, and
+       the margin bench runs at that period in both skew directions.
    * - 4
      - Liberty delays of a cell with more than one output ignore the load on the other output.
      - characteriser

@@ -38,39 +38,110 @@ In `zgs_zmodl_gp4_1`, the head PMOS on CKB is followed by the series pair EP3_N,
 
 The inner node of each series PMOS pair has a pre-discharge NMOS. Without it, the node keeps VDD from an evaluation in which only the upper device conducted, and when later only the device next to the output turns on, that charge lifts the output.
 
-## Sign-off of the central cells
+## Rules of use
 
-`zgs_modl_gen2_1`, `zgs_modl_prop2_1` and `zgs_zmodl_gg4_1` are in the library that `signoff` judges, beside `zgs_kpinv_1` and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty files keep the function only, so the liberty and arcs items stand in `signoff/pending` until the characteriser writes the tables.
+The cells work as dynamic logic only where their inputs keep the rules below. The logic check of the sign-off applies no vector outside them, so a block that breaks one is outside what is signed off.
 
-The Verilog models and the Liberty functions include the clock, for example `G0_N = !(CK & A0 & B0)`, so an output is at its precharge level while CK is low (CKB high for the P block). The models say so in a comment.
+| Cells | Rule |
+|---|---|
+| N stacks (`zgs_modl_gen2_1`, `zgs_modl_prop2_1`, `zgs_domino_ao21_1`, `zgs_modl_ao21d_1`, `zgs_dxor2_1`) | Inputs change only while CK is low, so during evaluation they can only rise. Each dual-rail pair is complementary. Each raw node carries one `zgs_kpinv_1`. |
+| P blocks with a head device (`zgs_zmodl_gg4_1`, `zgs_zmodl_gp4_1`) | Inputs are raw nodes of N stacks, high while CKB is high, and can only fall during evaluation. |
+| Footless P blocks (`zgs_ezmodl_gg4_1`, `zgs_ezmodl_gp4_1`) | As above, and CKB may be high only while every input is high. |
 
-The two N stacks are judged with `precharge = "!CK"`, so the inputs change only while CK is low, and with a `legal` expression that keeps each dual-rail pair complementary. Each raw node carries a `zgs_kpinv_1` as a fixture, as it does in the block. The P block is judged on a list of vectors of our own. They pre-discharge with every input high, evaluate each path (EG3_N alone, then EP3_N and EG1_N), pre-discharge again with the inputs still low and then return them high. Steps 11 to 16 charge `mid` in one evaluation (EP3_N alone) and then let only EG1_N fall, so a missing pre-discharge device on `mid` would show as a raised GG3. The head device is off while CKB is high, so no step sets the network against the pre-discharge devices and every step is judged.
+The last rule is the price of the missing head device. With CKB high and one input low, the 1.12 um PMOS of the network overpowers the 0.30 um pre-discharge NMOS, and the output stays high where the function `!CKB & f` says 0 (design review, R6). In the carry block that state lasts from the rise of CKB until the raw nodes that drive the cell have been precharged, so it is short only if CKB does not rise early against CK. The EZMODL precharge margin below measures how far CKB may move before an output goes wrong, at the rated period.
+
+## Sign-off of the core cells
+
+All nine dynamic cells are in the library that `signoff` judges, beside `zgs_kpinv_1` and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty files keep the function only, so the liberty and arcs items stand in `signoff/pending` until the characteriser writes the tables.
+
+The Verilog models and the Liberty functions include the clock, for example `G0_N = !(CK & A0 & B0)`, so an output is at its precharge level while CK is low (CKB high for a P block). The models say so in a comment.
+
+The N stacks are judged with `precharge = "!CK"`, so the inputs change only while CK is low, and where they have dual-rail inputs with a `legal` expression that keeps each pair complementary. Each raw node carries a `zgs_kpinv_1` as a fixture, as it does in the block.
+
+The P blocks are judged on lists of vectors of our own. Each list pre-discharges with every input high, evaluates every input vector once and returns the inputs high. The lists of the group generates charge `mid` in one evaluation (EP3_N alone) and then let only EG1_N fall in a later one, and those of the group propagates charge `mid` and then let only EP1_N fall, so a missing pre-discharge device on `mid` would show as a raised output. The cells with a head device return their inputs while CKB is high, when the head device is off. The footless cells raise CKB and their inputs in the same step, as the block does when CK falls, and are never given CKB high with an input low. A test (`tests/py/test_logic_vectors.py`) holds the lists to both points.
 
 | Cell | Sites | Area (um2) | Wiring (fF) | Logic steps per output |
 |---|---|---|---|---|
 | `zgs_modl_gen2_1` | 16 | 29.030 | 5.55 | 79 |
 | `zgs_modl_prop2_1` | 15 | 27.216 | 7.03 | 59 |
-| `zgs_zmodl_gg4_1` | 10 | 18.144 | 3.08 | 23 |
+| `zgs_zmodl_gg4_1` | 10 | 18.144 | 3.08 | 31 |
+| `zgs_zmodl_gp4_1` | 6 | 10.886 | 2.03 | 15 |
+| `zgs_ezmodl_gg4_1` | 8 | 14.515 | 3.09 | 27 |
+| `zgs_ezmodl_gp4_1` | 6 | 10.886 | 1.83 | 18 |
+| `zgs_domino_ao21_1` | 8 | 14.515 | 2.04 | 58 |
+| `zgs_modl_ao21d_1` | 11 | 19.958 | 3.36 | 114 |
+| `zgs_dxor2_1` | 9 | 16.330 | 2.42 | 16 |
 
-Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` in the `.ci/run` of commit ca43671 on a clean clone (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`).
+Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`).
 
 ## Charge-sharing droop
 
-The droop bench (`[[bench]] droop`, deck `benches/droop.sp`, written by `benches/droop.py deck`) drives the extracted `zgs_modl_gen2_1` and `zgs_modl_prop2_1` from an extracted `zgs_ckdrv_4` that carries the slice's 55 fF on CK and 5 fF on CKB, so CK has the driver's own edge at that load. Each raw node carries an extracted `zgs_kpinv_1` and 5 fF of wire.
+The droop bench (`[[bench]] droop`, deck `benches/droop.sp`, written by `benches/droop.py deck`) drives the five extracted N stacks from an extracted `zgs_ckdrv_4` that carries the slice's 55 fF on CK and 5 fF on CKB. CK also drives the clock pins of the five stacks, so its edge is a little slower than at the slice's load alone. Each raw node carries an extracted `zgs_kpinv_1` and 5 fF of wire.
 
-Every legal input vector is applied once as a test. Before each test, the vectors that take both outputs low run one cycle each, which discharges every inner node of the stack (n1 to n4 and the foot). In these cycles the inputs fall again 100 ps before CLK falls, so no inner node is charged when precharge starts, and the floating inner nodes are coupled about 0.2 V below ground, which makes the test slightly harsher. Every input is low when an evaluation starts, as it is when it comes from a domino stage, so the inner nodes stay discharged until the test inputs rise, 400 ps after CLK, when CK has settled high. In a test the inputs fall only in the next precharge, so their coupling does not reach a node that is being judged. This is the sequence that shares the most charge with a node that must stay high. The bench checks each of these conditions in the waveforms and fails when one does not hold. A raw node is judged in every test whose function keeps it high, and its margin is its lowest voltage there less the switching threshold of `zgs_kpinv_1` (where its output equals its input), found by a DC sweep of the extracted cell in the same run.
+Every legal input vector is applied once as a test. Before each test, the vectors that take every output low run one cycle each, which discharges every inner node of the stack (its series nodes and the foot). In these cycles the inputs fall again 100 ps before CLK falls, so no inner node is charged when precharge starts, and the floating inner nodes are coupled about 0.2 V below ground, which makes the test slightly harsher. Every input is low when an evaluation starts, as it is when it comes from a domino stage, so the inner nodes stay discharged until the test inputs rise, 400 ps after CLK, when CK has settled high. In a test the inputs fall only in the next precharge, so their coupling does not reach a node that is being judged. This is the sequence that shares the most charge with a node that must stay high. The bench checks each of these conditions in the waveforms and fails when one does not hold. A raw node is judged in every test whose function keeps it high, and its margin is its lowest voltage there less the switching threshold of `zgs_kpinv_1` (where its output equals its input), found by a DC sweep of the extracted cell in the same run.
 
-| Node | Corner | Lowest (mV) | Threshold (mV) | Margin (mV) | Worst test |
-|---|---|---|---|---|---|
-| G0_N | `typ_1p20V_25C` | 1180.2 | 635.9 | 544.4 | A0=1 B0=0 A1=1 B1=1 |
-| G0_N | `slow_1p08V_125C` | 1057.7 | 574.0 | 483.8 | A0=1 B0=0 A1=1 B1=1 |
-| EG1_N | `typ_1p20V_25C` | 1180.9 | 635.9 | 545.0 | A0=1 B0=1 A1=0 B1=0 |
-| EG1_N | `slow_1p08V_125C` | 1064.4 | 574.0 | 490.5 | A0=1 B0=1 A1=0 B1=0 |
-| P0_N | `typ_1p20V_25C` | 1187.8 | 635.9 | 551.9 | A0=1 B0=1 A1=1 B1=1 |
-| P0_N | `slow_1p08V_125C` | 1066.6 | 574.0 | 492.6 | A0=1 B0=1 A1=1 B1=1 |
-| EP1_N | `typ_1p20V_25C` | 1178.1 | 635.9 | 542.2 | A0=0 B0=1 A1=1 B1=1 |
-| EP1_N | `slow_1p08V_125C` | 1061.0 | 574.0 | 487.1 | A0=0 B0=1 A1=1 B1=1 |
+| Cell | Node | Corner | Lowest (mV) | Threshold (mV) | Margin (mV) | Worst test |
+|---|---|---|---|---|---|---|
+| `zgs_modl_gen2_1` | G0_N | `typ_1p20V_25C` | 1178.8 | 635.9 | 543.0 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | G0_N | `slow_1p08V_125C` | 1057.5 | 574.0 | 483.5 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | EG1_N | `typ_1p20V_25C` | 1180.9 | 635.9 | 545.0 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_gen2_1` | EG1_N | `slow_1p08V_125C` | 1064.3 | 574.0 | 490.4 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_prop2_1` | P0_N | `typ_1p20V_25C` | 1186.7 | 635.9 | 550.9 | A0=1 B0=1 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | P0_N | `slow_1p08V_125C` | 1066.4 | 574.0 | 492.4 | A0=1 B0=1 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | EP1_N | `typ_1p20V_25C` | 1178.1 | 635.9 | 542.2 | A0=0 B0=1 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | EP1_N | `slow_1p08V_125C` | 1060.9 | 574.0 | 487.0 | A0=0 B0=1 A1=1 B1=1 |
+| `zgs_domino_ao21_1` | F1_N | `typ_1p20V_25C` | 1188.2 | 635.9 | 552.3 | A=0 B=1 C=0 |
+| `zgs_domino_ao21_1` | F1_N | `slow_1p08V_125C` | 1068.8 | 574.0 | 494.8 | A=0 B=1 C=0 |
+| `zgs_modl_ao21d_1` | F1_N | `typ_1p20V_25C` | 1182.3 | 635.9 | 546.4 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F1_N | `slow_1p08V_125C` | 1064.1 | 574.0 | 490.2 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `typ_1p20V_25C` | 1187.8 | 635.9 | 552.0 | A=0 B=1 C=1 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `slow_1p08V_125C` | 1068.6 | 574.0 | 494.7 | A=0 B=1 C=1 D=0 |
+| `zgs_dxor2_1` | S_N | `typ_1p20V_25C` | 1188.5 | 635.9 | 552.6 | P=1 C=1 |
+| `zgs_dxor2_1` | S_N | `slow_1p08V_125C` | 1069.3 | 574.0 | 495.3 | P=1 C=1 |
 
-The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N at the slow corner, 483.8 mV above the threshold, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The lowest voltages lie only 12 mV to 23 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit ca43671 on a clean clone, and `.ci/run` prints the per-node report (`droop_nodes.txt`) of every run.
+The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 483.5 mV above the threshold, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The lowest voltages lie only 11 mV to 23 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone, and `.ci/run` prints the per-node report (`droop_nodes.txt`) of every run. G0_N reads 1.4 mV lower at tt than in the run of commit ca43671, when the bench held only two stacks, because CK now also drives the clock pins of the three others.
 
-A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the 13.2 fF of G0_N. Run with `pytest -s` in the same clone, the test printed an estimate of 32.4 mV against 29.5 mV simulated, and it allows 35%.
+A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the 13.2 fF of G0_N. Run with `pytest -s` in the clean clone of commit ca43671, the test printed an estimate of 32.4 mV against 29.5 mV simulated, and it allows 35%.
+
+## P-output rise
+
+A P block's output carries no keeper, so while its function keeps it low it floats, and a charged inner node, coupling or leakage can lift it towards the threshold of the stage-3 gate that reads it. The P output rise bench (`[[bench]] prise`, `benches/prise.py`) is a command bench. It writes its decks into its run folder at every corner and runs three simulations on the extracted cells.
+
+1. The droop deck of the two stage-1 stacks gives the lowest level of EG1_N (which drives EG3_N and EG1_N of the P blocks) and of EP1_N (which drives EP3_N and EP1_N), found as the droop bench finds it.
+2. A DC sweep of each input of an extracted `zgs_domino_ao21_1`, with CK high, its raw node held by a `zgs_kpinv_1` and the other series input conducting, gives the input level at which the raw node reaches the threshold of `zgs_kpinv_1`. The sweep starts with the raw node high, which the bench checks. The lowest of the three levels is the reader's threshold, because the wiring of the readers in the block is not fixed yet.
+3. A transient runs the four P blocks with CKB from an extracted `zgs_ckdrv_4` at the slice's loads, each output on input A of an extracted reader with its keeper inverter and 5 fF of wire. Every input vector that keeps the output low is a test, and before each test the vectors that take the output high run one cycle each, so `top` and `mid` have been charged in an earlier evaluation. High inputs sit at the lowest level from step 1. The inputs fall 1600 ps into each cycle, after CKB has settled low. The inputs of the cells with a head device return as CKB rises, and those of the footless cells return before it rises, as their rule of use requires.
+
+The cycle is 4000 ps, twice the droop bench's, because CKB carries the four P blocks here and at the slow corner settles below 10% only about 1.4 ns after CLK rises. The output is judged from CKB's fall through half the supply until CKB rises again or an input starts to return, whichever comes first, and its margin is the reader's threshold less its highest voltage there.
+
+| Figure (mV) | `typ_1p20V_25C` | `slow_1p08V_125C` |
+|---|---|---|
+| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1180.9 | 1064.4 |
+| Lowest level of EP1_N of `zgs_modl_prop2_1` | 1178.1 | 1061.1 |
+| Threshold of `zgs_kpinv_1` | 635.9 | 574.0 |
+| Reader level on input A, B, C | 626.5, 639.7, 639.7 | 581.7, 597.3, 597.3 |
+| Highest GG3 of `zgs_zmodl_gg4_1`, margin | -22.0, 648.5 | -22.9, 604.5 |
+| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -6.5, 632.9 | -7.4, 589.1 |
+| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -28.9, 655.4 | -28.6, 610.3 |
+| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -28.8, 655.3 | -26.9, 608.5 |
+| `prise.margin_mv` | 632.9 | 589.1 |
+
+The worst output at both corners is GP3 of `zgs_zmodl_gp4_1` in the test with EP3_N low and EP1_N high, 589.1 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. Every highest voltage is below ground, because the fall of CKB couples each output 30 mV to 45 mV below ground before the inputs move, and the largest rise that an input pattern causes is about 27 mV. It comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and GP3 follows it through 0.165 fF of wiring capacitance. `tests/py/test_prise_estimate.py` compares this rise at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3 over the 7.55 fF of GP3. Run with `pytest -s` in the clean clone of commit 1cecf4f, it printed 27.5 mV simulated against an estimate of 27.0 mV, and it allows 25%. The figures of the table come from bench `prise` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone, and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
+
+Three limits of the bench should be kept in mind. The highest voltage depends on where the judged window starts, since the kick of CKB's fall decays through it. Only input A of the reader loads the outputs. The high inputs are ideal sources at the drooped level for the whole run, and longer evaluations are left to the hold bench.
+
+## EZMODL precharge margin
+
+The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. At the droop bench's 2000 ps they fail at the slow corner even with no skew, because GG3 through EP3 and EG1, where EG1 comes by the ripple path of the lower bit pair, needs about 1190 ps from the rise of CK to pass 90% of the supply.
+
+The precharge margin bench (`[[bench]] ezmargin`, `benches/ezmargin.py`) is a command bench. Two bit pairs of stage 1, each a `zgs_modl_gen2_1` and a `zgs_modl_prop2_1` with a `zgs_kpinv_1` and 5 fF on every raw node, drive `zgs_ezmodl_gg4_1` and `zgs_ezmodl_gp4_1` as the slice does, and each P output drives input A of a `zgs_domino_ao21_1` with its keeper inverter. All cells are extracted. A sequence of 13 cycles makes each P output evaluate high through each of its paths and stay low, and every cycle in which an output is high is followed by one in which it is low, so a late pre-discharge shows.
+
+CK and CKB come from ideal sources shaped like the slowest output edge of the extracted `zgs_ckdrv_4` at 55 fF on CK and 5 fF on CKB, which a run of the driver in the same bench gives together with its CK/CKB skew. The slowest edge is the rise of CKB at both corners, 137 ps from 20% to 80% at tt and 213 ps at the slow corner, so both clocks are slower here than in the block. CKB is CK inverted and shifted by a skew s, positive when CKB is late. A run passes when each P output is above 90% of the supply (or below 10%, as its function says) just before CKB starts to rise, each reader's raw node has discharged below 10% as CK starts to fall where its P output was high and never fell below the threshold of `zgs_kpinv_1` where it was low, and no raw node of stage 1 that must stay high fell below that threshold. The bench also checks that the clock edges and the inputs are where it put them. Each direction is searched with 8 bisection steps between zero and half the period, and the run at zero skew must pass. The tolerated skew is the smaller direction's, and `ezmargin.margin_ps` is that less the magnitude of the driver's skew.
+
+| Corner | CKB late, tolerated (ps) | CKB early, tolerated (ps) | Driver skew (ps) | `ezmargin.margin_ps` |
+|---|---|---|---|---|
+| `typ_1p20V_25C` | 1306.6 | 709.0 | -2.85 | 706.1 |
+| `slow_1p08V_125C` | 1148.4 | 199.2 | 3.78 | 195.4 |
+
+The margin is 195.4 ps at the slow corner, so row `ezmodl_skew_margin` holds at the rated period. The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early, and the first failure is GG3 of the ripple cycle, which is still below 90% when CKB starts to rise. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (720.4 ps from CK's rise to GG3 at 90%) and the lead of CKB's start over its 50% point (70.6 ps) give an estimate of 1500 - 720.4 - 70.6 = 708.9 ps, and `tests/py/test_ezmargin_estimate.py` holds it within 25% of a coarser search of its own. Run with `pytest -s` in the clean clone of commit 1cecf4f, that search passed at 703.1 ps and failed at 750.0 ps. Half the period less the precharge time (266.7 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1233.3 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
+
+The figures come from bench `ezmargin` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.
