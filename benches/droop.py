@@ -98,8 +98,8 @@ def schedule(cell):
     return entries
 
 
-def inner_nets(path, cell_name):
-    """Nets of the schematic's devices that are no port."""
+def devices(path, cell_name):
+    """Ports of the schematic's .SUBCKT line and the words of each device line."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -108,15 +108,20 @@ def inner_nets(path, cell_name):
     header = re.search(rf"(?im)^\.subckt\s+{re.escape(cell_name)}\s+([^\n]*)", text)
     if not header:
         raise MeasureError(f"{path}: no .SUBCKT {cell_name} line")
-    ports = set(header[1].split())
-    nets = set()
+    found = []
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0] in "Mm":
             if len(words) < 6:
                 raise MeasureError(f"{path}: cannot read device line '{line}'")
-            nets.update(words[1:5])
-    return sorted(nets - ports)
+            found.append(words)
+    return set(header[1].split()), found
+
+
+def inner_nets(path, cell_name):
+    """Nets of the schematic's devices that are no port."""
+    ports, found = devices(path, cell_name)
+    return sorted({net for words in found for net in words[1:5]} - ports)
 
 
 def read_cells(description=ROOT / "char" / "cells.toml", cdl_folder=ROOT / "cells", prefixes=CELLS):

@@ -59,13 +59,8 @@ FOOTLESS_RETURN = 2500
 
 def footless(path, cell):
     """Whether no PMOS of the schematic has the clock on its gate."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    heads = [words for words in map(str.split, lines)
-             if len(words) >= 6 and words[0][0] in "Mm" and "pmos" in words[5].lower() and words[2] == cell["clock"]]
-    return not heads
+    _, found = droop.devices(path, cell["name"])
+    return not [words for words in found if "pmos" in words[5].lower() and words[2] == cell["clock"]]
 
 
 def schedule(cell):

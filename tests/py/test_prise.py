@@ -360,3 +360,10 @@ def test_script_exits_non_zero_outside_signoff():
                           env={"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.2"})
     assert done.returncode == 1
     assert "SIGNOFF_DIR is not set" in done.stderr
+
+
+def test_footless_reads_a_garbled_device_line_as_a_failure(tmp_path):
+    cdl = tmp_path / "tst_head_1.cdl"
+    cdl.write_text(".SUBCKT tst_head_1 A CKB Y VDD VSS\nMP0 top CKB VDD\n.ENDS\n")
+    with pytest.raises(prise.MeasureError, match="cannot read device line"):
+        prise.footless(cdl, {"name": "tst_head_1", "clock": "CKB"})
