@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ezmargin  # noqa: E402
 import skew  # noqa: E402
+from test_droop import sweep, write  # noqa: E402
 
 VDD = 1.2
 PS = 1e-12
@@ -120,16 +121,6 @@ def driver_waves(ck=(90, 100), ckb=(95, 92), widths=(80, 80, 80, 120)):
             "v(ckb)": pulse(200 + ckb[0], 1200 + ckb[1], widths[2], widths[3], True)}
 
 
-def sweep(threshold=THRESHOLD, vdd=VDD):
-    x = np.linspace(0, vdd, 1201)
-    return {"v-sweep": x, "v(threshold_in)": x, "v(threshold_out)": vdd / (1 + np.exp((x - threshold) / 0.02))}
-
-
-def write(path, columns, axis="time"):
-    names = [axis] + [name for name in columns if name != axis]
-    np.savetxt(path, np.column_stack([columns[name] for name in names]), fmt="%.8e", header=" ".join(names), comments="")
-
-
 class FakeSimulator:
     """Writes what ngspice would for each deck of the bench, from the synthetic harness."""
 
@@ -141,7 +132,7 @@ class FakeSimulator:
         title = text.partition("\n")[0]
         self.decks.append(title)
         if "switching threshold" in title:
-            write(folder / ezmargin.SWEEP_FILE, sweep(), axis="v-sweep")
+            write(folder / ezmargin.SWEEP_FILE, sweep(THRESHOLD), axis="v-sweep")
         elif ezmargin.DRIVER_DECK.read_text().partition("\n")[0] in title:
             write(folder / skew.WAVE_FILE, driver_waves())
         else:
