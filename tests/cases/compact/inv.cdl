@@ -1,0 +1,6 @@
+* static inverter at the sizes of a drive-1 cell
+.SUBCKT compact_inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1120n l=130n ng=1
+.ENDS
