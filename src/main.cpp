@@ -19,16 +19,18 @@ namespace {
 const char* kUsage =
     "usage: zgs CELL.cdl [--cell NAME] [--kit DIR] [--rules FILE] [--out DIR]\n"
     "           [--n-strip NM] [--p-strip NM] [--cont-cost NM] [--via-cost NM] [--report FILE]\n"
-    "           [--verbose]\n"
+    "           [--no-compaction] [--verbose]\n"
     "Builds one cell from its CDL: OUT/gds/NAME.gds, OUT/lef/NAME.lef, OUT/pins/NAME.txt.\n"
     "--kit defaults to $PDK_ROOT/ihp-sg13g2, --out to build, --cell to the file's name.\n"
     "--report FILE writes the completion record of the cell, also when it does not route.\n"
+    "--n-strip and --p-strip cap the N and P fingers; by default the template sets them.\n"
+    "--no-compaction keeps the gates on site centres, as zgs drew them before compaction.\n"
     "--verbose prints the gate columns of both rows.\n";
 
 struct Completion {
     std::string cell;
-    int first_sites = 0, final_sites = 0;
-    bool first_routed = false, routed = false;
+    int first_sites = 0, final_sites = 0, attempts = 0;
+    bool first_routed = false, routed = false, compacted = false;
     std::vector<std::string> unrouted;
     double seconds = 0;
 
@@ -41,8 +43,8 @@ struct Completion {
         for (const auto& n : unrouted)
             nets += (nets.empty() ? "" : " ") + n;
         out << "cell = " << cell << "\nfirst_sites = " << first_sites << "\nfirst_routed = " << first_routed
-            << "\nfinal_sites = " << final_sites << "\nrouted = " << routed << "\nunrouted = " << nets
-            << "\nseconds = " << seconds << "\n";
+            << "\nfinal_sites = " << final_sites << "\nrouted = " << routed << "\ncompacted = " << compacted
+            << "\nattempts = " << attempts << "\nunrouted = " << nets << "\nseconds = " << seconds << "\n";
         if (!out)
             throw zgs::ZgsError("cannot write " + path);
     }
@@ -94,6 +96,8 @@ int main(int argc, char** argv)
                 report = value();
             else if (a == "--verbose")
                 verbose = true;
+            else if (a == "--no-compaction")
+                place_options.compact = false;
             else if (a == "--n-strip")
                 place_options.frame.n_strip = number(a, value());
             else if (a == "--p-strip")
@@ -132,6 +136,8 @@ int main(int argc, char** argv)
         completion.cell = cell_name;
         completion.first_sites = first_width;
         completion.routed = routed.complete;
+        completion.compacted = placed.compacted;
+        completion.attempts = synthesis.attempts;
         completion.unrouted = routed.unrouted;
         completion.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         if (!routed.complete) {
@@ -139,8 +145,8 @@ int main(int argc, char** argv)
             std::string nets;
             for (const auto& n : routed.unrouted)
                 nets += " " + n;
-            throw zgs::ZgsError(cell_name + ": not routed at " + std::to_string(first_width) + " to " +
-                                std::to_string(first_width + 4) + " sites; unrouted nets:" + nets);
+            throw zgs::ZgsError(cell_name + ": not routed in " + std::to_string(synthesis.attempts) +
+                                " attempts from " + std::to_string(first_width) + " sites; unrouted nets:" + nets);
         }
 
         const zgs::CellLayout& layout = synthesis.layout;
@@ -153,7 +159,8 @@ int main(int argc, char** argv)
         completion.seconds = seconds;
         completion.write(report);
         std::cerr << "zgs: " << cell_name << ": " << layout.width / 1000.0 << " x " << layout.height / 1000.0
-                  << " um, " << (placed.extra_sites ? "widened by " + std::to_string(placed.extra_sites) + " site(s), " : "")
+                  << " um, " << (placed.compacted ? "compacted, " : "site-centred, ")
+                  << (placed.extra_sites ? "widened by " + std::to_string(placed.extra_sites) + " site(s), " : "")
                   << "written in " << seconds << " s\n";
     } catch (const zgs::ZgsError& e) {
         std::cerr << "zgs: error: " << e.what() << "\n";

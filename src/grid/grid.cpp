@@ -28,33 +28,12 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
     f.n_y0 = std::max({f.tap_half + r.nm("Act_b"), f.psd_tap + r.nm("pSD_d"), f.psd_tap + r.nm("pSD_j"),
                        f.tap_half + r.nm("Gat_d") + r.nm("Gat_c")});
     f.n_y0 = r.on_grid(f.n_y0);
-    f.n_y1 = f.n_y0 + grid_floor(options.n_strip, f.grid);
 
     // P strip below the VDD tap, inside pSD
     f.psd_y1 = f.height - f.tap_half - r.nm("pSD_d1");
     f.p_y1 = std::min({f.height - f.tap_half - r.nm("Act_b"), f.psd_y1 - r.nm("pSD_c"), f.psd_y1 - r.nm("pSD_i"),
                        f.height - f.tap_half - r.nm("Gat_d") - r.nm("Gat_c")});
     f.p_y1 = grid_floor(f.p_y1, f.grid);
-    f.p_y0 = f.p_y1 - grid_floor(options.p_strip, f.grid);
-    f.psd_y0 = f.p_y0 - r.nm("pSD_i");
-
-    // NWell from below the P strip to past the top edge
-    f.nwell_y0 = f.p_y0 - r.nm("NW_c");
-    f.nwell_top = f.height + f.tap_half + r.nm("NW_e");
-    f.nwell_side = r.nm("NW_e");
-    if (f.nwell_y0 < f.n_y1 + r.nm("NW_d"))
-        throw ZgsError("template: N strip " + std::to_string(options.n_strip) + " nm and P strip " +
-                       std::to_string(options.p_strip) + " nm leave no room for NWell (NW_c, NW_d)");
-
-    f.n_margin = r.on_grid((r.nm("Act_b") + 1) / 2);
-    f.p_margin = r.nm("pSD_c");
-
-    // gate contacts between the strips
-    Coord cont_half = r.nm("Cnt_a") / 2;
-    f.poly_window_lo = f.n_y1 + r.nm("Cnt_e") + cont_half;
-    f.poly_window_hi = f.p_y0 - r.nm("Cnt_e") - cont_half;
-    if (f.poly_window_lo > f.poly_window_hi)
-        throw ZgsError("template: no room for a gate contact between the strips (Cnt_e)");
 
     // inner Metal1 tracks clear of both rails, which are wide lines
     f.m1_pitch = r.nm("M1_a") + r.nm("M1_b");
@@ -64,12 +43,79 @@ Frame make_frame(const Technology& tech, const TemplateOptions& options)
     Coord last = f.height - f.rail_half - rail_space - half;
     for (Coord y = first; y <= last; y += f.m1_pitch)
         f.m1_tracks.push_back(y);
+
+    // Between the strips lie one row of gate contacts (Cnt_e, or Cnt_d and Gat_d for
+    // the poly around it) and the NWell edge (NW_c, NW_d). Of the inner tracks, the
+    // gate row is the one that gives the widest N strip with a P strip at least as
+    // wide, because the PMOS is the weaker device.
+    Coord cont = r.nm("Cnt_a");
+    Coord row_half = std::max(cont / 2 + r.nm("Cnt_e"), cont / 2 + r.nm("Cnt_d") + r.nm("Gat_d"));
+    Coord well_gap = r.nm("NW_c") + r.nm("NW_d");
+    Coord best_n = -1, best_p = -1;
+    for (Coord y : f.m1_tracks)
+        for (bool n_side : {true, false}) {
+            Coord n_top = grid_floor(y - row_half, f.grid), p_bottom = r.on_grid(y + row_half);
+            if (p_bottom - n_top < well_gap) {
+                if (n_side)
+                    p_bottom = r.on_grid(n_top + well_gap);
+                else
+                    n_top = grid_floor(p_bottom - well_gap, f.grid);
+            }
+            Coord n_width = n_top - f.n_y0, p_width = f.p_y1 - p_bottom;
+            if (n_width < f.contactable || p_width < n_width)
+                continue;
+            if (n_width > best_n || (n_width == best_n && p_width > best_p)) {
+                best_n = n_width;
+                best_p = p_width;
+                f.gate_row = y;
+            }
+        }
+    if (best_n < 0)
+        throw ZgsError("template: no inner track leaves room for a gate contact row between two contactable strips");
+    f.n_y1 = f.n_y0 + (options.n_strip > 0 ? grid_floor(options.n_strip, f.grid) : best_n);
+    f.p_y0 = f.p_y1 - (options.p_strip > 0 ? grid_floor(options.p_strip, f.grid) : best_p);
+    f.psd_y0 = f.p_y0 - r.nm("pSD_i");
+
+    // NWell from below the P strip to past the top edge
+    f.nwell_y0 = f.p_y0 - r.nm("NW_c");
+    f.nwell_top = f.height + f.tap_half + r.nm("NW_e");
+    f.nwell_side = r.nm("NW_e");
+    if (f.nwell_y0 < f.n_y1 + r.nm("NW_d"))
+        throw ZgsError("template: N strip " + std::to_string(f.n_y1 - f.n_y0) + " nm and P strip " +
+                       std::to_string(f.p_y1 - f.p_y0) + " nm leave no room for NWell (NW_c, NW_d)");
+
+    // Activ keeps half of Act_b from the cell edge, and pSD is drawn past the edge far enough
+    // to enclose a P Activ there
+    f.n_margin = r.on_grid((r.nm("Act_b") + 1) / 2);
+    f.p_margin = f.n_margin;
+    f.psd_past = std::max<Coord>(0, r.nm("pSD_c") - f.p_margin);
+
+    // gate contacts between the strips
+    Coord cont_half = cont / 2;
+    f.poly_window_lo = f.n_y1 + r.nm("Cnt_e") + cont_half;
+    f.poly_window_hi = f.p_y0 - r.nm("Cnt_e") - cont_half;
+    if (f.poly_window_lo > f.poly_window_hi)
+        throw ZgsError("template: no room for a gate contact between the strips (Cnt_e)");
+    return f;
+}
+
+Frame fit_frame(const Frame& frame, const Technology& tech, Coord widest_n, Coord widest_p)
+{
+    const RuleTable& r = tech.rules;
+    Frame f = frame;
+    Coord n_top = f.n_y0 + std::min(widest_n, f.n_y1 - f.n_y0);
+    Coord p_bottom = f.p_y1 - std::min(widest_p, f.p_y1 - f.p_y0);
+    f.psd_y0 = p_bottom - r.nm("pSD_i");
+    f.nwell_y0 = p_bottom - r.nm("NW_c");
+    Coord cont_half = r.nm("Cnt_a") / 2;
+    f.poly_window_lo = n_top + r.nm("Cnt_e") + cont_half;
+    f.poly_window_hi = p_bottom - r.nm("Cnt_e") - cont_half;
     return f;
 }
 
 Spacing::Spacing(const RuleTable& r)
     : poly(r.nm("Gat_b")), metal1(r.nm("M1_b")), metal2(r.nm("Mn_b")), wide_width(r.nm("M1_e_w")),
-      wide_metal1(std::max(r.nm("M1_b"), r.nm("M1_e")))
+      wide_metal1(std::max(r.nm("M1_b"), r.nm("M1_e"))), wide_run(r.nm("M1_e_cr"))
 {
 }
 
@@ -80,7 +126,8 @@ Coord Spacing::between(Layer layer, const Rect& a, const Rect& b) const
     if (layer == Layer::Metal2)
         return metal2;
     bool wide = std::min(a.width(), a.height()) > wide_width || std::min(b.width(), b.height()) > wide_width;
-    return wide ? wide_metal1 : metal1;
+    Coord run = std::max(std::min(a.x1, b.x1) - std::max(a.x0, b.x0), std::min(a.y1, b.y1) - std::max(a.y0, b.y0));
+    return wide && run > wide_run ? wide_metal1 : metal1;
 }
 
 std::vector<Shape> frame_shapes(const Technology& tech, const Frame& f, Coord width)
@@ -104,7 +151,7 @@ std::vector<Shape> frame_shapes(const Technology& tech, const Frame& f, Coord wi
 
     // wells and implants
     shapes.push_back({Layer::pSD, {-f.psd_side, -f.psd_tap, width + f.psd_side, f.psd_tap}, ""});
-    shapes.push_back({Layer::pSD, {0, f.psd_y0, width, f.psd_y1}, ""});
+    shapes.push_back({Layer::pSD, {-f.psd_past, f.psd_y0, width + f.psd_past, f.psd_y1}, ""});
     shapes.push_back({Layer::NWell, {-f.nwell_side, f.nwell_y0, width + f.nwell_side, f.nwell_top}, ""});
     shapes.push_back({Layer::Boundary, {0, 0, width, h}, ""});
     return shapes;

@@ -11,9 +11,10 @@
 
 namespace zgs {
 
+// widest N and P fingers; 0 takes them from the template
 struct TemplateOptions {
-    Coord n_strip = 740;   // widest N finger
-    Coord p_strip = 1120;  // widest P finger
+    Coord n_strip = 0;
+    Coord p_strip = 0;
 };
 
 // Vertical template and grid pitches of the library, in nm.
@@ -21,12 +22,14 @@ struct Frame {
     Coord grid = 0;                     // manufacturing grid
     Coord height = 0, site = 0, rail_half = 0;
     Coord tap_half = 0;                 // tap strip half height
-    Coord n_y0 = 0, n_y1 = 0;           // N diffusion strip
+    Coord n_y0 = 0, n_y1 = 0;           // N diffusion strip, as wide as the widest N finger may be
     Coord p_y0 = 0, p_y1 = 0;           // P diffusion strip
+    Coord gate_row = 0;                 // the Metal1 track of the gate contacts that sets both strips
     Coord nwell_y0 = 0, nwell_top = 0, nwell_side = 0;
     Coord psd_y0 = 0, psd_y1 = 0;       // pSD over the P strip
     Coord psd_tap = 0;                  // pSD half height over the VSS tap
     Coord psd_side = 0;                 // pSD beyond the cell edge at the VSS tap
+    Coord psd_past = 0;                 // pSD beyond the cell edge over the P strip
     Coord n_margin = 0, p_margin = 0;   // Activ to the cell edge
     Coord poly_window_lo = 0, poly_window_hi = 0;  // gate contact centres
     Coord contactable = 0;              // narrowest finger with a contact
@@ -40,11 +43,16 @@ struct Frame {
 
 Frame make_frame(const Technology& tech, const TemplateOptions& options);
 
+// The frame of one cell: NWell, pSD and the gate contact window follow the
+// widest fingers that the cell really has, so a cell of narrow devices keeps
+// the gap between its rows.
+Frame fit_frame(const Frame& frame, const Technology& tech, Coord widest_n, Coord widest_p);
+
 // Least space between shapes of two nets on a routing layer. Next to a Metal1
-// line wider than M1_e_w the deck wants M1_e; the parallel run that it also
-// asks for is not weighed, which errs on the safe side.
+// line wider than M1_e_w the deck wants M1_e where the two run side by side for
+// more than M1_e_cr.
 struct Spacing {
-    Coord poly = 0, metal1 = 0, metal2 = 0, wide_width = 0, wide_metal1 = 0;
+    Coord poly = 0, metal1 = 0, metal2 = 0, wide_width = 0, wide_metal1 = 0, wide_run = 0;
 
     explicit Spacing(const RuleTable& rules);
     Coord between(Layer layer, const Rect& a, const Rect& b) const;

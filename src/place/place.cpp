@@ -6,6 +6,7 @@
 #include <tuple>
 
 #include "geom/error.hpp"
+#include "compact/compact.hpp"
 #include "place/order.hpp"
 
 namespace zgs {
@@ -210,18 +211,206 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         return std::vector<Pairs>{common, first_match, Pairs{}};
     };
 
+    // the cell's own frame, from its widest fingers
+    Coord widest_n = 0, widest_p = 0;
+    for (const Finger& f : n_fingers)
+        widest_n = std::max(widest_n, f.w);
+    for (const Finger& f : p_fingers)
+        widest_p = std::max(widest_p, f.w);
+    placed.frame = fit_frame(placed.frame, tech, widest_n, widest_p);
+    std::vector<Coord> window;
+    for (Coord y : fr.m1_tracks)
+        if (y >= fr.poly_window_lo && y <= fr.poly_window_hi)
+            window.push_back(y);
+    if (window.empty())
+        throw ZgsError("template: no Metal1 track lies in the gate contact window");
+
+    // heights of a terminal's contacts and strap, and of a gate's poly
+    Coord min_strip = r.on_grid(ceil_div(r.area_nm2("M1_d"), r.nm("M1_a")));
+    Coord m1 = r.nm("M1_a");
+    auto strip_y0 = [&](bool is_n, Coord w) { return is_n ? fr.n_y0 : fr.p_y1 - w; };
+    struct TerminalY {
+        std::vector<Coord> contacts;   // lower edge of each contact
+        Coord strap_y0 = 0, strap_y1 = 0;
+    };
+    auto terminal_y = [&](const std::string& net, Coord h, bool is_n) {
+        TerminalY t;
+        Coord y0 = strip_y0(is_n, h);
+        Coord span = h - 2 * cnt_c - cnt;
+        int count = static_cast<int>(span / (cnt + r.nm("Cnt_b"))) + 1;
+        Coord total = count * cnt + (count - 1) * r.nm("Cnt_b");
+        Coord lo = grid_floor(y0 + (h - total) / 2, fr.grid);
+        for (int c = 0; c < count; ++c)
+            t.contacts.push_back(lo + c * (cnt + r.nm("Cnt_b")));
+        t.strap_y0 = lo - r.nm("M1_c1");
+        t.strap_y1 = lo + total + r.nm("M1_c1");
+        // long enough for M1_d and reaching a track, grown towards the gap
+        auto covers_track = [&]() {
+            for (Coord y : fr.m1_tracks) {
+                Coord w0 = grid_floor(y - m1 / 2, fr.grid);
+                if (w0 >= t.strap_y0 && w0 + m1 <= t.strap_y1)
+                    return true;
+            }
+            return false;
+        };
+        while (t.strap_y1 - t.strap_y0 < min_strip || !covers_track()) {
+            if (is_n)
+                t.strap_y1 += fr.grid;
+            else
+                t.strap_y0 -= fr.grid;
+        }
+        if (net == "VSS" && is_n)
+            t.strap_y0 = -fr.rail_half;
+        if (net == "VDD" && !is_n)
+            t.strap_y1 = fr.height + fr.rail_half;
+        if (is_supply(net) && (net == "VSS") != is_n)
+            throw ZgsError("net " + net + " on a source or drain of the other row is not supported");
+        return t;
+    };
+    auto poly_y = [&](const Finger& f) {
+        bool is_n = f.type == MosType::N;
+        Coord y0 = strip_y0(is_n, f.w);
+        Coord py0 = y0 - r.nm("Gat_c"), py1 = y0 + f.w + r.nm("Gat_c");
+        if (is_n)
+            py1 = std::max(py1, centred(0, window.front(), r.nm("Gat_a"), r.nm("Gat_a"), fr.grid).y1);
+        else
+            py0 = std::min(py0, centred(0, window.back(), r.nm("Gat_a"), r.nm("Gat_a"), fr.grid).y0);
+        return std::make_pair(py0, py1);
+    };
+
+    // x of every gate and contact of a row: contacts left of a gate and at an island's end
+    struct RowGeometry {
+        std::vector<Coord> gate, left, right;  // left and right hold -1 where no contact lies
+    };
+    struct Geometry {
+        RowGeometry n, p;
+        Coord width = 0, least = 0;
+    };
+    auto has_left = [&](const std::vector<RowGate>& row, size_t k) {
+        return row[k].island_start || contacted(row[k].finger.left);
+    };
+    auto has_right = [&](const std::vector<RowGate>& row, size_t k) {
+        return k + 1 == row.size() || row[k + 1].island_start;
+    };
+    auto symbolic_row = [&](const std::vector<RowGate>& row) {
+        RowGeometry g;
+        for (size_t k = 0; k < row.size(); ++k) {
+            Coord x = fr.column_x(row[k].column);
+            Coord gx0 = x - fr.gate_left(row[k].finger.l), gx1 = x + fr.gate_right(row[k].finger.l);
+            g.gate.push_back(x);
+            if (row[k].island_start)
+                g.left.push_back(gx0 - cnt_f - cnt / 2);
+            else if (contacted(row[k].finger.left))
+                g.left.push_back(grid_floor((fr.column_x(row[k - 1].column) + x) / 2, fr.grid));
+            else
+                g.left.push_back(-1);
+            g.right.push_back(has_right(row, k) ? gx1 + cnt_f + cnt / 2 : -1);
+        }
+        return g;
+    };
+    auto symbolic = [&](const std::vector<RowGate>& ng, const std::vector<RowGate>& pg) {
+        Geometry g{symbolic_row(ng), symbolic_row(pg)};
+        Coord right = 0;
+        for (const auto& [row, margin] : {std::make_pair(&ng, fr.n_margin), std::make_pair(&pg, fr.p_margin)})
+            if (!row->empty())
+                right = std::max(right, fr.column_x(row->back().column) + fr.gate_right(row->back().finger.l) + end_reach + margin);
+        g.least = right;
+        g.width = ceil_div(right, site) * site + options.extra_sites * site;
+        return g;
+    };
+
+    // compaction: each gate column and each contact becomes a column of the constraint graph
+    auto compacted = [&](const std::vector<RowGate>& ng, const std::vector<RowGate>& pg) {
+        Geometry sym = symbolic(ng, pg);
+        struct Slot {
+            Coord key;
+            Column column;
+            std::vector<Coord*> targets;
+            Coord n_top = -1, p_bottom = -1, narrow = 0;  // poly of paired gates
+        };
+        std::vector<Slot> slots;
+        std::map<int, size_t> gate_slot;
+        Geometry g = sym;
+        int island_base = 0;
+        for (auto [row, geo, type] : {std::make_tuple(&ng, &g.n, MosType::N), std::make_tuple(&pg, &g.p, MosType::P)}) {
+            bool is_n = type == MosType::N;
+            const char* row_name = is_n ? "N" : "P";
+            int island = island_base - 1;
+            auto contact_slot = [&](const std::string& net, Coord key, Coord h, Coord activ_h, Coord* target,
+                                    const std::string& name) {
+                TerminalY t = terminal_y(net, h, is_n);
+                Coord y0 = strip_y0(is_n, activ_h);
+                Column c{name, {}};
+                c.shapes.push_back({Layer::Cont, cnt / 2, cnt - cnt / 2, t.contacts.front(), t.contacts.back() + cnt, island});
+                c.shapes.push_back({Layer::Metal1, m1 / 2, m1 - m1 / 2, t.strap_y0, t.strap_y1, island});
+                c.shapes.push_back({Layer::Activ, cnt / 2 + cnt_c, cnt - cnt / 2 + cnt_c, y0, y0 + activ_h, island});
+                slots.push_back({key, c, {target}});
+            };
+            for (size_t k = 0; k < row->size(); ++k) {
+                const RowGate& gate = (*row)[k];
+                if (gate.island_start)
+                    ++island;
+                if (has_left(*row, k)) {
+                    Coord h = gate.island_start ? gate.finger.w : std::min((*row)[k - 1].finger.w, gate.finger.w);
+                    Coord activ_h = gate.island_start ? gate.finger.w : std::max((*row)[k - 1].finger.w, gate.finger.w);
+                    contact_slot(gate.finger.left, geo->left[k], h, activ_h, &geo->left[k],
+                                 std::string(row_name) + " contact " + gate.finger.left);
+                }
+                auto it = gate_slot.find(gate.column);
+                if (it == gate_slot.end()) {
+                    it = gate_slot.emplace(gate.column, slots.size()).first;
+                    slots.push_back({fr.column_x(gate.column), Column{"gate " + gate.finger.gate + " in column " + std::to_string(gate.column), {}}, {}});
+                }
+                Slot& slot = slots[it->second];
+                Coord y0 = strip_y0(is_n, gate.finger.w);
+                Coord left = fr.gate_left(gate.finger.l), right = fr.gate_right(gate.finger.l);
+                auto [py0, py1] = poly_y(gate.finger);
+                slot.column.shapes.push_back({Layer::Activ, left, right, y0, y0 + gate.finger.w, island});
+                slot.column.shapes.push_back({Layer::GatPoly, left, right, py0, py1, island});
+                slot.targets.push_back(&geo->gate[k]);
+                if (is_n)
+                    slot.n_top = py1;
+                else
+                    slot.p_bottom = py0;
+                slot.narrow = slot.narrow ? std::min(slot.narrow, gate.finger.l) : gate.finger.l;
+                if (has_right(*row, k)) {
+                    contact_slot(gate.finger.right, geo->right[k], gate.finger.w, gate.finger.w, &geo->right[k],
+                                 std::string(row_name) + " contact " + gate.finger.right);
+                }
+            }
+            island_base = island + 1;
+        }
+        // paired gates: the poly that joins them across the gap
+        for (auto& slot : slots)
+            if (slot.n_top >= 0 && slot.p_bottom >= 0)
+                slot.column.shapes.push_back({Layer::GatPoly, fr.gate_left(slot.narrow), fr.gate_right(slot.narrow),
+                                              slot.n_top - fr.grid, slot.p_bottom + fr.grid, -1});
+        std::stable_sort(slots.begin(), slots.end(), [](const Slot& a, const Slot& b) { return a.key < b.key; });
+        std::vector<Column> columns;
+        for (const Slot& s : slots)
+            columns.push_back(s.column);
+        Compaction c = compact_columns(columns, r, site, options.extra_sites);
+        for (size_t i = 0; i < slots.size(); ++i)
+            for (Coord* target : slots[i].targets)
+                *target = c.x[i];
+        g.least = c.least_width;
+        g.width = c.width;
+        return g;
+    };
+
     // every candidate order and pairing, narrowest first; an earlier one wins a tie
     struct Layout {
         int last;
         size_t pairs;
         std::vector<RowGate> n, p;
+        Geometry geometry;
     };
     std::vector<Layout> layouts;
     for (const PairOrder& order : candidates) {
         std::vector<RowGate> n_order = row_gates(plan_of(order.n, n_fingers), fr.n_margin);
         std::vector<RowGate> p_order = row_gates(plan_of(order.p, p_fingers), fr.p_margin);
         for (const Pairs& pairs : pairings(n_order, p_order)) {
-            Layout layout{0, pairs.size(), n_order, p_order};
+            Layout layout{0, pairs.size(), n_order, p_order, {}};
             layout.last = assign(pairs, layout.n, layout.p);
             auto same = [&](const Layout& other) {
                 auto key = [](const std::vector<RowGate>& row) {
@@ -232,121 +421,78 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
                 };
                 return key(other.n) == key(layout.n) && key(other.p) == key(layout.p);
             };
-            if (std::none_of(layouts.begin(), layouts.end(), same))
+            if (std::none_of(layouts.begin(), layouts.end(), same)) {
+                layout.geometry = options.compact ? compacted(layout.n, layout.p) : symbolic(layout.n, layout.p);
                 layouts.push_back(layout);
+            }
         }
     }
-    std::stable_sort(layouts.begin(), layouts.end(), [](const Layout& a, const Layout& b) {
+    std::stable_sort(layouts.begin(), layouts.end(), [&](const Layout& a, const Layout& b) {
+        if (options.compact && a.geometry.width != b.geometry.width)
+            return a.geometry.width < b.geometry.width;
         return a.last != b.last ? a.last < b.last : a.pairs > b.pairs;
     });
     placed.variants = static_cast<int>(layouts.size());
     if (options.variant < 0 || options.variant >= placed.variants)
         throw ZgsError(cell.name + ": placement variant " + std::to_string(options.variant) + " of " +
                        std::to_string(placed.variants) + " asked for");
-    std::vector<RowGate> ng = layouts[options.variant].n, pg = layouts[options.variant].p;
-
-    // cell width from the last Activ end
-    Coord right = 0;
-    auto last_end = [&](const std::vector<RowGate>& row, Coord margin) {
-        if (!row.empty())
-            right = std::max(right, fr.column_x(row.back().column) + fr.gate_right(row.back().finger.l) + end_reach + margin);
-    };
-    last_end(ng, fr.n_margin);
-    last_end(pg, fr.p_margin);
-    placed.width = ceil_div(right, site) * site + options.extra_sites * site;
-
-    // gate contact rows between the strips
-    std::vector<Coord> window;
-    for (Coord y : fr.m1_tracks)
-        if (y >= fr.poly_window_lo && y <= fr.poly_window_hi)
-            window.push_back(y);
-    if (window.empty())
-        throw ZgsError("template: no Metal1 track lies in the gate contact window");
+    const Layout& chosen = layouts[options.variant];
+    const std::vector<RowGate>& ng = chosen.n;
+    const std::vector<RowGate>& pg = chosen.p;
+    placed.width = chosen.geometry.width;
+    placed.least_width = chosen.geometry.least;
+    placed.compacted = options.compact;
 
     // devices
-    Coord min_strip = r.on_grid(ceil_div(r.area_nm2("M1_d"), r.nm("M1_a")));
-    auto draw_row = [&](const std::vector<RowGate>& row, MosType type) {
+    auto draw_row = [&](const std::vector<RowGate>& row, const RowGeometry& geo, MosType type) {
         bool is_n = type == MosType::N;
-        auto strip_y0 = [&](Coord w) { return is_n ? fr.n_y0 : fr.p_y1 - w; };
         auto add_terminal = [&](const std::string& net, Coord x, Coord h) {
-            Coord y0 = strip_y0(h);
-            Coord span = (h - 2 * cnt_c - cnt);
-            int count = static_cast<int>(span / (cnt + r.nm("Cnt_b"))) + 1;
-            Coord total = count * cnt + (count - 1) * r.nm("Cnt_b");
-            Coord lo = y0 + (h - total) / 2;
-            lo = grid_floor(lo, fr.grid);
-            for (int c = 0; c < count; ++c) {
-                Coord cy = lo + c * (cnt + r.nm("Cnt_b"));
-                placed.shapes.push_back({Layer::Cont, centred(x, cy + cnt / 2, cnt, cnt, fr.grid), net});
-            }
-            Coord strap_x0 = grid_floor(x - r.nm("M1_a") / 2, fr.grid);
-            Rect m{strap_x0, lo - r.nm("M1_c1"), strap_x0 + r.nm("M1_a"), lo + total + r.nm("M1_c1")};
-            // long enough for M1_d and reaching a track, grown towards the gap
-            auto covers_track = [&](const Rect& s) {
-                for (Coord t : fr.m1_tracks) {
-                    Rect wire = centred(x, t, r.nm("M1_a"), r.nm("M1_a"), fr.grid);
-                    if (wire.y0 >= s.y0 && wire.y1 <= s.y1)
-                        return true;
-                }
-                return false;
-            };
-            while (m.height() < min_strip || !covers_track(m)) {
-                if (is_n)
-                    m.y1 += fr.grid;
-                else
-                    m.y0 -= fr.grid;
-            }
-            if (net == "VSS" && is_n)
-                m.y0 = -fr.rail_half;
-            if (net == "VDD" && !is_n)
-                m.y1 = fr.height + fr.rail_half;
-            if (is_supply(net) && (net == "VSS") != is_n)
-                throw ZgsError("net " + net + " on a source or drain of the other row is not supported");
+            TerminalY t = terminal_y(net, h, is_n);
+            for (Coord y : t.contacts)
+                placed.shapes.push_back({Layer::Cont, centred(x, y + cnt / 2, cnt, cnt, fr.grid), net});
+            Coord strap_x0 = grid_floor(x - m1 / 2, fr.grid);
+            Rect m{strap_x0, t.strap_y0, strap_x0 + m1, t.strap_y1};
             placed.shapes.push_back({Layer::Metal1, m, net});
             placed.terminals.push_back({type, net, x, m});
         };
         for (size_t k = 0; k < row.size(); ++k) {
             const RowGate& g = row[k];
-            Coord x = fr.column_x(g.column);
+            Coord x = geo.gate[k];
             Coord gx0 = x - fr.gate_left(g.finger.l), gx1 = x + fr.gate_right(g.finger.l);
-            Coord y0 = strip_y0(g.finger.w);
+            Coord y0 = strip_y0(is_n, g.finger.w);
             Rect activ{gx0, y0, gx1, y0 + g.finger.w};
             placed.shapes.push_back({Layer::Activ, activ, ""});
 
             // diffusion to the left
             if (!g.island_start) {
                 const RowGate& p = row[k - 1];
-                Coord px = fr.column_x(p.column), px1 = px + fr.gate_right(p.finger.l);
-                Coord mid = grid_floor((px + x) / 2, fr.grid);
-                placed.shapes.push_back({Layer::Activ, {px1, strip_y0(p.finger.w), mid, strip_y0(p.finger.w) + p.finger.w}, ""});
+                Coord px1 = geo.gate[k - 1] + fr.gate_right(p.finger.l);
+                Coord mid = geo.left[k] >= 0 ? geo.left[k] : grid_floor((geo.gate[k - 1] + x) / 2, fr.grid);
+                placed.shapes.push_back({Layer::Activ, {px1, strip_y0(is_n, p.finger.w), mid, strip_y0(is_n, p.finger.w) + p.finger.w}, ""});
                 placed.shapes.push_back({Layer::Activ, {mid, y0, gx0, y0 + g.finger.w}, ""});
-                if (contacted(g.finger.left))
-                    add_terminal(g.finger.left, mid, std::min(p.finger.w, g.finger.w));
+                if (geo.left[k] >= 0)
+                    add_terminal(g.finger.left, geo.left[k], std::min(p.finger.w, g.finger.w));
             } else {
-                Coord cx = gx0 - cnt_f - cnt / 2;
-                placed.shapes.push_back({Layer::Activ, {gx0 - end_reach, y0, gx0, y0 + g.finger.w}, ""});
+                Coord cx = geo.left[k];
+                placed.shapes.push_back({Layer::Activ, {cx - cnt / 2 - cnt_c, y0, gx0, y0 + g.finger.w}, ""});
                 add_terminal(g.finger.left, cx, g.finger.w);
             }
             // diffusion end to the right
-            if (k + 1 == row.size() || row[k + 1].island_start) {
-                Coord cx = gx1 + cnt_f + cnt / 2;
-                placed.shapes.push_back({Layer::Activ, {gx1, y0, gx1 + end_reach, y0 + g.finger.w}, ""});
+            if (geo.right[k] >= 0) {
+                Coord cx = geo.right[k];
+                placed.shapes.push_back({Layer::Activ, {gx1, y0, cx - cnt / 2 + cnt + cnt_c, y0 + g.finger.w}, ""});
                 add_terminal(g.finger.right, cx, g.finger.w);
             }
 
             // gate poly with its stub to the contact window
-            Coord py0 = activ.y0 - r.nm("Gat_c"), py1 = activ.y1 + r.nm("Gat_c");
-            if (is_n)
-                py1 = std::max(py1, centred(x, window.front(), r.nm("Gat_a"), r.nm("Gat_a"), fr.grid).y1);
-            else
-                py0 = std::min(py0, centred(x, window.back(), r.nm("Gat_a"), r.nm("Gat_a"), fr.grid).y0);
+            auto [py0, py1] = poly_y(g.finger);
             Rect poly{gx0, py0, gx1, py1};
             placed.shapes.push_back({Layer::GatPoly, poly, g.finger.gate});
             placed.gates.push_back({g.finger, g.column, x, activ, poly});
         }
     };
-    draw_row(ng, MosType::N);
-    draw_row(pg, MosType::P);
+    draw_row(ng, chosen.geometry.n, MosType::N);
+    draw_row(pg, chosen.geometry.p, MosType::P);
 
     // poly of paired gates joined across the gap
     for (const auto& a : placed.gates)

@@ -1,5 +1,6 @@
-// Device placement: fingers in diffusion rows, gates on site centres, and the
-// drawn devices with their terminals for the router.
+// Device placement: fingers in diffusion rows on the symbolic grid of gate
+// columns, compacted in x to the rule minima, and the drawn devices with their
+// terminals for the router.
 #pragma once
 
 #include <string>
@@ -38,6 +39,8 @@ struct DiffusionTerminal {
 struct PlacedCell {
     std::string name;
     Coord width = 0;
+    bool compacted = false;         // x from the constraint graph, not the site centres
+    Coord least_width = 0;          // before rounding to whole sites
     Frame frame;
     std::vector<Shape> shapes;      // drawn devices and the frame
     std::vector<PlacedGate> gates;
@@ -57,6 +60,7 @@ struct PlaceOptions {
     OrderOptions order;
     int extra_sites = 0;            // widening after a failed route
     int variant = 0;                // which placement, narrowest first
+    bool compact = true;            // false keeps the gates on site centres
 };
 
 // Every failure (a finger below the contactable width, an unknown net) throws ZgsError.

@@ -20,7 +20,7 @@ const Layer kLevelLayer[3] = {Layer::GatPoly, Layer::Metal1, Layer::Metal2};
 struct RouteRules {
     Coord grid;
     Coord width[3];
-    Coord gat_d, cnt, cnt_b, cnt_d, cnt_e, m1_c1, v1, v1_b, v1_c, v1_c1, m2_c, m2_c1;
+    Coord gat_d, cnt, cnt_b, cnt_d, cnt_e, m1_c1, v1, v1_b, v1_c, v1_c1, m2_c, m2_c1, m2_area;
     Spacing spacing;
 
     explicit RouteRules(const RuleTable& r) : spacing(r)
@@ -42,6 +42,7 @@ struct RouteRules {
         m2_c = r.nm("Mn_c");
         // the kit's files hold no Mn_c1; Vn_c1 carries the same Metal2 endcap of a via
         m2_c1 = r.nm("Vn_c1");
+        m2_area = r.area_nm2("Mn_d");
     }
 
     // farthest distance at which World::conflicts can find a conflict
@@ -169,6 +170,23 @@ Shape segment(int z, Coord xa, Coord ya, Coord xb, Coord yb, const RouteRules& r
 Shape access_pad(Coord x, Coord y, const RouteRules& r, const std::string& net)
 {
     return {Layer::Metal1, centred(x, y, r.v1 + 2 * r.v1_c1, r.v1 + 2 * r.v1_c, r.grid), net};
+}
+
+// Shapes just outside both cell edges, so that nothing drawn comes nearer to an edge than half
+// its spacing, and a flipped neighbour stays legal.
+std::vector<Shape> edge_blockers(Coord width, Coord height, const RouteRules& r)
+{
+    std::vector<Shape> blockers;
+    const std::pair<Layer, Coord> spaced[] = {{Layer::GatPoly, r.spacing.poly}, {Layer::Metal1, r.spacing.metal1},
+                                              {Layer::Metal2, r.spacing.metal2}, {Layer::Cont, r.cnt_b},
+                                              {Layer::Via1, r.v1_b}};
+    Coord narrow = r.width[M1];
+    for (const auto& [layer, space] : spaced) {
+        Coord h = grid_floor(space / 2, r.grid);
+        blockers.push_back({layer, {-h - narrow, -height, -h, 2 * height}, "(cell edge)"});
+        blockers.push_back({layer, {width + h, -height, width + h + narrow, 2 * height}, "(cell edge)"});
+    }
+    return blockers;
 }
 
 struct Found {
@@ -415,23 +433,75 @@ struct NetPlan {
 
 Coord conflict_reach(const RuleTable& rules) { return RouteRules(rules).reach(); }
 
+std::vector<std::string> spacing_conflicts(const std::vector<Shape>& shapes, const std::vector<Shape>& reserved,
+                                           const RuleTable& rule_table)
+{
+    RouteRules rules(rule_table);
+    std::vector<std::string> found;
+    auto where = [](const Shape& s) {
+        return std::string(layer_name(s.layer)) + " of " + (s.net.empty() ? "(no net)" : s.net) + " at (" +
+               std::to_string(s.rect.x0) + ", " + std::to_string(s.rect.y0) + ")-(" + std::to_string(s.rect.x1) + ", " +
+               std::to_string(s.rect.y1) + ")";
+    };
+    std::vector<const Shape*> checked;
+    for (const Shape& s : shapes)
+        if (s.layer == Layer::GatPoly || s.layer == Layer::Metal1 || s.layer == Layer::Metal2 || s.layer == Layer::Cont ||
+            s.layer == Layer::Via1)
+            checked.push_back(&s);
+    World world(rules, {});
+    for (const Shape* s : checked)
+        world.add(*s);
+    for (size_t i = 0; i < checked.size(); ++i) {
+        const Shape& a = *checked[i];
+        for (size_t j = i + 1; j < checked.size(); ++j) {
+            const Shape& b = *checked[j];
+            if (a.layer != b.layer)
+                continue;
+            bool cut = a.layer == Layer::Cont || a.layer == Layer::Via1;
+            if (cut ? a.rect == b.rect : a.net == b.net)
+                continue;
+            if (world.conflicts(a, b, a.net))
+                found.push_back(where(a) + " and " + where(b));
+        }
+    }
+    for (const Shape& held : reserved)
+        for (const Shape* s : checked)
+            if (s->layer == held.layer && s->net != held.net && world.conflicts(*s, held, s->net))
+                found.push_back(where(*s) + " on the landing " + where(held));
+    return found;
+}
+
 RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech, const RouteOptions& options)
 {
     RouteRules rules(tech.rules);
     const Frame& fr = placed.frame;
     Coord site = fr.site;
 
-    // lattice: columns, site edges, contact positions and both kinds of tracks
+    // lattice: columns, contact positions, the block's vertical tracks and both kinds of horizontal tracks
     Lattice lattice;
     std::set<Coord> xs, ys;
-    for (Coord x = site / 2; x < placed.width; x += site)
-        xs.insert(x);
-    for (Coord x = site; x < placed.width; x += site)
-        xs.insert(x);
+    Coord m2_pitch = tech.cell.m2_track_pitch, m2_offset = tech.cell.m2_track_offset;
+    if (!placed.compacted) {
+        for (Coord x = site / 2; x < placed.width; x += site)
+            xs.insert(x);
+        for (Coord x = site; x < placed.width; x += site)
+            xs.insert(x);
+    }
+    for (Coord x = m2_offset; x < placed.width; x += m2_pitch)
+        if (x > 0)
+            xs.insert(x);
     for (const auto& t : placed.terminals)
         xs.insert(t.x);
     for (const auto& g : placed.gates)
         xs.insert(g.x);
+    if (placed.compacted) {
+        // an empty column in every gap that holds two wires
+        std::vector<Coord> lines(xs.begin(), xs.end());
+        Coord wide = 2 * fr.m1_pitch;
+        for (size_t i = 0; i + 1 < lines.size(); ++i)
+            if (lines[i + 1] - lines[i] >= wide)
+                xs.insert(grid_floor((lines[i] + lines[i + 1]) / 2, rules.grid));
+    }
     for (Coord y : fr.m1_tracks)
         ys.insert(y);
     Coord pitch = tech.cell.m1_track_pitch, offset = tech.cell.m1_track_offset;
@@ -490,16 +560,80 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         if (!is_supply(p.name) && !plans.count(p.name))
             throw ZgsError("port " + p.name + " of " + cell.name + " connects to no device");
 
-    // pin crossings inside the cell, clear of the rails
+    // Pin landings: crossings of the block's tracks, x = m2 pitch k and y = m1 pitch j. A landing
+    // is held from the start: the Metal1 pad that the pin's net must reach, and the Via1, its
+    // largest Metal2 enclosure and a Metal2 stub along the track, which no other net may come near.
     std::vector<size_t> crossings;
     for (size_t xi = 0; xi < lattice.nx(); ++xi) {
         Coord x = lattice.xs[xi];
-        if ((x - tech.cell.m2_track_offset) % tech.cell.m2_track_pitch != 0 || x <= 0 || x >= placed.width)
+        if ((x - m2_offset) % m2_pitch != 0 || x <= 0 || x >= placed.width)
             continue;
         for (size_t yi = 0; yi < lattice.ny(); ++yi)
             if ((lattice.ys[yi] - offset) % pitch == 0)
                 crossings.push_back(lattice.index(M1, xi, yi));
     }
+    auto keep_out = [&](size_t v, const std::string& net) {
+        Coord x = lattice.x(v), y = lattice.y(v);
+        // the Metal2 enclosure of a Via1 on a vertical track, with the larger end cap along it, and
+        // a stub along the track as long as the Metal2 minimum area asks of a wire
+        Coord pad_w = rules.v1 + 2 * rules.m2_c, pad_h = rules.v1 + 2 * rules.m2_c1;
+        Coord stub = std::max(pad_h, rules.grid * ((rules.m2_area + rules.width[M2] * rules.grid - 1) / (rules.width[M2] * rules.grid)));
+        return std::vector<Shape>{{Layer::Via1, centred(x, y, rules.v1, rules.v1, rules.grid), net},
+                                  {Layer::Metal2, centred(x, y, pad_w, pad_h, rules.grid), net},
+                                  {Layer::Metal2, centred(x, y, rules.width[M2], stub, rules.grid), net}};
+    };
+    std::vector<Shape> blockers = edge_blockers(placed.width, fr.height, rules);
+    std::map<std::string, std::vector<size_t>> landing_order;
+    for (auto& [net, plan] : plans) {
+        if (!plan.needs_access)
+            continue;
+        std::vector<std::pair<Coord, size_t>> ranked;
+        for (size_t v : crossings) {
+            Coord best = std::numeric_limits<Coord>::max();
+            for (const auto& group : plan.groups)
+                for (size_t u : group)
+                    best = std::min(best, std::abs(lattice.x(u) - lattice.x(v)) + std::abs(lattice.y(u) - lattice.y(v)));
+            ranked.push_back({best, v});
+        }
+        std::stable_sort(ranked.begin(), ranked.end());
+        for (const auto& [cost, v] : ranked)
+            landing_order[net].push_back(v);
+    }
+    std::map<std::string, size_t> landing_skip;
+    std::map<std::string, size_t> found_landing;  // where the first round's nets landed
+    // the landing of each pin net for a round, the pins that found none left out
+    auto choose_landings = [&](std::vector<std::string>& without) {
+        std::map<std::string, size_t> chosen;
+        World probe(rules, placed.shapes);
+        for (const Shape& b : blockers)
+            probe.add(b);
+        for (const auto& [net, order] : landing_order) {
+            std::vector<size_t> legal;
+            for (size_t v : order) {
+                std::vector<Shape> held = keep_out(v, net);
+                held.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
+                if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return probe.legal(h, net); }))
+                    legal.push_back(v);
+            }
+            if (legal.empty()) {
+                without.push_back(net);
+                continue;
+            }
+            // where the net landed in the first round comes first
+            auto found = found_landing.find(net);
+            if (found != found_landing.end()) {
+                auto at = std::find(legal.begin(), legal.end(), found->second);
+                if (at != legal.end())
+                    std::rotate(legal.begin(), at, at + 1);
+            }
+            size_t v = legal[landing_skip[net] % legal.size()];
+            chosen[net] = v;
+            for (const Shape& h : keep_out(v, net))
+                probe.add(h);
+            probe.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
+        }
+        return chosen;
+    };
 
     // bigger nets first; failures move to the front in the next round
     std::vector<std::string> order;
@@ -512,13 +646,39 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
     // negotiated congestion: nodes that other nets took from a failed net grow dearer each round
     RouteResult result;
     std::vector<Coord> history(lattice.size(), 0);
+    // A probe round lets each pin find its landing as its net reaches it. The rounds after it
+    // hold those landings from the start, so no net can take one that a pin needs.
+    bool confirm = false;
     for (int round = 0; round < options.rounds; ++round) {
-        World world(rules, placed.shapes);
         std::vector<std::string> failed;
-        std::map<std::string, std::vector<size_t>> taken;
+        bool probe = options.landings == Landings::Probes ? !confirm : round == 0;
+        std::map<std::string, size_t> landings;
+        if (!probe)
+            landings = choose_landings(failed);
+        World world(rules, placed.shapes);
+        for (const Shape& b : blockers)
+            world.add(b);
+        std::vector<Shape> reserved;
+        for (const auto& [net, v] : landings)
+            for (const Shape& h : keep_out(v, net)) {
+                world.add(h);
+                reserved.push_back(h);
+            }
+        size_t written_from = world.shapes.size();
+        std::set<size_t> held_at;  // reserved shapes added later, which are not drawn
         std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
+        for (const auto& [net, v] : landings) {
+            world.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
+            access[net].push_back({lattice.x(v), lattice.y(v)});
+        }
+        std::map<std::string, std::vector<size_t>> taken;
         for (const std::string& net : order) {
-            const NetPlan& plan = plans[net];
+            if (std::find(failed.begin(), failed.end(), net) != failed.end())
+                continue;
+            NetPlan plan = plans[net];
+            auto landing = landings.find(net);
+            if (landing != landings.end())
+                plan.groups.push_back({landing->second});
             NetRouter router(lattice, world, rules, options, net, history);
             std::vector<char> tree(lattice.size(), 0);
             for (size_t v : plan.groups[0])
@@ -540,29 +700,68 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                 for (size_t v : group)
                     tree[v] = 1;
             }
-            if (ok && plan.needs_access) {
+            if (ok && probe && plan.needs_access) {
+                bool hold = options.landings != Landings::FirstRound;
                 std::vector<size_t> goals;
-                for (size_t v : crossings)
-                    if (world.legal(access_pad(lattice.x(v), lattice.y(v), rules, net), net))
+                for (size_t v : crossings) {
+                    std::vector<Shape> held = hold ? keep_out(v, net) : std::vector<Shape>{};
+                    held.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
+                    if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, net); }))
                         goals.push_back(v);
+                }
                 std::vector<size_t> path;
                 ok = !goals.empty() && router.connect(tree, goals, path);
                 if (ok) {
                     router.commit(path);
                     taken[net].insert(taken[net].end(), path.begin(), path.end());
                     size_t v = path.back();
+                    if (hold)
+                        for (const Shape& h : keep_out(v, net))
+                            world.add(h);
                     world.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
-                    access[net].push_back({lattice.x(v), lattice.y(v)});
                 }
             }
-            if (!ok)
+            if (!ok) {
                 failed.push_back(net);
+                if (!probe)
+                    ++landing_skip[net];
+            }
         }
+        if (probe) {
+            // each pin's landing for the later rounds: on its own Metal1 where no other net's
+            // Metal2 comes near, else the nearest crossing
+            for (const auto& [net, ranked] : landing_order) {
+                int best_score = 3;
+                for (size_t v : ranked) {
+                    Shape pad = access_pad(lattice.x(v), lattice.y(v), rules, net);
+                    bool own = std::any_of(world.shapes.begin(), world.shapes.end(), [&](const Shape& e) {
+                        return e.layer == Layer::Metal1 && e.net == net && overlaps(e.rect, pad.rect);
+                    });
+                    std::vector<Shape> held = keep_out(v, net);
+                    held.push_back(pad);
+                    bool clear = std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, net); });
+                    int score = (clear ? 0 : 2) + (own ? 0 : 1);
+                    if (score < best_score) {
+                        best_score = score;
+                        found_landing[net] = v;
+                    }
+                }
+            }
+            if (failed.empty()) {
+                confirm = true;
+                continue;
+            }
+        }
+        confirm = false;
         result.rounds_used = round + 1;
         if (failed.empty()) {
             result.complete = true;
             result.unrouted.clear();
-            result.shapes.assign(world.shapes.begin() + placed.shapes.size(), world.shapes.end());
+            result.shapes.clear();
+            for (size_t i = written_from; i < world.shapes.size(); ++i)
+                if (!held_at.count(i))
+                    result.shapes.push_back(world.shapes[i]);
+            result.reserved = reserved;
             result.access = access;
             return result;
         }

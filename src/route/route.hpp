@@ -10,20 +10,27 @@
 
 namespace zgs {
 
+// How pins find their landings before the rounds that hold them from the start:
+// FirstRound probes once with no landing held; HeldProbe probes once and holds
+// each landing as it is found; Probes repeats held probes until one completes.
+enum class Landings { FirstRound, HeldProbe, Probes };
+
 struct RouteOptions {
     Coord cont_cost = 600;     // GatPoly to Metal1, in nm of Metal1
     Coord via_cost = 900;      // Metal1 to Metal2
     Coord bend_cost = 300;     // per change between x and y
     int metal2_factor = 2;
     int poly_factor = 3;
-    int rounds = 6;            // rip-up and reroute
+    int rounds = 8;            // rip-up and reroute
     Coord history_cost = 500;  // added per round to nodes that routed nets held
+    Landings landings = Landings::FirstRound;
 };
 
 struct RouteResult {
     bool complete = false;
     std::vector<std::string> unrouted;
     std::vector<Shape> shapes;                                   // wires, vias and pads
+    std::vector<Shape> reserved;                                 // landing Via1 and Metal2 kept for the block router, not drawn
     std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;  // pin net -> crossings
     int rounds_used = 0;
 };
@@ -33,5 +40,11 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
 
 // the farthest distance at which the router looks for a conflict between two shapes
 Coord conflict_reach(const RuleTable& rules);
+
+// Conflicts of finished shapes under the router's own spacing rules: shapes of
+// different nets on GatPoly, Metal1 and Metal2, cuts closer than their
+// spacing, and other nets' Metal2 or Via1 on a reserved landing. One line each.
+std::vector<std::string> spacing_conflicts(const std::vector<Shape>& shapes, const std::vector<Shape>& reserved,
+                                           const RuleTable& rules);
 
 }  // namespace zgs

@@ -421,7 +421,7 @@ const std::vector<std::string>& used_length_keys()
     static const std::vector<std::string> keys = {
         "grid",  "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b",  "Gat_c", "Gat_d",  "Cnt_a", "Cnt_b",
         "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a",  "M1_b",   "M1_c1", "V1_a",   "V1_b",  "V1_c",
-        "V1_c1", "Vn_c1", "M1_e", "M1_e_w", "Mn_a",  "Mn_b",  "Mn_c",  "NW_a",  "NW_b",   "NW_c",  "NW_d",   "NW_e",  "NW_f",
+        "V1_c1", "Vn_c1", "M1_e", "M1_e_w", "M1_e_cr", "Mn_a",  "Mn_b",  "Mn_c",  "NW_a",  "NW_b",   "NW_c",  "NW_d",   "NW_e",  "NW_f",
         "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     };
     return keys;
