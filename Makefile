@@ -13,7 +13,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LIBS := $(CORNERS:%=build/lib/zgs_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all setup zgs cells views update-views test test-cpp test-py signoff clean
+# Router cases, each named by its folder and file (tests/cases/stress/nand4.cdl is stress_nand4). They
+# are built in a folder of their own to keep them out of build/lef, which update-views copies into lef/
+# and signoff's rebuilt check holds equal to it.
+CASE_DIRS := stress notch compact
+CASES := $(foreach dir,$(CASE_DIRS),$(patsubst tests/cases/$(dir)/%.cdl,$(dir)_%,$(wildcard tests/cases/$(dir)/*.cdl)))
+CASE_OUT := build/cases
+CASE_VIEWS := $(CASES:%=$(CASE_OUT)/gds/%.gds) $(CASES:%=$(CASE_OUT)/lef/%.lef)
+
+.PHONY: all setup zgs cells views cases update-views test test-cpp test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -31,6 +39,14 @@ $(ZGS): build/.setup CMakeLists.txt $(wildcard src/*/*.cpp src/*/*.hpp src/main.
 cells: $(GDS)
 build/gds/%.gds: cells/%.cdl $(ZGS)
 	$(ZGS) $< --kit $(KIT) --out build
+
+cases: $(CASE_VIEWS)
+$(CASE_OUT)/gds/stress_%.gds $(CASE_OUT)/lef/stress_%.lef: tests/cases/stress/%.cdl $(ZGS)
+	$(ZGS) $< --cell stress_$* --kit $(KIT) --out $(CASE_OUT)
+$(CASE_OUT)/gds/notch_%.gds $(CASE_OUT)/lef/notch_%.lef: tests/cases/notch/%.cdl $(ZGS)
+	$(ZGS) $< --cell notch_$* --kit $(KIT) --out $(CASE_OUT)
+$(CASE_OUT)/gds/compact_%.gds $(CASE_OUT)/lef/compact_%.lef: tests/cases/compact/%.cdl $(ZGS)
+	$(ZGS) $< --cell compact_$* --kit $(KIT) --out $(CASE_OUT)
 
 views: $(LIBS) $(VERILOG)
 $(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS)

@@ -1,0 +1,7 @@
+module compact_nand2 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  assign Y = ~(A & B);
+endmodule

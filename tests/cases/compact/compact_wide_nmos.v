@@ -1,0 +1,6 @@
+module compact_wide_nmos (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+endmodule
