@@ -30,6 +30,7 @@ const char* kUsage =
 struct Completion {
     std::string cell;
     int first_sites = 0, final_sites = 0, attempts = 0;
+    long least_width = 0;
     bool first_routed = false, routed = false, compacted = false;
     std::vector<std::string> unrouted;
     double seconds = 0;
@@ -44,7 +45,7 @@ struct Completion {
             nets += (nets.empty() ? "" : " ") + n;
         out << "cell = " << cell << "\nfirst_sites = " << first_sites << "\nfirst_routed = " << first_routed
             << "\nfinal_sites = " << final_sites << "\nrouted = " << routed << "\ncompacted = " << compacted
-            << "\nattempts = " << attempts << "\nunrouted = " << nets << "\nseconds = " << seconds << "\n";
+            << "\nleast_width_nm = " << least_width << "\nattempts = " << attempts << "\nunrouted = " << nets << "\nseconds = " << seconds << "\n";
         if (!out)
             throw zgs::ZgsError("cannot write " + path);
     }
@@ -137,6 +138,7 @@ int main(int argc, char** argv)
         completion.first_sites = first_width;
         completion.routed = routed.complete;
         completion.compacted = placed.compacted;
+        completion.least_width = static_cast<long>(placed.least_width);
         completion.attempts = synthesis.attempts;
         completion.unrouted = routed.unrouted;
         completion.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

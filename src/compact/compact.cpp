@@ -178,7 +178,8 @@ std::vector<Constraint> column_constraints(const std::vector<Column>& columns, c
     return constraints;
 }
 
-Compaction compact_columns(const std::vector<Column>& columns, const RuleTable& rules, Coord site, int spread)
+Compaction compact_columns(const std::vector<Column>& columns, const RuleTable& rules, Coord site, int extra_sites,
+                           const std::vector<Constraint>& extra)
 {
     int n = static_cast<int>(columns.size());
     std::vector<std::string> names{"left edge"};
@@ -186,14 +187,13 @@ Compaction compact_columns(const std::vector<Column>& columns, const RuleTable& 
         names.push_back(c.name);
     names.push_back("right edge");
     std::vector<Constraint> constraints = column_constraints(columns, rules);
+    constraints.insert(constraints.end(), extra.begin(), extra.end());
     std::vector<Coord> left = longest_paths(names, constraints);
 
     Compaction result;
     result.least_width = left[n + 1];
-    result.width = (result.least_width + site - 1) / site * site + std::max(0, spread) * site;
+    result.width = (result.least_width + site - 1) / site * site + std::max(0, extra_sites) * site;
     result.x.assign(left.begin() + 1, left.begin() + 1 + n);
-    if (spread <= 0)
-        return result;
 
     // rightmost x of each column within the width, from the longest path to the right edge
     std::vector<Constraint> reversed;

@@ -61,9 +61,12 @@ struct Compaction {
 // passes the one before it.
 std::vector<Constraint> column_constraints(const std::vector<Column>& columns, const RuleTable& rules);
 
-// Columns at their leftmost x. With spread > 0 the width grows by that many
-// sites, and every column moves halfway towards its rightmost x, so the room
-// is shared among the gaps.
-Compaction compact_columns(const std::vector<Column>& columns, const RuleTable& rules, Coord site, int spread = 0);
+// The width is the longest path rounded up to whole sites, plus extra_sites.
+// Every column then moves halfway from its leftmost towards its rightmost x
+// within that width, so the room that rounding and widening leave is shared
+// among the gaps.
+// extra holds constraints of the caller's own between columns, as nodes 1..n.
+Compaction compact_columns(const std::vector<Column>& columns, const RuleTable& rules, Coord site, int extra_sites = 0,
+                           const std::vector<Constraint>& extra = {});
 
 }  // namespace zgs

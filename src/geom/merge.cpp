@@ -81,6 +81,69 @@ std::vector<Rect> close_gaps(const std::vector<Rect>& rects, Coord space)
     return to_rects(set);
 }
 
+std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width)
+{
+    PolygonSet set = to_set(rects);
+    std::vector<bp::polygon_90_with_holes_data<Coord>> polygons;
+    set.get_polygons(polygons);
+    std::vector<Rect> found;
+    auto inside = [&](Coord x2, Coord y2) {
+        // a point given at twice its coordinates, tested against the union
+        for (const Rect& r : rects)
+            if (2 * r.x0 < x2 && x2 < 2 * r.x1 && 2 * r.y0 < y2 && y2 < 2 * r.y1)
+                return true;
+        return false;
+    };
+    auto inner_corners = [](const auto& ring, std::vector<std::pair<Coord, Coord>>& out) {
+        std::vector<bp::point_data<Coord>> points(ring.begin(), ring.end());
+        size_t n = points.size();
+        if (n < 4)
+            return;
+        // orientation from the signed area, so that an inner corner turns against it
+        long double doubled = 0;
+        for (size_t i = 0; i < n; ++i) {
+            const auto& a = points[i];
+            const auto& b = points[(i + 1) % n];
+            doubled += static_cast<long double>(a.x()) * b.y() - static_cast<long double>(b.x()) * a.y();
+        }
+        for (size_t i = 0; i < n; ++i) {
+            const auto& a = points[(i + n - 1) % n];
+            const auto& b = points[i];
+            const auto& c = points[(i + 1) % n];
+            long double cross = static_cast<long double>(b.x() - a.x()) * (c.y() - b.y()) -
+                                static_cast<long double>(b.y() - a.y()) * (c.x() - b.x());
+            if (cross != 0 && (cross > 0) != (doubled > 0))
+                out.push_back({b.x(), b.y()});
+        }
+    };
+    for (const auto& polygon : polygons) {
+        std::vector<std::pair<Coord, Coord>> corners;
+        inner_corners(polygon, corners);
+        for (auto hole = polygon.begin_holes(); hole != polygon.end_holes(); ++hole) {
+            // a hole's corners are inner corners of the shape when seen from outside the hole
+            std::vector<std::pair<Coord, Coord>> all;
+            std::vector<bp::point_data<Coord>> points(hole->begin(), hole->end());
+            for (const auto& p : points)
+                all.push_back({p.x(), p.y()});
+            corners.insert(corners.end(), all.begin(), all.end());
+        }
+        for (size_t i = 0; i < corners.size(); ++i)
+            for (size_t k = i + 1; k < corners.size(); ++k) {
+                auto [x0, y0] = corners[i];
+                auto [x1, y1] = corners[k];
+                Coord dx = x1 - x0, dy = y1 - y0;
+                if (dx * dx + dy * dy >= width * width)
+                    continue;
+                if (!inside(x0 + x1, y0 + y1))
+                    continue;
+                found.push_back({std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
+            }
+    }
+    std::sort(found.begin(), found.end());
+    found.erase(std::unique(found.begin(), found.end()), found.end());
+    return found;
+}
+
 std::vector<std::pair<Rect, Rect>> narrow_gaps(const std::vector<Rect>& rects, Coord space)
 {
     std::vector<Rect> parts = merge_rects(rects);

@@ -23,6 +23,12 @@ std::vector<std::pair<Rect, Rect>> narrow_gaps(const std::vector<Rect>& rects, C
 // them, the deepest overlap with both first.
 std::vector<Rect> bridges(const Rect& a, const Rect& b, Coord width);
 
+// Necks of a union narrower than width, as the boxes between two inner
+// corners that lie closer than width across the shape. The deck measures width
+// from corner to corner, so two rectangles that overlap only at their corners
+// leave such a neck although each is wide enough.
+std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width);
+
 // connected pieces of a union, each as rectangles
 std::vector<std::vector<Rect>> pieces(const std::vector<Rect>& rects);
 

@@ -330,6 +330,9 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
         };
         std::vector<Slot> slots;
         std::map<int, size_t> gate_slot;
+        // two gates on one island with unequal fingers: the wider Activ reaches Act_c past its
+        // gate and keeps Gat_d from the other gate's poly
+        std::vector<std::tuple<size_t, size_t, Coord, std::string>> steps;
         Geometry g = sym;
         int island_base = 0;
         for (auto [row, geo, type] : {std::make_tuple(&ng, &g.n, MosType::N), std::make_tuple(&pg, &g.p, MosType::P)}) {
@@ -361,6 +364,12 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
                     it = gate_slot.emplace(gate.column, slots.size()).first;
                     slots.push_back({fr.column_x(gate.column), Column{"gate " + gate.finger.gate + " in column " + std::to_string(gate.column), {}}, {}});
                 }
+                if (!gate.island_start && (*row)[k - 1].finger.w != gate.finger.w) {
+                    const RowGate& before = (*row)[k - 1];
+                    steps.emplace_back(gate_slot.at(before.column), it->second,
+                                       fr.gate_right(before.finger.l) + r.nm("Act_c") + r.nm("Gat_d") + fr.gate_left(gate.finger.l),
+                                       std::string("Act_c and Gat_d at a width step in the ") + row_name + " row");
+                }
                 Slot& slot = slots[it->second];
                 Coord y0 = strip_y0(is_n, gate.finger.w);
                 Coord left = fr.gate_left(gate.finger.l), right = fr.gate_right(gate.finger.l);
@@ -385,11 +394,24 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
             if (slot.n_top >= 0 && slot.p_bottom >= 0)
                 slot.column.shapes.push_back({Layer::GatPoly, fr.gate_left(slot.narrow), fr.gate_right(slot.narrow),
                                               slot.n_top - fr.grid, slot.p_bottom + fr.grid, -1});
-        std::stable_sort(slots.begin(), slots.end(), [](const Slot& a, const Slot& b) { return a.key < b.key; });
+        std::vector<size_t> order(slots.size());
+        for (size_t i = 0; i < order.size(); ++i)
+            order[i] = i;
+        std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return slots[a].key < slots[b].key; });
+        std::vector<int> node(slots.size());
+        std::vector<Slot> sorted;
+        for (size_t i = 0; i < order.size(); ++i) {
+            node[order[i]] = static_cast<int>(i) + 1;
+            sorted.push_back(slots[order[i]]);
+        }
+        slots = sorted;
+        std::vector<Constraint> extra;
+        for (const auto& [a, b, distance, reason] : steps)
+            extra.push_back({node[a], node[b], r.on_grid(distance), reason});
         std::vector<Column> columns;
         for (const Slot& s : slots)
             columns.push_back(s.column);
-        Compaction c = compact_columns(columns, r, site, options.extra_sites);
+        Compaction c = compact_columns(columns, r, site, options.extra_sites, extra);
         for (size_t i = 0; i < slots.size(); ++i)
             for (Coord* target : slots[i].targets)
                 *target = c.x[i];
@@ -468,6 +490,11 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
                 const RowGate& p = row[k - 1];
                 Coord px1 = geo.gate[k - 1] + fr.gate_right(p.finger.l);
                 Coord mid = geo.left[k] >= 0 ? geo.left[k] : grid_floor((geo.gate[k - 1] + x) / 2, fr.grid);
+                // the wider finger's Activ reaches Act_c past its gate
+                if (p.finger.w > g.finger.w)
+                    mid = std::min(std::max(mid, px1 + r.nm("Act_c")), gx0 - r.nm("Gat_d"));
+                else if (p.finger.w < g.finger.w)
+                    mid = std::max(std::min(mid, gx0 - r.nm("Act_c")), px1 + r.nm("Gat_d"));
                 placed.shapes.push_back({Layer::Activ, {px1, strip_y0(is_n, p.finger.w), mid, strip_y0(is_n, p.finger.w) + p.finger.w}, ""});
                 placed.shapes.push_back({Layer::Activ, {mid, y0, gx0, y0 + g.finger.w}, ""});
                 if (geo.left[k] >= 0)

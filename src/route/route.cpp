@@ -578,9 +578,12 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         // a stub along the track as long as the Metal2 minimum area asks of a wire
         Coord pad_w = rules.v1 + 2 * rules.m2_c, pad_h = rules.v1 + 2 * rules.m2_c1;
         Coord stub = std::max(pad_h, rules.grid * ((rules.m2_area + rules.width[M2] * rules.grid - 1) / (rules.width[M2] * rules.grid)));
-        return std::vector<Shape>{{Layer::Via1, centred(x, y, rules.v1, rules.v1, rules.grid), net},
-                                  {Layer::Metal2, centred(x, y, pad_w, pad_h, rules.grid), net},
-                                  {Layer::Metal2, centred(x, y, rules.width[M2], stub, rules.grid), net}};
+        // The LEF gives the cell's Metal2 as obstruction with no net, so the pin's own Metal2
+        // must keep its distance too: the held shapes belong to a net of their own.
+        std::string held = "(landing " + net + ")";
+        return std::vector<Shape>{{Layer::Via1, centred(x, y, rules.v1, rules.v1, rules.grid), held},
+                                  {Layer::Metal2, centred(x, y, pad_w, pad_h, rules.grid), held},
+                                  {Layer::Metal2, centred(x, y, rules.width[M2], stub, rules.grid), held}};
     };
     std::vector<Shape> blockers = edge_blockers(placed.width, fr.height, rules);
     std::map<std::string, std::vector<size_t>> landing_order;
@@ -612,7 +615,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
             for (size_t v : order) {
                 std::vector<Shape> held = keep_out(v, net);
                 held.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
-                if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return probe.legal(h, net); }))
+                if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return probe.legal(h, h.net); }))
                     legal.push_back(v);
             }
             if (legal.empty()) {
@@ -706,7 +709,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                 for (size_t v : crossings) {
                     std::vector<Shape> held = hold ? keep_out(v, net) : std::vector<Shape>{};
                     held.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
-                    if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, net); }))
+                    if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, h.net); }))
                         goals.push_back(v);
                 }
                 std::vector<size_t> path;
@@ -739,7 +742,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                     });
                     std::vector<Shape> held = keep_out(v, net);
                     held.push_back(pad);
-                    bool clear = std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, net); });
+                    bool clear = std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, h.net); });
                     int score = (clear ? 0 : 2) + (own ? 0 : 1);
                     if (score < best_score) {
                         best_score = score;

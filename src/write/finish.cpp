@@ -109,30 +109,45 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
         }
     }
 
-    // The deck measures spacing within one net as well, so a notch or a
-    // corner-to-corner gap that the closing left is bridged. Each bridge can
-    // open a new gap, hence the rounds.
+    // The deck measures spacing and width within one net as well, so a notch or a
+    // corner-to-corner gap that the closing left is bridged, and a neck where two
+    // pieces overlap only at their corners is filled with a square of the least
+    // width. Each added piece can open a new gap, hence the rounds.
     const int bridge_rounds = 4;
     for (auto& [key, rects] : merged) {
         Layer layer = key.first;
-        Coord space = space_of(layer);
+        Coord space = space_of(layer), width = width_of(layer);
         for (int round = 0;; ++round) {
             auto gaps = narrow_gaps(rects, space);
-            if (gaps.empty())
+            auto necks = narrow_necks(rects, width);
+            if (gaps.empty() && necks.empty())
                 break;
             if (round == bridge_rounds)
-                throw ZgsError(std::string("gaps below ") + std::to_string(space) + " nm remain in " +
-                               layer_name(layer) + " of net " + key.second + " after " +
-                               std::to_string(bridge_rounds) + " rounds of bridging, first at " +
-                               where(bounding(gaps[0].first, gaps[0].second)));
+                throw ZgsError(std::string("gaps below ") + std::to_string(space) + " nm or necks below " +
+                               std::to_string(width) + " nm remain in " + layer_name(layer) + " of net " + key.second +
+                               " after " + std::to_string(bridge_rounds) + " rounds of bridging, first at " +
+                               where(gaps.empty() ? necks[0] : bounding(gaps[0].first, gaps[0].second)));
             for (const auto& [a, b] : gaps) {
-                std::vector<Rect> options = bridges(a, b, width_of(layer));
+                std::vector<Rect> options = bridges(a, b, width);
                 auto room = std::find_if(options.begin(), options.end(),
                                          [&](const Rect& o) { return clear(layer, key.second, o); });
                 if (room == options.end())
                     throw ZgsError(std::string("no room to bridge a gap below ") + std::to_string(space) + " nm in " +
                                    layer_name(layer) + " of net " + key.second + " between " + where(a) + " and " +
                                    where(b));
+                rects.push_back(*room);
+            }
+            for (const Rect& neck : necks) {
+                Coord cx = (neck.x0 + neck.x1) / 2, cy = (neck.y0 + neck.y1) / 2;
+                std::vector<Rect> options = {centred(cx, cy, width, width, r.grid())};
+                for (Coord dx : {-width / 2, width / 2})
+                    for (Coord dy : {-width / 2, width / 2})
+                        options.push_back(centred(cx + dx, cy + dy, width, width, r.grid()));
+                auto room = std::find_if(options.begin(), options.end(),
+                                         [&](const Rect& o) { return clear(layer, key.second, o); });
+                if (room == options.end())
+                    throw ZgsError(std::string("no room to fill a neck below ") + std::to_string(width) + " nm in " +
+                                   layer_name(layer) + " of net " + key.second + " at " + where(neck));
                 rects.push_back(*room);
             }
             rects = close_gaps(rects, space);
