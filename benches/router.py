@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Router completion over the core cells: builds each with zgs and prints completed_cells."""
+"""Router completion over the core cells: builds each with zgs, compacted and on site centres, and
+prints completed_cells with the sites and build time of both."""
 
 import argparse
 import os
@@ -13,7 +14,8 @@ CORE_CELLS = [
     "zgs_domino_ao21_1", "zgs_modl_ao21d_1", "zgs_zmodl_gp4_1", "zgs_ezmodl_gg4_1",
     "zgs_ezmodl_gp4_1", "zgs_dxor2_1",
 ]
-FIELDS = ("cell", "first_sites", "first_routed", "final_sites", "routed", "unrouted", "seconds")
+FIELDS = ("cell", "first_sites", "first_routed", "final_sites", "routed", "compacted", "least_width_nm", "attempts",
+          "unrouted", "seconds")
 
 
 class ReportError(Exception):
@@ -44,6 +46,9 @@ def read_report(path):
             "first_routed": bool(int(record["first_routed"])),
             "final_sites": int(record["final_sites"]),
             "routed": bool(int(record["routed"])),
+            "compacted": bool(int(record["compacted"])),
+            "least_width_nm": int(record["least_width_nm"]),
+            "attempts": int(record["attempts"]),
             "unrouted": record["unrouted"].split(),
             "seconds": float(record["seconds"]),
         }
@@ -51,7 +56,7 @@ def read_report(path):
         raise ReportError(f"{path}: {error}") from None
 
 
-def build(zgs, cell, cells_dir, out):
+def build(zgs, cell, cells_dir, out, *options):
     """Runs zgs on one cell; a clean miss leaves a record, anything else is an error."""
     cdl = cells_dir / f"{cell}.cdl"
     if not cdl.is_file():
@@ -59,7 +64,7 @@ def build(zgs, cell, cells_dir, out):
     report = out / "reports" / f"{cell}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
-    result = subprocess.run([str(zgs), str(cdl), "--out", str(out), "--report", str(report)],
+    result = subprocess.run([str(zgs), str(cdl), "--out", str(out), "--report", str(report), *options],
                             capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise ReportError(f"zgs crashed on {cell} (exit {result.returncode}): {result.stderr.strip()}")
@@ -71,17 +76,32 @@ def build(zgs, cell, cells_dir, out):
     return record
 
 
-def summary(records):
-    lines = ["# cell                 first  sites  final  sites  unrouted          seconds"]
+def summary(records, centred=None):
+    """The completion table; with centred, the site-centred builds of the same cells beside it."""
+    lines = ["# cell                 first  sites  final  sites  compacted  unrouted          seconds"]
     for r in records:
-        lines.append("# {:<20} {:<6} {:>5}  {:<6} {:>5}  {:<17} {:.3f}".format(
+        lines.append("# {:<20} {:<6} {:>5}  {:<6} {:>5}  {:<9}  {:<17} {:.3f}".format(
             r["cell"], "yes" if r["first_routed"] else "no", r["first_sites"],
-            "yes" if r["routed"] else "MISS", r["final_sites"], " ".join(r["unrouted"]) or "-", r["seconds"]))
+            "yes" if r["routed"] else "MISS", r["final_sites"], "yes" if r["compacted"] else "no",
+            " ".join(r["unrouted"]) or "-", r["seconds"]))
     completed = sum(1 for r in records if r["routed"])
     lines.append(f"completed_cells = {completed}")
     lines.append(f"first_pass_cells = {sum(1 for r in records if r['first_routed'])}")
     lines.append(f"seconds_total = {sum(r['seconds'] for r in records):.3f}")
     lines.append(f"seconds_max = {max((r['seconds'] for r in records), default=0):.3f}")
+    if centred is not None:
+        by_cell = {r["cell"]: r for r in centred}
+        if set(by_cell) != {r["cell"] for r in records}:
+            raise ReportError("the site-centred builds are not of the same cells")
+        lines.append("# cell                 site-centred  seconds  compacted  seconds")
+        for r in records:
+            c = by_cell[r["cell"]]
+            lines.append("# {:<20} {:>12}  {:>7.3f}  {:>9}  {:>7.3f}".format(
+                r["cell"], c["final_sites"] if c["routed"] else "MISS", c["seconds"],
+                r["final_sites"] if r["routed"] else "MISS", r["seconds"]))
+        routed = [r for r in records if r["routed"] and by_cell[r["cell"]]["routed"]]
+        lines.append(f"sites_site_centred = {sum(by_cell[r['cell']]['final_sites'] for r in routed)}")
+        lines.append(f"sites_compacted = {sum(r['final_sites'] for r in routed)}")
     return lines
 
 
@@ -106,6 +126,7 @@ def main(argv=None):
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/router"))
     parser.add_argument("--limits", help="fail below the min of --row in this limits file")
     parser.add_argument("--row", default="router_completion")
+    parser.add_argument("--compare", action="store_true", help="build every cell on site centres too")
     parser.add_argument("cells", nargs="*", default=CORE_CELLS)
     args = parser.parse_args(argv)
     zgs = Path(args.zgs)
@@ -116,10 +137,15 @@ def main(argv=None):
     try:
         least = bar(args.limits, args.row) if args.limits else None
         records = [build(zgs, cell, Path(args.cells_dir), out) for cell in args.cells]
+        centred = None
+        if args.compare:
+            centred = [build(zgs, cell, Path(args.cells_dir), out / "site_centred", "--no-compaction")
+                       for cell in args.cells]
+        lines = summary(records, centred)
     except ReportError as error:
         print(f"router: {error}", file=sys.stderr)
         return 2
-    print("\n".join(summary(records)))
+    print("\n".join(lines))
     completed = sum(1 for r in records if r["routed"])
     if least is not None and completed < least:
         print(f"router: {completed} cells routed, below {least} ({args.row})", file=sys.stderr)

@@ -580,7 +580,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         Coord stub = std::max(pad_h, rules.grid * ((rules.m2_area + rules.width[M2] * rules.grid - 1) / (rules.width[M2] * rules.grid)));
         // The LEF gives the cell's Metal2 as obstruction with no net, so the pin's own Metal2
         // must keep its distance too: the held shapes belong to a net of their own.
-        std::string held = "(landing " + net + ")";
+        std::string held = net;
         return std::vector<Shape>{{Layer::Via1, centred(x, y, rules.v1, rules.v1, rules.grid), held},
                                   {Layer::Metal2, centred(x, y, pad_w, pad_h, rules.grid), held},
                                   {Layer::Metal2, centred(x, y, rules.width[M2], stub, rules.grid), held}};

@@ -167,7 +167,7 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
                 out.shapes.push_back({key.first, rect, key.second});
         }
 
-    // pins: every Metal1 piece of a port net
+    // pins: every Metal1 and Metal2 piece of a port net
     for (const Port& port : cell.ports) {
         Pin pin;
         pin.name = port.name;
@@ -180,6 +180,12 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
         pin.rects = it->second;
         for (const Rect& rect : pin.rects)
             out.shapes.push_back({Layer::Metal1Pin, rect, port.name});
+        auto upper = merged.find({Layer::Metal2, port.name});
+        if (upper != merged.end() && !is_supply(port.name)) {
+            pin.metal2 = upper->second;
+            for (const Rect& rect : pin.metal2)
+                out.shapes.push_back({Layer::Metal2Pin, rect, port.name});
+        }
         auto access = routed.access.find(port.name);
         if (access != routed.access.end())
             pin.access = access->second;

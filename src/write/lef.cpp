@@ -53,6 +53,11 @@ void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::stri
         out << "      LAYER Metal1 ;\n";
         for (const Rect& r : pin.rects)
             rect_line(out, r);
+        if (!pin.metal2.empty()) {
+            out << "      LAYER Metal2 ;\n";
+            for (const Rect& r : pin.metal2)
+                rect_line(out, r);
+        }
         out << "    END\n";
         out << "  END " << pin.name << "\n";
     }
@@ -64,7 +69,7 @@ void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::stri
         for (const Shape& shape : cell.shapes) {
             if (shape.layer != layer)
                 continue;
-            if (layer == Layer::Metal1 && pin_names.count(shape.net))
+            if (pin_names.count(shape.net) && (layer == Layer::Metal1 || !is_supply(shape.net)))
                 continue;
             if (first)
                 obstructions << "      LAYER " << layer_name(layer) << " ;\n";

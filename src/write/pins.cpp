@@ -17,6 +17,8 @@ void write_pin_report(const CellLayout& cell, const std::string& path)
         out << "\nPIN " << pin.name << ' ' << direction_word(pin.direction) << ' ' << use_word(pin.use) << "\n";
         for (const Rect& r : pin.rects)
             out << "  Metal1 " << um(r.x0) << ' ' << um(r.y0) << ' ' << um(r.x1) << ' ' << um(r.y1) << "\n";
+        for (const Rect& r : pin.metal2)
+            out << "  Metal2 " << um(r.x0) << ' ' << um(r.y0) << ' ' << um(r.x1) << ' ' << um(r.y1) << "\n";
         for (const auto& [x, y] : pin.access)
             out << "  access " << um(x) << ' ' << um(y) << "\n";
     }

@@ -310,29 +310,31 @@ def crossings(macro, kit):
 def landings(macro, kit):
     """({pin: [(x, y) in um]}, [pins without a landing]) for the signal pins of a macro.
 
-    Supply pins (USE POWER or GROUND) are left out. The check models Metal1 pins and Metal1
-    and Metal2 obstructions, so a pin shape or obstruction on any other layer is an error.
+    Supply pins (USE POWER or GROUND) are left out. The check models pins on Metal1 and Metal2
+    and obstructions on Metal1 and Metal2, so a shape on any other layer is an error. A pin's
+    own Metal2 is the same net as the via, so only obstructions and other pins' Metal2 count.
     """
     for pin in macro.pins.values():
         for layer in pin.shapes:
-            if layer != "Metal1":
-                raise LandingError(f"{macro.name}: PIN {pin.name} has {layer} shapes, only Metal1 is checked")
+            if layer not in ("Metal1", "Metal2"):
+                raise LandingError(f"{macro.name}: PIN {pin.name} has {layer} shapes, only Metal1 and Metal2 are checked")
     for layer in macro.obstructions:
         if layer not in ("Metal1", "Metal2"):
             raise LandingError(f"{macro.name}: OBS on {layer}, only Metal1 and Metal2 are checked")
 
     rules = kit.rules
     half = rules["V1_a"] // 2
-    metal2 = macro.obstructions.get("Metal2", [])
     found = {}
     for pin in macro.pins.values():
         if pin.use in SUPPLY_USES:
             continue
         own = pin.shapes.get("Metal1", [])
         others = list(macro.obstructions.get("Metal1", []))
+        metal2 = list(macro.obstructions.get("Metal2", []))
         for other in macro.pins.values():
             if other is not pin:
                 others += other.shapes.get("Metal1", [])
+                metal2 += other.shapes.get("Metal2", [])
 
         found[pin.name] = []
         for x, y in crossings(macro, kit):

@@ -239,3 +239,17 @@ def test_unchecked_layer_fails(tmp_path, kit):
     path = with_lines(tmp_path, obstruction("Via1", [(100, 100, 290, 290)]))
     with pytest.raises(landing.LandingError, match="OBS on Via1"):
         landing.landings(landing.read_lef(path, kit.layers)["landing_one"], kit)
+
+
+# a pin's own Metal2 beside the via is the same net; another pin's Metal2 there is not
+@pytest.mark.parametrize("owner, expected", [("own", True), ("other", False)])
+def test_pin_metal2_beside_the_via(owner, expected, tmp_path, kit, grid):
+    rules = kit.rules
+    bar = beside(kit, "right", min(rules["Mn_c"], rules["Vn_c1"]) + rules["Mn_b"] - grid)
+    if owner == "own":
+        path = edited_case(tmp_path, "    END\n  END A", f"      LAYER Metal2 ;\n{rect_line(bar, 8)}\n    END\n  END A")
+    else:
+        lines = ["  PIN B", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;",
+                 rect_line((0, 900, 200, 1100), 8), "      LAYER Metal2 ;", rect_line(bar, 8), "    END", "  END B"]
+        path = with_lines(tmp_path, lines)
+    assert lands(path, kit) == expected

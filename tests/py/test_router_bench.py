@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import router  # noqa: E402
 
-GOOD = "cell = {cell}\nfirst_sites = 6\nfirst_routed = {first}\nfinal_sites = 7\nrouted = {routed}\nunrouted = {nets}\nseconds = 0.02\n"
+GOOD = ("cell = {cell}\nfirst_sites = 6\nfirst_routed = {first}\nfinal_sites = {sites}\nrouted = {routed}\n"
+        "compacted = {compacted}\nleast_width_nm = 2550\nattempts = 3\nunrouted = {nets}\nseconds = 0.02\n")
 
 
 def fake_zgs(tmp_path, outcomes):
@@ -16,7 +17,9 @@ def fake_zgs(tmp_path, outcomes):
     lines = ["#!/usr/bin/env python3", "import sys", f"outcomes = {outcomes!r}",
              "cell = sys.argv[1].rsplit('/', 1)[-1][:-4]", "report = sys.argv[sys.argv.index('--report') + 1]",
              "first, routed, code, nets = outcomes[cell]",
-             f"text = {GOOD!r}.format(cell=cell, first=first, routed=routed, nets=nets)",
+             "centred = '--no-compaction' in sys.argv",
+             f"text = {GOOD!r}.format(cell=cell, first=first, routed=routed, nets=nets, sites=9 if centred else 7,"
+             " compacted=0 if centred else 1)",
              "open(report, 'w').write(text) if code in (0, 1) else None", "sys.exit(code)"]
     script.write_text("\n".join(lines) + "\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
@@ -83,7 +86,9 @@ def test_missing_schematic_is_an_error(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text", ["", "cell = a\n", "cell = a\nfirst_sites = six\nfirst_routed = 1\nfinal_sites = 7\n"
-                                  "routed = 1\nunrouted = \nseconds = 0.1\n", "cell a\n", GOOD.format(cell="a", first=1, routed=1, nets="") + "extra = 1\n"])
+                                  "routed = 1\nunrouted = \nseconds = 0.1\n", "cell a\n",
+                                  GOOD.format(cell="a", first=1, routed=1, nets="", sites=7, compacted=1) + "extra = 1\n",
+                                  GOOD.format(cell="a", first=1, routed=1, nets="", sites=7, compacted="yes")])
 def test_garbled_record_fails(tmp_path, text):
     path = tmp_path / "r.txt"
     path.write_text(text)
@@ -106,3 +111,20 @@ def test_bar_of_the_locked_limits():
     root = Path(__file__).resolve().parents[2]
     assert router.bar(root / "signoff" / "zgs.limits.toml", "router_completion") == 10
     assert router.bar(root / "signoff" / "zgs.limits.toml", "router_all") == 11
+
+
+# the site-centred builds beside the compacted ones, each cell of unequal width in both orders
+@pytest.mark.parametrize("cells", [["a", "b"], ["b", "a"]])
+def test_compare_gives_both_widths(tmp_path, capsys, cells):
+    script, folder = fake_zgs(tmp_path, {"a": (1, 1, 0, ""), "b": (1, 1, 0, "")})
+    code = router.main(["--zgs", str(script), "--cells-dir", str(folder), "--out", str(tmp_path / "o"), "--compare", *cells])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "sites_site_centred = 18" in out and "sites_compacted = 14" in out
+
+
+def test_compare_of_other_cells_fails():
+    record = {"cell": "a", "first_routed": True, "first_sites": 6, "routed": True, "final_sites": 7,
+              "compacted": True, "unrouted": [], "seconds": 0.1}
+    with pytest.raises(router.ReportError):
+        router.summary([record], [dict(record, cell="b")])
