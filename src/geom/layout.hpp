@@ -30,9 +30,9 @@ struct Pin {
     PinDirection direction = PinDirection::Input;
     PinUse use = PinUse::Signal;
     std::vector<Rect> rects;       // Metal1, merged per net
-    std::vector<Rect> metal2;      // the net's own Metal2, part of the pin so that no landing sees it as obstruction
     bool abutment = false;         // a rail, written as SHAPE ABUTMENT
     std::vector<std::pair<Coord, Coord>> access;  // LEF track crossings (x, y) covered by the pin
+    std::vector<Rect> metal2;      // the net's own Metal2, part of the pin so that no landing sees it as obstruction
 };
 
 struct CellLayout {

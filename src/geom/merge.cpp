@@ -86,7 +86,6 @@ std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width)
     PolygonSet set = to_set(rects);
     std::vector<bp::polygon_90_with_holes_data<Coord>> polygons;
     set.get_polygons(polygons);
-    std::vector<Rect> found;
     auto inside = [&](Coord x2, Coord y2) {
         // a point given at twice its coordinates, tested against the union
         for (const Rect& r : rects)
@@ -94,51 +93,40 @@ std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width)
                 return true;
         return false;
     };
-    auto inner_corners = [](const auto& ring, std::vector<std::pair<Coord, Coord>>& out) {
-        std::vector<bp::point_data<Coord>> points(ring.begin(), ring.end());
-        size_t n = points.size();
-        if (n < 4)
-            return;
-        // orientation from the signed area, so that an inner corner turns against it
-        long double doubled = 0;
-        for (size_t i = 0; i < n; ++i) {
-            const auto& a = points[i];
-            const auto& b = points[(i + 1) % n];
-            doubled += static_cast<long double>(a.x()) * b.y() - static_cast<long double>(b.x()) * a.y();
-        }
-        for (size_t i = 0; i < n; ++i) {
-            const auto& a = points[(i + n - 1) % n];
-            const auto& b = points[i];
-            const auto& c = points[(i + 1) % n];
-            long double cross = static_cast<long double>(b.x() - a.x()) * (c.y() - b.y()) -
-                                static_cast<long double>(b.y() - a.y()) * (c.x() - b.x());
-            if (cross != 0 && (cross > 0) != (doubled > 0))
-                out.push_back({b.x(), b.y()});
+    // an inner corner has the shape in three of the four quadrants around it
+    auto inner = [&](Coord x, Coord y) {
+        int count = 0;
+        for (Coord dx : {-1, 1})
+            for (Coord dy : {-1, 1})
+                count += inside(2 * x + dx, 2 * y + dy);
+        return count == 3;
+    };
+    std::vector<std::pair<Coord, Coord>> corners;
+    auto collect = [&](auto begin, auto end) {
+        for (auto it = begin; it != end; ++it) {
+            bp::point_data<Coord> p = *it;
+            if (inner(p.x(), p.y()))
+                corners.push_back({p.x(), p.y()});
         }
     };
     for (const auto& polygon : polygons) {
-        std::vector<std::pair<Coord, Coord>> corners;
-        inner_corners(polygon, corners);
-        for (auto hole = polygon.begin_holes(); hole != polygon.end_holes(); ++hole) {
-            // a hole's corners are inner corners of the shape when seen from outside the hole
-            std::vector<std::pair<Coord, Coord>> all;
-            std::vector<bp::point_data<Coord>> points(hole->begin(), hole->end());
-            for (const auto& p : points)
-                all.push_back({p.x(), p.y()});
-            corners.insert(corners.end(), all.begin(), all.end());
-        }
-        for (size_t i = 0; i < corners.size(); ++i)
-            for (size_t k = i + 1; k < corners.size(); ++k) {
-                auto [x0, y0] = corners[i];
-                auto [x1, y1] = corners[k];
-                Coord dx = x1 - x0, dy = y1 - y0;
-                if (dx * dx + dy * dy >= width * width)
-                    continue;
-                if (!inside(x0 + x1, y0 + y1))
-                    continue;
-                found.push_back({std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
-            }
+        collect(polygon.begin(), polygon.end());
+        for (auto hole = polygon.begin_holes(); hole != polygon.end_holes(); ++hole)
+            collect(hole->begin(), hole->end());
     }
+    std::sort(corners.begin(), corners.end());
+    corners.erase(std::unique(corners.begin(), corners.end()), corners.end());
+
+    std::vector<Rect> found;
+    for (size_t i = 0; i < corners.size(); ++i)
+        for (size_t k = i + 1; k < corners.size(); ++k) {
+            auto [x0, y0] = corners[i];
+            auto [x1, y1] = corners[k];
+            Coord dx = x1 - x0, dy = y1 - y0;
+            if (dx * dx + dy * dy >= width * width || !inside(x0 + x1, y0 + y1))
+                continue;
+            found.push_back({std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
+        }
     std::sort(found.begin(), found.end());
     found.erase(std::unique(found.begin(), found.end()), found.end());
     return found;

@@ -105,8 +105,6 @@ Frame fit_frame(const Frame& frame, const Technology& tech, Coord widest_n, Coor
     Frame f = frame;
     Coord n_top = f.n_y0 + std::min(widest_n, f.n_y1 - f.n_y0);
     Coord p_bottom = f.p_y1 - std::min(widest_p, f.p_y1 - f.p_y0);
-    f.psd_y0 = p_bottom - r.nm("pSD_i");
-    f.nwell_y0 = p_bottom - r.nm("NW_c");
     Coord cont_half = r.nm("Cnt_a") / 2;
     f.poly_window_lo = n_top + r.nm("Cnt_e") + cont_half;
     f.poly_window_hi = p_bottom - r.nm("Cnt_e") - cont_half;

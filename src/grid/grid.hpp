@@ -43,9 +43,10 @@ struct Frame {
 
 Frame make_frame(const Technology& tech, const TemplateOptions& options);
 
-// The frame of one cell: NWell, pSD and the gate contact window follow the
-// widest fingers that the cell really has, so a cell of narrow devices keeps
-// the gap between its rows.
+// The frame of one cell: the gate contact window follows the widest fingers
+// that the cell really has, so a cell of narrow devices keeps the gap between
+// its rows. NWell and pSD stay where the template puts them, so that every
+// cell of a row has them at one height.
 Frame fit_frame(const Frame& frame, const Technology& tech, Coord widest_n, Coord widest_p);
 
 // Least space between shapes of two nets on a routing layer. Next to a Metal1

@@ -39,10 +39,13 @@ void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::stri
 
     // pins
     std::set<std::string> pin_names;
+    std::set<std::pair<std::string, Rect>> pin_metal2;
     for (const Pin& pin : cell.pins) {
         if (pin.rects.empty())
             throw ZgsError(name + ": pin " + pin.name + " has no shape");
         pin_names.insert(pin.name);
+        for (const Rect& r : pin.metal2)
+            pin_metal2.insert({pin.name, r});
 
         out << "  PIN " << pin.name << "\n";
         out << "    DIRECTION " << direction_word(pin.direction) << " ;\n";
@@ -69,7 +72,9 @@ void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::stri
         for (const Shape& shape : cell.shapes) {
             if (shape.layer != layer)
                 continue;
-            if (pin_names.count(shape.net) && (layer == Layer::Metal1 || !is_supply(shape.net)))
+            if (layer == Layer::Metal1 && pin_names.count(shape.net))
+                continue;
+            if (layer == Layer::Metal2 && pin_metal2.count({shape.net, shape.rect}))
                 continue;
             if (first)
                 obstructions << "      LAYER " << layer_name(layer) << " ;\n";

@@ -127,3 +127,18 @@ BOOST_AUTO_TEST_CASE(no_bridge_below_the_width)
     BOOST_TEST(bridges({0, 0, 50, 50}, {60, 60, 110, 110}, 115).empty());
     BOOST_TEST(!bridges({0, 0, 50, 50}, {60, 60, 110, 110}, 110).empty());
 }
+
+// two pieces that overlap only at their corners leave a neck; a full overlap does not
+BOOST_AUTO_TEST_CASE(neck_at_overlapping_corners)
+{
+    Rect a{0, 0, 130, 500}, b{85, 460, 500, 590};
+    auto necks = zgs::narrow_necks({a, b}, 130);
+    BOOST_TEST_REQUIRE(necks.size() == 1u);
+    BOOST_TEST((necks[0] == Rect{85, 460, 130, 500}));
+    BOOST_TEST(zgs::narrow_necks({b, a}, 130).size() == 1u);
+    // an L joint whose pieces share a full square has no neck
+    BOOST_TEST(zgs::narrow_necks({{0, 0, 130, 500}, {0, 370, 500, 500}}, 130).empty());
+    // at the width the neck is legal, one step narrower it is not
+    BOOST_TEST(zgs::narrow_necks({{0, 0, 130, 500}, {130 - 78, 500 - 104, 500, 600}}, 130).empty());
+    BOOST_TEST(zgs::narrow_necks({{0, 0, 130, 500}, {130 - 77, 500 - 104, 500, 600}}, 130).size() == 1u);
+}

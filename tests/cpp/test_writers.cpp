@@ -483,3 +483,21 @@ BOOST_AUTO_TEST_CASE(unwritable_path_throws)
     BOOST_CHECK_EXCEPTION(write_lef(test_cell(), test_template(), path + ".lef"), ZgsError, names_path);
     BOOST_CHECK_EXCEPTION(write_pin_report(test_cell(), path + ".txt"), ZgsError, names_path);
 }
+
+// a pin's own Metal2 is written under the pin, not as obstruction
+BOOST_AUTO_TEST_CASE(pin_metal2_is_part_of_the_pin)
+{
+    Scratch scratch;
+    CellLayout cell = test_cell();
+    for (Pin& pin : cell.pins)
+        if (pin.name == "Y")
+            for (const Shape& s : cell.shapes)
+                if (s.layer == Layer::Metal2 && s.net == "Y")
+                    pin.metal2.push_back(s.rect);
+    write_lef(cell, test_template(), scratch.file("cell.lef"));
+    std::string lef = read_text(scratch.file("cell.lef"));
+    std::string y = pin_block(lef, "Y");
+    BOOST_TEST(has_line(y, "      LAYER Metal2 ;"));
+    BOOST_TEST(has_line(y, "        RECT 0.43 1 0.63 2.6 ;"));
+    BOOST_TEST(count_of(lef, "RECT 0.43 1 0.63 2.6 ;") == 1u);
+}
