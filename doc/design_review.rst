@@ -4,8 +4,10 @@ Design review
 The plan ("ZoneGridSynth architecture") had one design review before any design work, kept as
 "Design review of the architecture", and it raised findings R1 to R14. R15 came afterwards from a
 short trial of signoff's logic check on hand-written netlists of three cells, with no layout.
-Every finding changed the plan except R14, which has no fix. This page keeps the findings with
-the evidence that the project itself holds, and it is updated as the parts of the plan land.
+R14 had no fix at first. Its cost was measured later on static cells built from netlists that the
+project did not write, and the plan gained a compaction stage, whose own review raised R16 to R19.
+This page keeps the findings with the evidence that the project itself holds, and it is updated as
+the parts of the plan land.
 
 State of this landing
 ---------------------
@@ -16,8 +18,10 @@ tt and ss. The droop bench holds every raw node of the five N stacks above the t
 stage-3 reader, and the EZMODL precharge margin bench measures the CK/CKB skew that the footless
 cells tolerate at their rated period. The Liberty and arc checks wait for the characteriser, so
 the verdict is still OPEN.
-The placer and router are complete: zgs builds all eleven core cells from
-their schematics, and the router completion script routes all of them. The other findings are
+zgs compacts the placed columns to the rule minima before routing, routes on the compacted
+columns with pin landings held on the block's track crossings, and builds all eleven core cells
+from their schematics. OpenROAD's pin access reaches every pin of every core cell. The other
+findings are
 carried by later parts of the plan, and every item that is not built yet is also a row of
 ``signoff/pending``, which CI prints on every landing.
 
@@ -203,17 +207,17 @@ Findings
      - rule reader unit test on the kit's own files
      - In this landing. The unit test loads the kit's own files.
    * - R14
-     - low
+     - low, raised
      - A contacted gate costs 0.96 um on the site pitch against 0.51 um in the kit's cells, so a
-       footed domino AO21 needs about 7 to 8 sites where the kit's ``a21oi_1`` uses 6.
-     - No fix, because gates on the site pitch are a requirement. Series stacks gain 0.03 um per
-       gate, and area is reported beside the kit's in every datasheet and in the slice
-       comparison.
-     - area figures from signoff lvs (``CELL.area_um2``)
-     - No fix. The widths of all eleven core cells are in the router completion table of
-       "Placement and routing of the core cells". ``zgs_kpinv_1`` takes 10.886 um2 against the
-       5.44 um2 of ``sg13g2_inv_1``, and ``zgs_ckdrv_4`` 34.474 um2 against the 14.52 um2 of
-       ``sg13g2_buf_4``.
+       footed domino AO21 needs about 7 to 8 sites where the kit's ``a21oi_1`` uses 6. A later run
+       on 25 static cells built from netlists that the project did not write measured 1.25 to 1.50
+       times the area of hand-drawn cells (median 1.40).
+     - At first no fix. Now compaction before routing (R16 to R19): the symbolic grid stays on the
+       site pitch, and the placed columns get rule-minimum x positions before routing.
+     - per-cell widths before and after in the router bench; area figures from signoff lvs
+       (``CELL.area_um2``)
+     - In this landing. The widths of the eleven core cells, on site centres and compacted, are in
+       "Placement and routing of the core cells".
    * - R15
      - medium
      - In a footless GP3 stack the node between the two series PMOS keeps VDD from the last
@@ -230,6 +234,64 @@ Findings
        runs every such pattern with the drooped input levels. No step needs ``?``, because the
        cells with a head device return their inputs while it is off, and the footless cells
        never see CKB high with an input low.
+   * - R16
+     - high
+     - A constraint graph with same-layer edges only has no edge between the left contact column of
+       a NAND2 and its gate B, because their Metal1 and Cont shapes are 0.18 um or more apart in y.
+       The longest path may then put the contact on the gate, which breaks Cnt.f and shorts gate
+       to diffusion. The contacted pitch comes from ``Cnt_f``, a rule between two layers.
+     - Edges come from a table of layer pairs keyed by rule name, same-layer and cross-layer
+       (``Cnt_f``, ``Gat_d``, ``Cnt_e``; the pSD enclosure at the cell edge is drawn past it).
+     - signoff drc and lvs on every compacted cell; unit tests in ``tests/cpp/test_compact.cpp``:
+       contact to gate equals ``Cnt_f`` plus half widths on either side, the contacted pitch of
+       0.51 um, the greater of two constraints in both orders, a named positive cycle, and a
+       changed ``Cnt_f`` moving the contact by the change
+     - In this landing. The table is in "Placement and routing of the core cells". Width steps
+       between unequal fingers also keep ``Act_c`` and ``Gat_d``, which the deck's Act.c found on
+       the first compacted cells.
+   * - R17
+     - medium
+     - The right edge was set from the last Activ only. In ``zgs_ckdrv_4`` the last gate's contact
+       column lay 0.605 um right of the gate, the edge at gate + 0.53, so the poly could come within
+       0.09 um of the edge and fail Gat.b against a flipped copy. A P Activ 0.105 um from the edge
+       fails pSD.c, because pSD stopped at the edge.
+     - Every column has edges to both edge nodes on each layer that it carries (half of ``Act_b``,
+       ``Gat_b``, ``Cnt_b``, ``M1_b``, ``Mn_b``). pSD over the P strip is drawn past the edge. The
+       router keeps its own wires and cuts half a spacing from both edges.
+     - signoff abutment on every cell in every flip; the edge test in ``test_compact.cpp``
+     - In this landing. signoff's abutment check passes the eleven cells in every pair and flip
+       with three kit cells, and signoff's drawn checks pass the cases of ``signoff/cases.toml``.
+   * - R18
+     - high
+     - Compacting after routing keeps the routing topology. In the routed NAND2, pin B's landing
+       cannot move below 0.96 um without meeting the VSS strap or pin A's pad, so the cell stays at
+       5 sites where a hand-drawn NAND2 has 4. ``zgs_ezmodl_gp4_1`` stays at 6 sites in the same
+       way.
+     - Compact the placed columns before routing, and route on the compacted columns plus the
+       0.48k tracks, with landings only on track crossings.
+     - ``tests/py/test_compaction.py``: our own NAND2 and NOR2 at 0.74/1.12 um in 4 sites, an
+       inverter in 3, the width of ``stress_nand4`` by hand from the rules, and a copy of the
+       rules with a wider ``Cnt_f`` that moves the width by the change and passes the kit's deck;
+       per-cell widths in the router bench
+     - In this landing. The NAND2 and NOR2 route at 4 sites and the inverter at 3. The eleven core
+       cells take RESULTSUM sites where they took 114, each at most as wide as before.
+   * - R19
+     - high
+     - The pin landing reserves no Metal2. In ``zgs_ezmodl_gp4_1`` the only crossing of CKB,
+       (0.48, 1.68), lay under GP3's Metal2 obstruction. OpenROAD's ``pin_access`` found no access
+       point for 10 pins in 6 of the 11 cells, and a small block stopped at global routing with
+       DRT-0073.
+     - Each landing is a set of shapes held in the router's world from the start: the Via1, its
+       Metal2 enclosure with ``Mn_b`` around it, and a stub along the track. The pin's own Metal2
+       is written into the LEF as part of the pin. The finished shapes are tested against the
+       router's spacing rules before anything is written.
+     - ``tests/py/test_landing.py`` on every core cell and case, which fails on the LEF of
+       ``zgs_ezmodl_gp4_1`` from before this change; ``tests/py/test_pin_access.py`` with
+       OpenROAD's ``pin_access`` on one instance of each core cell in R0, MX, MY and R180; the
+       final-check unit tests in ``tests/cpp/test_route.cpp``
+     - In this landing. Every signal pin of every core cell and case has a landing, and
+       ``pin_access`` reaches every pin in all four orientations. The routed block (signoff
+       routed) is not built yet.
 
 Rule precedence in the kit's DRC deck
 -------------------------------------

@@ -18,7 +18,7 @@ OUTLINE = (189, 4)
 
 # zgs has no nSD layer, so 7/0 never appears
 ALLOWED_LAYERS = {
-    (1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25), (10, 0), (19, 0), (14, 0), (31, 0), (189, 4),
+    (1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25), (10, 0), (10, 2), (19, 0), (14, 0), (31, 0), (189, 4),
 }
 
 
@@ -31,7 +31,8 @@ class LefPin:
     direction: str
     use: str
     abutment: bool
-    rects: list
+    rects: list                                   # Metal1
+    metal2: list = field(default_factory=list)    # the net's own Metal2
 
 
 @dataclass
@@ -40,6 +41,7 @@ class ReportPin:
     use: str
     rects: list = field(default_factory=list)
     access: list = field(default_factory=list)
+    metal2: list = field(default_factory=list)
 
 
 @dataclass
@@ -64,15 +66,18 @@ def parse_lef(text):
         body = match.group(2)
         direction = re.search(r"DIRECTION\s+(\w+)\s*;", body)
         use = re.search(r"USE\s+(\w+)\s*;", body)
-        rects = [
-            db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
-            for x0, y0, x1, y1 in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body)
-        ]
+        by_layer = {}
+        for layer, shapes in re.findall(r"LAYER\s+(\S+)\s*;(.*?)(?=LAYER|END)", body, re.S):
+            by_layer.setdefault(layer, []).extend(
+                db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+                for x0, y0, x1, y1 in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", shapes))
+        assert set(by_layer) <= {"Metal1", "Metal2"}, f"pin {match.group(1)} on {sorted(by_layer)}"
         pins[match.group(1)] = LefPin(
             direction.group(1) if direction else None,
             use.group(1) if use else None,
             re.search(r"SHAPE\s+ABUTMENT\s*;", body) is not None,
-            rects,
+            by_layer.get("Metal1", []),
+            by_layer.get("Metal2", []),
         )
     return nm(size.group(1)), nm(size.group(2)), pins
 
@@ -88,6 +93,8 @@ def parse_report(text):
             current = pins[fields[1]] = ReportPin(fields[2], fields[3])
         elif fields[0] == "Metal1":
             current.rects.append(db.Box(*(nm(v) for v in fields[1:5])))
+        elif fields[0] == "Metal2":
+            current.metal2.append(db.Box(*(nm(v) for v in fields[1:5])))
         elif fields[0] == "access":
             current.access.append(db.Point(nm(fields[1]), nm(fields[2])))
         else:
@@ -254,10 +261,12 @@ def test_lef_geometry_matches_gds(views):
     pins = lef_region(layout, "Metal1.PIN")
     obs1 = lef_region(layout, "Metal1.OBS")
     obs2 = lef_region(layout, "Metal2.OBS")
+    pins2 = lef_region(layout, "Metal2.PIN")
     assert (pins - metal1).is_empty(), f"LEF pins off GDS Metal1: {pins - metal1}"
     assert (obs1 - metal1).is_empty(), f"LEF Metal1 OBS off GDS Metal1: {obs1 - metal1}"
     assert ((pins + obs1) ^ metal1).is_empty(), "LEF pins and OBS do not cover GDS Metal1 exactly"
-    assert (obs2 ^ metal2).is_empty(), "LEF Metal2 OBS differs from GDS Metal2"
+    assert ((pins2 + obs2) ^ metal2).is_empty(), "LEF Metal2 pins and OBS differ from GDS Metal2"
+    assert (pins2 & obs2).is_empty(), "a pin's Metal2 is also written as obstruction"
 
     for name, pin in v.pins.items():
         read_back = lef_region(layout, "Metal1.PIN", name)
@@ -274,5 +283,6 @@ def test_pin_report_matches_lef(views):
         entry = v.report[name]
         assert (entry.direction, entry.use) == (pin.direction, pin.use), name
         assert sorted(entry.rects, key=str) == sorted(pin.rects, key=str), name
+        assert sorted(entry.metal2, key=str) == sorted(pin.metal2, key=str), name
         for point in entry.access:
             assert any(r.contains(point) for r in pin.rects), f"access {point} of {name} is off the pin"

@@ -1,9 +1,10 @@
 # ZoneGridSynth
 
 ZoneGridSynth (`zgs`) is a layout synthesiser for the IHP SG13G2 kit and the dynamic carry cell
-library that we build with it. It reads a transistor netlist in CDL, places the devices on a grid
-of site-centred gate columns, routes them with an A* router over GatPoly, Metal1 and Metal2, and
-writes GDS, LEF and a pin report. Every spacing, width and layer number is read from the kit at run
+library that we build with it. It reads a transistor netlist in CDL, places the devices on a
+symbolic grid of gate columns, compacts the columns to the distances that the rules allow, routes
+them with an A* router over GatPoly, Metal1 and Metal2 with every pin landing on the block's routing
+tracks, and writes GDS, LEF and a pin report. Every spacing, width and layer number is read from the kit at run
 time, and the cell template (site, rails, tracks) from the kit's LEF files.
 
 `zgs` builds all eleven core cells of the plan from their schematics in `cells/`
@@ -53,7 +54,9 @@ against ngspice, and our own benches.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending` with its reason, and that list also names every cell, row and fault of
 the plan that is not built yet. `.ci/run` runs the set-up, `make`, `make test` and the whole sign-off,
-prints the pending list and the time of each step, and fails on any other verdict.
+prints the pending list and the time of each step, and fails on any other verdict. It also builds our
+own router cases (`make cases`) and runs signoff's drawn checks and logic on them with
+`signoff/cases.toml`, whose verdict is PARTIAL because the cases have no Liberty and no block.
 
 ## Layout of the repository
 

@@ -1,86 +1,133 @@
 # Placement and routing of the core cells
 
-zgs places every finger of a cell on a gate column at a site centre and orders the fingers of each
+zgs places every finger of a cell on a gate column of a symbolic grid and orders the fingers of each
 row along Euler trails of its diffusion graph, so neighbours share a source or drain wherever the
 graph allows. The search over trail covers is exact up to 12 devices of a type and greedy above,
 with a fixed seed and fixed counts. The best eight pairs of N and P orders are each aligned three
-ways (the longest common run of gate nets, the first later match, and no pairing), and the narrowest
-result is placed first.
+ways (the longest common run of gate nets, the first later match, and no pairing). Each of these
+placements is compacted, and the narrowest is routed first.
+
+## Compaction
+
+On the symbolic grid every gate sits on a site centre, so two gates with a contacted source or drain
+between them are 0.96 um apart where the rules allow 0.51 um. The compaction stage (`src/compact/`)
+takes that back before routing. Every gate column and every source or drain contact becomes a
+column of a constraint graph (Boost Graph), with one node for each cell edge. Each column carries
+the shapes that it will draw (the gate's Activ and poly, the contact's Cont, Metal1 strap and
+Activ), and an edge between two columns holds the least distance that the rules allow between any
+two of their shapes that come within reach of each other in y. The distances come from a table of
+layer pairs keyed by rule name:
+
+| Layers | Rule | Holds |
+|---|---|---|
+| Activ, Activ | `Act_b` | between diffusion islands |
+| GatPoly, GatPoly | `Gat_b` | always |
+| Cont, Cont | `Cnt_b` | always |
+| Metal1, Metal1 | `M1_b` | always |
+| Metal2, Metal2 | `Mn_b` | always |
+| Cont, GatPoly | `Cnt_f` | always |
+| GatPoly, Activ | `Gat_d` | between islands |
+| Cont, Activ | `Cnt_e` | between islands |
+
+Every column also has an edge from the left edge node and to the right edge node on each layer that
+it carries, with half of `Act_b`, `Gat_b`, `Cnt_b`, `M1_b` or `Mn_b`, so a flipped neighbour stays
+legal. Two gates on one island with fingers of unequal width are kept `Act_c` plus `Gat_d` apart,
+because the wider finger's Activ must reach `Act_c` past its gate and keep `Gat_d` from the other
+gate's poly. Columns keep their order from the symbolic grid, so the routing topology of the
+placement is kept. The longest path from the left edge (Bellman-Ford on the negated distances)
+gives each column its x, and the width is rounded up to whole sites. The room left by rounding, and
+the extra sites of a wider attempt, is shared: each column moves halfway from its leftmost towards
+its rightmost x. A positive cycle stops the run with the columns, rules and distances along it.
+
+With the kit's rules this gives the contacted pitch of 0.51 um (`Gat_a + 2 Cnt_f + Cnt_a`) and the
+uncontacted pitch of 0.31 um (`Gat_a + Gat_b`). pSD over the P strip is drawn `pSD_c - Act_b/2`
+past each cell edge, as the kit's cells draw it, so a P Activ at half of `Act_b` from the edge keeps
+its enclosure. NWell and pSD are drawn at the template's height in every cell, so a row has them at
+one height.
+
+The widest N and P fingers follow from the template. Between the strips lie one row of gate
+contacts (`Cnt_e`, or `Cnt_d` and `Gat_d` for its poly) and the NWell edge (`NW_c`, `NW_d`). Of the
+inner Metal1 tracks, the gate row is the one that gives the widest N strip with a P strip at least
+as wide, which with the kit's rules is 1.00 um for N and 1.20 um for P. A 0.77 um NMOS is therefore
+one finger. `--n-strip` and `--p-strip` still cap the fingers, and `--no-compaction` keeps the gates
+on site centres.
+
+## Routing
 
 The router is an A* search over a three-dimensional grid of GatPoly, Metal1 and Metal2, built with
-Boost Graph. Horizontal Metal1 tracks follow `M1_a + M1_b` and keep the wide-line spacing `M1_e`
-from the rails, gate contacts sit between the diffusion strips, and every pin gets a Via1 landing
-on a crossing of the kit's routing tracks (x = 0.48k, y = 0.42j). Each wire, contact and via is
-checked against the shapes of other nets when it is considered, so a route that the router accepts
-is legal by construction. A net that fails is routed first in the next round, and the nodes that
-other nets held grow dearer (negotiated congestion, six rounds). When a cell still does not route,
-or a finished piece cannot grow to its minimum area, zgs tries the next placement of the same width
-(four at most) and then a placement one site wider, up to four sites wider. The search for a
-conflict reaches as far as the largest distance that the router checks (the GatPoly, Metal1, wide
-Metal1 and Metal2 spacings, the Cont and Via1 spacings, and the GatPoly and Cont distances to
-Activ), so a larger rule value widens it.
+Boost Graph. Its vertical lines are the compacted columns, the block's vertical tracks at
+x = 0.48k um, and an empty column in every gap that holds two Metal1 wires. Horizontal Metal1 tracks
+follow `M1_a + M1_b` and keep the wide-line spacing `M1_e` from the rails. Each wire, contact and
+via is checked against the shapes of other nets when it is considered, with `M1_e` next to a line
+wider than `M1_e_w` where the two run side by side for more than `M1_e_cr`, and against shapes
+just outside both cell edges, so nothing comes nearer an edge than half its spacing. A net that
+fails is routed first in the next round, and the nodes that other nets held grow dearer
+(negotiated congestion, eight rounds).
+
+Pin landings sit only on crossings of the block's tracks (x = 0.48k, y = 0.42j). A landing is a set
+of shapes held in the router's world: the Metal1 pad that the pin's net must reach, the Via1, the
+Via1's Metal2 enclosure on a vertical track (`Mn_c` on the sides and `Vn_c1` at the ends) and a
+Metal2 stub along the track as long as the Metal2 minimum area (`Mn_d`) asks of a wire. Other nets
+keep their spacing from all of it. The pin's own Metal2 is written into the LEF as part of the pin,
+so OpenROAD sees it as the same net. The landings are found in a probe round and held from the
+start of every later round, so no net can take a crossing that a pin needs. Three ways of probing
+are tried on each placement in turn: one probe with no landing held, one probe that holds each
+landing as it is found, and held probes repeated until one completes. The rounds after a probe
+hold its landings, and a pin whose net still fails moves to its next crossing.
+
+When a cell does not route, zgs tries the next placement of the same width (eight at most) and
+then a placement one site wider, up to four sites wider, and after that the same on site centres.
+Every attempt is counted, and `zgs --report` records the count.
+
+## Finishing and the final check
 
 The finished shapes are merged per net and layer, notches below the spacing are closed, and small
-pieces grow to their minimum area. The deck measures spacing inside one net as well, also from
-corner to corner, which the closing does not reach. Two pieces of one net whose corners come closer
-than the layer's spacing are therefore joined by a bridge at least as wide as the layer's least
-width, placed only where every other net keeps its spacing. A gap that cannot be bridged counts as
-a failed route, so the next placement is tried.
+pieces grow to their minimum area. The deck measures spacing and width inside one net as well, from
+corner to corner. Two pieces of one net whose corners come closer than the layer's spacing are
+joined by a bridge at least as wide as the layer's least width, and a neck where two pieces overlap
+only at their corners is filled with a square of the least width, each placed only where every
+other net keeps its spacing.
+
+Before anything is written, the finished shapes are tested against the router's own spacing rules:
+shapes of different nets on GatPoly, Metal1 and Metal2, Cont and Via1 cuts closer than their
+spacing, and other nets' Metal2 or Via1 on a held landing. A conflict, a gap that cannot be bridged
+or a neck that cannot be filled makes the attempt a miss, and the next one is tried. A cell that
+misses every attempt writes no layout.
 
 Every length that zgs reads from the rule file is put on the manufacturing grid (`grid`) as it is
 read. Spacing, enclosure and extension values round up, the wide-line width `M1_e_w` rounds down,
 and a cut size (`Cnt_a`, `V1_a`) or a channel length off the grid stops the run. A shape whose size
 is an odd number of grid steps, such as a 0.13 um gate on a 10 nm grid, is drawn half a step below
-its centre, so every vertex lies on the grid.
+its centre, so every vertex lies on the grid. Compaction distances are rounded up to the grid too.
 
-## Completion
+## Widths before and after compaction
 
-The table comes from `$PYTHON_EXE benches/router.py --out build/router` on the build of this
-landing, on one core of the 8-core development machine. "First" says whether the first placement
-routed, and "final" whether the cell routed at all.
+RESULTS
 
-| Cell | First | Sites | Final | Sites | Seconds |
-|---|---|---|---|---|---|
-| `zgs_ckdrv_4` | no | 19 | yes | 19 | 0.521 |
-| `zgs_kpinv_1` | yes | 6 | yes | 6 | 0.023 |
-| `zgs_modl_gen2_1` | yes | 16 | yes | 16 | 0.076 |
-| `zgs_modl_prop2_1` | yes | 15 | yes | 15 | 0.113 |
-| `zgs_zmodl_gg4_1` | yes | 10 | yes | 10 | 0.040 |
-| `zgs_domino_ao21_1` | yes | 8 | yes | 8 | 0.033 |
-| `zgs_modl_ao21d_1` | yes | 11 | yes | 11 | 0.052 |
-| `zgs_zmodl_gp4_1` | yes | 6 | yes | 6 | 0.034 |
-| `zgs_ezmodl_gg4_1` | yes | 8 | yes | 8 | 0.032 |
-| `zgs_ezmodl_gp4_1` | yes | 6 | yes | 6 | 0.035 |
-| `zgs_dxor2_1` | yes | 9 | yes | 9 | 0.036 |
+## Cases
 
-All eleven cells routed (10 on their first placement), in 1.0 s together. `zgs_ckdrv_4` routed on
-its second placement of the same width. The nine cells beyond the two that signoff/zgs.toml judges were also run
-through signoff's drc, lvs, pex, lef, original and abutment checks, with a configuration of the same
-form kept in `build/` and not committed, and all passed. Their logic, Liberty and arc checks are not built yet.
+Our own cases go through the same flow in `make test`, and `signoff/cases.toml` judges them with
+signoff's drawn checks and logic in CI (step `cases`). A case that misses is listed in
+`tests/cases/stress/misses.txt` and does not fail CI.
 
-## Stress cases
+CASES
 
-Our own cases in `tests/cases/stress/` go through the same flow in `make test`. A case that misses
-is listed in `tests/cases/stress/misses.txt` and does not fail CI.
+## Pin access
 
-| Case | Devices | Sites | Routed | Seconds |
-|---|---|---|---|---|
-| `stress_nand4` | 8 | 9 | yes, first placement | 0.033 |
-| `stress_aoi222` | 12 | 13 | yes, first placement | 0.107 |
-| `stress_chain16` | 32 | 34 | yes, on a later placement | 1.77 |
+Two tests hold the landings. `tests/py/test_landing.py` reads each LEF and requires, for every
+signal pin, a track crossing where the Via1 lies in the pin's Metal1 and its Metal1 and Metal2
+enclosures, in one orientation or the other, keep `M1_b` from other nets' Metal1 and `Mn_b` from
+obstructions and other pins' Metal2. It fails on the LEF that zgs wrote for `zgs_ezmodl_gp4_1`
+before this change (kept in `tests/cases/landing/`), where the only crossing of CKB lay under GP3's
+Metal2. `tests/py/test_pin_access.py` places one instance of each core cell in R0, MX, MY and R180
+with the platform's tech LEF and tracks, runs OpenROAD's `pin_access`, and repeats with every
+reported pin left open until a pass completes. It fails if any pin was never reached.
 
-The cases in `tests/cases/notch/` are small AND-OR-invert and OR-AND-invert stacks with unequal
-finger widths and channel lengths. Before bridging, each of them had one same-net gap that the
-deck reported (M1.b at 0.156 um in `notch_a21oi`, M2.b at 0.136 um in `notch_a22oi`, Gat.b at
-0.127 um in `notch_o22ai`). `notch_a21oi` leaves no room for a Metal1 bridge at 11 sites and is
-built at 12.
+The platform's `make_tracks.tcl` puts Metal2 tracks 0.42 um apart and Metal1 tracks 0.48 um apart,
+the other way round from the kit's tech LEF, so in a block the vertical tracks meet a cell at one of
+several phases. The pin access test places each orientation at one x only, so it samples one or two
+of those phases, not all of them.
 
 ## Known weaknesses
 
-With a tech file whose `M1_b` is 0.25 um, CLK of `zgs_ckdrv_4` does not route at any width. The
-rule-change test keeps that case as a listed miss beside the 0.20 um case, which passes.
-
-Where a finger shares diffusion with a narrower neighbour, the wider finger's Activ ends at the
-midpoint between the two gates. That step can lie closer to its gate than `Act_c` (0.23 um), and
-the deck then reports Act.c. It was seen on stacks with channel lengths of 0.16 and 0.20 um beside
-0.13 um ones. None of the core cells or of the cases in `tests/cases/` has it.
+WEAK
