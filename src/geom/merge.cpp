@@ -86,10 +86,10 @@ std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width)
     PolygonSet set = to_set(rects);
     std::vector<bp::polygon_90_with_holes_data<Coord>> polygons;
     set.get_polygons(polygons);
-    auto inside = [&](Coord x2, Coord y2) {
-        // a point given at twice its coordinates, tested against the union
+    auto inside = [&](Coord x4, Coord y4) {
+        // a point given at four times its coordinates, tested against the union
         for (const Rect& r : rects)
-            if (2 * r.x0 < x2 && x2 < 2 * r.x1 && 2 * r.y0 < y2 && y2 < 2 * r.y1)
+            if (4 * r.x0 < x4 && x4 < 4 * r.x1 && 4 * r.y0 < y4 && y4 < 4 * r.y1)
                 return true;
         return false;
     };
@@ -98,7 +98,7 @@ std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width)
         int count = 0;
         for (Coord dx : {-1, 1})
             for (Coord dy : {-1, 1})
-                count += inside(2 * x + dx, 2 * y + dy);
+                count += inside(4 * x + dx, 4 * y + dy);
         return count == 3;
     };
     std::vector<std::pair<Coord, Coord>> corners;
@@ -123,10 +123,50 @@ std::vector<Rect> narrow_necks(const std::vector<Rect>& rects, Coord width)
             auto [x0, y0] = corners[i];
             auto [x1, y1] = corners[k];
             Coord dx = x1 - x0, dy = y1 - y0;
-            if (dx * dx + dy * dy >= width * width || !inside(x0 + x1, y0 + y1))
+            if (dx * dx + dy * dy >= width * width)
+                continue;
+            // the midpoint inside the union, also where it lies on an edge between two rectangles
+            bool across = true;
+            for (Coord ox : {-1, 1})
+                for (Coord oy : {-1, 1})
+                    across = across && inside(2 * (x0 + x1) + ox, 2 * (y0 + y1) + oy);
+            if (!across)
                 continue;
             found.push_back({std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
         }
+    // parallel edges that face each other across the shape closer than width
+    struct Edge {
+        Coord at, lo, hi;
+    };
+    std::vector<Edge> vertical, horizontal;
+    for (const Rect& r : merge_rects(rects)) {
+        vertical.push_back({r.x0, r.y0, r.y1});
+        vertical.push_back({r.x1, r.y0, r.y1});
+        horizontal.push_back({r.y0, r.x0, r.x1});
+        horizontal.push_back({r.y1, r.x0, r.x1});
+    }
+    auto facing = [&](const std::vector<Edge>& edges, bool is_vertical) {
+        for (size_t i = 0; i < edges.size(); ++i)
+            for (size_t k = 0; k < edges.size(); ++k) {
+                const Edge& a = edges[i];
+                const Edge& b = edges[k];
+                Coord lo = std::max(a.lo, b.lo), hi = std::min(a.hi, b.hi);
+                if (b.at <= a.at || b.at - a.at >= width || hi <= lo)
+                    continue;
+                Coord mid_along = 2 * (lo + hi), mid_across = 2 * (a.at + b.at);
+                // a boundary on both sides: just outside a, and just outside b
+                bool a_open = is_vertical ? !inside(4 * a.at - 1, mid_along) : !inside(mid_along, 4 * a.at - 1);
+                bool b_open = is_vertical ? !inside(4 * b.at + 1, mid_along) : !inside(mid_along, 4 * b.at + 1);
+                bool filled = is_vertical ? inside(mid_across, mid_along) || inside(mid_across + 1, mid_along)
+                                          : inside(mid_along, mid_across) || inside(mid_along, mid_across + 1);
+                if (!a_open || !b_open || !filled)
+                    continue;
+                found.push_back(is_vertical ? Rect{a.at, lo, b.at, hi} : Rect{lo, a.at, hi, b.at});
+            }
+    };
+    facing(vertical, true);
+    facing(horizontal, false);
+
     std::sort(found.begin(), found.end());
     found.erase(std::unique(found.begin(), found.end()), found.end());
     return found;

@@ -140,6 +140,13 @@ CellLayout finish_cell(const PlacedCell& placed, const RouteResult& routed, cons
             for (const Rect& neck : necks) {
                 Coord cx = (neck.x0 + neck.x1) / 2, cy = (neck.y0 + neck.y1) / 2;
                 std::vector<Rect> options = {centred(cx, cy, width, width, r.grid())};
+                // a thin run widened along its whole length
+                if (neck.height() > width)
+                    options.insert(options.begin(), Rect{centred(cx, cy, width, width, r.grid()).x0, neck.y0,
+                                                         centred(cx, cy, width, width, r.grid()).x1, neck.y1});
+                if (neck.width() > width)
+                    options.insert(options.begin(), Rect{neck.x0, centred(cx, cy, width, width, r.grid()).y0,
+                                                         neck.x1, centred(cx, cy, width, width, r.grid()).y1});
                 for (Coord dx : {-width / 2, width / 2})
                     for (Coord dy : {-width / 2, width / 2})
                         options.push_back(centred(cx + dx, cy + dy, width, width, r.grid()));

@@ -142,3 +142,22 @@ BOOST_AUTO_TEST_CASE(neck_at_overlapping_corners)
     BOOST_TEST(zgs::narrow_necks({{0, 0, 130, 500}, {130 - 78, 500 - 104, 500, 600}}, 130).empty());
     BOOST_TEST(zgs::narrow_necks({{0, 0, 130, 500}, {130 - 77, 500 - 104, 500, 600}}, 130).size() == 1u);
 }
+
+// a thin strip between two pieces is a neck, although its midline runs along their edges
+BOOST_AUTO_TEST_CASE(neck_of_a_thin_strip)
+{
+    std::vector<Rect> parts{{0, 0, 200, 400}, {200, 100, 450, 150}, {450, 0, 650, 400}};
+    BOOST_TEST(!zgs::narrow_necks(parts, 160).empty());
+    BOOST_TEST(zgs::narrow_necks({{0, 0, 200, 400}, {200, 100, 450, 260}, {450, 0, 650, 400}}, 160).empty());
+}
+
+// a thin bar between two offset pieces: its long sides face each other closer than the width
+BOOST_AUTO_TEST_CASE(neck_of_a_thin_bar)
+{
+    std::vector<Rect> z{{1775, 1155, 2065, 1365}, {1775, 1365, 1825, 1575}, {1535, 1575, 1825, 1785}};
+    auto necks = zgs::narrow_necks(z, 160);
+    BOOST_TEST_REQUIRE(!necks.empty());
+    BOOST_TEST(std::any_of(necks.begin(), necks.end(), [](const Rect& n) { return n == Rect{1775, 1365, 1825, 1575}; }));
+    // the same bar at the width is legal
+    BOOST_TEST(zgs::narrow_necks({{1775, 1155, 2065, 1365}, {1775, 1365, 1935, 1575}, {1535, 1575, 1935, 1785}}, 160).empty());
+}

@@ -13,8 +13,8 @@ ZGS = ROOT / "build" / "cmake" / "zgs"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TECH = KIT / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
 CELL = "zgs_ckdrv_4"
-# wider Metal1 spacings; at 0.25 um the router misses CLK of zgs_ckdrv_4 today, a listed miss
-WIDER = [0.20, pytest.param(0.25, marks=pytest.mark.xfail(reason="listed miss: CLK unrouted at M1_b = 0.25 um", strict=False))]
+# wider Metal1 spacings
+WIDER = [0.20, 0.25]
 # a manufacturing grid of twice the kit's 5 nm, and a Metal2 spacing above 0.40 um
 GRID = 0.01
 WIDE_METAL2 = 0.45
