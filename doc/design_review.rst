@@ -274,7 +274,8 @@ Findings
        rules with a wider ``Cnt_f`` that moves the width by the change and passes the kit's deck;
        per-cell widths in the router bench
      - In this landing. The NAND2 and NOR2 route at 4 sites and the inverter at 3. The eleven core
-       cells take RESULTSUM sites where they took 114, each at most as wide as before.
+       cells take 91 sites where they took 114, each at most as wide as before (router step of the
+       ``.ci/run`` of commit 7b233c2).
    * - R19
      - high
      - The pin landing reserves no Metal2. In ``zgs_ezmodl_gp4_1`` the only crossing of CKB,

@@ -22,7 +22,7 @@ CLK drives an input inverter whose output, the internal net CLKB, feeds two bran
 | MN2 | sg13_lv_nmos | 0.30 um | 0.40 um | 1 | transmission gate, CKB fall |
 | MP2 | sg13_lv_pmos | 0.30 um | 0.17 um | 1 | transmission gate, CKB rise |
 
-Every finger is at the synthesiser's limits (N fingers 0.74 um, P fingers 1.12 um, both transmission gate devices at the contactable 0.30 um). The six devices use 15 fingers on 9 gate columns. The CK inverter is sized for a CK slew (20% to 80%) below 60 ps at tt, and the input inverter has a little under half its gate width.
+The schematic fixes each device's finger count, so the N fingers are 0.74 um and the P fingers 1.12 um, the synthesiser's limits when the cell was sized (the template now allows 1.00 um and 1.20 um), and both transmission gate devices are at the contactable 0.30 um. The six devices use 15 fingers on 9 gate columns. The CK inverter is sized for a CK slew (20% to 80%) below 60 ps at tt, and the input inverter has a little under half its gate width.
 
 ## Sizing
 

@@ -62,17 +62,17 @@ The P blocks are judged on lists of vectors of our own. Each list pre-discharges
 
 | Cell | Sites | Area (um2) | Wiring (fF) | Logic steps per output |
 |---|---|---|---|---|
-| `zgs_modl_gen2_1` | 16 | 29.030 | 5.55 | 79 |
-| `zgs_modl_prop2_1` | 15 | 27.216 | 7.03 | 59 |
-| `zgs_zmodl_gg4_1` | 10 | 18.144 | 3.08 | 31 |
-| `zgs_zmodl_gp4_1` | 6 | 10.886 | 2.03 | 15 |
-| `zgs_ezmodl_gg4_1` | 8 | 14.515 | 3.09 | 27 |
-| `zgs_ezmodl_gp4_1` | 6 | 10.886 | 1.83 | 18 |
-| `zgs_domino_ao21_1` | 8 | 14.515 | 2.04 | 58 |
-| `zgs_modl_ao21d_1` | 11 | 19.958 | 3.36 | 114 |
-| `zgs_dxor2_1` | 9 | 16.330 | 2.42 | 16 |
+| `zgs_modl_gen2_1` | 13 | 23.587 | 5.41 | 79 |
+| `zgs_modl_prop2_1` | 15 | 27.216 | 7.25 | 59 |
+| `zgs_zmodl_gg4_1` | 7 | 12.701 | 3.01 | 31 |
+| `zgs_zmodl_gp4_1` | 6 | 10.886 | 2.66 | 15 |
+| `zgs_ezmodl_gg4_1` | 7 | 12.701 | 2.84 | 27 |
+| `zgs_ezmodl_gp4_1` | 5 | 9.072 | 2.03 | 18 |
+| `zgs_domino_ao21_1` | 5 | 9.072 | 2.26 | 58 |
+| `zgs_modl_ao21d_1` | 9 | 16.330 | 3.69 | 114 |
+| `zgs_dxor2_1` | 6 | 10.886 | 2.46 | 16 |
 
-Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`).
+Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` in the `.ci/run` of commit 7b233c2 on a clean clone (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`). The cells are compacted (see "Placement and routing of the core cells"), except `zgs_modl_prop2_1`, which is still built on site centres.
 
 ## Charge-sharing droop
 
@@ -82,26 +82,26 @@ Every legal input vector is applied once as a test. Before each test, the vector
 
 | Cell | Node | Corner | Lowest (mV) | Threshold (mV) | Margin (mV) | Worst test |
 |---|---|---|---|---|---|---|
-| `zgs_modl_gen2_1` | G0_N | `typ_1p20V_25C` | 1178.8 | 635.9 | 543.0 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_gen2_1` | G0_N | `slow_1p08V_125C` | 1057.5 | 574.0 | 483.5 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_gen2_1` | EG1_N | `typ_1p20V_25C` | 1180.9 | 635.9 | 545.0 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_gen2_1` | EG1_N | `slow_1p08V_125C` | 1064.3 | 574.0 | 490.4 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_prop2_1` | P0_N | `typ_1p20V_25C` | 1186.7 | 635.9 | 550.9 | A0=1 B0=1 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | P0_N | `slow_1p08V_125C` | 1066.4 | 574.0 | 492.4 | A0=1 B0=1 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | EP1_N | `typ_1p20V_25C` | 1178.1 | 635.9 | 542.2 | A0=0 B0=1 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | EP1_N | `slow_1p08V_125C` | 1060.9 | 574.0 | 487.0 | A0=0 B0=1 A1=1 B1=1 |
-| `zgs_domino_ao21_1` | F1_N | `typ_1p20V_25C` | 1188.2 | 635.9 | 552.3 | A=0 B=1 C=0 |
-| `zgs_domino_ao21_1` | F1_N | `slow_1p08V_125C` | 1068.8 | 574.0 | 494.8 | A=0 B=1 C=0 |
-| `zgs_modl_ao21d_1` | F1_N | `typ_1p20V_25C` | 1182.3 | 635.9 | 546.4 | A=0 B=1 C=0 D=0 |
-| `zgs_modl_ao21d_1` | F1_N | `slow_1p08V_125C` | 1064.1 | 574.0 | 490.2 | A=0 B=1 C=0 D=0 |
-| `zgs_modl_ao21d_1` | F2_N | `typ_1p20V_25C` | 1187.8 | 635.9 | 552.0 | A=0 B=1 C=1 D=0 |
-| `zgs_modl_ao21d_1` | F2_N | `slow_1p08V_125C` | 1068.6 | 574.0 | 494.7 | A=0 B=1 C=1 D=0 |
-| `zgs_dxor2_1` | S_N | `typ_1p20V_25C` | 1188.5 | 635.9 | 552.6 | P=1 C=1 |
-| `zgs_dxor2_1` | S_N | `slow_1p08V_125C` | 1069.3 | 574.0 | 495.3 | P=1 C=1 |
+| `zgs_modl_gen2_1` | G0_N | `typ_1p20V_25C` | 1182.2 | 635.9 | 546.3 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | G0_N | `slow_1p08V_125C` | 1062.6 | 574.0 | 488.6 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | EG1_N | `typ_1p20V_25C` | 1188.5 | 635.9 | 552.6 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_gen2_1` | EG1_N | `slow_1p08V_125C` | 1067.4 | 574.0 | 493.4 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_prop2_1` | P0_N | `typ_1p20V_25C` | 1187.8 | 635.9 | 552.0 | A0=0 B0=0 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | P0_N | `slow_1p08V_125C` | 1067.5 | 574.0 | 493.6 | A0=0 B0=0 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | EP1_N | `typ_1p20V_25C` | 1184.0 | 635.9 | 548.1 | A0=0 B0=1 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | EP1_N | `slow_1p08V_125C` | 1065.6 | 574.0 | 491.6 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_domino_ao21_1` | F1_N | `typ_1p20V_25C` | 1189.2 | 635.9 | 553.4 | A=0 B=1 C=0 |
+| `zgs_domino_ao21_1` | F1_N | `slow_1p08V_125C` | 1070.4 | 574.0 | 496.4 | A=0 B=1 C=0 |
+| `zgs_modl_ao21d_1` | F1_N | `typ_1p20V_25C` | 1186.4 | 635.9 | 550.5 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F1_N | `slow_1p08V_125C` | 1068.4 | 574.0 | 494.5 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `typ_1p20V_25C` | 1184.8 | 635.9 | 549.0 | A=1 B=1 C=1 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `slow_1p08V_125C` | 1068.4 | 574.0 | 494.4 | A=0 B=1 C=1 D=0 |
+| `zgs_dxor2_1` | S_N | `typ_1p20V_25C` | 1188.4 | 635.9 | 552.5 | P=0 C=0 |
+| `zgs_dxor2_1` | S_N | `slow_1p08V_125C` | 1069.4 | 574.0 | 495.5 | P=0 C=0 |
 
-The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 483.5 mV above the threshold, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The lowest voltages lie only 11 mV to 23 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone, and `.ci/run` prints the per-node report (`droop_nodes.txt`) of every run. G0_N reads 1.4 mV lower at tt than in the run of commit ca43671, when the bench held only two stacks, because CK now also drives the clock pins of the three others.
+The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 488.6 mV above the threshold, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The lowest voltages lie only 11 mV to 18 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 7b233c2 on a clean clone, and `.ci/run` prints the per-node report (`droop_nodes.txt`) of every run.
 
-A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the 13.2 fF of G0_N. Run with `pytest -s` in the clean clone of commit ca43671, the test printed an estimate of 32.4 mV against 29.5 mV simulated, and it allows 35%.
+A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the capacitance of G0_N. Before compaction it printed an estimate of 32.4 mV against 29.5 mV simulated (clean clone of commit ca43671), within the 35% that it allows. Compaction shrank the uncontacted diffusions n1 and n3 to 0.18 um, and run with `pytest -s` in the clean clone of commit 7b233c2 the test printed an estimate of 8.7 mV against 23.8 mV simulated, over 12.21 fF. The test stays in as a listed miss. The inversion charge of the two devices that turn on is not in the estimate and is the likely rest, but it was not worked out.
 
 ## P-output rise
 
@@ -115,33 +115,33 @@ The cycle is 4000 ps, twice the droop bench's, because CKB carries the four P bl
 
 | Figure (mV) | `typ_1p20V_25C` | `slow_1p08V_125C` |
 |---|---|---|
-| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1180.9 | 1064.4 |
-| Lowest level of EP1_N of `zgs_modl_prop2_1` | 1178.1 | 1061.1 |
+| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1188.0 | 1066.8 |
+| Lowest level of EP1_N of `zgs_modl_prop2_1` | 1184.0 | 1065.0 |
 | Threshold of `zgs_kpinv_1` | 635.9 | 574.0 |
 | Reader level on input A, B, C | 626.5, 639.7, 639.7 | 581.7, 597.3, 597.3 |
-| Highest GG3 of `zgs_zmodl_gg4_1`, margin | -22.0, 648.5 | -22.9, 604.5 |
-| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -6.5, 632.9 | -7.4, 589.1 |
-| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -28.9, 655.4 | -28.6, 610.3 |
-| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -28.8, 655.3 | -26.9, 608.5 |
-| `prise.margin_mv` | 632.9 | 589.1 |
+| Highest GG3 of `zgs_zmodl_gg4_1`, margin | -1.0, 627.4 | -3.4, 585.0 |
+| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -5.2, 631.7 | -7.4, 589.0 |
+| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -7.5, 634.0 | -6.7, 588.3 |
+| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -19.5, 645.9 | -17.7, 599.3 |
+| `prise.margin_mv` | 627.4 | 585.0 |
 
-The worst output at both corners is GP3 of `zgs_zmodl_gp4_1` in the test with EP3_N low and EP1_N high, 589.1 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. Every highest voltage is below ground, because the fall of CKB couples each output 30 mV to 45 mV below ground before the inputs move, and the largest rise that an input pattern causes is about 27 mV. It comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and GP3 follows it through 0.165 fF of wiring capacitance. `tests/py/test_prise_estimate.py` compares this rise at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3 over the 7.55 fF of GP3. Run with `pytest -s` in the clean clone of commit 1cecf4f, it printed 27.5 mV simulated against an estimate of 27.0 mV, and it allows 25%. The figures of the table come from bench `prise` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone, and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
+The worst output at both corners is GG3 of `zgs_zmodl_gg4_1` in the test with EP3_N low and EG3_N and EG1_N high, 585.0 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. Every highest voltage is still below ground, because the fall of CKB couples each output below ground before the inputs move. The rise that an input pattern causes comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and the output follows it through the wiring capacitance between them. `tests/py/test_prise_estimate.py` compares this rise for GP3 of `zgs_zmodl_gp4_1` at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3. Run with `pytest -s` in the clean clone of commit 7b233c2, it printed 27.6 mV simulated against an estimate of 27.1 mV (GP3 7.79 fF, 0.259 fF to `mid`), and it allows 25%. The figures of the table come from bench `prise` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 7b233c2 on a clean clone (its `command.log` at each corner), and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
 
 Three limits of the bench should be kept in mind. The highest voltage depends on where the judged window starts, since the kick of CKB's fall decays through it. Only input A of the reader loads the outputs. The high inputs are ideal sources at the drooped level for the whole run, and longer evaluations are left to the hold bench.
 
 ## EZMODL precharge margin
 
-The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. At the droop bench's 2000 ps they fail at the slow corner even with no skew, because GG3 through EP3 and EG1, where EG1 comes by the ripple path of the lower bit pair, needs about 1190 ps from the rise of CK to pass 90% of the supply.
+The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. At the droop bench's 2000 ps they fail at the slow corner even with no skew, because GG3 through EP3 and EG1, where EG1 comes by the ripple path of the lower bit pair, needs about 1140 ps from the rise of CK to pass 90% of the supply (1136.2 ps in the ezmargin run of commit 7b233c2 at the slow corner).
 
 The precharge margin bench (`[[bench]] ezmargin`, `benches/ezmargin.py`) is a command bench. Two bit pairs of stage 1, each a `zgs_modl_gen2_1` and a `zgs_modl_prop2_1` with a `zgs_kpinv_1` and 5 fF on every raw node, drive `zgs_ezmodl_gg4_1` and `zgs_ezmodl_gp4_1` as the slice does, and each P output drives input A of a `zgs_domino_ao21_1` with its keeper inverter. All cells are extracted. A sequence of 13 cycles makes each P output evaluate high through each of its paths and stay low, and every cycle in which an output is high is followed by one in which it is low, so a late pre-discharge shows.
 
-CK and CKB come from ideal sources shaped like the slowest output edge of the extracted `zgs_ckdrv_4` at 55 fF on CK and 5 fF on CKB, which a run of the driver in the same bench gives together with its CK/CKB skew. The slowest edge is the rise of CKB at both corners, 137 ps from 20% to 80% at tt and 213 ps at the slow corner, so both clocks are slower here than in the block. CKB is CK inverted and shifted by a skew s, positive when CKB is late. A run passes when each P output is above 90% of the supply (or below 10%, as its function says) just before CKB starts to rise, each reader's raw node has discharged below 10% as CK starts to fall where its P output was high and never fell below the threshold of `zgs_kpinv_1` where it was low, and no raw node of stage 1 that must stay high fell below that threshold. The bench also checks that the clock edges and the inputs are where it put them. Each direction is searched with 8 bisection steps between zero and half the period, and the run at zero skew must pass. The tolerated skew is the smaller direction's, and `ezmargin.margin_ps` is that less the magnitude of the driver's skew.
+CK and CKB come from ideal sources shaped like the slowest output edge of the extracted `zgs_ckdrv_4` at 55 fF on CK and 5 fF on CKB, which a run of the driver in the same bench gives together with its CK/CKB skew. The slowest edge is the rise of CKB at both corners, 131.6 ps from 20% to 80% at tt and 203.9 ps at the slow corner, so both clocks are slower here than in the block. CKB is CK inverted and shifted by a skew s, positive when CKB is late. A run passes when each P output is above 90% of the supply (or below 10%, as its function says) just before CKB starts to rise, each reader's raw node has discharged below 10% as CK starts to fall where its P output was high and never fell below the threshold of `zgs_kpinv_1` where it was low, and no raw node of stage 1 that must stay high fell below that threshold. The bench also checks that the clock edges and the inputs are where it put them. Each direction is searched with 8 bisection steps between zero and half the period, and the run at zero skew must pass. The tolerated skew is the smaller direction's, and `ezmargin.margin_ps` is that less the magnitude of the driver's skew.
 
 | Corner | CKB late, tolerated (ps) | CKB early, tolerated (ps) | Driver skew (ps) | `ezmargin.margin_ps` |
 |---|---|---|---|---|
-| `typ_1p20V_25C` | 1306.6 | 709.0 | -2.85 | 706.1 |
-| `slow_1p08V_125C` | 1148.4 | 199.2 | 3.78 | 195.4 |
+| `typ_1p20V_25C` | 1318.4 | 738.3 | -1.58 | 736.7 |
+| `slow_1p08V_125C` | 1195.3 | 252.0 | 6.41 | 245.5 |
 
-The margin is 195.4 ps at the slow corner, so row `ezmodl_skew_margin` holds at the rated period. The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early, and the first failure is GG3 of the ripple cycle, which is still below 90% when CKB starts to rise. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (720.4 ps from CK's rise to GG3 at 90%) and the lead of CKB's start over its 50% point (70.6 ps) give an estimate of 1500 - 720.4 - 70.6 = 708.9 ps, and `tests/py/test_ezmargin_estimate.py` holds it within 25% of a coarser search of its own. Run with `pytest -s` in the clean clone of commit 1cecf4f, that search passed at 703.1 ps and failed at 750.0 ps. Half the period less the precharge time (266.7 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1233.3 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
+The margin is 245.5 ps at the slow corner, so row `ezmodl_skew_margin` holds at the rated period. The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early, and the first failure is GG3 of the ripple cycle, which is still below 90% when CKB starts to rise. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (689.7 ps from CK's rise to GG3 at 90%) and the lead of CKB's start over its 50% point (67.8 ps) give an estimate of 1500 - 689.7 - 67.8 = 742.5 ps, and `tests/py/test_ezmargin_estimate.py` holds it within 25% of a coarser search of its own. Run with `pytest -s` in the clean clone of commit 7b233c2, that search passed at 703.1 ps and failed at 750.0 ps. Half the period less the precharge time (260.6 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1239.4 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
 
-The figures come from bench `ezmargin` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 1cecf4f on a clean clone, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.
+The figures come from bench `ezmargin` of `signoff run signoff/zgs.toml` in the `.ci/run` of commit 7b233c2 on a clean clone, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.

@@ -102,7 +102,32 @@ its centre, so every vertex lies on the grid. Compaction distances are rounded u
 
 ## Widths before and after compaction
 
-RESULTS
+The table comes from `$PYTHON_EXE benches/router.py --compare` in the router step of the `.ci/run`
+of commit 7b233c2 on a clean clone, one cell at a time on the 8-core development machine. "Before"
+is the layout of commit 070ff57, the last before compaction. "Site centres" is the same version of
+zgs with `--no-compaction`, which differs from "before" only in the P Activ margin at the cell edge
+and the held landings. "First" is the width of the first compacted placement, the least that
+compaction gives, and "final" the width that routed.
+
+| Cell | Before | Site centres | Seconds | First | Final | Seconds | Compacted |
+|---|---|---|---|---|---|---|---|
+| `zgs_ckdrv_4` | 19 | 19 | 2.686 | 12 | 14 | 13.636 | yes |
+| `zgs_kpinv_1` | 6 | 5 | 0.025 | 4 | 4 | 0.022 | yes |
+| `zgs_modl_gen2_1` | 16 | 16 | 0.102 | 11 | 13 | 13.657 | yes |
+| `zgs_modl_prop2_1` | 15 | 15 | 1.430 | 9 | 15 | 32.764 | no |
+| `zgs_zmodl_gg4_1` | 10 | 10 | 0.034 | 6 | 7 | 1.925 | yes |
+| `zgs_domino_ao21_1` | 8 | 8 | 0.028 | 5 | 5 | 0.593 | yes |
+| `zgs_modl_ao21d_1` | 11 | 11 | 0.140 | 8 | 9 | 3.510 | yes |
+| `zgs_zmodl_gp4_1` | 6 | 6 | 0.021 | 4 | 6 | 2.073 | yes |
+| `zgs_ezmodl_gg4_1` | 8 | 8 | 0.029 | 5 | 7 | 2.226 | yes |
+| `zgs_ezmodl_gp4_1` | 6 | 6 | 0.022 | 4 | 5 | 0.276 | yes |
+| `zgs_dxor2_1` | 9 | 9 | 0.033 | 6 | 6 | 0.180 | yes |
+| total | 114 | 113 | 4.550 | 74 | 91 | 70.862 | |
+
+The eleven cells take 91 sites where they took 114, 20.2% fewer, and none is wider than before.
+All eleven routed, and they passed signoff's drc, abutment, lvs, pex, lef, original and logic
+checks in the same run. The build times that this page gave before, from the landing of the placer and router, were
+between 0.02 s and 0.52 s per cell.
 
 ## Cases
 
@@ -110,7 +135,25 @@ Our own cases go through the same flow in `make test`, and `signoff/cases.toml` 
 signoff's drawn checks and logic in CI (step `cases`). A case that misses is listed in
 `tests/cases/stress/misses.txt` and does not fail CI.
 
-CASES
+Widths in sites from the `cases` step of the same run (compacted) and from `--no-compaction` runs of
+the same zgs, built one at a time by hand on the development machine while that CI ran.
+
+| Case | Site centres | Compacted | Note |
+|---|---|---|---|
+| `compact_inv` | 3 | 3 | inverter at 0.74/1.12 um |
+| `compact_nand2` | 5 | 4 | NAND2 at 0.74/1.12 um |
+| `compact_nor2` | 5 | 4 | NOR2 at 0.74/1.12 um |
+| `compact_wide_nmos` | 3 | 3 | 0.77 um NMOS, one finger |
+| `stress_nand4` | 9 | 6 | width by hand 2.55 um, 6 sites |
+| `stress_aoi222` | 14 | 14 | built on site centres, no compacted placement routed |
+| `stress_chain16` | 34 | 34 | built on site centres, no compacted placement routed |
+| `notch_a21oi` | 11 | 10 | |
+| `notch_a22oi` | 13 | 8 | |
+| `notch_o22ai` | 11 | 10 | |
+
+The NAND2 and NOR2 take 4 sites and the inverter 3, as hand-drawn cells of the same netlists do.
+`stress_aoi222` has seven pins and `stress_chain16` thirty-three, and like `zgs_modl_prop2_1` their
+compacted placements did not route. The misses list of the stress cases is empty.
 
 ## Pin access
 
@@ -123,11 +166,32 @@ Metal2. `tests/py/test_pin_access.py` places one instance of each core cell in R
 with the platform's tech LEF and tracks, runs OpenROAD's `pin_access`, and repeats with every
 reported pin left open until a pass completes. It fails if any pin was never reached.
 
-The platform's `make_tracks.tcl` puts Metal2 tracks 0.42 um apart and Metal1 tracks 0.48 um apart,
-the other way round from the kit's tech LEF, so in a block the vertical tracks meet a cell at one of
+The platform's `make_tracks.tcl` sets a pitch of 0.48 um on Metal1 and 0.42 um on Metal2, the other
+way round from the kit's tech LEF, so in a block the vertical tracks meet a cell at one of
 several phases. The pin access test places each orientation at one x only, so it samples one or two
 of those phases, not all of them.
 
 ## Known weaknesses
 
-WEAK
+`zgs_modl_prop2_1` is not compacted. Its compacted placements start at 9 sites, but none of them
+routed up to 13 sites, and the cell is built on site centres at 15, as before. It has nine input
+pins, and the only block track crossings between the rows lie on y = 1.68 um, so most of their
+landings end up on that one row. By reading the unrouted nets of the failed attempts, the held
+pads and Metal2 there then leave too little room for the gate contacts and the horizontal Metal1
+of the gap. This was not tested further. `zgs_modl_gen2_1`, `zgs_modl_ao21d_1`, `zgs_ckdrv_4` and
+`zgs_ezmodl_gg4_1` also end one to three sites above their least compacted width (the "first"
+column of the table).
+
+Compaction costs build time. A cell that routes on its first placement takes about as long as
+before, but one that needs many attempts now takes seconds to tens of seconds, because each
+placement is routed up to three times (once per landing strategy) with eight rounds each. The count
+of attempts is bounded (at most 8 placements, 5 widths, 3 strategies and 2 grids) and is recorded
+in the report.
+
+The landing's Metal2 stub covers the minimum-area length of a Metal2 wire centred on the crossing.
+Whether OpenROAD's detailed router, rather than its pin access, can always leave the via along the
+track with it has not been tried on a routed block yet.
+
+With the charge-sharing droop test, compaction shrank the uncontacted inner diffusions of
+`zgs_modl_gen2_1` to 0.18 um, and the droop of G0_N is now 2.7 times the estimate (see "Core
+cells"). The test stays in as a listed miss.
