@@ -270,7 +270,7 @@ Findings
      - Compact the placed columns before routing, and route on the compacted columns plus the
        0.48k tracks, with landings only on track crossings.
      - ``tests/py/test_compaction.py``: our own NAND2 and NOR2 at 0.74/1.12 um in 4 sites, an
-       inverter in 3, the width of ``stress_nand4`` by hand from the rules, and a copy of the
+       inverter in 3, the width of ``stress_nand4`` computed from the rules, and a copy of the
        rules with a wider ``Cnt_f`` that moves the width by the change and passes the kit's deck;
        per-cell widths in the router bench
      - In this landing. The NAND2 and NOR2 route at 4 sites and the inverter at 3. The eleven core

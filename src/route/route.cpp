@@ -668,7 +668,6 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                 reserved.push_back(h);
             }
         size_t written_from = world.shapes.size();
-        std::set<size_t> held_at;  // reserved shapes added later, which are not drawn
         std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
         for (const auto& [net, v] : landings) {
             world.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
@@ -760,10 +759,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         if (failed.empty()) {
             result.complete = true;
             result.unrouted.clear();
-            result.shapes.clear();
-            for (size_t i = written_from; i < world.shapes.size(); ++i)
-                if (!held_at.count(i))
-                    result.shapes.push_back(world.shapes[i]);
+            result.shapes.assign(world.shapes.begin() + written_from, world.shapes.end());
             result.reserved = reserved;
             result.access = access;
             return result;

@@ -136,7 +136,7 @@ signoff's drawn checks and logic in CI (step `cases`). A case that misses is lis
 `tests/cases/stress/misses.txt` and does not fail CI.
 
 Widths in sites from the `cases` step of the same run (compacted) and from `--no-compaction` runs of
-the same zgs, built one at a time by hand on the development machine while that CI ran.
+the same zgs, run one at a time on the development machine outside CI while that CI ran.
 
 | Case | Site centres | Compacted | Note |
 |---|---|---|---|
@@ -144,7 +144,7 @@ the same zgs, built one at a time by hand on the development machine while that 
 | `compact_nand2` | 5 | 4 | NAND2 at 0.74/1.12 um |
 | `compact_nor2` | 5 | 4 | NOR2 at 0.74/1.12 um |
 | `compact_wide_nmos` | 3 | 3 | 0.77 um NMOS, one finger |
-| `stress_nand4` | 9 | 6 | width by hand 2.55 um, 6 sites |
+| `stress_nand4` | 9 | 6 | least width from the rules 2.55 um, 6 sites |
 | `stress_aoi222` | 14 | 14 | built on site centres, no compacted placement routed |
 | `stress_chain16` | 34 | 34 | built on site centres, no compacted placement routed |
 | `notch_a21oi` | 11 | 10 | |
