@@ -178,9 +178,10 @@ routed up to 13 sites, and the cell is built on site centres at 15, as before. I
 pins, and the only block track crossings between the rows lie on y = 1.68 um, so most of their
 landings end up on that one row. By reading the unrouted nets of the failed attempts, the held
 pads and Metal2 there then leave too little room for the gate contacts and the horizontal Metal1
-of the gap. This was not tested further. `zgs_modl_gen2_1`, `zgs_modl_ao21d_1`, `zgs_ckdrv_4` and
-`zgs_ezmodl_gg4_1` also end one to three sites above their least compacted width (the "first"
-column of the table).
+of the gap. This was not tested further. Seven cells end above their least compacted width (the "first"
+column of the table): `zgs_ckdrv_4`, `zgs_modl_gen2_1`, `zgs_zmodl_gp4_1` and `zgs_ezmodl_gg4_1` by
+two sites, `zgs_zmodl_gg4_1`, `zgs_modl_ao21d_1` and `zgs_ezmodl_gp4_1` by one, because their
+narrower placements did not route.
 
 Compaction costs build time. A cell that routes on its first placement takes about as long as
 before, but one that needs many attempts now takes seconds to tens of seconds, because each
