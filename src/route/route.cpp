@@ -585,6 +585,12 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                                   {Layer::Metal2, centred(x, y, pad_w, pad_h, rules.grid), held},
                                   {Layer::Metal2, centred(x, y, rules.width[M2], stub, rules.grid), held}};
     };
+    // a landing's shapes, the held ones with the pad or the pad alone, each legal in a world
+    auto lands = [&](const World& in, size_t v, const std::string& net, bool hold) {
+        std::vector<Shape> shapes = hold ? keep_out(v, net) : std::vector<Shape>{};
+        shapes.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
+        return std::all_of(shapes.begin(), shapes.end(), [&](const Shape& h) { return in.legal(h, h.net); });
+    };
     std::vector<Shape> blockers = edge_blockers(placed.width, fr.height, rules);
     std::map<std::string, std::vector<size_t>> landing_order;
     for (auto& [net, plan] : plans) {
@@ -613,9 +619,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
         for (const auto& [net, order] : landing_order) {
             std::vector<size_t> legal;
             for (size_t v : order) {
-                std::vector<Shape> held = keep_out(v, net);
-                held.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
-                if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return probe.legal(h, h.net); }))
+                if (lands(probe, v, net, true))
                     legal.push_back(v);
             }
             if (legal.empty()) {
@@ -706,9 +710,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                 bool hold = options.landings != Landings::FirstRound;
                 std::vector<size_t> goals;
                 for (size_t v : crossings) {
-                    std::vector<Shape> held = hold ? keep_out(v, net) : std::vector<Shape>{};
-                    held.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
-                    if (std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, h.net); }))
+                    if (lands(world, v, net, hold))
                         goals.push_back(v);
                 }
                 std::vector<size_t> path;
@@ -739,9 +741,7 @@ RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Techn
                     bool own = std::any_of(world.shapes.begin(), world.shapes.end(), [&](const Shape& e) {
                         return e.layer == Layer::Metal1 && e.net == net && overlaps(e.rect, pad.rect);
                     });
-                    std::vector<Shape> held = keep_out(v, net);
-                    held.push_back(pad);
-                    bool clear = std::all_of(held.begin(), held.end(), [&](const Shape& h) { return world.legal(h, h.net); });
+                    bool clear = lands(world, v, net, true);
                     int score = (clear ? 0 : 2) + (own ? 0 : 1);
                     if (score < best_score) {
                         best_score = score;
