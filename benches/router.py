@@ -15,7 +15,7 @@ CORE_CELLS = [
     "zgs_ezmodl_gp4_1", "zgs_dxor2_1",
 ]
 FIELDS = ("cell", "first_sites", "first_routed", "final_sites", "routed", "compacted", "least_width_nm", "attempts",
-          "unrouted", "seconds")
+          "search_steps", "unrouted", "seconds")
 
 
 class ReportError(Exception):
@@ -49,6 +49,7 @@ def read_report(path):
             "compacted": bool(int(record["compacted"])),
             "least_width_nm": int(record["least_width_nm"]),
             "attempts": int(record["attempts"]),
+            "search_steps": int(record["search_steps"]),
             "unrouted": record["unrouted"].split(),
             "seconds": float(record["seconds"]),
         }

@@ -315,4 +315,32 @@ const Subckt& find_subckt(const std::vector<Subckt>& subckts, const std::string&
     throw ZgsError("cell " + name + " not found in " + (files.empty() ? std::string("an empty netlist") : files));
 }
 
+void check_connections(const Subckt& cell)
+{
+    std::set<std::string> ports, reached, diffusion;
+    for (const Port& port : cell.ports)
+        ports.insert(port.name);
+    std::map<std::string, std::vector<std::string>> gated;
+    for (const Device& d : cell.devices) {
+        gated[d.gate].push_back(d.name);
+        diffusion.insert(d.drain);
+        diffusion.insert(d.source);
+        reached.insert({d.drain, d.gate, d.source, d.bulk});
+    }
+    auto where = cell.file + ": " + cell.name + ": ";
+    for (const auto& [net, devices] : gated) {
+        if (diffusion.count(net) || ports.count(net))
+            continue;
+        std::string names;
+        for (const std::string& device : devices)
+            names += (names.empty() ? "" : ", ") + device;
+        throw ZgsError(where + "net " + net + " reaches only gates (" + names +
+                       ") and is neither a port nor a source or drain, so it floats");
+    }
+    // the rails carry the supplies whatever the devices use
+    for (const Port& port : cell.ports)
+        if (!is_supply(port.name) && !reached.count(port.name))
+            throw ZgsError(where + "port " + port.name + " reaches no device");
+}
+
 }  // namespace zgs

@@ -42,4 +42,8 @@ std::vector<Subckt> parse_cdl(const std::string& text, const std::string& file_n
 // the subcircuit of that name, or ZgsError
 const Subckt& find_subckt(const std::vector<Subckt>& subckts, const std::string& name);
 
+// ZgsError for a net that reaches only gates and is not a port, and for a signal port that
+// reaches no device, each named with its devices
+void check_connections(const Subckt& cell);
+
 }  // namespace zgs

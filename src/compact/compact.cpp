@@ -46,16 +46,52 @@ namespace {
 using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS, boost::no_property,
                                     boost::property<boost::edge_weight_t, Coord>>;
 
+// Longest paths in one pass over the nodes in topological order, which is what the columns of a
+// row give, so compaction grows with the constraints and not with their product by the columns.
+// False when the constraints hold a cycle; Bellman-Ford then decides.
+bool longest_acyclic(int source, size_t n, const std::vector<Constraint>& constraints, std::vector<Coord>& x)
+{
+    std::vector<std::vector<size_t>> out(n);
+    std::vector<size_t> incoming(n, 0);
+    for (size_t k = 0; k < constraints.size(); ++k) {
+        out[constraints[k].from].push_back(k);
+        ++incoming[constraints[k].to];
+    }
+    std::vector<size_t> order;
+    for (size_t v = 0; v < n; ++v)
+        if (incoming[v] == 0)
+            order.push_back(v);
+    for (size_t head = 0; head < order.size(); ++head)
+        for (size_t k : out[order[head]])
+            if (--incoming[constraints[k].to] == 0)
+                order.push_back(static_cast<size_t>(constraints[k].to));
+    if (order.size() != n)
+        return false;
+    const Coord unreached = std::numeric_limits<Coord>::min();
+    x.assign(n, unreached);
+    x[source] = 0;
+    for (size_t v : order) {
+        if (x[v] == unreached)
+            continue;
+        for (size_t k : out[v])
+            x[constraints[k].to] = std::max(x[constraints[k].to], x[v] + constraints[k].distance);
+    }
+    return true;
+}
+
 std::vector<Coord> longest_from(int source, const std::vector<std::string>& names, const std::vector<Constraint>& constraints)
 {
     size_t n = names.size();
-    Graph g(n);
-    for (size_t k = 0; k < constraints.size(); ++k) {
-        const Constraint& c = constraints[k];
+    for (const Constraint& c : constraints)
         if (c.from < 0 || c.to < 0 || static_cast<size_t>(c.from) >= n || static_cast<size_t>(c.to) >= n)
             throw ZgsError("compaction: constraint '" + c.reason + "' names a node outside the graph");
+    std::vector<Coord> acyclic;
+    if (longest_acyclic(source, n, constraints, acyclic))
+        return acyclic;
+
+    Graph g(n);
+    for (const Constraint& c : constraints)
         boost::add_edge(c.from, c.to, -c.distance, g);
-    }
     const Coord far = std::numeric_limits<Coord>::max() / 4;
     std::vector<Coord> dist(n, far);
     std::vector<size_t> pred(n);
@@ -129,47 +165,63 @@ std::vector<Constraint> column_constraints(const std::vector<Column>& columns, c
 {
     int n = static_cast<int>(columns.size());
     int right = n + 1;
+    // The reason of a constraint is written only when the constraint is the strongest so far,
+    // because the pairs of columns grow with the square of a long cell.
     std::map<std::pair<int, int>, Constraint> strongest;
-    auto add = [&](int from, int to, Coord distance, const std::string& reason) {
+    auto add = [&](int from, int to, Coord distance, auto&& reason) {
         auto key = std::make_pair(from, to);
         auto it = strongest.find(key);
-        if (it == strongest.end() || distance > it->second.distance)
-            strongest[key] = Constraint{from, to, distance, reason};
+        if (it == strongest.end())
+            strongest.emplace(key, Constraint{from, to, distance, reason()});
+        else if (distance > it->second.distance)
+            it->second = Constraint{from, to, distance, reason()};
     };
 
     // half of each edge rule between every shape and both cell edges
     for (int i = 0; i < n; ++i) {
-        add(0, i + 1, 0, "left edge");
-        add(i + 1, right, 0, "right edge");
+        add(0, i + 1, 0, [] { return std::string("left edge"); });
+        add(i + 1, right, 0, [] { return std::string("right edge"); });
         for (const ColumnShape& s : columns[i].shapes)
             for (const auto& [layer, rule] : edge_rules())
                 if (s.layer == layer) {
                     Coord half = rules.on_grid((rules.nm(rule) + 1) / 2);
-                    add(0, i + 1, rules.on_grid(s.left + half), std::string("half ") + rule + ", " + shape_name(columns[i], s));
-                    add(i + 1, right, rules.on_grid(s.right + half), std::string("half ") + rule + ", " + shape_name(columns[i], s));
+                    auto reason = [&, rule = rule] { return std::string("half ") + rule + ", " + shape_name(columns[i], s); };
+                    add(0, i + 1, rules.on_grid(s.left + half), reason);
+                    add(i + 1, right, rules.on_grid(s.right + half), reason);
                 }
+    }
+
+    // the rules that bind each ordered pair of layers, with their spacing read once
+    struct Binding {
+        const PairRule* rule;
+        Coord space;
+    };
+    const int layers = static_cast<int>(Layer::Boundary) + 1;
+    std::vector<std::vector<Binding>> bindings(layers * layers);
+    for (const PairRule& rule : pair_rules()) {
+        Coord space = rules.nm(rule.rule);
+        bindings[static_cast<int>(rule.a) * layers + static_cast<int>(rule.b)].push_back({&rule, space});
+        if (rule.a != rule.b)
+            bindings[static_cast<int>(rule.b) * layers + static_cast<int>(rule.a)].push_back({&rule, space});
     }
 
     // order, then every rule between shapes that come within its reach in y
     for (int i = 0; i + 1 < n; ++i)
-        add(i + 1, i + 2, 0, "order");
+        add(i + 1, i + 2, 0, [] { return std::string("order"); });
     for (int i = 0; i < n; ++i)
         for (int j = i + 1; j < n; ++j)
             for (const ColumnShape& a : columns[i].shapes)
                 for (const ColumnShape& b : columns[j].shapes)
-                    for (const PairRule& rule : pair_rules()) {
-                        bool forward = a.layer == rule.a && b.layer == rule.b;
-                        bool backward = a.layer == rule.b && b.layer == rule.a;
-                        if (!forward && !backward)
-                            continue;
+                    for (const Binding& binding : bindings[static_cast<int>(a.layer) * layers + static_cast<int>(b.layer)]) {
+                        const PairRule& rule = *binding.rule;
                         if (rule.between_islands_only && a.island >= 0 && a.island == b.island)
                             continue;
-                        Coord space = rules.nm(rule.rule);
                         Coord gap_y = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
-                        if (gap_y >= space)
+                        if (gap_y >= binding.space)
                             continue;
-                        add(i + 1, j + 1, rules.on_grid(a.right + space + b.left),
-                            std::string(rule.rule) + ", " + shape_name(columns[i], a) + " to " + shape_name(columns[j], b));
+                        add(i + 1, j + 1, rules.on_grid(a.right + binding.space + b.left), [&] {
+                            return std::string(rule.rule) + ", " + shape_name(columns[i], a) + " to " + shape_name(columns[j], b);
+                        });
                     }
 
     std::vector<Constraint> constraints;

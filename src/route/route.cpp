@@ -1,17 +1,19 @@
 #include "route/route.hpp"
 
 #include <algorithm>
+#include <cstdint>
+#include <functional>
 #include <limits>
 #include <set>
 
-#include <boost/graph/adjacency_list.hpp>
-#include <boost/graph/astar_search.hpp>
+#include <boost/graph/detail/d_ary_heap.hpp>
+#include <boost/property_map/property_map.hpp>
+
 
 #include "geom/error.hpp"
 #include "grid/grid.hpp"
 
 namespace zgs {
-
 namespace {
 
 enum Level { POLY = 0, M1 = 1, M2 = 2 };
@@ -53,15 +55,16 @@ struct RouteRules {
 };
 
 // Shapes of every net drawn so far; new shapes are legal against them by
-// construction. Shapes are binned along x with a halo as wide as the farthest
-// conflict that the rules allow.
+// construction. Shapes are binned by layer and along x with a halo as wide as
+// the farthest conflict that the rules allow.
 struct World {
-    static constexpr Coord kBin = 960;
+    static constexpr Coord kBin = 480;
+    static constexpr int kLayers = static_cast<int>(Layer::Boundary) + 1;
 
     const RouteRules& rules;
     const Coord halo;
     std::vector<Shape> shapes;
-    std::vector<std::vector<size_t>> bins;
+    std::vector<std::vector<size_t>> bins[kLayers];
     mutable std::vector<unsigned> seen;
     mutable unsigned stamp = 0;
 
@@ -79,26 +82,46 @@ struct World {
         seen.push_back(0);
         if (s.layer == Layer::NWell || s.layer == Layer::pSD || s.layer == Layer::Boundary)
             return;
+        auto& layer_bins = bins[static_cast<int>(s.layer)];
         long last = bin_of(s.rect.x1 + halo);
-        if (static_cast<long>(bins.size()) <= last)
-            bins.resize(last + 1);
+        if (static_cast<long>(layer_bins.size()) <= last)
+            layer_bins.resize(last + 1);
         for (long b = bin_of(s.rect.x0 - halo); b <= last; ++b)
-            bins[b].push_back(shapes.size() - 1);
+            layer_bins[b].push_back(shapes.size() - 1);
     }
 
+    // the shapes that can conflict with a candidate: its own layer, and Activ under poly and contacts
     bool legal(const Shape& c, const std::string& net) const
     {
         ++stamp;
-        long last = std::min<long>(bin_of(c.rect.x1), static_cast<long>(bins.size()) - 1);
-        for (long b = bin_of(c.rect.x0); b <= last; ++b)
-            for (size_t i : bins[b]) {
-                if (seen[i] == stamp)
-                    continue;
-                seen[i] = stamp;
-                if (conflicts(c, shapes[i], net))
-                    return false;
-            }
+        bool on_activ = c.layer == Layer::GatPoly || c.layer == Layer::Cont;
+        for (Layer layer : {c.layer, Layer::Activ}) {
+            if (layer == Layer::Activ && !on_activ)
+                continue;
+            const auto& layer_bins = bins[static_cast<int>(layer)];
+            long last = std::min<long>(bin_of(c.rect.x1), static_cast<long>(layer_bins.size()) - 1);
+            for (long b = bin_of(c.rect.x0); b <= last; ++b)
+                for (size_t i : layer_bins[b]) {
+                    if (seen[i] == stamp)
+                        continue;
+                    seen[i] = stamp;
+                    if (conflicts(c, shapes[i], net))
+                        return false;
+                }
+        }
         return true;
+    }
+
+    // whether a shape of the net on that layer overlaps the rectangle
+    bool covers(const Rect& r, Layer layer, const std::string& net) const
+    {
+        const auto& layer_bins = bins[static_cast<int>(layer)];
+        long last = std::min<long>(bin_of(r.x1), static_cast<long>(layer_bins.size()) - 1);
+        for (long b = bin_of(r.x0); b <= last; ++b)
+            for (size_t i : layer_bins[b])
+                if (shapes[i].net == net && overlaps(shapes[i].rect, r))
+                    return true;
+        return false;
     }
 
     bool conflicts(const Shape& c, const Shape& e, const std::string& net) const
@@ -127,18 +150,58 @@ struct World {
     }
 };
 
+// The routing grid. Each node's level and column and row are tabled once, because the search
+// asks for them at every step and a division there costs more than the step.
 struct Lattice {
     std::vector<Coord> xs, ys;
     size_t nx() const { return xs.size(); }
     size_t ny() const { return ys.size(); }
     size_t size() const { return 3 * nx() * ny(); }
     size_t index(int z, size_t xi, size_t yi) const { return (z * ny() + yi) * nx() + xi; }
-    int level(size_t v) const { return static_cast<int>(v / (nx() * ny())); }
-    size_t xi(size_t v) const { return v % nx(); }
-    size_t yi(size_t v) const { return (v / nx()) % ny(); }
+    int level(size_t v) const { return levels_[v]; }
+    size_t xi(size_t v) const { return columns_[v]; }
+    size_t yi(size_t v) const { return rows_[v]; }
+    size_t plane(size_t v) const { return rows_[v] * nx() + columns_[v]; }
     Coord x(size_t v) const { return xs[xi(v)]; }
     Coord y(size_t v) const { return ys[yi(v)]; }
     size_t find_x(Coord x) const { return std::lower_bound(xs.begin(), xs.end(), x) - xs.begin(); }
+
+    void set(std::vector<Coord> x_lines, std::vector<Coord> y_lines)
+    {
+        xs = std::move(x_lines);
+        ys = std::move(y_lines);
+        levels_.resize(size());
+        columns_.resize(size());
+        rows_.resize(size());
+        for (int z = 0; z < 3; ++z)
+            for (size_t yi = 0; yi < ny(); ++yi)
+                for (size_t xi = 0; xi < nx(); ++xi) {
+                    size_t v = index(z, xi, yi);
+                    levels_[v] = static_cast<std::uint8_t>(z);
+                    columns_[v] = static_cast<std::uint32_t>(xi);
+                    rows_[v] = static_cast<std::uint32_t>(yi);
+                }
+    }
+
+private:
+    std::vector<std::uint8_t> levels_;
+    std::vector<std::uint32_t> columns_, rows_;
+};
+
+// the nodes that a net's wires already join
+struct Tree {
+    std::vector<char> holds;
+    std::vector<size_t> nodes;
+
+    explicit Tree(size_t size) : holds(size, 0) {}
+    bool has(size_t v) const { return holds[v] != 0; }
+    void add(size_t v)
+    {
+        if (!holds[v]) {
+            holds[v] = 1;
+            nodes.push_back(v);
+        }
+    }
 };
 
 std::vector<Shape> via_shapes(int lower, Coord x, Coord y, const RouteRules& r, const std::string& net)
@@ -189,52 +252,59 @@ std::vector<Shape> edge_blockers(Coord width, Coord height, const RouteRules& r)
     return blockers;
 }
 
-struct Found {
-    size_t vertex;
-};
-
-using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS, boost::no_property,
-                                    boost::property<boost::edge_weight_t, Coord>>;
-using Vertex = boost::graph_traits<Graph>::vertex_descriptor;
-
-struct GoalVisitor : boost::default_astar_visitor {
-    const std::vector<char>* goal;
-    template <class G>
-    void examine_vertex(Vertex u, const G&)
+// The nearest of a set of goal nodes in the plane, by the goal rows of each goal column.
+class GoalDistance {
+public:
+    GoalDistance(const Lattice& lattice, const std::vector<size_t>& goals)
     {
-        if (u < goal->size() && (*goal)[u])
-            throw Found{u};
+        std::map<Coord, std::vector<Coord>> rows;
+        for (size_t v : goals)
+            rows[lattice.x(v)].push_back(lattice.y(v));
+        for (auto& [x, ys] : rows) {
+            std::sort(ys.begin(), ys.end());
+            columns_.push_back({x, ys});
+        }
     }
-};
 
-struct Heuristic : boost::astar_heuristic<Graph, Coord> {
-    const Lattice* lattice;
-    const std::vector<std::pair<Coord, Coord>>* goals;
-    Coord operator()(Vertex v) const
+    Coord operator()(Coord x, Coord y) const
     {
-        if (v >= 2 * lattice->size())
-            return 0;
         Coord best = std::numeric_limits<Coord>::max();
-        for (const auto& g : *goals)
-            best = std::min(best, std::abs(g.first - lattice->x(v / 2)) + std::abs(g.second - lattice->y(v / 2)));
+        for (const Column& c : columns_) {
+            auto above = std::lower_bound(c.ys.begin(), c.ys.end(), y);
+            Coord dy = std::numeric_limits<Coord>::max();
+            if (above != c.ys.end())
+                dy = *above - y;
+            if (above != c.ys.begin())
+                dy = std::min(dy, y - *(above - 1));
+            best = std::min(best, std::abs(c.x - x) + dy);
+        }
         return best;
     }
+
+private:
+    struct Column {
+        Coord x;
+        std::vector<Coord> ys;
+    };
+    std::vector<Column> columns_;
 };
 
 class NetRouter {
 public:
     NetRouter(const Lattice& lattice, World& world, const RouteRules& rules, const RouteOptions& options,
-              const std::string& net, const std::vector<Coord>& history)
+              const std::string& net, const std::vector<Coord>& history, SearchBudget* budget)
         : lattice_(lattice), world_(world), rules_(rules), options_(options), net_(net),
-          history_(history), edge_state_(lattice.size() * 6, -1)
+          history_(history), budget_(budget), edge_state_(lattice.size() * 6, -1)
     {
     }
 
     // Cheapest path from the tree to any goal; false when none exists. Each
     // node is held twice, moving along x or along y, so that a bend costs.
-    bool connect(std::vector<char>& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
+    bool connect(const Tree& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
     {
         // the world does not yet hold the path's own cuts, so two of them may crowd each other
+        if (walled_in(tree, goals))
+            return false;
         for (int attempt = 0; attempt < 8; ++attempt) {
             if (!search(tree, goals, path))
                 return false;
@@ -248,6 +318,37 @@ public:
     }
 
 private:
+    // A search with no path explores every node that the tree reaches, which on a long cell is most
+    // of the lattice. The goals are often the ones walled in, so a flood from them, which ends after
+    // a sixteenth of the lattice, proves most such misses at a small cost. Edges are legal both ways.
+    bool walled_in(const Tree& tree, const std::vector<size_t>& goals)
+    {
+        const size_t limit = lattice_.size() / 16;
+        prepare();
+        ++stamp_;
+        std::vector<size_t> queue;
+        for (size_t v : goals)
+            if (nodes_[v].flooded != stamp_) {
+                nodes_[v].flooded = stamp_;
+                queue.push_back(v);
+            }
+        for (size_t head = 0; head < queue.size(); ++head) {
+            if (tree.has(queue[head]) || queue.size() > limit)
+                return false;
+            if (budget_ && !budget_->take())
+                return true;
+            for (int d = 0; d < 6; ++d) {
+                size_t u;
+                Coord cost;
+                if (step(queue[head], d, u, cost) && nodes_[u].flooded != stamp_) {
+                    nodes_[u].flooded = stamp_;
+                    queue.push_back(u);
+                }
+            }
+        }
+        return true;
+    }
+
     // index k of a via step path[k] -> path[k + 1] whose cut is too close to an earlier cut of the path, or 0
     size_t crowded_via(const std::vector<size_t>& path) const
     {
@@ -279,58 +380,85 @@ private:
     }
 
 public:
-    bool search(std::vector<char>& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
+    // A* over states (node, axis of travel) and one start state joined to every node of the tree,
+    // in the order of Boost's astar_search on its 4-ary heap, so that ties fall as they did when
+    // the whole graph was built for every search. Edges are checked as the search reaches them,
+    // and the scratch arrays carry a stamp, so no search clears them.
+    bool search(const Tree& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
     {
-        size_t n = lattice_.size();
-        size_t source = 2 * n;
-        Graph g(2 * n + 1);
-        for (size_t v = 0; v < n; ++v)
-            for (int d = 0; d < 6; ++d) {
-                size_t u;
-                Coord cost;
-                if (!step(v, d, u, cost))
-                    continue;
-                for (int from = 0; from < 2; ++from) {
-                    int to = d < 2 ? 0 : d < 4 ? 1 : from;
-                    Coord bend = d < 4 && from != to ? options_.bend_cost : 0;
-                    boost::add_edge(2 * v + from, 2 * u + to, cost + bend, g);
+        size_t start = 2 * lattice_.size();
+        prepare();
+        ++stamp_;
+        for (size_t v : goals)
+            nodes_[v].goal = stamp_;
+        GoalDistance distance(lattice_, goals);
+        auto estimate = [&](size_t s) {
+            if (s == start)
+                return Coord(0);
+            Node& node = nodes_[lattice_.plane(s / 2)];
+            if (node.seen != stamp_) {
+                node.seen = stamp_;
+                node.estimate = distance(lattice_.x(s / 2), lattice_.y(s / 2));
+            }
+            return node.estimate;
+        };
+
+        auto cost_map = boost::make_iterator_property_map(cost_.data(), boost::typed_identity_property_map<size_t>());
+        auto index_map = boost::make_iterator_property_map(heap_index_.data(), boost::typed_identity_property_map<size_t>());
+        boost::d_ary_heap_indirect<size_t, 4, decltype(index_map), decltype(cost_map), std::less<Coord>> open(cost_map, index_map);
+        auto reach = [&](size_t from, size_t to, Coord weight) {
+            State& target = states_[to];
+            Coord g = states_[from].g + weight;
+            if (target.stamp != stamp_) {
+                target = {g, from, stamp_, State::kOpen};
+                cost_[to] = g + estimate(to);
+                open.push(to);
+            } else if (g < target.g) {
+                target.g = g;
+                target.from = from;
+                cost_[to] = g + estimate(to);
+                if (target.mark == State::kOpen)
+                    open.update(to);
+                else {
+                    target.mark = State::kOpen;
+                    open.push(to);
                 }
             }
-        for (size_t v = 0; v < n; ++v)
-            if (tree[v]) {
-                boost::add_edge(source, 2 * v, 0, g);
-                boost::add_edge(source, 2 * v + 1, 0, g);
-            }
+        };
 
-        std::vector<char> goal(2 * n + 1, 0);
-        std::vector<std::pair<Coord, Coord>> points;
-        for (size_t v : goals) {
-            goal[2 * v] = goal[2 * v + 1] = 1;
-            points.push_back({lattice_.x(v), lattice_.y(v)});
-        }
-        std::vector<Vertex> pred(2 * n + 1);
-        std::vector<Coord> dist(2 * n + 1), rank(2 * n + 1);
-        GoalVisitor visitor;
-        visitor.goal = &goal;
-        Heuristic heuristic;
-        heuristic.lattice = &lattice_;
-        heuristic.goals = &points;
-        try {
-            boost::astar_search(g, source, heuristic,
-                                boost::visitor(visitor)
-                                    .predecessor_map(boost::make_iterator_property_map(pred.begin(), boost::get(boost::vertex_index, g)))
-                                    .distance_map(boost::make_iterator_property_map(dist.begin(), boost::get(boost::vertex_index, g)))
-                                    .rank_map(boost::make_iterator_property_map(rank.begin(), boost::get(boost::vertex_index, g))));
-        } catch (const Found& found) {
-            path.clear();
-            for (size_t v = found.vertex; v != source; v = pred[v]) {
-                if (path.empty() || path.back() != v / 2)
-                    path.push_back(v / 2);
-                if (pred[v] == v)
-                    return false;
+        states_[start] = {0, start, stamp_, State::kOpen};
+        cost_[start] = 0;
+        open.push(start);
+        std::vector<size_t> roots(tree.nodes);
+        std::sort(roots.begin(), roots.end());
+        while (!open.empty()) {
+            size_t s = open.top();
+            open.pop();
+            if (budget_ && !budget_->take())
+                return false;
+            if (s == start) {
+                for (size_t v : roots) {
+                    reach(start, 2 * v, 0);
+                    reach(start, 2 * v + 1, 0);
+                }
+            } else {
+                size_t v = s / 2;
+                if (nodes_[v].goal == stamp_) {
+                    trace(s, start, path);
+                    return true;
+                }
+                int from = static_cast<int>(s % 2);
+                for (int d = 0; d < 6; ++d) {
+                    size_t u;
+                    Coord cost;
+                    if (!step(v, d, u, cost))
+                        continue;
+                    int to = d < 2 ? 0 : d < 4 ? 1 : from;
+                    Coord bend = d < 4 && from != to ? options_.bend_cost : 0;
+                    reach(s, 2 * u + to, cost + bend);
+                }
             }
-            std::reverse(path.begin(), path.end());
-            return true;
+            states_[s].mark = State::kClosed;
         }
         return false;
     }
@@ -353,12 +481,17 @@ public:
                     if (s.layer == Layer::Cont || s.layer == Layer::Via1)
                         cuts.push_back(s.rect);
         Coord reach = std::max(rules_.cnt_b + rules_.cnt, rules_.v1_b + rules_.v1);
-        for (size_t v = 0; v < lattice_.size() && !cuts.empty(); ++v)
-            for (const Rect& cut : cuts)
-                if (closer_than(cut, Rect{lattice_.x(v), lattice_.y(v), lattice_.x(v), lattice_.y(v)}, reach)) {
-                    edge_state_[v * 6 + 4] = edge_state_[v * 6 + 5] = -1;
-                    break;
-                }
+        for (const Rect& cut : cuts) {
+            size_t first = lattice_.find_x(cut.x0 - reach);
+            size_t last = std::upper_bound(lattice_.xs.begin(), lattice_.xs.end(), cut.x1 + reach) - lattice_.xs.begin();
+            for (int z = 0; z < 3; ++z)
+                for (size_t yi = 0; yi < lattice_.ny(); ++yi)
+                    for (size_t xi = first; xi < last; ++xi) {
+                        size_t v = lattice_.index(z, xi, yi);
+                        if (closer_than(cut, Rect{lattice_.x(v), lattice_.y(v), lattice_.x(v), lattice_.y(v)}, reach))
+                            edge_state_[v * 6 + 4] = edge_state_[v * 6 + 5] = -1;
+                    }
+        }
     }
 
 private:
@@ -414,13 +547,53 @@ private:
         return true;
     }
 
+    // the scratch arrays, made on the first search of the net
+    void prepare()
+    {
+        if (!nodes_.empty())
+            return;
+        size_t n = lattice_.size();
+        nodes_.resize(n);
+        states_.resize(2 * n + 1);
+        cost_.resize(2 * n + 1);
+        heap_index_.resize(2 * n + 1);
+    }
+
+    // the nodes of the path that ends in state s, from the tree on
+    void trace(size_t s, size_t start, std::vector<size_t>& path) const
+    {
+        path.clear();
+        for (size_t at = s; at != start; at = states_[at].from)
+            if (path.empty() || path.back() != at / 2)
+                path.push_back(at / 2);
+        std::reverse(path.begin(), path.end());
+    }
+
+    struct State {
+        enum Mark : unsigned char { kOpen, kClosed };
+        Coord g = 0;
+        size_t from = 0;
+        unsigned stamp = 0;
+        Mark mark = kOpen;
+    };
+    struct Node {
+        unsigned goal = 0, seen = 0, flooded = 0;
+        Coord estimate = 0;
+    };
+
     const Lattice& lattice_;
     World& world_;
     const RouteRules& rules_;
     const RouteOptions& options_;
     std::string net_;
     const std::vector<Coord>& history_;
+    SearchBudget* budget_;
     std::vector<signed char> edge_state_;
+    std::vector<State> states_;
+    std::vector<Node> nodes_;
+    std::vector<Coord> cost_;
+    std::vector<size_t> heap_index_;
+    unsigned stamp_ = 0;
 };
 
 struct NetPlan {
@@ -471,310 +644,389 @@ std::vector<std::string> spacing_conflicts(const std::vector<Shape>& shapes, con
     return found;
 }
 
-RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech, const RouteOptions& options)
-{
-    RouteRules rules(tech.rules);
-    const Frame& fr = placed.frame;
-    Coord site = fr.site;
+namespace {
 
-    // lattice: columns, contact positions, the block's vertical tracks and both kinds of horizontal tracks
-    Lattice lattice;
-    std::set<Coord> xs, ys;
-    Coord m2_pitch = tech.cell.m2_track_pitch, m2_offset = tech.cell.m2_track_offset;
-    if (!placed.compacted) {
-        for (Coord x = site / 2; x < placed.width; x += site)
-            xs.insert(x);
-        for (Coord x = site; x < placed.width; x += site)
-            xs.insert(x);
+// One routing of a placed cell: the lattice, the terminal groups of each net, the pin landings
+// and the rounds of negotiated congestion, each a step of its own.
+class CellRouter {
+public:
+    CellRouter(const PlacedCell& placed, const Subckt& cell, const Technology& tech, const RouteOptions& options,
+               SearchBudget* budget)
+        : placed_(placed), cell_(cell), tech_(tech), options_(options), budget_(budget), rules_(tech.rules),
+          pitch_(tech.cell.m1_track_pitch), offset_(tech.cell.m1_track_offset),
+          blockers_(edge_blockers(placed.width, placed.frame.height, rules_))
+    {
     }
-    for (Coord x = m2_offset; x < placed.width; x += m2_pitch)
-        if (x > 0)
-            xs.insert(x);
-    for (const auto& t : placed.terminals)
-        xs.insert(t.x);
-    for (const auto& g : placed.gates)
-        xs.insert(g.x);
-    if (placed.compacted) {
-        // an empty column in every gap that holds two wires
-        std::vector<Coord> lines(xs.begin(), xs.end());
-        Coord wide = 2 * fr.m1_pitch;
-        for (size_t i = 0; i + 1 < lines.size(); ++i)
-            if (lines[i + 1] - lines[i] >= wide)
-                xs.insert(grid_floor((lines[i] + lines[i + 1]) / 2, rules.grid));
+
+    RouteResult run()
+    {
+        build_lattice();
+        plan_nets();
+        find_crossings();
+        rank_landings();
+        return route_rounds();
     }
-    for (Coord y : fr.m1_tracks)
-        ys.insert(y);
-    Coord pitch = tech.cell.m1_track_pitch, offset = tech.cell.m1_track_offset;
-    for (Coord y = offset; y <= fr.height; y += pitch)
-        if (y >= fr.m1_tracks.front() && y <= fr.m1_tracks.back())
+
+private:
+    // columns, contact positions, the block's vertical tracks and both kinds of horizontal tracks
+    void build_lattice()
+    {
+        const Frame& fr = placed_.frame;
+        Coord site = fr.site;
+        std::set<Coord> xs, ys;
+        Coord m2_pitch = tech_.cell.m2_track_pitch, m2_offset = tech_.cell.m2_track_offset;
+        if (!placed_.compacted) {
+            for (Coord x = site / 2; x < placed_.width; x += site)
+                xs.insert(x);
+            for (Coord x = site; x < placed_.width; x += site)
+                xs.insert(x);
+        }
+        for (Coord x = m2_offset; x < placed_.width; x += m2_pitch)
+            if (x > 0)
+                xs.insert(x);
+        for (const auto& t : placed_.terminals)
+            xs.insert(t.x);
+        for (const auto& g : placed_.gates)
+            xs.insert(g.x);
+        if (placed_.compacted) {
+            // an empty column in every gap that holds two wires
+            std::vector<Coord> lines(xs.begin(), xs.end());
+            Coord wide = 2 * fr.m1_pitch;
+            for (size_t i = 0; i + 1 < lines.size(); ++i)
+                if (lines[i + 1] - lines[i] >= wide)
+                    xs.insert(grid_floor((lines[i] + lines[i + 1]) / 2, rules_.grid));
+        }
+        for (Coord y : fr.m1_tracks)
             ys.insert(y);
-    lattice.xs.assign(xs.begin(), xs.end());
-    lattice.ys.assign(ys.begin(), ys.end());
+        for (Coord y = offset_; y <= fr.height; y += pitch_)
+            if (y >= fr.m1_tracks.front() && y <= fr.m1_tracks.back())
+                ys.insert(y);
+        lattice_.set({xs.begin(), xs.end()}, {ys.begin(), ys.end()});
+    }
+
+    // a node joins a terminal when its square wire end lies inside the terminal's shape
+    std::vector<size_t> column_group(int z, Coord x, const Rect& shape) const
+    {
+        std::vector<size_t> group;
+        for (size_t yi = 0; yi < lattice_.ny(); ++yi) {
+            Rect end = segment(z, x, lattice_.ys[yi], x, lattice_.ys[yi], rules_, "").rect;
+            if (end.y0 >= shape.y0 && end.y1 <= shape.y1)
+                group.push_back(lattice_.index(z, lattice_.find_x(x), yi));
+        }
+        return group;
+    }
 
     // terminal groups of each routed net
-    std::map<std::string, NetPlan> plans;
-    std::set<std::string> ports;
-    for (const Port& p : cell.ports)
-        ports.insert(p.name);
-    // a node joins a terminal when its square wire end lies inside the terminal's shape
-    auto inside = [&](int z, Coord x, Coord y, const Rect& shape) {
-        Rect end = segment(z, x, y, x, y, rules, "").rect;
-        return end.y0 >= shape.y0 && end.y1 <= shape.y1;
-    };
-    for (const auto& g : placed.gates) {
-        std::vector<size_t> group;
-        for (size_t yi = 0; yi < lattice.ny(); ++yi)
-            if (inside(POLY, g.x, lattice.ys[yi], g.poly))
-                group.push_back(lattice.index(POLY, lattice.find_x(g.x), yi));
-        plans[g.finger.gate].net = g.finger.gate;
-        plans[g.finger.gate].groups.push_back(group);
-    }
-    // a tied gate reaches the rail through the straps of its supply, which the rail joins into one group
-    std::map<std::string, std::vector<size_t>> supply_group;
-    for (const auto& t : placed.terminals) {
-        std::vector<size_t> group;
-        for (size_t yi = 0; yi < lattice.ny(); ++yi)
-            if (inside(M1, t.x, lattice.ys[yi], t.metal))
-                group.push_back(lattice.index(M1, lattice.find_x(t.x), yi));
-        if (is_supply(t.net)) {
-            supply_group[t.net].insert(supply_group[t.net].end(), group.begin(), group.end());
-            continue;
+    void plan_nets()
+    {
+        std::set<std::string> ports;
+        for (const Port& p : cell_.ports)
+            ports.insert(p.name);
+        for (const auto& g : placed_.gates) {
+            plans_[g.finger.gate].net = g.finger.gate;
+            plans_[g.finger.gate].groups.push_back(column_group(POLY, g.x, g.poly));
         }
-        if (group.empty())
-            throw ZgsError("terminal of " + t.net + " at x = " + std::to_string(t.x) + " reaches no Metal1 track");
-        plans[t.net].net = t.net;
-        plans[t.net].groups.push_back(group);
-    }
-    for (auto& [net, group] : supply_group)
-        if (plans.count(net)) {
+        // a tied gate reaches the rail through the straps of its supply, which the rail joins into one group
+        std::map<std::string, std::vector<size_t>> supply_group;
+        for (const auto& t : placed_.terminals) {
+            std::vector<size_t> group = column_group(M1, t.x, t.metal);
+            if (is_supply(t.net)) {
+                supply_group[t.net].insert(supply_group[t.net].end(), group.begin(), group.end());
+                continue;
+            }
             if (group.empty())
-                throw ZgsError("gate tied to " + net + " but no " + net + " strap reaches a track");
-            plans[net].groups.insert(plans[net].groups.begin(), group);
+                throw ZgsError("terminal of " + t.net + " at x = " + std::to_string(t.x) + " reaches no Metal1 track");
+            plans_[t.net].net = t.net;
+            plans_[t.net].groups.push_back(group);
         }
-    for (const auto& [net, plan] : plans)
-        if (is_supply(net) && !supply_group.count(net))
-            throw ZgsError("gate tied to " + net + " but the cell has no " + net + " strap");
-    for (auto& [net, plan] : plans)
-        plan.needs_access = ports.count(net) > 0 && !is_supply(net);
-    for (const Port& p : cell.ports)
-        if (!is_supply(p.name) && !plans.count(p.name))
-            throw ZgsError("port " + p.name + " of " + cell.name + " connects to no device");
-
-    // Pin landings: crossings of the block's tracks, x = m2 pitch k and y = m1 pitch j. A landing
-    // is held from the start: the Metal1 pad that the pin's net must reach, and the Via1, its
-    // largest Metal2 enclosure and a Metal2 stub along the track, which no other net may come near.
-    std::vector<size_t> crossings;
-    for (size_t xi = 0; xi < lattice.nx(); ++xi) {
-        Coord x = lattice.xs[xi];
-        if ((x - m2_offset) % m2_pitch != 0 || x <= 0 || x >= placed.width)
-            continue;
-        for (size_t yi = 0; yi < lattice.ny(); ++yi)
-            if ((lattice.ys[yi] - offset) % pitch == 0)
-                crossings.push_back(lattice.index(M1, xi, yi));
+        for (auto& [net, group] : supply_group)
+            if (plans_.count(net)) {
+                if (group.empty())
+                    throw ZgsError("gate tied to " + net + " but no " + net + " strap reaches a track");
+                plans_[net].groups.insert(plans_[net].groups.begin(), group);
+            }
+        for (const auto& [net, plan] : plans_)
+            if (is_supply(net) && !supply_group.count(net))
+                throw ZgsError("gate tied to " + net + " but the cell has no " + net + " strap");
+        for (auto& [net, plan] : plans_)
+            plan.needs_access = ports.count(net) > 0 && !is_supply(net);
+        for (const Port& p : cell_.ports)
+            if (!is_supply(p.name) && !plans_.count(p.name))
+                throw ZgsError("port " + p.name + " of " + cell_.name + " connects to no device");
     }
-    auto keep_out = [&](size_t v, const std::string& net) {
-        Coord x = lattice.x(v), y = lattice.y(v);
+
+    // Pin landings: crossings of the block's tracks, x = m2 pitch k and y = m1 pitch j.
+    void find_crossings()
+    {
+        Coord m2_pitch = tech_.cell.m2_track_pitch, m2_offset = tech_.cell.m2_track_offset;
+        for (size_t xi = 0; xi < lattice_.nx(); ++xi) {
+            Coord x = lattice_.xs[xi];
+            if ((x - m2_offset) % m2_pitch != 0 || x <= 0 || x >= placed_.width)
+                continue;
+            for (size_t yi = 0; yi < lattice_.ny(); ++yi)
+                if ((lattice_.ys[yi] - offset_) % pitch_ == 0)
+                    crossings_.push_back(lattice_.index(M1, xi, yi));
+        }
+    }
+
+    // A landing is held from the start: the Metal1 pad that the pin's net must reach, and the
+    // Via1, its largest Metal2 enclosure and a Metal2 stub along the track, which no other net
+    // may come near.
+    std::vector<Shape> keep_out(size_t v, const std::string& net) const
+    {
+        Coord x = lattice_.x(v), y = lattice_.y(v);
         // the Metal2 enclosure of a Via1 on a vertical track, with the larger end cap along it, and
         // a stub along the track as long as the Metal2 minimum area asks of a wire
-        Coord pad_w = rules.v1 + 2 * rules.m2_c, pad_h = rules.v1 + 2 * rules.m2_c1;
-        Coord stub = std::max(pad_h, rules.grid * ((rules.m2_area + rules.width[M2] * rules.grid - 1) / (rules.width[M2] * rules.grid)));
+        Coord pad_w = rules_.v1 + 2 * rules_.m2_c, pad_h = rules_.v1 + 2 * rules_.m2_c1;
+        Coord stub = std::max(pad_h, rules_.grid * ((rules_.m2_area + rules_.width[M2] * rules_.grid - 1) /
+                                                    (rules_.width[M2] * rules_.grid)));
         // The LEF gives the cell's Metal2 as obstruction with no net, so the pin's own Metal2
         // must keep its distance too: the held shapes belong to a net of their own.
-        std::string held = net;
-        return std::vector<Shape>{{Layer::Via1, centred(x, y, rules.v1, rules.v1, rules.grid), held},
-                                  {Layer::Metal2, centred(x, y, pad_w, pad_h, rules.grid), held},
-                                  {Layer::Metal2, centred(x, y, rules.width[M2], stub, rules.grid), held}};
-    };
-    // a landing's shapes, the held ones with the pad or the pad alone, each legal in a world
-    auto lands = [&](const World& in, size_t v, const std::string& net, bool hold) {
-        std::vector<Shape> shapes = hold ? keep_out(v, net) : std::vector<Shape>{};
-        shapes.push_back(access_pad(lattice.x(v), lattice.y(v), rules, net));
-        return std::all_of(shapes.begin(), shapes.end(), [&](const Shape& h) { return in.legal(h, h.net); });
-    };
-    std::vector<Shape> blockers = edge_blockers(placed.width, fr.height, rules);
-    std::map<std::string, std::vector<size_t>> landing_order;
-    for (auto& [net, plan] : plans) {
-        if (!plan.needs_access)
-            continue;
-        std::vector<std::pair<Coord, size_t>> ranked;
-        for (size_t v : crossings) {
-            Coord best = std::numeric_limits<Coord>::max();
-            for (const auto& group : plan.groups)
-                for (size_t u : group)
-                    best = std::min(best, std::abs(lattice.x(u) - lattice.x(v)) + std::abs(lattice.y(u) - lattice.y(v)));
-            ranked.push_back({best, v});
-        }
-        std::stable_sort(ranked.begin(), ranked.end());
-        for (const auto& [cost, v] : ranked)
-            landing_order[net].push_back(v);
+        return {{Layer::Via1, centred(x, y, rules_.v1, rules_.v1, rules_.grid), net},
+                {Layer::Metal2, centred(x, y, pad_w, pad_h, rules_.grid), net},
+                {Layer::Metal2, centred(x, y, rules_.width[M2], stub, rules_.grid), net}};
     }
-    std::map<std::string, size_t> landing_skip;
-    std::map<std::string, size_t> found_landing;  // where the first round's nets landed
+
+    Shape pad(size_t v, const std::string& net) const { return access_pad(lattice_.x(v), lattice_.y(v), rules_, net); }
+
+    // a landing's shapes, the held ones with the pad or the pad alone, each legal in a world
+    bool lands(const World& in, size_t v, const std::string& net, bool hold) const
+    {
+        std::vector<Shape> shapes = hold ? keep_out(v, net) : std::vector<Shape>{};
+        shapes.push_back(pad(v, net));
+        return std::all_of(shapes.begin(), shapes.end(), [&](const Shape& h) { return in.legal(h, h.net); });
+    }
+
+    // the crossings of each pin net, nearest to its terminals first
+    void rank_landings()
+    {
+        for (auto& [net, plan] : plans_) {
+            if (!plan.needs_access)
+                continue;
+            std::vector<std::pair<Coord, size_t>> ranked;
+            for (size_t v : crossings_) {
+                Coord best = std::numeric_limits<Coord>::max();
+                for (const auto& group : plan.groups)
+                    for (size_t u : group)
+                        best = std::min(best, std::abs(lattice_.x(u) - lattice_.x(v)) + std::abs(lattice_.y(u) - lattice_.y(v)));
+                ranked.push_back({best, v});
+            }
+            std::stable_sort(ranked.begin(), ranked.end());
+            for (const auto& [cost, v] : ranked)
+                landing_order_[net].push_back(v);
+        }
+    }
+
+    World empty_world() const
+    {
+        World world(rules_, placed_.shapes);
+        for (const Shape& b : blockers_)
+            world.add(b);
+        return world;
+    }
+
     // the landing of each pin net for a round, the pins that found none left out
-    auto choose_landings = [&](std::vector<std::string>& without) {
+    std::map<std::string, size_t> choose_landings(std::vector<std::string>& without)
+    {
         std::map<std::string, size_t> chosen;
-        World probe(rules, placed.shapes);
-        for (const Shape& b : blockers)
-            probe.add(b);
-        for (const auto& [net, order] : landing_order) {
+        World probe = empty_world();
+        for (const auto& [net, order] : landing_order_) {
             std::vector<size_t> legal;
-            for (size_t v : order) {
+            for (size_t v : order)
                 if (lands(probe, v, net, true))
                     legal.push_back(v);
-            }
             if (legal.empty()) {
                 without.push_back(net);
                 continue;
             }
             // where the net landed in the first round comes first
-            auto found = found_landing.find(net);
-            if (found != found_landing.end()) {
+            auto found = found_landing_.find(net);
+            if (found != found_landing_.end()) {
                 auto at = std::find(legal.begin(), legal.end(), found->second);
                 if (at != legal.end())
                     std::rotate(legal.begin(), at, at + 1);
             }
-            size_t v = legal[landing_skip[net] % legal.size()];
+            size_t v = legal[landing_skip_[net] % legal.size()];
             chosen[net] = v;
             for (const Shape& h : keep_out(v, net))
                 probe.add(h);
-            probe.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
+            probe.add(pad(v, net));
         }
         return chosen;
-    };
-
-    // bigger nets first; failures move to the front in the next round
-    std::vector<std::string> order;
-    for (const auto& [net, plan] : plans)
-        order.push_back(net);
-    std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) {
-        return plans[a].groups.size() > plans[b].groups.size();
-    });
-
-    // negotiated congestion: nodes that other nets took from a failed net grow dearer each round
-    RouteResult result;
-    std::vector<Coord> history(lattice.size(), 0);
-    // A probe round lets each pin find its landing as its net reaches it. The rounds after it
-    // hold those landings from the start, so no net can take one that a pin needs.
-    bool confirm = false;
-    for (int round = 0; round < options.rounds; ++round) {
-        std::vector<std::string> failed;
-        bool probe = options.landings == Landings::Probes ? !confirm : round == 0;
-        std::map<std::string, size_t> landings;
-        if (!probe)
-            landings = choose_landings(failed);
-        World world(rules, placed.shapes);
-        for (const Shape& b : blockers)
-            world.add(b);
-        std::vector<Shape> reserved;
-        for (const auto& [net, v] : landings)
-            for (const Shape& h : keep_out(v, net)) {
-                world.add(h);
-                reserved.push_back(h);
-            }
-        size_t written_from = world.shapes.size();
-        std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
-        for (const auto& [net, v] : landings) {
-            world.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
-            access[net].push_back({lattice.x(v), lattice.y(v)});
-        }
-        std::map<std::string, std::vector<size_t>> taken;
-        for (const std::string& net : order) {
-            if (std::find(failed.begin(), failed.end(), net) != failed.end())
-                continue;
-            NetPlan plan = plans[net];
-            auto landing = landings.find(net);
-            if (landing != landings.end())
-                plan.groups.push_back({landing->second});
-            NetRouter router(lattice, world, rules, options, net, history);
-            std::vector<char> tree(lattice.size(), 0);
-            for (size_t v : plan.groups[0])
-                tree[v] = 1;
-            bool ok = true;
-            for (size_t k = 1; k < plan.groups.size() && ok; ++k) {
-                const auto& group = plan.groups[k];
-                bool joined = std::any_of(group.begin(), group.end(), [&](size_t v) { return tree[v]; });
-                if (!joined) {
-                    std::vector<size_t> path;
-                    ok = router.connect(tree, group, path);
-                    if (ok) {
-                        router.commit(path);
-                        taken[net].insert(taken[net].end(), path.begin(), path.end());
-                        for (size_t v : path)
-                            tree[v] = 1;
-                    }
-                }
-                for (size_t v : group)
-                    tree[v] = 1;
-            }
-            if (ok && probe && plan.needs_access) {
-                bool hold = options.landings != Landings::FirstRound;
-                std::vector<size_t> goals;
-                for (size_t v : crossings) {
-                    if (lands(world, v, net, hold))
-                        goals.push_back(v);
-                }
-                std::vector<size_t> path;
-                ok = !goals.empty() && router.connect(tree, goals, path);
-                if (ok) {
-                    router.commit(path);
-                    taken[net].insert(taken[net].end(), path.begin(), path.end());
-                    size_t v = path.back();
-                    if (hold)
-                        for (const Shape& h : keep_out(v, net))
-                            world.add(h);
-                    world.add(access_pad(lattice.x(v), lattice.y(v), rules, net));
-                }
-            }
-            if (!ok) {
-                failed.push_back(net);
-                if (!probe)
-                    ++landing_skip[net];
-            }
-        }
-        if (probe) {
-            // each pin's landing for the later rounds: on its own Metal1 where no other net's
-            // Metal2 comes near, else the nearest crossing
-            for (const auto& [net, ranked] : landing_order) {
-                int best_score = 3;
-                for (size_t v : ranked) {
-                    Shape pad = access_pad(lattice.x(v), lattice.y(v), rules, net);
-                    bool own = std::any_of(world.shapes.begin(), world.shapes.end(), [&](const Shape& e) {
-                        return e.layer == Layer::Metal1 && e.net == net && overlaps(e.rect, pad.rect);
-                    });
-                    bool clear = lands(world, v, net, true);
-                    int score = (clear ? 0 : 2) + (own ? 0 : 1);
-                    if (score < best_score) {
-                        best_score = score;
-                        found_landing[net] = v;
-                    }
-                }
-            }
-            if (failed.empty()) {
-                confirm = true;
-                continue;
-            }
-        }
-        confirm = false;
-        result.rounds_used = round + 1;
-        if (failed.empty()) {
-            result.complete = true;
-            result.unrouted.clear();
-            result.shapes.assign(world.shapes.begin() + written_from, world.shapes.end());
-            result.reserved = reserved;
-            result.access = access;
-            return result;
-        }
-        result.unrouted = failed;
-        for (const auto& [net, nodes] : taken)
-            for (size_t v : nodes)
-                history[v] += options.history_cost;
-        std::vector<std::string> next = failed;
-        for (const std::string& net : order)
-            if (std::find(failed.begin(), failed.end(), net) == failed.end())
-                next.push_back(net);
-        order = next;
     }
-    return result;
+
+    // Each pin's landing for the later rounds: on its own Metal1 where no other net's Metal2
+    // comes near, else the nearest crossing.
+    void keep_probed_landings(const World& world)
+    {
+        for (const auto& [net, ranked] : landing_order_) {
+            int best_score = 3;
+            for (size_t v : ranked) {
+                bool own = world.covers(pad(v, net).rect, Layer::Metal1, net);
+                bool clear = lands(world, v, net, true);
+                int score = (clear ? 0 : 2) + (own ? 0 : 1);
+                if (score < best_score) {
+                    best_score = score;
+                    found_landing_[net] = v;
+                }
+            }
+        }
+    }
+
+    // One net's groups joined into a tree, and in a probe round its path to a landing. The nodes
+    // of its paths go to taken; false when a group or the landing cannot be reached.
+    bool route_net(const std::string& net, World& world, const std::map<std::string, size_t>& landings, bool probe,
+                   std::vector<size_t>& taken)
+    {
+        NetPlan plan = plans_.at(net);
+        auto landing = landings.find(net);
+        if (landing != landings.end())
+            plan.groups.push_back({landing->second});
+        NetRouter router(lattice_, world, rules_, options_, net, history_, budget_);
+        Tree tree(lattice_.size());
+        for (size_t v : plan.groups[0])
+            tree.add(v);
+        for (size_t k = 1; k < plan.groups.size(); ++k) {
+            const auto& group = plan.groups[k];
+            bool joined = std::any_of(group.begin(), group.end(), [&](size_t v) { return tree.has(v); });
+            if (!joined) {
+                std::vector<size_t> path;
+                if (!router.connect(tree, group, path))
+                    return false;
+                router.commit(path);
+                taken.insert(taken.end(), path.begin(), path.end());
+                for (size_t v : path)
+                    tree.add(v);
+            }
+            for (size_t v : group)
+                tree.add(v);
+        }
+        if (!probe || !plan.needs_access)
+            return true;
+        bool hold = options_.landings != Landings::FirstRound;
+        std::vector<size_t> goals;
+        for (size_t v : crossings_)
+            if (lands(world, v, net, hold))
+                goals.push_back(v);
+        std::vector<size_t> path;
+        if (goals.empty() || !router.connect(tree, goals, path))
+            return false;
+        router.commit(path);
+        taken.insert(taken.end(), path.begin(), path.end());
+        size_t v = path.back();
+        if (hold)
+            for (const Shape& h : keep_out(v, net))
+                world.add(h);
+        world.add(pad(v, net));
+        return true;
+    }
+
+    // Negotiated congestion: nodes that other nets took from a failed net grow dearer each
+    // round. A probe round lets each pin find its landing as its net reaches it. The rounds after
+    // it hold those landings from the start, so no net can take one that a pin needs.
+    RouteResult route_rounds()
+    {
+        std::vector<std::string> order;
+        for (const auto& [net, plan] : plans_)
+            order.push_back(net);
+        // bigger nets first; failures move to the front in the next round
+        std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) {
+            return plans_.at(a).groups.size() > plans_.at(b).groups.size();
+        });
+        history_.assign(lattice_.size(), 0);
+        RouteResult result;
+        bool confirm = false;
+        for (int round = 0; round < options_.rounds; ++round) {
+            std::vector<std::string> failed;
+            bool probe = options_.landings == Landings::Probes ? !confirm : round == 0;
+            std::map<std::string, size_t> landings;
+            if (!probe)
+                landings = choose_landings(failed);
+            World world = empty_world();
+            std::vector<Shape> reserved;
+            for (const auto& [net, v] : landings)
+                for (const Shape& h : keep_out(v, net)) {
+                    world.add(h);
+                    reserved.push_back(h);
+                }
+            size_t written_from = world.shapes.size();
+            std::map<std::string, std::vector<std::pair<Coord, Coord>>> access;
+            for (const auto& [net, v] : landings) {
+                world.add(pad(v, net));
+                access[net].push_back({lattice_.x(v), lattice_.y(v)});
+            }
+            std::map<std::string, std::vector<size_t>> taken;
+            for (const std::string& net : order) {
+                if (std::find(failed.begin(), failed.end(), net) != failed.end())
+                    continue;
+                if (budget_ && budget_->spent()) {
+                    failed.push_back(net);
+                    continue;
+                }
+                if (!route_net(net, world, landings, probe, taken[net])) {
+                    failed.push_back(net);
+                    if (!probe)
+                        ++landing_skip_[net];
+                }
+            }
+            if (budget_ && budget_->spent() && !failed.empty()) {
+                result.rounds_used = round + 1;
+                result.unrouted = failed;
+                return result;
+            }
+            if (probe) {
+                keep_probed_landings(world);
+                if (failed.empty()) {
+                    confirm = true;
+                    continue;
+                }
+            }
+            confirm = false;
+            result.rounds_used = round + 1;
+            if (failed.empty()) {
+                result.complete = true;
+                result.unrouted.clear();
+                result.shapes.assign(world.shapes.begin() + written_from, world.shapes.end());
+                result.reserved = reserved;
+                result.access = access;
+                return result;
+            }
+            result.unrouted = failed;
+            for (const auto& [net, nodes] : taken)
+                for (size_t v : nodes)
+                    history_[v] += options_.history_cost;
+            std::vector<std::string> next = failed;
+            for (const std::string& net : order)
+                if (std::find(failed.begin(), failed.end(), net) == failed.end())
+                    next.push_back(net);
+            order = next;
+        }
+        return result;
+    }
+
+    const PlacedCell& placed_;
+    const Subckt& cell_;
+    const Technology& tech_;
+    const RouteOptions& options_;
+    SearchBudget* budget_;
+    RouteRules rules_;
+    Coord pitch_, offset_;
+    std::vector<Shape> blockers_;
+    Lattice lattice_;
+    std::map<std::string, NetPlan> plans_;
+    std::vector<size_t> crossings_;
+    std::map<std::string, std::vector<size_t>> landing_order_;
+    std::map<std::string, size_t> landing_skip_;
+    std::map<std::string, size_t> found_landing_;  // where the probe round's nets landed
+    std::vector<Coord> history_;
+};
+
+}  // namespace
+
+RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech, const RouteOptions& options,
+                       SearchBudget* budget)
+{
+    return CellRouter(placed, cell, tech, options, budget).run();
 }
 
 }  // namespace zgs

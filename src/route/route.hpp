@@ -26,6 +26,23 @@ struct RouteOptions {
     Landings landings = Landings::FirstRound;
 };
 
+// A count of search steps (A* node expansions and flood nodes) shared by every attempt on one
+// cell, so that the work on a cell is bounded by a count and not by time. When it is spent, the
+// attempt in hand ends with the nets that it has not routed, and no other attempt is made.
+struct SearchBudget {
+    long long limit = 0;
+    long long used = 0;
+
+    bool spent() const { return used >= limit; }
+    bool take()
+    {
+        if (spent())
+            return false;
+        ++used;
+        return true;
+    }
+};
+
 struct RouteResult {
     bool complete = false;
     std::vector<std::string> unrouted;
@@ -35,8 +52,9 @@ struct RouteResult {
     int rounds_used = 0;
 };
 
+// The budget, when given, counts the search steps of this routing.
 RouteResult route_cell(const PlacedCell& placed, const Subckt& cell, const Technology& tech,
-                       const RouteOptions& options);
+                       const RouteOptions& options, SearchBudget* budget = nullptr);
 
 // the farthest distance at which the router looks for a conflict between two shapes
 Coord conflict_reach(const RuleTable& rules);

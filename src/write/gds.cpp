@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
-#include <fstream>
 #include <limits>
 #include <string>
 #include <vector>
@@ -161,7 +160,7 @@ void text(Stream& out, LayerKey key, const Label& label)
 
 }  // namespace
 
-void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string& path)
+std::string gds_stream(const CellLayout& cell, const LayerMap& layers)
 {
     Stream out;
 
@@ -191,14 +190,12 @@ void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string
 
     out.record(ENDSTR);
     out.record(ENDLIB);
+    return std::string(out.bytes.begin(), out.bytes.end());
+}
 
-    std::ofstream file(path, std::ios::binary | std::ios::trunc);
-    if (!file)
-        throw ZgsError("cannot write GDS file " + path);
-    file.write(out.bytes.data(), std::streamsize(out.bytes.size()));
-    file.close();
-    if (!file)
-        throw ZgsError("error while writing GDS file " + path);
+void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string& path)
+{
+    write_files({{path, gds_stream(cell, layers)}});
 }
 
 }  // namespace zgs

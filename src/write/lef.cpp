@@ -1,4 +1,3 @@
-#include <fstream>
 #include <set>
 #include <sstream>
 #include <string>
@@ -18,7 +17,7 @@ void rect_line(std::ostream& out, const Rect& r)
 
 }  // namespace
 
-void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::string& path)
+std::string lef_text(const CellLayout& cell, const CellTemplate& tmpl)
 {
     std::ostringstream out;
     const std::string& name = cell.name;
@@ -88,13 +87,12 @@ void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::stri
     out << "END " << name << "\n\n";
     out << "END LIBRARY\n";
 
-    std::ofstream file(path, std::ios::trunc);
-    if (!file)
-        throw ZgsError("cannot write LEF file " + path);
-    file << out.str();
-    file.close();
-    if (!file)
-        throw ZgsError("error while writing LEF file " + path);
+    return out.str();
+}
+
+void write_lef(const CellLayout& cell, const CellTemplate& tmpl, const std::string& path)
+{
+    write_files({{path, lef_text(cell, tmpl)}});
 }
 
 }  // namespace zgs

@@ -1,4 +1,3 @@
-#include <fstream>
 #include <sstream>
 #include <string>
 
@@ -8,7 +7,7 @@
 
 namespace zgs {
 
-void write_pin_report(const CellLayout& cell, const std::string& path)
+std::string pin_report_text(const CellLayout& cell)
 {
     std::ostringstream out;
     out << "# zgs pin report for " << cell.name << "\n";
@@ -23,13 +22,12 @@ void write_pin_report(const CellLayout& cell, const std::string& path)
             out << "  access " << um(x) << ' ' << um(y) << "\n";
     }
 
-    std::ofstream file(path, std::ios::trunc);
-    if (!file)
-        throw ZgsError("cannot write pin report " + path);
-    file << out.str();
-    file.close();
-    if (!file)
-        throw ZgsError("error while writing pin report " + path);
+    return out.str();
+}
+
+void write_pin_report(const CellLayout& cell, const std::string& path)
+{
+    write_files({{path, pin_report_text(cell)}});
 }
 
 }  // namespace zgs

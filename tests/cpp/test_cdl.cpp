@@ -151,3 +151,52 @@ BOOST_AUTO_TEST_CASE(other_errors)
         BOOST_TEST(contains(error.what(), case_file("cells.cdl")), error.what());
     }
 }
+
+namespace {
+
+std::string connection_error(const std::string& text)
+{
+    auto subckts = parse_cdl(text, "inline.cdl");
+    try {
+        check_connections(subckts.front());
+    } catch (const ZgsError& error) {
+        return error.what();
+    }
+    BOOST_FAIL("check_connections passed:\n" + text);
+    return {};
+}
+
+const char* kInverter = ".SUBCKT inv A Y VDD VSS\n"
+                        "MN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n\n"
+                        "MP0 Y A VDD VDD sg13_lv_pmos w=1120n l=130n\n";
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(gate_nets_from_ports_and_drains_pass)
+{
+    std::string buffer = ".SUBCKT buf A X VDD VSS\n"
+                         "MN0 n1 A VSS VSS sg13_lv_nmos w=740n l=130n\nMP0 n1 A VDD VDD sg13_lv_pmos w=1120n l=130n\n"
+                         "MN1 X n1 VSS VSS sg13_lv_nmos w=740n l=130n\nMP1 X n1 VDD VDD sg13_lv_pmos w=1120n l=130n\n.ENDS\n";
+    BOOST_CHECK_NO_THROW(check_connections(parse_cdl(buffer, "inline.cdl").front()));
+    // a supply port that no device uses is still the rail
+    std::string nmos_only = ".SUBCKT pull A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n\n.ENDS\n";
+    BOOST_CHECK_NO_THROW(check_connections(parse_cdl(nmos_only, "inline.cdl").front()));
+}
+
+BOOST_AUTO_TEST_CASE(floating_gate_names_net_and_devices)
+{
+    std::string text = std::string(kInverter) + "MN1 Y G VSS VSS sg13_lv_nmos w=740n l=130n\n"
+                                                "MP1 Y G VDD VDD sg13_lv_pmos w=1120n l=130n\n.ENDS\n";
+    std::string what = connection_error(text);
+    for (const char* part : {"inline.cdl", "inv", "net G", "MN1", "MP1", "floats"})
+        BOOST_TEST(contains(what, part), part << " in " << what);
+    BOOST_TEST(!contains(what, "MN0"), what);
+}
+
+BOOST_AUTO_TEST_CASE(signal_port_without_device)
+{
+    std::string text = ".SUBCKT inv A B Y VDD VSS\n" + std::string(kInverter).substr(std::string(kInverter).find('\n') + 1) +
+                       ".ENDS\n";
+    std::string what = connection_error(text);
+    BOOST_TEST(contains(what, "port B reaches no device"), what);
+}

@@ -193,3 +193,20 @@ BOOST_AUTO_TEST_CASE(finger_limits_from_the_template)
         if (d.type == MosType::N)
             BOOST_TEST(split_fingers(d, capped).size() == 2u);
 }
+
+// a chain listed from its far end: one pass in topological order, with or without a cycle of zero weight
+BOOST_AUTO_TEST_CASE(long_chain_in_reverse_order)
+{
+    const int n = 200;
+    std::vector<std::string> names;
+    for (int i = 0; i <= n; ++i)
+        names.push_back("column " + std::to_string(i));
+    std::vector<Constraint> chain;
+    for (int i = n - 1; i >= 0; --i)
+        chain.push_back({i, i + 1, i + 1, "step"});
+    BOOST_TEST(longest_paths(names, chain)[n] == n * (n + 1) / 2);
+    chain.push_back({n, 0, -n * (n + 1) / 2, "back"});
+    BOOST_TEST(longest_paths(names, chain)[n] == n * (n + 1) / 2);
+    chain.back().distance += 1;
+    BOOST_CHECK_THROW(longest_paths(names, chain), ZgsError);
+}

@@ -22,7 +22,7 @@ zgs::CellLayout build(const std::string& cdl, const std::string& name, const zgs
 {
     auto subckts = zgs::read_cdl(source(cdl));
     const auto& cell = zgs::find_subckt(subckts, name);
-    auto synthesis = zgs::place_and_route(cell, tech, {}, {});
+    auto synthesis = zgs::place_and_route(cell, tech, {}, {}, {});
     BOOST_REQUIRE(synthesis.routed.complete);
     return synthesis.layout;
 }

@@ -112,3 +112,16 @@ BOOST_AUTO_TEST_CASE(wide_metal1_needs_its_parallel_run)
     Rect corner{600, run + 200, 760, 2 * run + 400};
     BOOST_TEST(spacing.between(Layer::Metal1, wide, corner) == tech.rules.nm("M1_b"));
 }
+
+// the budget grants exactly its limit
+BOOST_AUTO_TEST_CASE(search_budget_at_its_limit)
+{
+    SearchBudget budget{3, 0};
+    for (int k = 0; k < 3; ++k)
+        BOOST_TEST(budget.take());
+    BOOST_TEST(budget.spent());
+    BOOST_TEST(!budget.take());
+    BOOST_TEST(budget.used == 3);
+    SearchBudget none{0, 0};
+    BOOST_TEST(!none.take());
+}

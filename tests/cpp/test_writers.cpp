@@ -501,3 +501,23 @@ BOOST_AUTO_TEST_CASE(pin_metal2_is_part_of_the_pin)
     BOOST_TEST(has_line(y, "        RECT 0.43 1 0.63 2.6 ;"));
     BOOST_TEST(count_of(lef, "RECT 0.43 1 0.63 2.6 ;") == 1u);
 }
+
+// a folder in the way of the last file: nothing is written, the first file keeps its earlier text
+BOOST_AUTO_TEST_CASE(files_are_written_all_or_none)
+{
+    Scratch scratch;
+    std::string first = scratch.file("cell.lef"), last = scratch.file("cell.txt");
+    write_files({{first, "earlier\n"}});
+    fs::create_directory(last);
+    auto names_last = [&](const ZgsError& e) { return std::string(e.what()).find(last) != std::string::npos; };
+    BOOST_CHECK_EXCEPTION(write_files({{first, "new\n"}, {last, "new\n"}}), ZgsError, names_last);
+    BOOST_TEST(read_text(first) == "earlier\n");
+    BOOST_TEST(fs::is_directory(last));
+    size_t entries = std::distance(fs::directory_iterator(fs::path(first).parent_path()), fs::directory_iterator());
+    BOOST_TEST(entries == 2u);
+
+    fs::remove(last);
+    write_files({{first, "new\n"}, {last, "new too\n"}});
+    BOOST_TEST(read_text(first) == "new\n");
+    BOOST_TEST(read_text(last) == "new too\n");
+}

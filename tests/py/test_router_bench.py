@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import router  # noqa: E402
 
 GOOD = ("cell = {cell}\nfirst_sites = 6\nfirst_routed = {first}\nfinal_sites = {sites}\nrouted = {routed}\n"
-        "compacted = {compacted}\nleast_width_nm = 2550\nattempts = 3\nunrouted = {nets}\nseconds = 0.02\n")
+        "compacted = {compacted}\nleast_width_nm = 2550\nattempts = 3\nsearch_steps = 1000\nunrouted = {nets}\nseconds = 0.02\n")
 
 
 def fake_zgs(tmp_path, outcomes):
