@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 # Router cases, each named by its folder and file (tests/cases/stress/nand4.cdl is stress_nand4). They
 # are built in a folder of their own to keep them out of build/lef, which update-views copies into lef/
 # and signoff's rebuilt check holds equal to it.
-CASE_DIRS := stress notch compact
+CASE_DIRS := stress notch compact drive
 CASES := $(foreach dir,$(CASE_DIRS),$(patsubst tests/cases/$(dir)/%.cdl,$(dir)_%,$(wildcard tests/cases/$(dir)/*.cdl)))
 CASE_OUT := build/cases
 CASE_VIEWS := $(CASES:%=$(CASE_OUT)/gds/%.gds) $(CASES:%=$(CASE_OUT)/lef/%.lef)
@@ -47,6 +47,8 @@ $(CASE_OUT)/gds/notch_%.gds $(CASE_OUT)/lef/notch_%.lef: tests/cases/notch/%.cdl
 	$(ZGS) $< --cell notch_$* --kit $(KIT) --out $(CASE_OUT)
 $(CASE_OUT)/gds/compact_%.gds $(CASE_OUT)/lef/compact_%.lef: tests/cases/compact/%.cdl $(ZGS)
 	$(ZGS) $< --cell compact_$* --kit $(KIT) --out $(CASE_OUT)
+$(CASE_OUT)/gds/drive_%.gds $(CASE_OUT)/lef/drive_%.lef: tests/cases/drive/%.cdl $(ZGS)
+	$(ZGS) $< --cell drive_$* --kit $(KIT) --out $(CASE_OUT)
 
 views: $(LIBS) $(VERILOG)
 $(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS)

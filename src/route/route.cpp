@@ -302,9 +302,9 @@ public:
     // node is held twice, moving along x or along y, so that a bend costs.
     bool connect(const Tree& tree, const std::vector<size_t>& goals, std::vector<size_t>& path)
     {
-        // the world does not yet hold the path's own cuts, so two of them may crowd each other
         if (walled_in(tree, goals))
             return false;
+        // the world does not yet hold the path's own cuts, so two of them may crowd each other
         for (int attempt = 0; attempt < 8; ++attempt) {
             if (!search(tree, goals, path))
                 return false;
@@ -335,6 +335,7 @@ private:
         for (size_t head = 0; head < queue.size(); ++head) {
             if (tree.has(queue[head]) || queue.size() > limit)
                 return false;
+            // a spent budget fails the connection as a wall would
             if (budget_ && !budget_->take())
                 return true;
             for (int d = 0; d < 6; ++d) {

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Time and memory of zgs against the finger count of a cell. Each case is a CDL written into the run
+folder, built several times on one core, and reported with its outcome, attempts and search steps,
+the median wall and CPU seconds and the largest peak memory of the runs."""
+
+import argparse
+import os
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+AO21 = """* footed domino AO21 at {k} fingers per device
+.SUBCKT {cell} A B C CK F1_N VDD VSS
+*.PININFO A:I B:I C:I CK:I F1_N:O VDD:B VSS:B
+MP0 F1_N CK VDD VDD sg13_lv_pmos m=1 w={p}n l=130n ng={k}
+MN0 F1_N A foot VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
+MN1 F1_N B n1 VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
+MN2 n1 C foot VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
+MN3 foot CK VSS VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
+.ENDS
+"""
+
+INV = """* static inverter at {k} fingers per device
+.SUBCKT {cell} A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w={p}n l=130n ng={k}
+.ENDS
+"""
+
+# name: (template, fingers per device, devices, N finger width, P finger width)
+CASES = {
+    "ao21_1": (AO21, 1, 5, 740, 500), "ao21_2": (AO21, 2, 5, 740, 500), "ao21_4": (AO21, 4, 5, 740, 500),
+    "ao21_8": (AO21, 8, 5, 740, 500), "ao21_16": (AO21, 16, 5, 740, 500), "ao21_25": (AO21, 25, 5, 740, 500),
+    "ao21_32": (AO21, 32, 5, 740, 500), "inv_64": (INV, 64, 2, 740, 1120),
+}
+RECORD = ("routed", "final_sites", "attempts", "search_steps", "unrouted")
+
+
+class BenchError(Exception):
+    pass
+
+
+def write_case(name, folder):
+    """The CDL of a case; its cell has the case's name."""
+    template, k, devices, n, p = CASES[name]
+    cdl = folder / f"{name}.cdl"
+    cdl.write_text(template.format(cell=name, k=k, n=n * k, p=p * k))
+    return cdl, k * devices
+
+
+def read_record(path):
+    """The fields of a zgs --report record that the table shows."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no completion record")
+    fields = {}
+    for line in path.read_text().splitlines():
+        key, sep, value = line.partition(" =")
+        if not sep:
+            raise BenchError(f"{path}: cannot read '{line}'")
+        fields[key] = value.strip()
+    missing = [key for key in RECORD if key not in fields]
+    if missing:
+        raise BenchError(f"{path}: missing {', '.join(missing)}")
+    try:
+        return {"routed": fields["routed"] == "1", "sites": int(fields["final_sites"]),
+                "attempts": int(fields["attempts"]), "search_steps": int(fields["search_steps"]),
+                "unrouted": fields["unrouted"].split()}
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def timed_run(command, core, scratch):
+    """One run held to one core: wall seconds, CPU seconds, peak memory in KiB and exit status. GNU time
+    measures it, because a child forked from Python would count Python's own memory as its peak."""
+    figures = scratch.with_suffix(".time")
+    figures.unlink(missing_ok=True)
+    result = subprocess.run(["/usr/bin/time", "-f", "%e %U %S %M %x", "-o", str(figures), "taskset", "-c", str(core),
+                             *command], stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    words = figures.read_text().split() if figures.is_file() else []
+    try:
+        wall, user, system, peak, code = float(words[-5]), float(words[-4]), float(words[-3]), int(words[-2]), int(words[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"cannot read the figures of GNU time for {command[0]}: {' '.join(words) or 'none'}") from None
+    return wall, user + system, peak, code, result.stderr
+
+
+def measure(zgs, name, folder, runs, core):
+    """Every run of one case; a crash or a run that differs from the first in outcome is an error."""
+    cdl, fingers = write_case(name, folder)
+    walls, cpus, peaks, outcome = [], [], [], None
+    for run in range(runs):
+        out, report = folder / name, folder / f"{name}.record"
+        report.unlink(missing_ok=True)
+        wall, cpu, peak, code, stderr = timed_run([str(zgs), str(cdl), "--out", str(out), "--report", str(report)], core,
+                                                  report)
+        if code not in (0, 1):
+            raise BenchError(f"zgs ended {name} with exit {code}: {stderr.strip()[-400:]}")
+        record = read_record(report)
+        if record["routed"] != (code == 0):
+            raise BenchError(f"{name}: exit {code} but the record says routed = {int(record['routed'])}")
+        if outcome is not None and record != outcome:
+            raise BenchError(f"{name}: run {run + 1} ended otherwise than run 1")
+        outcome = record
+        walls.append(wall)
+        cpus.append(cpu)
+        peaks.append(peak)
+    return {"case": name, "fingers": fingers, **outcome, "wall": statistics.median(walls),
+            "cpu": statistics.median(cpus), "peak_mib": max(peaks) / 1024, "runs": runs}
+
+
+def table(rows):
+    lines = ["# case      fingers  sites  outcome  attempts  search steps  wall s  cpu s  peak MiB  unrouted"]
+    for r in rows:
+        lines.append("# {:<9} {:>7}  {:>5}  {:<7}  {:>8}  {:>12}  {:>6.2f}  {:>5.2f}  {:>8.1f}  {}".format(
+            r["case"], r["fingers"], r["sites"], "routed" if r["routed"] else "miss", r["attempts"],
+            r["search_steps"], r["wall"], r["cpu"], r["peak_mib"], " ".join(r["unrouted"]) or "-"))
+    for r in rows:
+        lines.append(f"fingers.{r['case']}.seconds = {r['wall']:.3f}")
+        lines.append(f"fingers.{r['case']}.peak_mib = {r['peak_mib']:.1f}")
+    return lines
+
+
+def over_target(rows, fingers, seconds, mib):
+    """The cases of up to that many fingers that took longer or more memory than the target."""
+    return [r["case"] for r in rows if r["fingers"] <= fingers and (r["wall"] > seconds or r["peak_mib"] > mib)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--zgs", default="build/cmake/zgs")
+    parser.add_argument("--out", default="build/fingers", help="the run folder, emptied of earlier cases")
+    parser.add_argument("--runs", type=int, default=3)
+    parser.add_argument("--core", type=int, default=0, help="the processor that every run is held to")
+    parser.add_argument("cases", nargs="*", default=list(CASES))
+    args = parser.parse_args(argv)
+    zgs = Path(args.zgs)
+    if not os.access(zgs, os.X_OK):
+        print(f"fingers: {zgs} is not built; run make first", file=sys.stderr)
+        return 2
+    unknown = [c for c in args.cases if c not in CASES]
+    if unknown or args.runs < 1:
+        print(f"fingers: unknown case {' '.join(unknown)}" if unknown else "fingers: --runs must be 1 or more",
+              file=sys.stderr)
+        return 2
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    try:
+        for name in args.cases:
+            print(f"fingers: {name}, {args.runs} run(s) on processor {args.core}", file=sys.stderr, flush=True)
+            rows.append(measure(zgs, name, folder, args.runs, args.core))
+    except BenchError as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(table(rows)))
+    late = over_target(rows, 128, 20.0, 1024.0)
+    print(f"over_target = {' '.join(late) or '-'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,7 +40,9 @@ Run it after a change that moves a layout or a view, and commit the result. One 
     build/cmake/zgs cells/zgs_kpinv_1.cdl --out build
 
 which writes `build/gds/zgs_kpinv_1.gds`, `build/lef/zgs_kpinv_1.lef` and
-`build/pins/zgs_kpinv_1.txt`. `--rules FILE` replaces the kit's tech rule file, `--kit DIR` points
+`build/pins/zgs_kpinv_1.txt`. A cell that does not route within zgs's bounds on attempts and search
+steps ends with exit 1, names its unrouted nets and writes no view, and so does any error (see
+"Bounds on the work" in `doc/router.md`). `--rules FILE` replaces the kit's tech rule file, `--kit DIR` points
 at another copy of the kit, and `zgs --help` lists the remaining options.
 
 ## Sign-off

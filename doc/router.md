@@ -34,8 +34,11 @@ it carries, with half of `Act_b`, `Gat_b`, `Cnt_b`, `M1_b` or `Mn_b`, so a flipp
 legal. Two gates on one island with fingers of unequal width are kept `Act_c` plus `Gat_d` apart,
 because the wider finger's Activ must reach `Act_c` past its gate and keep `Gat_d` from the other
 gate's poly. Columns keep their order from the symbolic grid, so the routing topology of the
-placement is kept. The longest path from the left edge (Bellman-Ford on the negated distances)
-gives each column its x, and the width is rounded up to whole sites. The room left by rounding, and
+placement is kept. The longest path from the left edge gives each column its x, and the width is
+rounded up to whole sites. Because every constraint of a placement runs forward in the column
+order, the longest paths are taken in one pass over the nodes in topological order. A set with a
+cycle (only the caller's own constraints can make one) goes to Bellman-Ford on the negated
+distances instead, which also names a positive cycle. The room left by rounding, and
 the extra sites of a wider attempt, is shared: each column moves halfway from its leftmost towards
 its rightmost x. A positive cycle stops the run with the columns, rules and distances along it.
 
@@ -54,15 +57,25 @@ on site centres.
 
 ## Routing
 
-The router is an A* search over a three-dimensional grid of GatPoly, Metal1 and Metal2, built with
-Boost Graph. Its vertical lines are the compacted columns, the block's vertical tracks at
-x = 0.48k um, and an empty column in every gap that holds two Metal1 wires. Horizontal Metal1 tracks
-follow `M1_a + M1_b` and keep the wide-line spacing `M1_e` from the rails. Each wire, contact and
-via is checked against the shapes of other nets when it is considered, with `M1_e` next to a line
-wider than `M1_e_w` where the two run side by side for more than `M1_e_cr`, and against shapes
-just outside both cell edges, so nothing comes nearer an edge than half its spacing. A net that
-fails is routed first in the next round, and the nodes that other nets held grow dearer
-(negotiated congestion, eight rounds).
+The router is an A* search over a three-dimensional grid of GatPoly, Metal1 and Metal2. Its vertical
+lines are the compacted columns, the block's vertical tracks at x = 0.48k um, and an empty column in
+every gap that holds two Metal1 wires. Horizontal Metal1 tracks follow `M1_a + M1_b` and keep the
+wide-line spacing `M1_e` from the rails. Each node is searched twice, moving along x and along y, so
+that a bend costs. Each wire, contact and via is checked against the shapes of other nets when the
+search first reaches it, with `M1_e` next to a line wider than `M1_e_w` where the two run side by
+side for more than `M1_e_cr`, and against shapes just outside both cell edges, so nothing comes
+nearer an edge than half its spacing. A net that fails is routed first in the next round, and the
+nodes that other nets held grow dearer (negotiated congestion, eight rounds).
+
+The search runs on the grid as it stands and never builds a graph of it. Until this change every
+connection built a Boost Graph of the whole grid with every edge checked, so a cell of n columns
+cost about n squared per round. The search now visits states in the order in which Boost's
+`astar_search` visited them, on Boost's own 4-ary heap, so ties between paths of equal cost fall
+as before and the core cells and router cases are drawn exactly as before (the GDS of each of the
+eleven core cells and of `stress_nand4`, `stress_aoi222` and `stress_chain16` was compared byte
+for byte with that of the previous zgs). Before a search, a flood from the goals that stops after a
+sixteenth of the grid proves most unreachable goals walled in, because a search that finds no path
+otherwise explores everything that the tree reaches.
 
 Pin landings sit only on crossings of the block's tracks (x = 0.48k, y = 0.42j). A landing is a set
 of shapes held in the router's world: the Metal1 pad that the pin's net must reach, the Via1, the
@@ -78,6 +91,63 @@ hold its landings, and a pin whose net still fails moves to its next crossing.
 When a cell does not route, zgs tries the next placement of the same width (eight at most) and
 then a placement one site wider, up to four sites wider, and after that the same on site centres.
 Every attempt is counted, and `zgs --report` records the count.
+
+## Bounds on the work
+
+The work on one cell is bounded by three counts, never by time, so a cell gives the same outcome on
+any machine.
+
+| Bound | Option | Default | When it is reached |
+|---|---|---|---|
+| Attempts, each placement under each landing strategy | `--attempts` | 240, all that the widths, placements, strategies and grids give | no further attempt is made |
+| Search steps, states taken from the A* queue and nodes of the goal floods, over all attempts | `--search-steps` | 8,000,000 | the attempt in hand ends and no other is made |
+| Fingers of the cell as the template folds them | `--fingers` | 256 | the cell is refused before placement |
+
+A cell that reaches the first two is a miss: zgs prints the attempts, the bound and the unrouted
+nets, exits with 1 and writes no view. The record of `--report` holds the attempts and the search
+steps in either case. The most search steps that a core cell needs is 3,829,877
+(`zgs_ckdrv_4`), so the default leaves about twice that. The fingers bound is there because
+placement compacts every candidate order, and the constraints between columns grow with their
+square.
+
+Before any placement, zgs refuses a netlist in which a net reaches only gates and is not a port (a
+floating gate), and a signal port that reaches no device, naming the net or port and the devices.
+The output folders are made first, so a folder that cannot be made stops the run at once. The GDS,
+the LEF, the pin report and the completion record are each written under a temporary name and
+renamed together once all are complete, so a failure leaves none of them and keeps the files of an
+earlier run.
+
+## Time and memory against fingers
+
+`benches/fingers.py` builds a footed domino AO21 at 1 to 32 fingers per device and an inverter at
+64 fingers per device, three times each under GNU time, held to one processor. The table gives the
+median wall time and the largest peak memory of the three runs. It comes from
+`$PYTHON_EXE benches/fingers.py --runs 3 --core 6` on commit 69f5273 on the 8-core development
+machine, while other work ran on the remaining processors.
+
+| Case | Fingers | Sites | Outcome | Attempts | Search steps | Wall s | Peak MiB |
+|---|---|---|---|---|---|---|---|
+| AO21, 1 per device | 5 | 5 | routed | 9 | 55,558 | 0.17 | 6.8 |
+| AO21, 2 per device | 10 | 10 | routed | 3 | 100,966 | 0.22 | 6.8 |
+| AO21, 4 per device | 20 | 19 | routed | 2 | 34,120 | 0.13 | 6.6 |
+| AO21, 8 per device | 40 | 36 | routed | 3 | 772,061 | 1.08 | 6.8 |
+| AO21, 16 per device | 80 | 70 | miss (n1 F1_N foot CK A) | 9 | 8,000,000 | 8.35 | 9.1 |
+| AO21, 25 per device | 125 | 108 | routed | 6 | 4,014,390 | 5.57 | 14.6 |
+| AO21, 32 per device | 160 | 138 | miss (n1 CK A) | 4 | 8,000,000 | 9.39 | 19.2 |
+| inverter, 64 per device | 128 | 70 | routed | 1 | 38,610 | 0.26 | 9.3 |
+
+Every cell of up to 128 fingers finished, routed or as a named miss, within 20 s and 1 GB. Before
+this change the cost grew with the square of the cell at two places: every connection built and
+checked a graph of the whole grid, and the longest paths of compaction ran Bellman-Ford, whose
+passes over the mirrored constraints of the right-edge paths grew with the columns. In probes on
+the same machine, the previous zgs (commit 20e46ae) was still trying placements of the AO21 at 20 um
+per device when it was stopped after 200 s, and one placement of the AO21 at 50 fingers per device
+took 8.7 s with the previous compaction where it now takes 2.8 s. Run in turn with the previous zgs
+on one processor, three runs each, the AO21 at 8 fingers per device took 0.09 times the wall time
+of the previous zgs and `zgs_modl_gen2_1` 0.11 times (medians of the pairs), each for the same
+layout.
+
+
 
 ## Finishing and the final check
 
@@ -150,10 +220,16 @@ the same zgs, run one at a time on the development machine outside CI while that
 | `notch_a21oi` | 11 | 10 | |
 | `notch_a22oi` | 13 | 8 | |
 | `notch_o22ai` | 11 | 10 | |
+| `drive_inv16` | 33 | 19 | inverter at 16 fingers per device |
+| `drive_buf8` | 33 | 19 | buffer at 8 fingers per device in both stages |
 
 The NAND2 and NOR2 take 4 sites and the inverter 3, as hand-drawn cells of the same netlists do.
 `stress_aoi222` has seven pins and `stress_chain16` thirty-three, and like `zgs_modl_prop2_1` their
-compacted placements did not route. The misses list of the stress cases is empty.
+compacted placements did not route. The misses list of the stress cases is empty. The two drive
+cases were added after that run. Their widths come from zgs on commit 69f5273, and they passed
+signoff's drawn checks and logic in a `signoff/cases.toml` run on the same commit, outside CI.
+`tests/py/test_drive.py` requires that both route and that every device is folded into its
+fingers.
 
 ## Pin access
 
@@ -183,11 +259,17 @@ column of the table): `zgs_ckdrv_4`, `zgs_modl_gen2_1`, `zgs_zmodl_gp4_1` and `z
 two sites, `zgs_zmodl_gg4_1`, `zgs_modl_ao21d_1` and `zgs_ezmodl_gp4_1` by one, because their
 narrower placements did not route.
 
-Compaction costs build time. A cell that routes on its first placement takes about as long as
-before, but one that needs many attempts now takes seconds to tens of seconds, because each
-placement is routed up to three times (once per landing strategy) with eight rounds each. The count
-of attempts is bounded (at most 8 placements, 5 widths, 3 strategies and 2 grids) and is recorded
-in the report.
+Compaction costs build time. A cell that needs many attempts routes each placement up to three
+times (once per landing strategy) with eight rounds each, and every round routes every net again.
+The eleven core cells took 20.8 s in all in `benches/router.py` on commit 69f5273, run one cell at
+a time on the development machine, with `zgs_modl_prop2_1` the longest at 7.7 s (125 attempts).
+
+Large cells route only in part. The AO21 at 16 and at 32 fingers per device end as misses after
+the 8,000,000 search steps, while the one at 25 routes. Their devices lie in four long runs of one
+device each, so the straps of `F1_N`, `foot` and `n1` all need Metal2 over the same stretch of the
+N row, where two Metal2 wires fit side by side. Placing the fingers of the stacked
+devices in turn should shorten those straps, but the placer does not do that, and it was not tried. Placement of a cell near the fingers bound takes seconds per placement (2.8 s
+at 250 fingers), because the constraints between columns still grow with their square.
 
 The landing's Metal2 stub covers the minimum-area length of a Metal2 wire centred on the crossing.
 Whether OpenROAD's detailed router, rather than its pin access, can always leave the via along the
