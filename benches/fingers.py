@@ -5,37 +5,24 @@ the median wall and CPU seconds and the largest peak memory of the runs."""
 
 import argparse
 import os
+import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
-AO21 = """* footed domino AO21 at {k} fingers per device
-.SUBCKT {cell} A B C CK F1_N VDD VSS
-*.PININFO A:I B:I C:I CK:I F1_N:O VDD:B VSS:B
-MP0 F1_N CK VDD VDD sg13_lv_pmos m=1 w={p}n l=130n ng={k}
-MN0 F1_N A foot VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
-MN1 F1_N B n1 VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
-MN2 n1 C foot VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
-MN3 foot CK VSS VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
-.ENDS
-"""
+import router
 
-INV = """* static inverter at {k} fingers per device
-.SUBCKT {cell} A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w={n}n l=130n ng={k}
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w={p}n l=130n ng={k}
-.ENDS
-"""
+ROOT = Path(__file__).resolve().parents[1]
 
-# name: (template, fingers per device, devices, N finger width, P finger width)
+# name: (schematic, fingers per device); each device of the schematic is one finger of its width
 CASES = {
-    "ao21_1": (AO21, 1, 5, 740, 500), "ao21_2": (AO21, 2, 5, 740, 500), "ao21_4": (AO21, 4, 5, 740, 500),
-    "ao21_8": (AO21, 8, 5, 740, 500), "ao21_16": (AO21, 16, 5, 740, 500), "ao21_25": (AO21, 25, 5, 740, 500),
-    "ao21_32": (AO21, 32, 5, 740, 500), "inv_64": (INV, 64, 2, 740, 1120),
+    "ao21_1": ("cells/zgs_domino_ao21_1.cdl", 1), "ao21_2": ("cells/zgs_domino_ao21_1.cdl", 2),
+    "ao21_4": ("cells/zgs_domino_ao21_1.cdl", 4), "ao21_8": ("cells/zgs_domino_ao21_1.cdl", 8),
+    "ao21_16": ("cells/zgs_domino_ao21_1.cdl", 16), "ao21_25": ("cells/zgs_domino_ao21_1.cdl", 25),
+    "ao21_32": ("cells/zgs_domino_ao21_1.cdl", 32), "inv_64": ("tests/cases/compact/inv.cdl", 64),
 }
-RECORD = ("routed", "final_sites", "attempts", "search_steps", "unrouted")
+DEVICE = re.compile(r"^(M\S+\s.*\sw=)([0-9.]+)(n|u)(\s.*\sng=)1(\s.*)?$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -43,32 +30,34 @@ class BenchError(Exception):
 
 
 def write_case(name, folder):
-    """The CDL of a case; its cell has the case's name."""
-    template, k, devices, n, p = CASES[name]
+    """The schematic of a case with every device widened to its fingers, as a cell of the case's name,
+    and the count of fingers."""
+    schematic, k = CASES[name]
+    lines, fingers = [], 0
+    for line in (ROOT / schematic).read_text().splitlines():
+        device = DEVICE.match(line)
+        if line.upper().startswith(".SUBCKT"):
+            line = " ".join([".SUBCKT", name] + line.split()[2:])
+        elif line[:1].upper() == "M":
+            if not device:
+                raise BenchError(f"{schematic}: cannot widen '{line}'")
+            width = float(device.group(2)) * (1000 if device.group(3).lower() == "u" else 1)
+            line = f"{device.group(1)}{round(width * k)}n{device.group(4)}{k}{device.group(5) or ''}"
+            fingers += k
+        lines.append(line)
     cdl = folder / f"{name}.cdl"
-    cdl.write_text(template.format(cell=name, k=k, n=n * k, p=p * k))
-    return cdl, k * devices
+    cdl.write_text("\n".join(lines) + "\n")
+    return cdl, fingers
 
 
 def read_record(path):
-    """The fields of a zgs --report record that the table shows."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no completion record")
-    fields = {}
-    for line in path.read_text().splitlines():
-        key, sep, value = line.partition(" =")
-        if not sep:
-            raise BenchError(f"{path}: cannot read '{line}'")
-        fields[key] = value.strip()
-    missing = [key for key in RECORD if key not in fields]
-    if missing:
-        raise BenchError(f"{path}: missing {', '.join(missing)}")
+    """The fields of a zgs --report record that the table shows, read as the router bench reads them."""
     try:
-        return {"routed": fields["routed"] == "1", "sites": int(fields["final_sites"]),
-                "attempts": int(fields["attempts"]), "search_steps": int(fields["search_steps"]),
-                "unrouted": fields["unrouted"].split()}
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
+        record = router.read_report(path)
+    except router.ReportError as error:
+        raise BenchError(str(error)) from None
+    return {"routed": record["routed"], "sites": record["final_sites"], "attempts": record["attempts"],
+            "search_steps": record["search_steps"], "unrouted": record["unrouted"]}
 
 
 def timed_run(command, core, scratch):

@@ -48,7 +48,18 @@ def test_missing_or_garbled_record_fails(tmp_path, text):
 def test_case_row(tmp_path):
     row = fingers.measure(fake_zgs(tmp_path, 1, 0, "n1 C"), "ao21_16", tmp_path, 2, 0)
     assert (row["fingers"], row["routed"], row["attempts"], row["unrouted"], row["runs"]) == (80, False, 3, ["n1", "C"], 2)
-    assert "MN3 foot CK VSS VSS sg13_lv_nmos m=1 w=11840n l=130n ng=16" in (tmp_path / "ao21_16.cdl").read_text()
+    text = (tmp_path / "ao21_16.cdl").read_text()
+    assert "MN3 foot CK VSS VSS sg13_lv_nmos m=1 w=11840n l=130.00n ng=16" in text
+    assert "MP0 F1_N CK VDD VDD sg13_lv_pmos m=1 w=8000n l=130.00n ng=16" in text
+    assert text.splitlines()[0] == ".SUBCKT ao21_16 A B C CK F1_N VDD VSS"
+
+
+def test_schematic_that_cannot_be_widened(tmp_path, monkeypatch):
+    (tmp_path / "odd.cdl").write_text(".SUBCKT odd A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=1u l=130n ng=2\n.ENDS\n")
+    monkeypatch.setattr(fingers, "ROOT", tmp_path)
+    monkeypatch.setitem(fingers.CASES, "odd_2", ("odd.cdl", 2))
+    with pytest.raises(fingers.BenchError, match="cannot widen"):
+        fingers.write_case("odd_2", tmp_path)
 
 
 @pytest.mark.parametrize("code, routed, vary", [(3, 1, False), (0, 0, False), (1, 1, False), (0, 1, True)])

@@ -119,11 +119,13 @@ earlier run.
 
 ## Time and memory against fingers
 
-`benches/fingers.py` builds a footed domino AO21 at 1 to 32 fingers per device and an inverter at
-64 fingers per device, three times each under GNU time, held to one processor. The table gives the
-median wall time and the largest peak memory of the three runs. It comes from
-`$PYTHON_EXE benches/fingers.py --runs 3 --core 6` on commit 69f5273 on the 8-core development
-machine, while other work ran on the remaining processors.
+`benches/fingers.py` widens every device of `zgs_domino_ao21_1` to 1 to 32 fingers per device,
+and those of `compact_inv` to 64, and builds each case three times under GNU time, held to one
+processor. The table gives the median wall time and the largest peak memory of the three runs. It
+comes from `$PYTHON_EXE benches/fingers.py --runs 3 --core 6` with the zgs of commit 69f5273, on
+the 8-core development machine while other work ran on the remaining processors. That run wrote
+the same devices from a template of its own, and two of its cases built again from the schematics
+gave the same outcome, attempts and search steps.
 
 | Case | Fingers | Sites | Outcome | Attempts | Search steps | Wall s | Peak MiB |
 |---|---|---|---|---|---|---|---|
