@@ -61,16 +61,22 @@ void log_attempt(const Synthesis& result, const Subckt& cell, bool compact, int 
     log << "\n";
 }
 
+bool attempts_spent(Synthesis& result, const SynthesisLimits& limits)
+{
+    if (result.attempts < limits.attempts)
+        return false;
+    result.stopped = "the limit of " + std::to_string(limits.attempts) + " attempts";
+    return true;
+}
+
 // One placement under each landing strategy in turn, until one routes or a limit is reached.
 void route_placement(Synthesis& result, const Subckt& cell, const Technology& tech, RouteOptions route_options,
                      const SynthesisLimits& limits, SearchBudget& budget, bool compact, int variant, std::ostream* log)
 {
     const Landings strategies[] = {Landings::FirstRound, Landings::HeldProbe, Landings::Probes};
     for (Landings landings : strategies) {
-        if (result.attempts >= limits.attempts) {
-            result.stopped = "the limit of " + std::to_string(limits.attempts) + " attempts";
+        if (attempts_spent(result, limits))
             return;
-        }
         route_options.landings = landings;
         result.routed = route_cell(result.placed, cell, tech, route_options, &budget);
         if (result.routed.complete)
@@ -116,6 +122,9 @@ Synthesis place_and_route(const Subckt& cell, const Technology& tech, PlaceOptio
         place_options.compact = compact;
         for (int extra = 0; extra <= widenings; ++extra) {
             for (int variant = 0; variant < tries_per_width; ++variant) {
+                // the record keeps the placement of the last attempt
+                if (attempts_spent(result, limits))
+                    return result;
                 place_options.extra_sites = extra;
                 place_options.variant = variant;
                 result.placed = place_cell(cell, tech, place_options);
