@@ -132,38 +132,28 @@ def test_ao21_at_740_um_is_refused_by_its_fingers(tmp_path):
 
 
 # The footed domino AO21 routes on its ninth attempt with 55558 search steps; one less of either
-# is a miss that names its nets.
+# is a miss that names its nets and writes no view.
+BOUNDS = [("--attempts", "attempts", 9, "the limit of 8 attempts"),
+          ("--search-steps", "search_steps", 55558, "the limit of 55557 search steps")]
 
-def test_attempts_at_the_count_that_routes(tmp_path):
+
+@pytest.mark.parametrize("option, field, count, _", BOUNDS)
+def test_bound_at_the_count_that_routes(tmp_path, option, field, count, _):
     report = tmp_path / "record.txt"
-    assert run(AO21, tmp_path / "out", "--attempts", 9, "--report", report).returncode == 0
-    assert record(report)["attempts"] == "9"
+    assert run(AO21, tmp_path / "out", option, count, "--report", report).returncode == 0
+    assert record(report)[field] == str(count)
 
 
-def test_attempts_one_short(tmp_path):
+@pytest.mark.parametrize("option, field, count, stop", BOUNDS)
+def test_bound_one_short(tmp_path, option, field, count, stop):
     report = tmp_path / "record.txt"
-    result = run(AO21, tmp_path / "out", "--attempts", 8, "--report", report)
+    result = run(AO21, tmp_path / "out", option, count - 1, "--report", report)
     assert result.returncode == 1
     line = error_line(result)
-    assert "not routed in 8 attempts" in line and "the limit of 8 attempts" in line
+    assert "not routed in " in line and stop in line
     fields = record(report)
-    assert fields["attempts"] == "8" and fields["routed"] == "0" and fields["unrouted"].strip()
+    assert fields[field] == str(count - 1) and fields["routed"] == "0" and fields["unrouted"].strip()
     assert written(tmp_path / "out", "zgs_domino_ao21_1") == []
-
-
-def test_search_steps_at_the_count_that_routes(tmp_path):
-    report = tmp_path / "record.txt"
-    assert run(AO21, tmp_path / "out", "--search-steps", 55558, "--report", report).returncode == 0
-    assert record(report)["search_steps"] == "55558"
-
-
-def test_search_steps_one_short(tmp_path):
-    report = tmp_path / "record.txt"
-    result = run(AO21, tmp_path / "out", "--search-steps", 55557, "--report", report)
-    assert result.returncode == 1
-    assert "the limit of 55557 search steps" in error_line(result)
-    fields = record(report)
-    assert fields["search_steps"] == "55557" and fields["attempts"] == "9" and fields["unrouted"].strip()
 
 
 def test_fingers_at_the_count(tmp_path):
