@@ -12,7 +12,7 @@ namespace zgs {
 // placed at all, because placement and compaction grow with the square of the columns.
 struct SynthesisLimits {
     int attempts = 240;
-    long long search_steps = 8000000;
+    long long search_steps = 12000000;
     int fingers = 256;
 };
 

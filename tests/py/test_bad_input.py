@@ -113,7 +113,7 @@ def test_ao21_at_20_um_ends_within_its_counts(tmp_path):
     result = run(CASES / "ao21_20um.cdl", out, "--cell", cell, "--report", report)
     fields = record(report)
     assert int(fields["attempts"]) <= 240
-    assert int(fields["search_steps"]) <= 8000000
+    assert int(fields["search_steps"]) <= 12000000
     if result.returncode == 0:
         assert fields["routed"] == "1"
         assert written(out, cell) == sorted(view.format(cell=cell) for view in VIEWS)
