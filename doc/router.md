@@ -100,15 +100,17 @@ any machine.
 | Bound | Option | Default | When it is reached |
 |---|---|---|---|
 | Attempts, each placement under each landing strategy | `--attempts` | 240, all that the widths, placements, strategies and grids give | no further attempt is made |
-| Search steps, states taken from the A* queue and nodes of the goal floods, over all attempts | `--search-steps` | 8,000,000 | the attempt in hand ends and no other is made |
+| Search steps, states taken from the A* queue and nodes of the goal floods, over all attempts | `--search-steps` | 12,000,000 | the attempt in hand ends and no other is made |
 | Fingers of the cell as the template folds them | `--fingers` | 256 | the cell is refused before placement |
 
 A cell that reaches the first two is a miss: zgs prints the attempts, the bound and the unrouted
 nets, exits with 1 and writes no view. The record of `--report` holds the attempts and the search
 steps in either case. The most search steps that a core cell needs is 3,829,877
-(`zgs_ckdrv_4`), so the default leaves about twice that. The fingers bound is there because
-placement compacts every candidate order, and the constraints between columns grow with their
-square.
+(`zgs_ckdrv_4`). Built with the changed rule files of `tests/py/test_rule_change.py`, the same cell
+needs up to 8,649,107 (`M1_b` at 0.20 um, 130 attempts) and 8,062,217 (`Mn_b` at 0.45 um), so a
+first default of 8,000,000 failed that test in CI, and the default is 12,000,000. The fingers bound
+is there because placement compacts every candidate order, and the constraints between columns grow
+with their square.
 
 Before any placement, zgs refuses a netlist in which a net reaches only gates and is not a port (a
 floating gate), and a signal port that reaches no device, naming the net or port and the devices.
@@ -122,29 +124,30 @@ earlier run.
 `benches/fingers.py` widens every device of `zgs_domino_ao21_1` to 1 to 32 fingers per device,
 and those of `compact_inv` to 64, and builds each case three times under GNU time, held to one
 processor. The table gives the median wall time and the largest peak memory of the three runs. It
-comes from `$PYTHON_EXE benches/fingers.py --runs 3 --core 6` with the zgs of commit 69f5273, on
-the 8-core development machine while other work ran on the remaining processors. That run wrote
-the same devices from a template of its own, and two of its cases built again from the schematics
-gave the same outcome, attempts and search steps.
+comes from `$PYTHON_EXE benches/fingers.py --runs 3 --core 6` with the zgs of commit c12da60, on the
+8-core development machine while other work ran on the remaining processors. An earlier run of the
+same cases under the first bound of 8,000,000 search steps (zgs of commit 69f5273) ended the AO21 at
+16 fingers per device as a miss after 9 attempts in 8.35 s, with the other outcomes as above.
 
 | Case | Fingers | Sites | Outcome | Attempts | Search steps | Wall s | Peak MiB |
 |---|---|---|---|---|---|---|---|
-| AO21, 1 per device | 5 | 5 | routed | 9 | 55,558 | 0.17 | 6.8 |
-| AO21, 2 per device | 10 | 10 | routed | 3 | 100,966 | 0.22 | 6.8 |
-| AO21, 4 per device | 20 | 19 | routed | 2 | 34,120 | 0.13 | 6.6 |
-| AO21, 8 per device | 40 | 36 | routed | 3 | 772,061 | 1.08 | 6.8 |
-| AO21, 16 per device | 80 | 70 | miss (n1 F1_N foot CK A) | 9 | 8,000,000 | 8.35 | 9.1 |
-| AO21, 25 per device | 125 | 108 | routed | 6 | 4,014,390 | 5.57 | 14.6 |
-| AO21, 32 per device | 160 | 138 | miss (n1 CK A) | 4 | 8,000,000 | 9.39 | 19.2 |
-| inverter, 64 per device | 128 | 70 | routed | 1 | 38,610 | 0.26 | 9.3 |
+| AO21, 1 per device | 5 | 5 | routed | 9 | 55,558 | 0.13 | 6.9 |
+| AO21, 2 per device | 10 | 10 | routed | 3 | 100,966 | 0.14 | 7.0 |
+| AO21, 4 per device | 20 | 19 | routed | 2 | 34,120 | 0.08 | 7.2 |
+| AO21, 8 per device | 40 | 36 | routed | 3 | 772,061 | 0.76 | 6.9 |
+| AO21, 16 per device | 80 | 70 | routed | 12 | 10,741,868 | 9.53 | 9.2 |
+| AO21, 25 per device | 125 | 108 | routed | 6 | 4,014,390 | 4.42 | 13.9 |
+| AO21, 32 per device | 160 | 138 | miss (n1 B foot C CK A) | 6 | 12,000,000 | 10.04 | 19.4 |
+| inverter, 64 per device | 128 | 70 | routed | 1 | 38,610 | 0.17 | 9.4 |
 
 Every cell of up to 128 fingers finished, routed or as a named miss, within 20 s and 1 GB. Before
 this change the cost grew with the square of the cell at two places: every connection built and
 checked a graph of the whole grid, and the longest paths of compaction ran Bellman-Ford, whose
 passes over the mirrored constraints of the right-edge paths grew with the columns. In probes on
 the same machine, the previous zgs (commit 20e46ae) was still trying placements of the AO21 at 20 um
-per device when it was stopped after 200 s, and one placement of the AO21 at 50 fingers per device
-took 8.7 s with the previous compaction where it now takes 2.8 s. Run in turn with the previous zgs
+per device when it was stopped after 200 s, where zgs now routes it on its sixth attempt
+(`tests/cases/bad_input/ao21_20um.cdl`), and one placement of the AO21 at 50 fingers per device,
+timed once each way, took about a third as long as with the previous compaction. Run in turn with the previous zgs
 on one processor, three runs each, the AO21 at 8 fingers per device took 0.09 times the wall time
 of the previous zgs and `zgs_modl_gen2_1` 0.11 times (medians of the pairs), each for the same
 layout.
@@ -266,12 +269,13 @@ times (once per landing strategy) with eight rounds each, and every round routes
 The eleven core cells took 20.8 s in all in `benches/router.py` on commit 69f5273, run one cell at
 a time on the development machine, with `zgs_modl_prop2_1` the longest at 7.7 s (125 attempts).
 
-Large cells route only in part. The AO21 at 16 and at 32 fingers per device end as misses after
-the 8,000,000 search steps, while the one at 25 routes. Their devices lie in four long runs of one
+Large cells route only in part. The AO21 at 32 fingers per device ends as a miss after the
+12,000,000 search steps, and the one at 16 needs 10,741,868 of them, while the one at 25 routes with
+4,014,390. Their devices lie in four long runs of one
 device each, so the straps of `F1_N`, `foot` and `n1` all need Metal2 over the same stretch of the
 N row, where two Metal2 wires fit side by side. Placing the fingers of the stacked
-devices in turn should shorten those straps, but the placer does not do that, and it was not tried. Placement of a cell near the fingers bound takes seconds per placement (2.8 s
-at 250 fingers), because the constraints between columns still grow with their square.
+devices in turn should shorten those straps, but the placer does not do that, and it was not tried. Placement of a cell near the fingers bound takes several seconds per placement,
+because the constraints between columns still grow with their square.
 
 The landing's Metal2 stub covers the minimum-area length of a Metal2 wire centred on the crossing.
 Whether OpenROAD's detailed router, rather than its pin access, can always leave the via along the
