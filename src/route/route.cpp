@@ -9,11 +9,11 @@
 #include <boost/graph/detail/d_ary_heap.hpp>
 #include <boost/property_map/property_map.hpp>
 
-
 #include "geom/error.hpp"
 #include "grid/grid.hpp"
 
 namespace zgs {
+
 namespace {
 
 enum Level { POLY = 0, M1 = 1, M2 = 2 };
@@ -328,8 +328,8 @@ private:
         ++stamp_;
         std::vector<size_t> queue;
         for (size_t v : goals)
-            if (nodes_[v].flooded != stamp_) {
-                nodes_[v].flooded = stamp_;
+            if (marks_[v].flooded != stamp_) {
+                marks_[v].flooded = stamp_;
                 queue.push_back(v);
             }
         for (size_t head = 0; head < queue.size(); ++head) {
@@ -341,8 +341,8 @@ private:
             for (int d = 0; d < 6; ++d) {
                 size_t u;
                 Coord cost;
-                if (step(queue[head], d, u, cost) && nodes_[u].flooded != stamp_) {
-                    nodes_[u].flooded = stamp_;
+                if (step(queue[head], d, u, cost) && marks_[u].flooded != stamp_) {
+                    marks_[u].flooded = stamp_;
                     queue.push_back(u);
                 }
             }
@@ -391,17 +391,17 @@ public:
         prepare();
         ++stamp_;
         for (size_t v : goals)
-            nodes_[v].goal = stamp_;
+            marks_[v].goal = stamp_;
         GoalDistance distance(lattice_, goals);
         auto estimate = [&](size_t s) {
             if (s == start)
                 return Coord(0);
-            Node& node = nodes_[lattice_.plane(s / 2)];
-            if (node.seen != stamp_) {
-                node.seen = stamp_;
-                node.estimate = distance(lattice_.x(s / 2), lattice_.y(s / 2));
+            Estimate& memo = estimates_[lattice_.plane(s / 2)];
+            if (memo.stamp != stamp_) {
+                memo.stamp = stamp_;
+                memo.value = distance(lattice_.x(s / 2), lattice_.y(s / 2));
             }
-            return node.estimate;
+            return memo.value;
         };
 
         auto cost_map = boost::make_iterator_property_map(cost_.data(), boost::typed_identity_property_map<size_t>());
@@ -444,7 +444,7 @@ public:
                 }
             } else {
                 size_t v = s / 2;
-                if (nodes_[v].goal == stamp_) {
+                if (marks_[v].goal == stamp_) {
                     trace(s, start, path);
                     return true;
                 }
@@ -551,10 +551,11 @@ private:
     // the scratch arrays, made on the first search of the net
     void prepare()
     {
-        if (!nodes_.empty())
+        if (!marks_.empty())
             return;
         size_t n = lattice_.size();
-        nodes_.resize(n);
+        marks_.resize(n);
+        estimates_.resize(lattice_.nx() * lattice_.ny());
         states_.resize(2 * n + 1);
         cost_.resize(2 * n + 1);
         heap_index_.resize(2 * n + 1);
@@ -577,9 +578,14 @@ private:
         unsigned stamp = 0;
         Mark mark = kOpen;
     };
-    struct Node {
-        unsigned goal = 0, seen = 0, flooded = 0;
-        Coord estimate = 0;
+    // per node: a goal of this search, reached by this flood
+    struct Mark {
+        unsigned goal = 0, flooded = 0;
+    };
+    // per column and row, whatever the level: the distance to the goals
+    struct Estimate {
+        unsigned stamp = 0;
+        Coord value = 0;
     };
 
     const Lattice& lattice_;
@@ -591,7 +597,8 @@ private:
     SearchBudget* budget_;
     std::vector<signed char> edge_state_;
     std::vector<State> states_;
-    std::vector<Node> nodes_;
+    std::vector<Mark> marks_;
+    std::vector<Estimate> estimates_;
     std::vector<Coord> cost_;
     std::vector<size_t> heap_index_;
     unsigned stamp_ = 0;

@@ -16,8 +16,8 @@ std::string lef_text(const CellLayout& cell, const CellTemplate& tmpl);
 std::string pin_report_text(const CellLayout& cell);
 
 // Each file is written under a temporary name beside it, and all are renamed once every one is
-// complete. On any failure the temporary files are removed and the files of an earlier run stay
-// as they were; the ZgsError names the path.
+// complete. A failure before the renames, a folder in the way of any file among them, removes the
+// temporary files and leaves the files of an earlier run as they were. The ZgsError names the path.
 void write_files(const std::vector<std::pair<std::string, std::string>>& files);
 
 void write_gds(const CellLayout& cell, const LayerMap& layers, const std::string& path);

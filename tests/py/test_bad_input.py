@@ -32,7 +32,7 @@ def written(out, cell):
 
 # file-system failures
 
-def test_output_folder_on_a_virtual_file_system(tmp_path):
+def test_output_folder_on_a_virtual_file_system():
     out = Path("/proc/zgs_test_out")
     result = run(AO21, out)
     assert result.returncode == 1

@@ -72,8 +72,8 @@ connection built a Boost Graph of the whole grid with every edge checked, so a c
 cost about n squared per round. The search now visits states in the order in which Boost's
 `astar_search` visited them, on Boost's own 4-ary heap, so ties between paths of equal cost fall
 as before and the core cells and router cases are drawn exactly as before (the GDS of each of the
-eleven core cells and of `stress_nand4`, `stress_aoi222` and `stress_chain16` was compared byte
-for byte with that of the previous zgs). Before a search, a flood from the goals that stops after a
+eleven core cells and of the ten stress, notch and compact cases was compared byte for byte with
+that of the previous zgs, built from commit 20e46ae). Before a search, a flood from the goals that stops after a
 sixteenth of the grid proves most unreachable goals walled in, because a search that finds no path
 otherwise explores everything that the tree reaches.
 
