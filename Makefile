@@ -21,7 +21,7 @@ CASES := $(foreach dir,$(CASE_DIRS),$(patsubst tests/cases/$(dir)/%.cdl,$(dir)_%
 CASE_OUT := build/cases
 CASE_VIEWS := $(CASES:%=$(CASE_OUT)/gds/%.gds) $(CASES:%=$(CASE_OUT)/lef/%.lef)
 
-.PHONY: all setup zgs cells views cases update-views test test-cpp test-py signoff clean
+.PHONY: all setup zgs cells views cases extracted update-views test test-cpp test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -41,14 +41,19 @@ build/gds/%.gds: cells/%.cdl $(ZGS)
 	$(ZGS) $< --kit $(KIT) --out build
 
 cases: $(CASE_VIEWS)
-$(CASE_OUT)/gds/stress_%.gds $(CASE_OUT)/lef/stress_%.lef: tests/cases/stress/%.cdl $(ZGS)
-	$(ZGS) $< --cell stress_$* --kit $(KIT) --out $(CASE_OUT)
-$(CASE_OUT)/gds/notch_%.gds $(CASE_OUT)/lef/notch_%.lef: tests/cases/notch/%.cdl $(ZGS)
-	$(ZGS) $< --cell notch_$* --kit $(KIT) --out $(CASE_OUT)
-$(CASE_OUT)/gds/compact_%.gds $(CASE_OUT)/lef/compact_%.lef: tests/cases/compact/%.cdl $(ZGS)
-	$(ZGS) $< --cell compact_$* --kit $(KIT) --out $(CASE_OUT)
-$(CASE_OUT)/gds/drive_%.gds $(CASE_OUT)/lef/drive_%.lef: tests/cases/drive/%.cdl $(ZGS)
-	$(ZGS) $< --cell drive_$* --kit $(KIT) --out $(CASE_OUT)
+
+# Each case also leaves its completion record and its zgs output (with --verbose, the gate columns of
+# both rows) in $(CASE_OUT)/reports, which the tests read. The files of an earlier build are removed
+# first, so that every view and record found there comes from this build.
+define case_rule
+$(CASE_OUT)/gds/$(1)_%.gds $(CASE_OUT)/lef/$(1)_%.lef: tests/cases/$(1)/%.cdl $(ZGS)
+	@mkdir -p $(CASE_OUT)/reports
+	@rm -f $(CASE_OUT)/gds/$(1)_$$*.gds $(CASE_OUT)/lef/$(1)_$$*.lef $(CASE_OUT)/pins/$(1)_$$*.txt \
+	    $(CASE_OUT)/reports/$(1)_$$*.txt $(CASE_OUT)/reports/$(1)_$$*.out
+	$(ZGS) $$< --cell $(1)_$$* --kit $(KIT) --out $(CASE_OUT) --report $(CASE_OUT)/reports/$(1)_$$*.txt \
+	    --verbose 2> $(CASE_OUT)/reports/$(1)_$$*.out || { cat $(CASE_OUT)/reports/$(1)_$$*.out >&2; exit 1; }
+endef
+$(foreach dir,$(CASE_DIRS),$(eval $(call case_rule,$(dir))))
 
 views: $(LIBS) $(VERILOG)
 $(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS)
@@ -64,10 +69,21 @@ test: all test-cpp test-py
 
 test-cpp: $(ZGS)
 	cmake --build $(CMAKE_DIR) -j$(JOBS)
-	cd $(CMAKE_DIR) && ctest --output-on-failure
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
 
-test-py: all
-	$(PYTHON) -m pytest -q tests/py
+# The netlists that signoff extracts from the cells, which the benches' estimate tests simulate. They
+# are made once here, before the tests run side by side.
+extracted: build/extracted/.made
+build/extracted/.made: signoff/zgs.toml $(GDS) $(wildcard cells/*.cdl)
+	signoff extract signoff/zgs.toml
+	@touch $@
+
+# One pytest worker per core. The tests read the case builds, and a case that does not build fails its
+# own tests there (or stands as a listed miss), so make goes on past it here; the cases step of CI
+# still fails on it.
+test-py: all extracted
+	-$(MAKE) -k -j$(JOBS) cases
+	$(PYTHON) -m pytest -q -n $(JOBS) --durations=15 tests/py
 
 signoff: all
 	signoff run signoff/zgs.toml

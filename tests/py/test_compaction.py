@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from built import read_case, read_record
 from kit_deck import KIT, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -33,16 +34,16 @@ def build(cdl, cell, out, *options):
     result = subprocess.run([str(ZGS), str(cdl), "--cell", cell, "--out", str(out), "--report", str(report), *options],
                             capture_output=True, text=True)
     assert result.returncode in (0, 1), result.stderr
-    record = dict(line.split(" = ", 1) for line in report.read_text().splitlines() if " = " in line)
-    return result, record
+    return result, read_record(report)
 
 
+# each case as `make cases` built it with the kit's rules
 @pytest.mark.parametrize("cell", sorted(HAND_DRAWN))
-def test_as_narrow_as_hand_drawn(cell, tmp_path):
-    result, record = build(COMPACT / f"{cell.removeprefix('compact_')}.cdl", cell, tmp_path)
-    assert record["routed"] == "1", result.stderr[-2000:]
-    assert record["compacted"] == "1"
-    assert int(record["final_sites"]) == HAND_DRAWN[cell]
+def test_as_narrow_as_hand_drawn(cell, cases_dir):
+    case = read_case(cases_dir, cell)
+    assert case.record["routed"] == "1", case.output[-2000:]
+    assert case.record["compacted"] == "1"
+    assert int(case.record["final_sites"]) == HAND_DRAWN[cell]
 
 
 def hand_width(rules, gates):
@@ -53,14 +54,14 @@ def hand_width(rules, gates):
 
 
 # stress_nand4's P row holds four parallel gates with a contact beside each, which sets the width
-def test_stress_nand4_width_by_hand(tmp_path):
+def test_stress_nand4_width_by_hand(cases_dir):
     rules = kit_rules()
     by_hand = hand_width(rules, 4)
     assert by_hand == 2550
-    result, record = build(ROOT / "tests" / "cases" / "stress" / "nand4.cdl", "stress_nand4", tmp_path)
-    assert record["routed"] == "1", result.stderr[-2000:]
-    assert int(record["least_width_nm"]) == by_hand
-    assert int(record["first_sites"]) == -(-by_hand // SITE)
+    case = read_case(cases_dir, "stress_nand4")
+    assert case.record["routed"] == "1", case.output[-2000:]
+    assert int(case.record["least_width_nm"]) == by_hand
+    assert int(case.record["first_sites"]) == -(-by_hand // SITE)
 
 
 def cnt_f_copy(tmp_path, value):
@@ -73,12 +74,11 @@ def cnt_f_copy(tmp_path, value):
 
 # a wider Cnt_f moves each of the NAND2's four contact-to-gate steps by the change, and the
 # layout passes the kit's deck with the same copy
-def test_compaction_follows_a_changed_spacing(tmp_path):
+def test_compaction_follows_a_changed_spacing(tmp_path, cases_dir):
     rules = kit_rules()
     copy = cnt_f_copy(tmp_path, 0.15)
-    cdl = COMPACT / "nand2.cdl"
-    _, kit = build(cdl, "compact_nand2", tmp_path / "kit")
-    result, wider = build(cdl, "compact_nand2", tmp_path / "wider", "--rules", str(copy))
+    kit = read_case(cases_dir, "compact_nand2").record
+    result, wider = build(COMPACT / "nand2.cdl", "compact_nand2", tmp_path / "wider", "--rules", str(copy))
     assert kit["routed"] == "1" and wider["routed"] == "1", result.stderr[-2000:]
     assert int(kit["least_width_nm"]) == hand_width(rules, 2)
     assert int(wider["least_width_nm"]) - int(kit["least_width_nm"]) == 4 * (150 - nm(rules, "Cnt_f"))
@@ -86,8 +86,8 @@ def test_compaction_follows_a_changed_spacing(tmp_path):
     assert run_deck(gds, "compact_nand2", tmp_path / "deck", copy) == {}
 
 
-def test_site_centred_grid_is_wider(tmp_path):
-    _, compacted = build(COMPACT / "nand2.cdl", "compact_nand2", tmp_path / "a")
+def test_site_centred_grid_is_wider(tmp_path, cases_dir):
+    compacted = read_case(cases_dir, "compact_nand2").record
     _, centred = build(COMPACT / "nand2.cdl", "compact_nand2", tmp_path / "b", "--no-compaction")
     assert centred["compacted"] == "0"
     assert int(centred["final_sites"]) > int(compacted["final_sites"])

@@ -9,12 +9,13 @@ the channel charge left out.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from built import extracted_netlists
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -103,13 +104,9 @@ def node_capacitance(netlist, node, bias, gates=()):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, build_dir):
     folder = tmp_path_factory.mktemp("droop_estimate")
-    config = ROOT / "signoff" / "zgs.toml"
-    done = subprocess.run(["signoff", "extract", str(config), CELL, droop.KEEPER, droop.DRIVER], cwd=ROOT,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    extracted = ROOT / "build" / "extracted"
+    extracted = extracted_netlists(build_dir, (CELL, droop.KEEPER, droop.DRIVER))
 
     cells = droop.read_cells(prefixes={CELL: "gen"})
     discharge = [entry for entry in cells[CELL]["schedule"] if entry[1] == "discharge"]

@@ -7,12 +7,13 @@ and the precharge time (CK's fall until the raw nodes are precharged and the out
 """
 
 import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from built import extracted_netlists
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -29,19 +30,18 @@ STEPS = 4
 
 
 @pytest.fixture(scope="module")
-def search(tmp_path_factory):
+def search(tmp_path_factory, build_dir):
     folder = tmp_path_factory.mktemp("ezmargin_estimate")
     bench = next(entry for entry in tomllib.loads((ROOT / "signoff" / "zgs.toml").read_text())["bench"]
                  if entry["name"] == "ezmargin")
-    done = subprocess.run(["signoff", "extract", "signoff/zgs.toml", *bench["cell"]], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    extracted = extracted_netlists(build_dir, bench["cell"])
 
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     corner = run_study.corners()[CORNER]
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(f".lib {pdk_root}/{run_study.KIT_FOLDER}/models/cornerMOSlv.lib mos_{corner['process']}\n"
                       f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
-    netlist.write_text("".join((ROOT / "build" / "extracted" / f"{cell}.spice").read_text() for cell in bench["cell"]))
+    netlist.write_text("".join((extracted / f"{cell}.spice").read_text() for cell in bench["cell"]))
 
     runs = ezmargin.Bench(folder, ezmargin.Simulator(header, netlist, pdk_root), corner["vdd"])
     runs.calibrate()

@@ -6,12 +6,13 @@ from pathlib import Path
 import pytest
 
 import landing
+from built import read_case
 
 ROOT = Path(__file__).resolve().parents[2]
-ZGS = ROOT / "build" / "cmake" / "zgs"
 SCRIPT = Path(landing.__file__)
 CASES = ROOT / "tests" / "cases" / "landing"
-CASE_FOLDERS = [ROOT / "tests" / "cases" / name for name in ("stress", "notch", "compact")]
+# the folders of the router cases that `make cases` builds
+CASE_FOLDERS = [ROOT / "tests" / "cases" / name for name in ("stress", "notch", "compact", "drive")]
 BEFORE = CASES / "zgs_ezmodl_gp4_1_before.lef"
 ONE = CASES / "one_crossing.lef"
 CROSSING = (480, 420)  # nm, the one crossing of pin A in ONE
@@ -59,12 +60,10 @@ def test_core_cell_pins_land(cell, build_dir, kit):
 
 
 @pytest.mark.parametrize("cell", sorted(BUILT_CASES))
-def test_case_pins_land(cell, tmp_path, kit):
-    assert ZGS.is_file(), f"{ZGS} is not built: run make first"
-    result = subprocess.run([str(ZGS), str(BUILT_CASES[cell]), "--cell", cell, "--out", str(tmp_path)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert_every_signal_pin_lands(tmp_path / "lef" / f"{cell}.lef", cell, kit)
+def test_case_pins_land(cell, cases_dir, kit):
+    case = read_case(cases_dir, cell)
+    assert case.record["routed"] == "1", case.output[-2000:]
+    assert_every_signal_pin_lands(case.lef, cell, kit)
 
 
 # the LEF of commit c316fda

@@ -13,11 +13,12 @@ drooped level, since the estimate does not depend on it.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from built import extracted_netlists
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -42,13 +43,10 @@ def coupling(path, first, second):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, build_dir):
     folder = tmp_path_factory.mktemp("prise_estimate")
     names = (CELL, prise.READER, prise.droop.KEEPER, prise.droop.DRIVER)
-    done = subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "zgs.toml"), *names], cwd=ROOT,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    extracted = ROOT / "build" / "extracted"
+    extracted = extracted_netlists(build_dir, names)
 
     cells = prise.read_cells(prefixes={CELL: "zgp"})
     charge = [entry for entry in cells[CELL]["schedule"] if entry[1] == "charge"]

@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from kit_deck import run_deck
+from shared_build import build_once
 
 ROOT = Path(__file__).resolve().parents[2]
 ZGS = ROOT / "build" / "cmake" / "zgs"
@@ -73,8 +74,9 @@ def spacing_faults(region, space_um):
 
 
 @pytest.fixture(scope="module", params=WIDER)
-def layouts(request, tmp_path_factory):
-    return {"space": request.param, **kit_and_copy(tmp_path_factory.mktemp("rules"), request.param, "M1_b", "wider")}
+def layouts(request, shared_folder, build_dir):
+    return {"space": request.param,
+            **kit_and_copy(shared_folder, build_dir, f"rule_change_M1_b_{request.param}", request.param, "M1_b", "wider")}
 
 
 def test_wider_spacing_moves_the_wires(layouts):
@@ -104,18 +106,24 @@ def test_garbled_value_fails_naming_file_and_key(key, tmp_path):
     assert not (tmp_path / "out" / "gds" / f"{CELL}.gds").exists()
 
 
-def kit_and_copy(tmp, value, key, name):
-    """The cell built with the kit's rules and with a copy that sets key to value."""
-    rules = tech_copy(tmp, value, key)
-    kit, changed = build(tmp / "kit"), build(tmp / name, rules)
-    assert kit.returncode == 0, kit.stderr
-    assert changed.returncode == 0, changed.stderr
-    return {"rules": rules, "kit": tmp / "kit" / "gds" / f"{CELL}.gds", name: tmp / name / "gds" / f"{CELL}.gds"}
+def kit_and_copy(shared_folder, build_dir, build_name, value, key, name):
+    """The cell as `make` built it with the kit's rules, and built once in this run with a copy that
+    sets key to value."""
+    kit = build_dir / "gds" / f"{CELL}.gds"
+    assert kit.is_file(), f"{kit} is not built: run make first"
+
+    def build_copy(folder):
+        rules = tech_copy(folder, value, key)
+        changed = build(folder / name, rules)
+        assert changed.returncode == 0, changed.stderr
+        return {"rules": str(rules), name: str(folder / name / "gds" / f"{CELL}.gds")}
+
+    return {"kit": str(kit), **build_once(shared_folder, build_name, build_copy)}
 
 
 @pytest.fixture(scope="module")
-def grid_layouts(tmp_path_factory):
-    return kit_and_copy(tmp_path_factory.mktemp("grid"), GRID, "grid", "coarse")
+def grid_layouts(shared_folder, build_dir):
+    return kit_and_copy(shared_folder, build_dir, "rule_change_grid", GRID, "grid", "coarse")
 
 
 def test_every_vertex_on_the_copied_grid(grid_layouts):
@@ -146,8 +154,8 @@ def test_unusable_grid_fails(value, complaint, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def metal2_layouts(tmp_path_factory):
-    return kit_and_copy(tmp_path_factory.mktemp("metal2"), WIDE_METAL2, "Mn_b", "wide")
+def metal2_layouts(shared_folder, build_dir):
+    return kit_and_copy(shared_folder, build_dir, "rule_change_Mn_b", WIDE_METAL2, "Mn_b", "wide")
 
 
 def test_wide_metal2_spacing_is_kept(metal2_layouts):

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import run_study  # noqa: E402
 import skew  # noqa: E402
+from shared_build import build_once  # noqa: E402
 
 VDD = 1.2
 PS = 1e-12
@@ -279,17 +281,23 @@ def estimate_delays():
 
 
 @pytest.fixture(scope="module")
-def schematic_tt():
-    """The skew bench on the schematic at tt, run by signoff sim; its run folder holds the waveforms."""
+def schematic_tt(shared_folder):
+    """The skew bench on the schematic at tt, run once by signoff sim; its waveforms are copied out of
+    signoff's run folder."""
     corner = "typ_1p20V_25C"
-    done = subprocess.run(["signoff", "sim", "signoff/zgs.toml", "ckdrv_skew", "--schematic", "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = re.search(r"runs in (\S+)", done.stdout + done.stderr)
-    assert found, done.stdout
-    waves = ROOT / found.group(1) / "ckdrv_skew" / corner / skew.WAVE_FILE
-    vdd = run_study.corners()[corner]["vdd"]
-    return skew.read_waveforms(waves), vdd
+
+    def simulate(folder):
+        done = subprocess.run(["signoff", "sim", "signoff/zgs.toml", "ckdrv_skew", "--schematic", "--corner", corner],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        found = re.search(r"runs in (\S+)", done.stdout + done.stderr)
+        assert found, done.stdout
+        copy = folder / skew.WAVE_FILE
+        shutil.copyfile(ROOT / found.group(1) / "ckdrv_skew" / corner / skew.WAVE_FILE, copy)
+        return str(copy)
+
+    waves = build_once(shared_folder, "skew_schematic_tt", simulate)
+    return skew.read_waveforms(Path(waves)), run_study.corners()[corner]["vdd"]
 
 
 def test_hand_estimate_within_band_of_schematic(schematic_tt):

@@ -1,11 +1,11 @@
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from built import read_case
+
 ROOT = Path(__file__).resolve().parents[1].parent
 STRESS = ROOT / "tests" / "cases" / "stress"
-ZGS = ROOT / "build" / "cmake" / "zgs"
 CASES = {"stress_nand4": "nand4.cdl", "stress_aoi222": "aoi222.cdl", "stress_chain16": "chain16.cdl"}
 
 
@@ -18,15 +18,15 @@ def test_misses_name_known_cases():
     assert listed_misses() <= set(CASES)
 
 
+def test_every_stress_case_is_listed():
+    assert {f"stress_{path.stem}" for path in STRESS.glob("*.cdl")} == set(CASES)
+
+
+# each case as `make cases` built it, once per CI run, for this test and signoff's cases step
 @pytest.mark.parametrize("cell", sorted(CASES))
-def test_stress_case_routes(cell, tmp_path, request):
+def test_stress_case_routes(cell, cases_dir, request):
     if cell in listed_misses():
         request.applymarker(pytest.mark.xfail(reason="listed miss in tests/cases/stress/misses.txt", strict=False))
-    assert ZGS.is_file(), f"{ZGS} is not built: run make first"
-    report = tmp_path / "report.txt"
-    result = subprocess.run([str(ZGS), str(STRESS / CASES[cell]), "--cell", cell, "--out", str(tmp_path),
-                             "--report", str(report)], capture_output=True, text=True)
-    assert result.returncode in (0, 1), result.stderr
-    record = dict(line.split(" = ", 1) for line in report.read_text().splitlines() if " = " in line)
-    assert record["routed"] == "1", f"{cell} missed, unrouted nets: {record.get('unrouted', '')}"
-    assert (tmp_path / "gds" / f"{cell}.gds").is_file()
+    case = read_case(cases_dir, cell)
+    assert case.record["routed"] == "1", f"{cell} missed, unrouted nets: {case.record.get('unrouted', '')}"
+    assert case.gds.is_file()

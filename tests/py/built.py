@@ -1,0 +1,39 @@
+"""What make built for the tests: the router cases, each with its completion record and zgs output, and
+the extracted netlists of the cells."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+
+@dataclass
+class Case:
+    record: dict
+    gds: Path
+    lef: Path
+    output: str    # what zgs printed with --verbose
+
+
+def read_record(path):
+    return dict(line.split(" = ", 1) for line in Path(path).read_text().splitlines() if " = " in line)
+
+
+def read_case(folder, cell):
+    """The build of one case in folder (build/cases); a case that was not built fails the test."""
+    folder = Path(folder)
+    report, output = folder / "reports" / f"{cell}.txt", folder / "reports" / f"{cell}.out"
+    for path in (report, output):
+        if not path.is_file():
+            pytest.fail(f"{path} does not exist: run `make cases` first", pytrace=False)
+    return Case(read_record(report), folder / "gds" / f"{cell}.gds", folder / "lef" / f"{cell}.lef",
+                output.read_text())
+
+
+def extracted_netlists(build_dir, cells):
+    """The folder of the netlists that `make extracted` wrote with signoff extract, holding each cell's."""
+    folder = Path(build_dir) / "extracted"
+    for cell in cells:
+        if not (folder / f"{cell}.spice").is_file():
+            pytest.fail(f"{folder / cell}.spice does not exist: run `make extracted` first", pytrace=False)
+    return folder

@@ -34,6 +34,11 @@ the few packages that the image lacks (through `.ci/setup`):
     make          # builds zgs, the cells and their views in build/
     make test     # C++ unit tests (ctest) and Python tests (pytest)
 
+`make test` builds the router cases of `tests/cases` (`make cases`) and the extracted netlists of the
+cells (`make extracted`) once, runs the C++ tests with ctest and the Python tests with pytest, both
+with one worker per core, and prints the 15 slowest tests. The tests read those builds and do not
+make them again. `doc/ci.md` gives the time of each CI step against the plan's budget.
+
 `make update-views` copies the views just built into the committed `lef/`, `lib/` and `verilog/`.
 Run it after a change that moves a layout or a view, and commit the result. One cell is built with
 
@@ -71,4 +76,4 @@ own router cases (`make cases`) and runs signoff's drawn checks and logic on the
 | `lef/`, `lib/`, `verilog/` | committed views, generated, each naming its generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | C++ and Python tests, our own cases in `tests/cases/`, deliberate faults in `tests/faults/` |
-| `doc/` | design review and cell notes |
+| `doc/` | design review, cell notes, the router and the CI budget |

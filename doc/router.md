@@ -206,9 +206,11 @@ between 0.02 s and 0.52 s per cell.
 
 ## Cases
 
-Our own cases go through the same flow in `make test`, and `signoff/cases.toml` judges them with
-signoff's drawn checks and logic in CI (step `cases`). A case that misses is listed in
-`tests/cases/stress/misses.txt` and does not fail CI.
+Our own cases are built once per CI run, by `make cases` inside `make test`. The tests read that build
+and its completion records, and `signoff/cases.toml` judges the same layouts with signoff's drawn
+checks and logic in CI (step `cases`). A stress case that misses is listed in
+`tests/cases/stress/misses.txt`, and its test then stands as an expected failure. The `cases` step
+would still fail CI on it, because zgs writes no layout for signoff to judge. The list is empty today.
 
 Widths in sites from the `cases` step of the same run (compacted) and from `--no-compaction` runs of
 the same zgs, run one at a time on the development machine outside CI while that CI ran.
