@@ -1,5 +1,5 @@
 #define BOOST_TEST_MODULE cdl
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include "cdl/cdl.hpp"
 #include "geom/error.hpp"

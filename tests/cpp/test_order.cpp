@@ -1,5 +1,5 @@
 #define BOOST_TEST_MODULE order
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <set>
 #include <string>
