@@ -6,6 +6,8 @@ The plan ("ZoneGridSynth architecture") had one design review before any design 
 short trial of signoff's logic check on hand-written netlists of three cells, with no layout.
 R14 had no fix at first. Its cost was measured later on static cells built from netlists that the
 project did not write, and the plan gained a compaction stage, whose own review raised R16 to R19.
+R21 is the plan's later finding on the CI budget. R20, R22 and R23 belong to the characteriser, the
+sizing bench and the block, and join this table with them.
 This page keeps the findings with the evidence that the project itself holds, and it is updated as
 the parts of the plan land.
 
@@ -293,6 +295,25 @@ Findings
      - In this landing. Every signal pin of every core cell and case has a landing, and
        ``pin_access`` reaches every pin in all four orientations. The routed block (signoff
        routed) is not built yet.
+   * - R21
+     - high
+     - From the plan's review: the budget does not close on 2 cores. pytest ran on one core, tests
+       ran the kit's DRC deck and LEF-against-GDS comparisons that signoff's drc and lef checks
+       make on every landing, and router cases were built both by the tests and by the cases step
+       (``stress_chain16`` twice). A ``.ci/run`` of 171d7f2 on two cores took 1,714 s, 664 s of it
+       in the test step, and characterisation, both blocks and the slice bench are still to join.
+     - Each step is planned in CPU-seconds divided by the cores. pytest runs in parallel, and tests
+       that repeat signoff's checks are removed. Place and route is measured on the real block
+       before it is budgeted, with the detailed router's iterations capped. The fast corner joins
+       only when the measured total leaves room.
+     - the wall and CPU time of each step, which ``.ci/run`` prints on every landing; one whole
+       ``.ci/run`` on two cores (``taskset -c``) in the closing note of the repair
+     - Partly in this landing. pytest runs with one worker per core, make builds the router cases
+       and the extracted netlists once for the tests, the C++ tests link Boost.Test, and the tests
+       that repeated signoff's drc and lef checks are removed. On two cores the run of 9f948ce took
+       1,380 s in all and 294 s in the test step (``doc/ci.md``). The test, router and cases
+       steps together still exceed their 240 s (``plan:ci:test_budget`` in ``signoff/pending``).
+       Characterisation and place and route are not built, so their share is not measured.
 
 Rule precedence in the kit's DRC deck
 -------------------------------------

@@ -1,0 +1,77 @@
+# CI and its budget
+
+`.ci/run` runs six steps: `setup` (`.ci/setup`), `build` (`make all`), `test` (`make test`),
+`router` (`benches/router.py`, the stand-in for signoff's router bench), `signoff` (`signoff run
+signoff/zgs.toml`, all groups and faults) and `cases` (signoff's drawn checks and logic on the router
+cases of `signoff/cases.toml`). After the verdicts it prints the wall time of each step and its CPU
+time. The CPU time is the user and system time of every process that the step started and waited
+for, read from `/proc` for the shell of `.ci/run`. A process that leaves its parent and runs on is
+not counted.
+
+The plan ("ZoneGridSynth architecture", section Budgets) allows 60 minutes for the whole run on a
+2-core machine, with 10 minutes to spare. Each step is planned in CPU-seconds divided by the cores
+(design review, R21).
+
+## What `make test` does
+
+- It builds the router cases of `tests/cases` once (`make cases`), with each case's completion
+  record and zgs output in `build/cases/reports`, and the extracted netlists of the cells once
+  (`make extracted`, which calls `signoff extract`). The tests read these builds. The `cases` step
+  of CI then finds every case built, and signoff judges the same layouts.
+- The C++ tests link Boost.Test as a shared library. Its header-only form compiled the whole
+  framework into each of the eight tests. Built one after the other in fresh build folders under
+  `taskset -c 0,1`, after zgs itself, the tests of 08cd927 (header-only) took 126 s and 232 s of
+  user CPU, and those of 9f948ce (linked) 31 s and 54 s.
+- ctest and pytest run with one worker per core (`ctest -j`, pytest-xdist `-n`). Every ngspice run
+  has one thread, KLayout's deck runs as one process, and each test writes in its own temporary
+  folder. A build that several tests need is made once per pytest run under a file lock
+  (`tests/py/shared_build.py`), in a folder that the workers of the run share: the rule-change
+  layouts, and signoff's simulation of the skew bench on the schematic, whose waveforms are copied
+  there from signoff's run folder in `build/signoff`.
+- pytest prints the 15 slowest tests.
+
+## What the tests leave to signoff
+
+The tests do not run the kit's DRC deck over cells or cases that signoff judges, and they do not
+compare a LEF with its GDS. signoff's `drc` check runs the deck over every core cell
+(`signoff/zgs.toml`) and every router case (`signoff/cases.toml`), and its `lef` check judges size,
+site, rails, pins on their own net's metal and all metal under a PIN or OBS. The tests still run the
+deck where signoff cannot: on layouts built with a changed copy of the kit's rule file, in
+`tests/py/test_rule_change.py` and `tests/py/test_compaction.py`, with the same copy given to the
+deck.
+
+## Step times
+
+Every run is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores). The runs on
+two cores were started under `taskset -c` with two cores, so `nproc` gave 2 and every step used two
+workers. Wall time is in seconds; after the slash comes the CPU time in CPU-seconds, which the runs
+of 171d7f2 did not measure yet.
+
+| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores |
+|---|---|---|---|---|---|
+| setup | | not noted | 0 | 1 / 0 | 1 / 0 |
+| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 |
+| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 |
+| router | | 18 | 22 | 21 / 21 | 17 / 16 |
+| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 |
+| cases | | 55 | 133 | 41 / 216 | 91 / 178 |
+| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 |
+
+The run of 171d7f2 on 8 cores is the CI run that landed that commit. The one on two cores ran on
+cores 6 and 7 while other work used the rest of the machine, and so did a run of 08cd927 (the
+parallel tests without the Boost.Test change) on cores 4 and 5. Each figure comes from one run, and
+the same work varies between runs: pytest took 171 s on two cores in the run of 08cd927 and 208 s in
+the run of 9f948ce, with the same tests.
+
+- On two cores the whole run of 9f948ce took 1,380 s, 23 minutes. The plan allows 50 minutes before
+  its 10 to spare, and characterisation (12 minutes) and place and route (6 minutes) are not built.
+- The test, router and cases steps together took 402 s on two cores against their 240 s, so the
+  budget of the tests is still unmet (`plan:ci:test_budget` in `signoff/pending`). Inside the test
+  step pytest took 208 s. Its longest test, the early skew bound of `tests/py/test_ezmargin_estimate.py`,
+  took 117 s of simulations that run one after another, and the four tests that run the deck with
+  changed rule copies took 26 s to 39 s each. The rest of the step is the C++ tests' compile (31 s
+  in the separate build above) and run (19 s), the case builds and the extraction. The cases step is
+  signoff's judgement of the cases, mainly its drc and abutment checks.
+- On 8 cores the test step took 172 s, within the 4 minutes that the repair aimed at, and the
+  ezmargin estimate test (117 s) sets its length.
+- The whole run of 9f948ce on 8 cores took 637 s, against 985 s for 171d7f2.
