@@ -57,3 +57,4 @@ def test_workers_share_the_run_folder(tmp_path, monkeypatch):
     assert run_folder(tmp_path / "popen-gw1") == tmp_path
     monkeypatch.delenv("PYTEST_XDIST_WORKER")
     assert run_folder(tmp_path) == tmp_path
+
