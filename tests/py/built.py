@@ -1,22 +1,23 @@
 """What make built for the tests: the router cases, each with its completion record and zgs output, and
 the extracted netlists of the cells."""
 
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+from router import read_report  # noqa: E402
+
 
 @dataclass
 class Case:
-    record: dict
+    record: dict    # as benches/router.py reads it
     gds: Path
     lef: Path
     output: str    # what zgs printed with --verbose
-
-
-def read_record(path):
-    return dict(line.split(" = ", 1) for line in Path(path).read_text().splitlines() if " = " in line)
 
 
 def read_case(folder, cell):
@@ -26,8 +27,10 @@ def read_case(folder, cell):
     for path in (report, output):
         if not path.is_file():
             pytest.fail(f"{path} does not exist: run `make cases` first", pytrace=False)
-    return Case(read_record(report), folder / "gds" / f"{cell}.gds", folder / "lef" / f"{cell}.lef",
-                output.read_text())
+    record = read_report(report)
+    if record["cell"] != cell:
+        pytest.fail(f"{report} is the record of {record['cell']}, not of {cell}", pytrace=False)
+    return Case(record, folder / "gds" / f"{cell}.gds", folder / "lef" / f"{cell}.lef", output.read_text())
 
 
 def extracted_netlists(build_dir, cells):

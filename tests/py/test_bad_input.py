@@ -1,9 +1,14 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from router import read_report as record  # noqa: E402
+
 ZGS = ROOT / "build" / "cmake" / "zgs"
 CASES = ROOT / "tests" / "cases" / "bad_input"
 AO21 = ROOT / "cells" / "zgs_domino_ao21_1.cdl"
@@ -13,10 +18,6 @@ VIEWS = ("gds/{cell}.gds", "lef/{cell}.lef", "pins/{cell}.txt")
 def run(cdl, out, *options):
     assert ZGS.is_file(), f"{ZGS} is not built: run make first"
     return subprocess.run([str(ZGS), str(cdl), "--out", str(out), *map(str, options)], capture_output=True, text=True)
-
-
-def record(path):
-    return dict(line.split(" = ", 1) for line in path.read_text().splitlines() if " = " in line)
 
 
 def error_line(result):
@@ -112,14 +113,14 @@ def test_ao21_at_20_um_ends_within_its_counts(tmp_path):
     out, report = tmp_path / "out", tmp_path / "record.txt"
     result = run(CASES / "ao21_20um.cdl", out, "--cell", cell, "--report", report)
     fields = record(report)
-    assert int(fields["attempts"]) <= 240
-    assert int(fields["search_steps"]) <= 12000000
+    assert fields["attempts"] <= 240
+    assert fields["search_steps"] <= 12000000
     if result.returncode == 0:
-        assert fields["routed"] == "1"
+        assert fields["routed"]
         assert written(out, cell) == sorted(view.format(cell=cell) for view in VIEWS)
     else:
         assert result.returncode == 1
-        assert "unrouted nets: " in error_line(result) and fields["unrouted"].strip()
+        assert "unrouted nets: " in error_line(result) and fields["unrouted"]
         assert written(out, cell) == []
 
 
@@ -141,7 +142,7 @@ BOUNDS = [("--attempts", "attempts", 9, "the limit of 8 attempts"),
 def test_bound_at_the_count_that_routes(tmp_path, option, field, count, _):
     report = tmp_path / "record.txt"
     assert run(AO21, tmp_path / "out", option, count, "--report", report).returncode == 0
-    assert record(report)[field] == str(count)
+    assert record(report)[field] == count
 
 
 @pytest.mark.parametrize("option, field, count, stop", BOUNDS)
@@ -152,7 +153,7 @@ def test_bound_one_short(tmp_path, option, field, count, stop):
     line = error_line(result)
     assert "not routed in " in line and stop in line
     fields = record(report)
-    assert fields[field] == str(count - 1) and fields["routed"] == "0" and fields["unrouted"].strip()
+    assert fields[field] == count - 1 and not fields["routed"] and fields["unrouted"]
     assert written(tmp_path / "out", "zgs_domino_ao21_1") == []
 
 

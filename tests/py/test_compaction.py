@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from built import read_case, read_record
+from built import read_case, read_report
 from kit_deck import KIT, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -34,16 +34,16 @@ def build(cdl, cell, out, *options):
     result = subprocess.run([str(ZGS), str(cdl), "--cell", cell, "--out", str(out), "--report", str(report), *options],
                             capture_output=True, text=True)
     assert result.returncode in (0, 1), result.stderr
-    return result, read_record(report)
+    return result, read_report(report)
 
 
 # each case as `make cases` built it with the kit's rules
 @pytest.mark.parametrize("cell", sorted(HAND_DRAWN))
 def test_as_narrow_as_hand_drawn(cell, cases_dir):
     case = read_case(cases_dir, cell)
-    assert case.record["routed"] == "1", case.output[-2000:]
-    assert case.record["compacted"] == "1"
-    assert int(case.record["final_sites"]) == HAND_DRAWN[cell]
+    assert case.record["routed"], case.output[-2000:]
+    assert case.record["compacted"]
+    assert case.record["final_sites"] == HAND_DRAWN[cell]
 
 
 def hand_width(rules, gates):
@@ -59,9 +59,9 @@ def test_stress_nand4_width_by_hand(cases_dir):
     by_hand = hand_width(rules, 4)
     assert by_hand == 2550
     case = read_case(cases_dir, "stress_nand4")
-    assert case.record["routed"] == "1", case.output[-2000:]
-    assert int(case.record["least_width_nm"]) == by_hand
-    assert int(case.record["first_sites"]) == -(-by_hand // SITE)
+    assert case.record["routed"], case.output[-2000:]
+    assert case.record["least_width_nm"] == by_hand
+    assert case.record["first_sites"] == -(-by_hand // SITE)
 
 
 def cnt_f_copy(tmp_path, value):
@@ -79,9 +79,9 @@ def test_compaction_follows_a_changed_spacing(tmp_path, cases_dir):
     copy = cnt_f_copy(tmp_path, 0.15)
     kit = read_case(cases_dir, "compact_nand2").record
     result, wider = build(COMPACT / "nand2.cdl", "compact_nand2", tmp_path / "wider", "--rules", str(copy))
-    assert kit["routed"] == "1" and wider["routed"] == "1", result.stderr[-2000:]
-    assert int(kit["least_width_nm"]) == hand_width(rules, 2)
-    assert int(wider["least_width_nm"]) - int(kit["least_width_nm"]) == 4 * (150 - nm(rules, "Cnt_f"))
+    assert kit["routed"] and wider["routed"], result.stderr[-2000:]
+    assert kit["least_width_nm"] == hand_width(rules, 2)
+    assert wider["least_width_nm"] - kit["least_width_nm"] == 4 * (150 - nm(rules, "Cnt_f"))
     gds = tmp_path / "wider" / "gds" / "compact_nand2.gds"
     assert run_deck(gds, "compact_nand2", tmp_path / "deck", copy) == {}
 
@@ -89,5 +89,5 @@ def test_compaction_follows_a_changed_spacing(tmp_path, cases_dir):
 def test_site_centred_grid_is_wider(tmp_path, cases_dir):
     compacted = read_case(cases_dir, "compact_nand2").record
     _, centred = build(COMPACT / "nand2.cdl", "compact_nand2", tmp_path / "b", "--no-compaction")
-    assert centred["compacted"] == "0"
-    assert int(centred["final_sites"]) > int(compacted["final_sites"])
+    assert not centred["compacted"]
+    assert centred["final_sites"] > compacted["final_sites"]

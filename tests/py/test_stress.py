@@ -28,5 +28,5 @@ def test_stress_case_routes(cell, cases_dir, request):
     if cell in listed_misses():
         request.applymarker(pytest.mark.xfail(reason="listed miss in tests/cases/stress/misses.txt", strict=False))
     case = read_case(cases_dir, cell)
-    assert case.record["routed"] == "1", f"{cell} missed, unrouted nets: {case.record.get('unrouted', '')}"
+    assert case.record["routed"], f"{cell} missed, unrouted nets: {' '.join(case.record['unrouted'])}"
     assert case.gds.is_file()
