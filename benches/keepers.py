@@ -1,0 +1,61 @@
+"""The keeper inverter of every raw node of the library, chosen by the node's largest fan-out in zgs_carry8.
+
+A cell has one fixture in signoff/zgs.toml, so each output pin of a cell gets one inverter, the one that its
+most loaded use in the slice needs (doc/sizing.md gives the loads and the rule).
+"""
+
+import re
+import tomllib
+from pathlib import Path
+
+from skew import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "zgs.toml"
+VARIANTS = ("zgs_kpinv_1", "zgs_kpinv_2", "zgs_kpinv_4")
+
+KEEPERS = {
+    ("zgs_modl_gen2_1", "G0_N"): "zgs_kpinv_1",
+    ("zgs_modl_gen2_1", "EG1_N"): "zgs_kpinv_2",
+    ("zgs_modl_prop2_1", "P0_N"): "zgs_kpinv_1",
+    ("zgs_modl_prop2_1", "EP1_N"): "zgs_kpinv_4",
+    ("zgs_domino_ao21_1", "F1_N"): "zgs_kpinv_2",
+    ("zgs_modl_ao21d_1", "F1_N"): "zgs_kpinv_1",
+    ("zgs_modl_ao21d_1", "F2_N"): "zgs_kpinv_2",
+    ("zgs_dxor2_1", "S_N"): "zgs_kpinv_2",
+}
+
+# a fixture line: instance, raw node, restored net, supplies, inverter
+FIXTURE_LINE = re.compile(r"\s*x\S+\s+(\S+)\s+\S+\s+VDD\s+VSS\s+(\S+)\s*", re.IGNORECASE)
+
+
+def keeper(cell, pin):
+    """The inverter on output pin of cell; a raw node without one is an error."""
+    try:
+        return KEEPERS[(cell, pin)]
+    except KeyError:
+        raise MeasureError(f"{cell}: no keeper inverter is chosen for raw node {pin}") from None
+
+
+def used():
+    """The variants that some raw node carries, in the order of VARIANTS."""
+    return [name for name in VARIANTS if name in KEEPERS.values()]
+
+
+def fixture_keepers(config=CONFIG):
+    """{(cell, raw node): inverter} from the fixtures of the configuration's [[cell]] entries."""
+    path = Path(config)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    found = {}
+    for entry in table.get("cell", []):
+        for line in entry.get("fixture", "").splitlines():
+            if not line.strip():
+                continue
+            words = FIXTURE_LINE.fullmatch(line)
+            if not words:
+                raise MeasureError(f"{path}: {entry.get('name')}: cannot read fixture line '{line.strip()}'")
+            found[(entry["name"], words[1])] = words[2]
+    return found
