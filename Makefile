@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 # Router cases, each named by its folder and file (tests/cases/stress/nand4.cdl is stress_nand4). They
 # are built in a folder of their own to keep them out of build/lef, which update-views copies into lef/
 # and signoff's rebuilt check holds equal to it.
-CASE_DIRS := stress notch compact drive
+CASE_DIRS := stress notch compact drive fingers2
 CASES := $(foreach dir,$(CASE_DIRS),$(patsubst tests/cases/$(dir)/%.cdl,$(dir)_%,$(wildcard tests/cases/$(dir)/*.cdl)))
 CASE_OUT := build/cases
 CASE_VIEWS := $(CASES:%=$(CASE_OUT)/gds/%.gds) $(CASES:%=$(CASE_OUT)/lef/%.lef)
@@ -44,14 +44,19 @@ cases: $(CASE_VIEWS)
 
 # Each case also leaves its completion record and its zgs output (with --verbose, the gate columns of
 # both rows) in $(CASE_OUT)/reports, which the tests read. The files of an earlier build are removed
-# first, so that every view and record found there comes from this build.
+# first, so that every view and record found there comes from this build. A case named in its folder's
+# misses.txt that does not route leaves only its record and output, and make goes on; the case's test
+# stands as an expected failure. Such a case has no views, so it is built again on every run.
 define case_rule
 $(CASE_OUT)/gds/$(1)_%.gds $(CASE_OUT)/lef/$(1)_%.lef: tests/cases/$(1)/%.cdl $(ZGS)
 	@mkdir -p $(CASE_OUT)/reports
 	@rm -f $(CASE_OUT)/gds/$(1)_$$*.gds $(CASE_OUT)/lef/$(1)_$$*.lef $(CASE_OUT)/pins/$(1)_$$*.txt \
 	    $(CASE_OUT)/reports/$(1)_$$*.txt $(CASE_OUT)/reports/$(1)_$$*.out
 	$(ZGS) $$< --cell $(1)_$$* --kit $(KIT) --out $(CASE_OUT) --report $(CASE_OUT)/reports/$(1)_$$*.txt \
-	    --verbose 2> $(CASE_OUT)/reports/$(1)_$$*.out || { cat $(CASE_OUT)/reports/$(1)_$$*.out >&2; exit 1; }
+	    --verbose 2> $(CASE_OUT)/reports/$(1)_$$*.out || { tail -n 1 $(CASE_OUT)/reports/$(1)_$$*.out >&2; \
+	    if grep -qx '$(1)_$$*' tests/cases/$(1)/misses.txt 2>/dev/null && [ -s $(CASE_OUT)/reports/$(1)_$$*.txt ]; \
+	    then echo "$(1)_$$*: listed miss in tests/cases/$(1)/misses.txt" >&2; \
+	    else cat $(CASE_OUT)/reports/$(1)_$$*.out >&2; exit 1; fi; }
 endef
 $(foreach dir,$(CASE_DIRS),$(eval $(call case_rule,$(dir))))
 

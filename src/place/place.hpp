@@ -3,7 +3,9 @@
 // terminals for the router.
 #pragma once
 
+#include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cdl/cdl.hpp"
@@ -34,6 +36,7 @@ struct DiffusionTerminal {
     std::string net;
     Coord x = 0;
     Rect metal;                     // Metal1 over the contacts
+    int bridge = -1;                // terminals of one bridge are joined by drawn Metal1
 };
 
 struct PlacedCell {
@@ -68,5 +71,12 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
 
 // fingers of one device, alternating source and drain
 std::vector<Finger> split_fingers(const Device& device, const Frame& frame);
+
+// Contacts of one row, left to right, to be joined by a Metal1 bridge over the contact between
+// them: pairs (i, i + 2) of one inner net (no gate, port or supply) where contact i + 1 lies
+// between two fingers of one device (folded) and no earlier pair overlaps.
+std::vector<std::pair<size_t, size_t>> bridge_pairs(const std::vector<std::string>& nets,
+                                                    const std::vector<bool>& folded,
+                                                    const std::set<std::string>& inner);
 
 }  // namespace zgs

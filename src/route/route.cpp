@@ -736,6 +736,8 @@ private:
         }
         // a tied gate reaches the rail through the straps of its supply, which the rail joins into one group
         std::map<std::string, std::vector<size_t>> supply_group;
+        // terminals joined by a drawn bridge make one group
+        std::map<std::pair<std::string, int>, size_t> bridged;
         for (const auto& t : placed_.terminals) {
             std::vector<size_t> group = column_group(M1, t.x, t.metal);
             if (is_supply(t.net)) {
@@ -744,8 +746,17 @@ private:
             }
             if (group.empty())
                 throw ZgsError("terminal of " + t.net + " at x = " + std::to_string(t.x) + " reaches no Metal1 track");
-            plans_[t.net].net = t.net;
-            plans_[t.net].groups.push_back(group);
+            NetPlan& plan = plans_[t.net];
+            plan.net = t.net;
+            if (t.bridge >= 0) {
+                auto [it, added] = bridged.emplace(std::make_pair(t.net, t.bridge), plan.groups.size());
+                if (!added) {
+                    auto& joined = plan.groups[it->second];
+                    joined.insert(joined.end(), group.begin(), group.end());
+                    continue;
+                }
+            }
+            plan.groups.push_back(group);
         }
         for (auto& [net, group] : supply_group)
             if (plans_.count(net)) {

@@ -2,6 +2,7 @@
 #include <boost/test/unit_test.hpp>
 
 #include <cstdlib>
+#include <map>
 #include <set>
 #include <string>
 
@@ -155,4 +156,59 @@ BOOST_AUTO_TEST_CASE(gate_length_against_the_grid)
         std::string what = e.what();
         BOOST_TEST(what.find("device MN0: length 135 nm is off the manufacturing grid of 10 nm") != std::string::npos, what);
     }
+}
+
+// the contacts of an inner net on both sides of a folded device's middle contact
+BOOST_AUTO_TEST_CASE(bridge_pairs_of_a_series_stack)
+{
+    using Pairs = std::vector<std::pair<size_t, size_t>>;
+    std::set<std::string> inner = {"n1", "n2"};
+    // F1_N |B| n1 |C| foot |C| n1 |B| F1_N, C folded around foot
+    std::vector<std::string> stack = {"F1_N", "n1", "foot", "n1", "F1_N"};
+    BOOST_TEST((zgs::bridge_pairs(stack, {false, false, true, false, false}, inner) == Pairs{{1, 3}}));
+    BOOST_TEST(zgs::bridge_pairs(stack, {false, false, false, false, false}, inner).empty());
+    BOOST_TEST(zgs::bridge_pairs(stack, {false, false, true, false, false}, {"n2"}).empty());
+
+    // overlapping pairs: the first is taken; a chain of one net shares its middle contact
+    std::vector<std::string> crossed = {"n1", "n2", "n1", "n2"};
+    BOOST_TEST((zgs::bridge_pairs(crossed, {false, true, true, false}, inner) == Pairs{{0, 2}}));
+    std::vector<std::string> chain = {"n1", "a", "n1", "b", "n1"};
+    BOOST_TEST((zgs::bridge_pairs(chain, {false, true, false, true, false}, inner) == Pairs{{0, 2}, {2, 4}}));
+
+    BOOST_CHECK_THROW(zgs::bridge_pairs(stack, {true}, inner), zgs::ZgsError);
+}
+
+// The domino AO21 at two fingers per NMOS has n1 bridged over the middle contact of MN1 and foot
+// over those of MN0 and MN3, one bar each on one track. A core cell at one finger per device has no
+// bridge.
+BOOST_AUTO_TEST_CASE(bridge_drawn_over_a_folded_device)
+{
+    auto tech = zgs::load_technology(kit());
+    auto subckts = zgs::read_cdl(source("tests/cases/fingers2/ao21.cdl"));
+    auto placed = zgs::place_cell(zgs::find_subckt(subckts, "fingers2_ao21"), tech, {});
+    std::map<int, std::vector<const zgs::DiffusionTerminal*>> bridges;
+    for (const auto& t : placed.terminals)
+        if (t.bridge >= 0)
+            bridges[t.bridge].push_back(&t);
+    std::set<std::string> nets;
+    for (const auto& [id, ends] : bridges) {
+        BOOST_TEST_REQUIRE(ends.size() >= 2u);
+        nets.insert(ends.front()->net);
+        for (const auto* t : ends) {
+            BOOST_TEST(t->net == ends.front()->net);
+            BOOST_TEST(t->metal.y1 == ends.front()->metal.y1);
+        }
+        bool bar = false;
+        for (const auto& s : placed.shapes)
+            bar = bar || (s.layer == zgs::Layer::Metal1 && s.net == ends.front()->net && s.rect.x0 == ends.front()->metal.x0 &&
+                          s.rect.x1 == ends[1]->metal.x1 && s.rect.y1 == ends.front()->metal.y1 &&
+                          s.rect.height() == tech.rules.nm("M1_a"));
+        BOOST_TEST(bar, ends.front()->net);
+    }
+    BOOST_TEST((nets == std::set<std::string>{"foot", "n1"}));
+
+    auto core = zgs::read_cdl(source("cells/zgs_domino_ao21_1.cdl"));
+    auto single = zgs::place_cell(zgs::find_subckt(core, "zgs_domino_ao21_1"), tech, {});
+    for (const auto& t : single.terminals)
+        BOOST_TEST(t.bridge == -1, t.net);
 }
