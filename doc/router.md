@@ -154,6 +154,50 @@ layout.
 
 
 
+## Series stacks of folded devices
+
+A device of two fingers is drawn S|G|D|G|S, so in a series stack the inner net between two devices
+lies on two contacts, one on each side of the other device's middle contact. In the N row of
+`zgs_modl_gen2_1` at two fingers per device one stack reads `EG1_N A1 n2 B1_N G0_N B1_N n2 A1 EG1_N`.
+With one finger per device `n2` is uncontacted diffusion and needs no wire. With two, the router had
+to join its two contacts around `G0_N`. Metal1 cannot cross the middle strap, so the join took a
+via to Metal2, and every Metal2 wire over the N strip walls in the vias of the contacts that it
+passes. In the failed attempts of that cell most unrouted nets were contacts that the flood from the
+goals proved walled in.
+
+The placer now draws that join itself. Where a contact lies between two fingers of one device and
+the contacts on both sides of it belong to one inner net (a net that reaches no gate, port or
+supply), both straps are extended to the first Metal1 track that keeps `M1_b` from the middle strap
+and joined by a bar on that track (y = 1.54 um in the N row with the kit's rules). A bar is drawn only
+where it keeps its spacing from every other strap, and two bars never overlap. The router takes the
+bridged contacts as one group, and the middle contact leaves through a via at its strap as before.
+No device of the eleven core cells is folded, so they are drawn exactly as before (their GDS was
+compared byte for byte with that of commit 2d82590).
+
+The cases of `tests/cases/fingers2` are core cells with every NMOS at two fingers of 0.74 um, and a
+static three-input NOR with every device at two fingers. The table compares the zgs of commit
+2d82590 ("before") with that of commit b41bf81 ("after"), each case run once on the development
+machine. Sites are those of the final placement, or of the last attempt of a miss.
+
+| Case | Before | Attempts | Search steps | After | Attempts | Search steps |
+|---|---|---|---|---|---|---|
+| `fingers2_ao21` | 10 | 3 | 70,621 | 10 | 1 | 3,945 |
+| `fingers2_ao21d` | 12 | 1 | 11,080 | 12 | 2 | 59,574 |
+| `fingers2_dxor2` | 12 | 9 | 352,692 | 12 | 7 | 224,272 |
+| `fingers2_nor3` | 15, site centres | 171 | 4,933,451 | 14, site centres | 124 | 2,677,599 |
+| `fingers2_gen2` | miss | 107 | 12,000,000 | miss | 116 | 12,000,000 |
+| `fingers2_prop2` | miss | 119 | 12,000,000 | miss | 126 | 12,000,000 |
+
+The two modulo cells still miss. After the change their unrouted nets are mostly gate nets and the
+nets that leave the middle contacts (`foot`, `G0_N`), so the bridges move the congestion rather than
+remove it. A middle contact under a bar can leave only through Metal2 over the N strip. In the
+render of the first placement of `fingers2_gen2`, `n4`, which the row order puts at both ends of the
+row and once in the middle, runs on Metal2 over the same stretch, and the gate contacts and gate
+wires above the bars leave `EG1_N` little room to rise to the P side. Three other changes were tried
+on the same cases and are not part of zgs: a Via1 whose Metal2 enclosure lies along x, a placement
+score that weighs the spans of inner nets four times, and routing the nets of contacts before the
+gate nets. None of them routed either cell.
+
 ## Finishing and the final check
 
 The finished shapes are merged per net and layer, notches below the spacing are closed, and small
@@ -238,6 +282,13 @@ signoff's drawn checks and logic in a `signoff/cases.toml` run on the same commi
 `tests/py/test_drive.py` requires that both route and that every device is folded into its
 fingers.
 
+The finger cases of `tests/cases/fingers2` are built by `make cases` as well (see "Series stacks of
+folded devices"), but signoff does not judge them. `fingers2_gen2` and `fingers2_prop2` do not route,
+and `tests/cases/fingers2/misses.txt` lists them. A case listed there that misses leaves its record
+and zgs output in `build/cases/reports` and does not stop `make cases`, and its test in
+`tests/py/test_fingers2.py` stands as an expected failure. Because such a case writes no views, make
+builds it again on every run, which costs about 25 s for each of the two.
+
 ## Pin access
 
 Two tests hold the landings. `tests/py/test_landing.py` reads each LEF and requires, for every
@@ -282,6 +333,9 @@ because the constraints between columns still grow with their square.
 The landing's Metal2 stub covers the minimum-area length of a Metal2 wire centred on the crossing.
 Whether OpenROAD's detailed router, rather than its pin access, can always leave the via along the
 track with it has not been tried on a routed block yet.
+
+`zgs_modl_gen2_1` and `zgs_modl_prop2_1` with every NMOS at two fingers do not route within the
+12,000,000 search steps (see "Series stacks of folded devices").
 
 With the charge-sharing droop test, compaction shrank the uncontacted inner diffusions of
 `zgs_modl_gen2_1` to 0.18 um, and the droop of G0_N is now 2.7 times the estimate (see "Core
