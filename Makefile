@@ -19,7 +19,11 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 CASE_DIRS := stress notch compact drive fingers2
 CASES := $(foreach dir,$(CASE_DIRS),$(patsubst tests/cases/$(dir)/%.cdl,$(dir)_%,$(wildcard tests/cases/$(dir)/*.cdl)))
 CASE_OUT := build/cases
-CASE_VIEWS := $(CASES:%=$(CASE_OUT)/gds/%.gds) $(CASES:%=$(CASE_OUT)/lef/%.lef)
+# A case named in its folder's misses.txt is asked for by its record, which zgs writes whether or not the
+# case routes, so that a listed miss is not built again on every run.
+LISTED := $(filter $(CASES),$(foreach dir,$(CASE_DIRS),$(shell grep -v '^\#' tests/cases/$(dir)/misses.txt 2>/dev/null)))
+CASE_VIEWS := $(foreach case,$(filter-out $(LISTED),$(CASES)),$(CASE_OUT)/gds/$(case).gds $(CASE_OUT)/lef/$(case).lef) \
+    $(LISTED:%=$(CASE_OUT)/reports/%.txt)
 
 .PHONY: all setup zgs cells views cases extracted update-views test test-cpp test-py signoff clean
 .DELETE_ON_ERROR:
@@ -46,9 +50,8 @@ cases: $(CASE_VIEWS)
 # both rows) in $(CASE_OUT)/reports, which the tests read. The files of an earlier build are removed
 # first, so that every view and record found there comes from this build. A case named in its folder's
 # misses.txt that does not route leaves only its record and output, and make goes on; the case's test
-# stands as an expected failure. Such a case has no views, so it is built again on every run.
-define case_rule
-$(CASE_OUT)/gds/$(1)_%.gds $(CASE_OUT)/lef/$(1)_%.lef: tests/cases/$(1)/%.cdl $(ZGS)
+# stands as an expected failure.
+define case_recipe
 	@mkdir -p $(CASE_OUT)/reports
 	@rm -f $(CASE_OUT)/gds/$(1)_$$*.gds $(CASE_OUT)/lef/$(1)_$$*.lef $(CASE_OUT)/pins/$(1)_$$*.txt \
 	    $(CASE_OUT)/reports/$(1)_$$*.txt $(CASE_OUT)/reports/$(1)_$$*.out
@@ -57,6 +60,14 @@ $(CASE_OUT)/gds/$(1)_%.gds $(CASE_OUT)/lef/$(1)_%.lef: tests/cases/$(1)/%.cdl $(
 	    if grep -qx '$(1)_$$*' tests/cases/$(1)/misses.txt 2>/dev/null && [ -s $(CASE_OUT)/reports/$(1)_$$*.txt ]; \
 	    then echo "$(1)_$$*: listed miss in tests/cases/$(1)/misses.txt" >&2; \
 	    else cat $(CASE_OUT)/reports/$(1)_$$*.out >&2; exit 1; fi; }
+endef
+
+define case_rule
+$(CASE_OUT)/gds/$(1)_%.gds $(CASE_OUT)/lef/$(1)_%.lef: tests/cases/$(1)/%.cdl $(ZGS)
+$(call case_recipe,$(1))
+
+$(CASE_OUT)/reports/$(1)_%.txt: tests/cases/$(1)/%.cdl $(ZGS)
+$(call case_recipe,$(1))
 endef
 $(foreach dir,$(CASE_DIRS),$(eval $(call case_rule,$(dir))))
 

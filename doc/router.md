@@ -188,7 +188,7 @@ machine. Sites are those of the final placement, or of the last attempt of a mis
 | `fingers2_gen2` | miss | 107 | 12,000,000 | miss | 116 | 12,000,000 |
 | `fingers2_prop2` | miss | 119 | 12,000,000 | miss | 126 | 12,000,000 |
 
-The two modulo cells still miss. After the change their unrouted nets are mostly gate nets and the
+The two stage-1 MODL cells still miss. After the change their unrouted nets are mostly gate nets and the
 nets that leave the middle contacts (`foot`, `G0_N`), so the bridges move the congestion rather than
 remove it. A middle contact under a bar can leave only through Metal2 over the N strip. In the
 render of the first placement of `fingers2_gen2`, `n4`, which the row order puts at both ends of the
@@ -286,8 +286,8 @@ The finger cases of `tests/cases/fingers2` are built by `make cases` as well (se
 folded devices"), but signoff does not judge them. `fingers2_gen2` and `fingers2_prop2` do not route,
 and `tests/cases/fingers2/misses.txt` lists them. A case listed there that misses leaves its record
 and zgs output in `build/cases/reports` and does not stop `make cases`, and its test in
-`tests/py/test_fingers2.py` stands as an expected failure. Because such a case writes no views, make
-builds it again on every run, which costs about 25 s for each of the two.
+`tests/py/test_fingers2.py` stands as an expected failure. make asks for a listed case by its record
+and not by its views, so a listed miss is built once, like any other case, and not again on every run.
 
 ## Pin access
 
