@@ -1,11 +1,11 @@
-"""Charge-sharing droop of the precharged nodes of the N stacks, against the threshold of zgs_kpinv_1.
+"""Charge-sharing droop of the precharged nodes of the N stacks, each against the threshold of its own keeper inverter.
 
 `droop.py deck` writes benches/droop.sp, and without arguments the script is the bench's post script.
 Every legal input vector is tested, each after evaluations that together discharge every inner node of
 the cell. Every input is low when an evaluation starts, so the inner nodes are still at ground when the
 test inputs rise after CK has settled high. A raw node is judged in each test in which its function keeps it
-high. Its margin is its lowest voltage there less the switching threshold of zgs_kpinv_1, which a DC
-sweep of the extracted cell in the same run gives.
+high. Its margin is its lowest voltage there less the switching threshold of the keeper inverter that
+benches/keepers.py gives it, which a DC sweep of that extracted inverter in the same run gives.
 """
 
 import itertools
@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import keepers  # noqa: E402
 import skew  # noqa: E402
 import views  # noqa: E402
 from skew import MeasureError  # noqa: E402
@@ -28,15 +29,13 @@ from skew import MeasureError  # noqa: E402
 GENERATOR = "benches/droop.py deck"
 DECK = ROOT / "benches" / "droop.sp"
 TRAN_FILE = "droop_tran.txt"
-DC_FILE = "droop_dc.txt"
+DC_STEM = "droop_dc"
 REPORT_FILE = "droop_nodes.txt"
-SWEEP = ("v(threshold_in)", "v(threshold_out)")
-SHARE_SWEEP = "dc Vshare 0 1 0.0005"
+SHARE_STEPS = "0 1 0.0005"
 
 # cells under test and the prefix of their nets in the deck
 CELLS = {"zgs_modl_gen2_1": "gen", "zgs_modl_prop2_1": "prop", "zgs_domino_ao21_1": "ao21",
          "zgs_modl_ao21d_1": "ao21d", "zgs_dxor2_1": "xor"}
-KEEPER = "zgs_kpinv_1"
 DRIVER = "zgs_ckdrv_4"
 WIRE_FF = 5
 CK_LOAD_FF, CKB_LOAD_FF = 55, 5
@@ -124,15 +123,27 @@ def inner_nets(path, cell_name):
     return sorted({net for words in found for net in words[1:5]} - ports)
 
 
-def read_cells(description=ROOT / "char" / "cells.toml", cdl_folder=ROOT / "cells", prefixes=CELLS):
-    """Each cell under test: its description, net prefix, inner nets and sequence."""
+def read_cells(description=ROOT / "char" / "cells.toml", cdl_folder=ROOT / "cells", prefixes=CELLS,
+               choose=keepers.keeper):
+    """Each cell under test: its description, net prefix, inner nets, sequence, and the keeper inverter of
+    each raw node as choose(cell, pin) names it."""
     table = views.read_description(description)
     missing = [name for name in prefixes if name not in table]
     if missing:
         raise MeasureError(f"{description}: no description of {', '.join(missing)}")
     return {name: {"cell": table[name], "prefix": prefix, "inner": inner_nets(Path(cdl_folder) / f"{name}.cdl", name),
-                   "schedule": schedule(table[name])}
+                   "schedule": schedule(table[name]),
+                   "keepers": {pin["name"]: choose(name, pin["name"]) for pin in outputs(table[name])}}
             for name, prefix in prefixes.items()}
+
+
+def variants(cells):
+    """The keeper inverters that the raw nodes of cells carry, in the order of keepers.VARIANTS."""
+    found = {variant for entry in cells.values() for variant in entry["keepers"].values()}
+    unknown = sorted(found - set(keepers.VARIANTS))
+    if unknown:
+        raise MeasureError(f"{', '.join(unknown)} is no keeper inverter of the library")
+    return [name for name in keepers.VARIANTS if name in found]
 
 
 def cycle_count(cells):
@@ -180,10 +191,49 @@ def clock_lines(period=PERIOD):
             f"Cck CK 0 {CK_LOAD_FF}f", f"Cckb CKB 0 {CKB_LOAD_FF}f"]
 
 
-def threshold_lines():
-    """The keeper inverter whose input follows the source Vshare as a share of the supply."""
-    return [f"Xthreshold threshold_in threshold_out VDD VSS {KEEPER}", "Vshare share 0 0",
-            "Bthreshold threshold_in 0 V = {vdd} * v(share)"]
+def tag(variant):
+    """The variant's name in nets, files and figures: zgs_kpinv_2 is kpinv_2."""
+    return variant.removeprefix("zgs_")
+
+
+def share_source(variant):
+    return f"Vshare_{tag(variant)}"
+
+
+def sweep_columns(variant):
+    """The columns of a variant's sweep: the inverter's input and output."""
+    return (f"v(threshold_{tag(variant)}_in)", f"v(threshold_{tag(variant)}_out)")
+
+
+def sweep_file(stem, variant):
+    return f"{stem}_{tag(variant)}.txt"
+
+
+def threshold_lines(variants):
+    """For each variant, an inverter whose input follows a source of its own as a share of the supply."""
+    lines = []
+    for variant in variants:
+        name = tag(variant)
+        lines += [f"Xthreshold_{name} threshold_{name}_in threshold_{name}_out VDD VSS {variant}",
+                  f"{share_source(variant)} share_{name} 0 0",
+                  f"Bthreshold_{name} threshold_{name}_in 0 V = {{vdd}} * v(share_{name})"]
+    return lines
+
+
+def sweep_lines(variants, stem, extra=()):
+    """Control lines: one DC sweep of each variant, written to its own file with the extra columns."""
+    lines = []
+    for variant in variants:
+        lines += [f"dc {share_source(variant)} {SHARE_STEPS}",
+                  f"wrdata {sweep_file(stem, variant)} {' '.join([*sweep_columns(variant), *extra])}"]
+    return lines
+
+
+def read_sweeps(folder, variants, stem):
+    """{variant: sweep} from the files that sweep_lines has ngspice write in folder."""
+    return {variant: skew.read_waveforms(Path(folder) / sweep_file(stem, variant), sweep_columns(variant),
+                                         axis="v-sweep")
+            for variant in variants}
 
 
 def deck_text(cells):
@@ -202,35 +252,55 @@ def deck_text(cells):
     for name, entry in cells.items():
         cell, prefix = entry["cell"], entry["prefix"]
         nets = ["CK" if pin["name"] == cell["clock"] else net(prefix, pin["name"]) for pin in cell["pins"]]
-        lines += ["", f"* {name}, each raw node with its keeper inverter and {WIRE_FF} fF of wire",
+        lines += ["", f"* {name}, each raw node with its own keeper inverter and {WIRE_FF} fF of wire",
                   f"X{prefix} {' '.join(nets)} VDD VSS {name}"]
         for pin in outputs(cell):
             node = net(prefix, pin["name"])
-            lines += [f"X{node}_keeper {node} {node}_out VDD VSS {KEEPER}", f"C{node}_wire {node} 0 {WIRE_FF}f"]
+            lines += [f"X{node}_keeper {node} {node}_out VDD VSS {entry['keepers'][pin['name']]}",
+                      f"C{node}_wire {node} 0 {WIRE_FF}f"]
         for pin in cell_inputs(cell)[0]:
             if pin != cell["clock"]:
                 levels = [(values[pin], role) for values, role in entry["schedule"]]
                 lines.append(f"V{net(prefix, pin)} {net(prefix, pin)} 0 {pwl(levels)}")
 
-    lines += ["", f"* switching threshold of {KEEPER}, swept as a share of the supply", *threshold_lines(),
+    used = variants(cells)
+    lines += ["", "* switching threshold of each keeper inverter in use, swept as a share of the supply",
+              *threshold_lines(used),
               "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop}p 0 10p",
               f"wrdata {TRAN_FILE} {' '.join(probes(cells))}",
-              SHARE_SWEEP,
-              f"wrdata {DC_FILE} {' '.join(SWEEP)}",
+              *sweep_lines(used, DC_STEM),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # the measurement
 
-def switching_threshold(sweep):
-    """Input level at which the swept inverter's output equals its input, which must happen once."""
-    x, y = sweep[SWEEP[0]], sweep[SWEEP[1]]
+def switching_threshold(sweep, variant):
+    """Input level at which the swept variant's output equals its input, which must happen once."""
+    columns = sweep_columns(variant)
+    for column in columns:
+        if column not in sweep:
+            raise MeasureError(f"the threshold sweep of {variant} has no column {column}")
+    x, y = sweep[columns[0]], sweep[columns[1]]
     found = skew.crossings(x, y - x, 0.0, "fall")
     if len(found) != 1:
-        raise MeasureError(f"the threshold sweep has {len(found)} points where output equals input, not one")
+        raise MeasureError(f"the threshold sweep of {variant} has {len(found)} points where output equals input, "
+                           f"not one")
     return float(found[0])
+
+
+def thresholds(sweeps, used):
+    """{variant: threshold in V} of every variant in used; a variant without its sweep is an error."""
+    missing = [variant for variant in used if variant not in sweeps]
+    if missing:
+        raise MeasureError(f"no threshold sweep of {', '.join(missing)}")
+    return {variant: switching_threshold(sweeps[variant], variant) for variant in used}
+
+
+def node_keepers(cells):
+    """{raw node: keeper inverter}, by the node's net in the deck."""
+    return {net(entry["prefix"], pin): variant for entry in cells.values() for pin, variant in entry["keepers"].items()}
 
 
 def phases(time, ck, vdd):
@@ -323,23 +393,28 @@ def lowest_levels(waves, cells, vdd):
     return lowest
 
 
-def measure(waves, sweep, cells, vdd):
-    """Figures in mV: the threshold, each raw node's lowest voltage and margin, and the worst margin."""
-    threshold = switching_threshold(sweep)
+def measure(waves, sweeps, cells, vdd):
+    """Figures in mV: the threshold of each variant, each raw node's lowest voltage and its margin over the
+    threshold of its own keeper inverter, and the worst margin. sweeps holds the DC sweep of each variant."""
+    found = thresholds(sweeps, variants(cells))
     lowest = lowest_levels(waves, cells, vdd)
-    figures = {"threshold_mv": threshold * 1e3}
+    keeper = node_keepers(cells)
+    figures = {f"threshold_{tag(variant)}_mv": level * 1e3 for variant, level in found.items()}
     for node, (low, _, _) in lowest.items():
         figures[f"{node.lower()}_low_mv"] = low * 1e3
-        figures[f"{node.lower()}_margin_mv"] = (low - threshold) * 1e3
+        figures[f"{node.lower()}_margin_mv"] = (low - found[keeper[node]]) * 1e3
     figures["margin_mv"] = min(figures[f"{node.lower()}_margin_mv"] for node in lowest)
     return figures, lowest
 
 
-def report(lowest, threshold_mv):
-    lines = ["# node lowest_mv margin_mv cycle inputs"]
+def report(lowest, cells, figures):
+    lines = ["# node keeper threshold_mv lowest_mv margin_mv cycle inputs"]
+    keeper = node_keepers(cells)
     for node, (low, cycle, values) in lowest.items():
+        threshold = figures[f"threshold_{tag(keeper[node])}_mv"]
         inputs = " ".join(f"{pin}={level}" for pin, level in values.items())
-        lines.append(f"{node} {low * 1e3:.1f} {low * 1e3 - threshold_mv:.1f} {cycle} {inputs}")
+        lines.append(f"{node} {keeper[node]} {threshold:.1f} {low * 1e3:.1f} {low * 1e3 - threshold:.1f} {cycle} "
+                     f"{inputs}")
     return "\n".join(lines) + "\n"
 
 
@@ -359,9 +434,9 @@ def main(argv=None, environ=None, cells=None):
         vdd = skew.supply(environ)
         folder = Path(environ["SIGNOFF_DIR"])
         waves = skew.read_waveforms(folder / TRAN_FILE, probes(cells))
-        sweep = skew.read_waveforms(folder / DC_FILE, SWEEP, axis="v-sweep")
-        figures, lowest = measure(waves, sweep, cells, vdd)
-        (folder / REPORT_FILE).write_text(report(lowest, figures["threshold_mv"]))
+        sweeps = read_sweeps(folder, variants(cells), DC_STEM)
+        figures, lowest = measure(waves, sweeps, cells, vdd)
+        (folder / REPORT_FILE).write_text(report(lowest, cells, figures))
     except (MeasureError, views.ViewsError, OSError) as error:
         print(f"droop.py: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import droop  # noqa: E402
+import keepers  # noqa: E402
 import run_study  # noqa: E402
 import skew  # noqa: E402
 import views  # noqa: E402
@@ -31,14 +32,12 @@ RATED_DUTY = 0.5
 
 DRIVER_DECK = ROOT / "benches" / "ckdrv_skew.sp"
 TRAN_FILE = "ezmargin_tran.txt"
-SWEEP_FILE = "ezmargin_threshold.txt"
+SWEEP_STEM = "ezmargin_threshold"
 REPORT_FILE = "ezmargin_steps.txt"
-SWEEP = droop.SWEEP
 
 GEN, PROP = "zgs_modl_gen2_1", "zgs_modl_prop2_1"
 GG, GP = "zgs_ezmodl_gg4_1", "zgs_ezmodl_gp4_1"
 READER = "zgs_domino_ao21_1"
-KEEPER = droop.KEEPER
 WIRE_FF = droop.WIRE_FF
 
 # Cycle k runs from START + k T: CK low for the first part, then high to the end. Data inputs change in
@@ -93,8 +92,9 @@ def stage_one_net(prefix, low, pin):
     return pin if pin == "CK" else f"{prefix}_{pin}"
 
 
-def harness(cells):
-    """Each instance with its description and nets, in an order in which every input is known before it is read."""
+def harness(cells, choose=keepers.keeper):
+    """Each instance with its description and nets, in an order in which every input is known before it is read,
+    and the keeper inverter of each raw node as choose(cell, pin) names it. The P outputs carry none."""
     placed = []
     for prefix, name, nets in STAGE_ONE + LATER_STAGES:
         if name not in cells:
@@ -105,8 +105,23 @@ def harness(cells):
         missing = [pin["name"] for pin in cell["pins"] if pin["name"] not in nets]
         if missing:
             raise MeasureError(f"{prefix}: {name} has pins {', '.join(missing)} that the harness does not connect")
-        placed.append({"prefix": prefix, "cell": cell, "nets": nets})
+        raw = {} if name in (GG, GP) else {pin["name"]: choose(name, pin["name"]) for pin in droop.outputs(cell)}
+        placed.append({"prefix": prefix, "cell": cell, "nets": nets, "keepers": raw})
     return placed
+
+
+def node_keepers(placed):
+    """{raw node: keeper inverter}, by the node's net in the harness."""
+    return {entry["nets"][pin]: variant for entry in placed for pin, variant in entry["keepers"].items()}
+
+
+def variants(placed):
+    """The keeper inverters of the harness, in the order of keepers.VARIANTS."""
+    found = set(node_keepers(placed).values())
+    unknown = sorted(found - set(keepers.VARIANTS))
+    if unknown:
+        raise MeasureError(f"{', '.join(unknown)} is no keeper inverter of the library")
+    return [name for name in keepers.VARIANTS if name in found]
 
 
 def outputs_of(placed, names):
@@ -271,7 +286,7 @@ def deck_text(placed, shape, skew_ps):
             if cell["name"] in (GG, GP):
                 lines.append(f"C{node}_wire {node} 0 {WIRE_FF}f")
                 continue
-            lines.append(f"X{node}_keeper {node} {node}_out VDD VSS {KEEPER}")
+            lines.append(f"X{node}_keeper {node} {node}_out VDD VSS {entry['keepers'][pin['name']]}")
             if cell["name"] != READER:
                 lines.append(f"C{node}_wire {node} 0 {WIRE_FF}f")
 
@@ -284,15 +299,14 @@ def deck_text(placed, shape, skew_ps):
     return "\n".join(lines)
 
 
-def threshold_text():
+def threshold_text(used):
     return "\n".join([
-        f"zgs ezmargin: switching threshold of {KEEPER}",
+        f"zgs ezmargin: switching threshold of {' and '.join(used)}",
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        *droop.threshold_lines(),
+        *droop.threshold_lines(used),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        droop.SHARE_SWEEP,
-        f"wrdata {SWEEP_FILE} {' '.join(SWEEP)}",
+        *droop.sweep_lines(used, SWEEP_STEM),
         ".endc", ""])
 
 
@@ -360,22 +374,27 @@ def start_of_edge(time, values, vdd, direction, centre, name):
     return skew.crossing(time, values, level, direction, *window, name, last=True) * 1e12
 
 
-def judge(waves, placed, skew_ps, vdd, threshold):
-    """The first wrong value of the run, cycle by cycle, or None when every cycle is right.
+def judge(waves, placed, skew_ps, vdd, thresholds):
+    """The first wrong value of the run, cycle by cycle, or None when every cycle is right. thresholds gives
+    the switching threshold in V of each keeper inverter.
 
-    A stage-1 raw node that must stay high may not fall below the threshold of its keeper inverter while
+    A stage-1 raw node that must stay high may not fall below the threshold of its own keeper inverter while
     CK is high. A P output is sampled as CKB starts to rise and must be above 90% or below 10% of the
     supply. A reader's raw node must be below 10% as CK starts to fall where its P input was high, and
-    otherwise stays above the threshold while CK is high.
+    otherwise stays above the threshold of its keeper inverter while CK is high.
     """
     time, ck, ckb = waves["time"], waves["v(ck)"], waves["v(ckb)"]
     values = expected(placed)
+    keeper = node_keepers(placed)
+    missing = sorted(set(keeper.values()) - set(thresholds))
+    if missing:
+        raise MeasureError(f"no threshold of {', '.join(missing)}")
     for cycle, (rise, fall, _, ckb_rise) in enumerate(clock_edges(skew_ps)):
         span = (time >= rise * 1e-12) & (time <= fall * 1e-12)
         end = start_of_edge(time, ck, vdd, "fall", fall, "CK")
         sample = start_of_edge(time, ckb, vdd, "rise", ckb_rise, "CKB")
         for net in outputs_of(placed, (GEN, PROP)):
-            failure = stays_high(waves, net, span, threshold) if values[cycle][net] else None
+            failure = stays_high(waves, net, span, keeper[net], thresholds[keeper[net]]) if values[cycle][net] else None
             if failure:
                 return f"cycle {cycle}: {failure}"
         for net in outputs_of(placed, (GG, GP)):
@@ -386,7 +405,7 @@ def judge(waves, placed, skew_ps, vdd, threshold):
                 return f"cycle {cycle}: {net} is at {level:.3f} V as CKB starts to rise, where it must be low"
         for net in outputs_of(placed, (READER,)):
             if values[cycle][net]:
-                failure = stays_high(waves, net, span, threshold)
+                failure = stays_high(waves, net, span, keeper[net], thresholds[keeper[net]])
                 if failure:
                     return f"cycle {cycle}: {failure}"
                 continue
@@ -396,10 +415,10 @@ def judge(waves, placed, skew_ps, vdd, threshold):
     return None
 
 
-def stays_high(waves, net, span, threshold):
+def stays_high(waves, net, span, keeper, threshold):
     lowest = float(np.min(waves[droop.probe(net)][span]))
     if lowest < threshold:
-        return f"{net} falls to {lowest:.3f} V while CK is high, below the {threshold:.3f} V threshold of {KEEPER}"
+        return f"{net} falls to {lowest:.3f} V while CK is high, below the {threshold:.3f} V threshold of {keeper}"
     return None
 
 
@@ -445,15 +464,16 @@ def bisect(judge_at, far, steps=STEPS):
     return abs(low), abs(high), trail
 
 
-def figures_of(driver, slowest, threshold, times, late, early):
-    """Printed figures, in ps where not stated. late and early are (bound, first failing, trail)."""
+def figures_of(driver, slowest, thresholds, times, late, early):
+    """Printed figures, in ps where not stated. thresholds is in V by keeper inverter, and late and early are
+    (bound, first failing, trail)."""
     tolerated = min(late[0], early[0])
     return {
         "rated_period_ps": RATED_PERIOD_PS,
         "rated_duty_pct": RATED_DUTY * 100,
         "driver_skew_ps": driver["worst_skew_ps"],
         "clock_slew_ps": slowest[1],
-        "threshold_mv": threshold * 1e3,
+        **{f"threshold_{droop.tag(variant)}_mv": level * 1e3 for variant, level in thresholds.items()},
         "evaluate_ps": times[0],
         "precharge_ps": times[1],
         "late_tolerated_ps": late[0],
@@ -484,7 +504,7 @@ def folder_name(skew_ps):
 
 
 class Bench:
-    """One corner: the clock shape, the threshold and the harness, and a run at any skew."""
+    """One corner: the clock shape, the thresholds and the harness, and a run at any skew."""
 
     def __init__(self, folder, simulator, vdd, cells=None):
         self.folder, self.simulator, self.vdd = Path(folder), simulator, vdd
@@ -495,15 +515,16 @@ class Bench:
         self.trail = []
 
     def calibrate(self):
-        """Driver skew and slowest edge, then the keeper's threshold, each from its own run."""
+        """Driver skew and slowest edge, then the threshold of each keeper inverter, each from its own run."""
         folder = self.folder / "driver"
         self.simulator.run(folder, driver_text())
         waves = skew.read_waveforms(folder / skew.WAVE_FILE)
         self.driver = skew.measure(waves, self.vdd)
         self.slowest = slowest_edge(waves, self.vdd)
         folder = self.folder / "threshold"
-        self.simulator.run(folder, threshold_text())
-        self.threshold = droop.switching_threshold(skew.read_waveforms(folder / SWEEP_FILE, SWEEP, axis="v-sweep"))
+        used = variants(self.placed)
+        self.simulator.run(folder, threshold_text(used))
+        self.thresholds = droop.thresholds(droop.read_sweeps(folder, used, SWEEP_STEM), used)
 
     def run(self, skew_ps, direction):
         """The first failure at this skew, or None, with the waveforms; a run that cannot be judged raises MeasureError."""
@@ -513,7 +534,7 @@ class Bench:
         self.simulator.run(folder, deck_text(self.placed, self.slowest[2], skew_ps))
         waves = skew.read_waveforms(folder / TRAN_FILE, probes(self.placed))
         check_run(waves, self.placed, skew_ps, self.vdd)
-        failure = judge(waves, self.placed, skew_ps, self.vdd, self.threshold)
+        failure = judge(waves, self.placed, skew_ps, self.vdd, self.thresholds)
         with self.lock:
             self.trail.append((direction, skew_ps, failure))
         print(f"ezmargin.py: {direction} skew {skew_ps:+.3f} ps, {'pass' if failure is None else failure}", file=sys.stderr)
@@ -539,7 +560,7 @@ class Bench:
                 late, early = pool.submit(direction, "late", 1), pool.submit(direction, "early", -1)
                 late, early = late.result(), early.result()
             bounds = {"late": late[:2], "early": early[:2]}
-            figures = figures_of(self.driver, self.slowest, self.threshold, times, late, early)
+            figures = figures_of(self.driver, self.slowest, self.thresholds, times, late, early)
             return figures
         finally:
             (self.folder / REPORT_FILE).write_text(report(self.trail, bounds, figures, self.slowest[0]))
