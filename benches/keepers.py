@@ -57,5 +57,8 @@ def fixture_keepers(config=CONFIG):
             words = FIXTURE_LINE.fullmatch(line)
             if not words:
                 raise MeasureError(f"{path}: {entry.get('name')}: cannot read fixture line '{line.strip()}'")
-            found[(entry["name"], words[1])] = words[2]
+            key = (entry["name"], words[1])
+            if key in found:
+                raise MeasureError(f"{path}: {key[0]}: raw node {key[1]} has two fixture lines")
+            found[key] = words[2]
     return found

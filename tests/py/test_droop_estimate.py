@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import droop  # noqa: E402
+import keepers  # noqa: E402
 import run_study  # noqa: E402
 
 CELL = "zgs_modl_gen2_1"
@@ -39,6 +40,7 @@ UNITS = {
           "built_in": (0.7686, 1.7036, 1.399), "grading": (0.3618, 0.2548, 0.6475)},
 }
 WIRE_FF = droop.WIRE_FF
+KEEPER = keepers.keeper(CELL, "G0_N")
 
 
 def oxide(kind):
@@ -106,12 +108,13 @@ def node_capacitance(netlist, node, bias, gates=()):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, build_dir):
     folder = tmp_path_factory.mktemp("droop_estimate")
-    extracted = extracted_netlists(build_dir, (CELL, droop.KEEPER, droop.DRIVER))
-
     cells = droop.read_cells(prefixes={CELL: "gen"})
+    names = (CELL, *droop.variants(cells), droop.DRIVER)
+    extracted = extracted_netlists(build_dir, names)
+
     discharge = [entry for entry in cells[CELL]["schedule"] if entry[1] == "discharge"]
     cells[CELL]["schedule"] = discharge + [(TEST, "test")]
-    includes = "\n".join(f".include {extracted / name}.spice" for name in (CELL, droop.KEEPER, droop.DRIVER))
+    includes = "\n".join(f".include {extracted / name}.spice" for name in names)
     deck = folder / "estimate.sp"
     deck.write_text(droop.deck_text(cells).replace("\n.control", f"\n{includes}\n.control", 1))
     corner = run_study.corners()["typ_1p20V_25C"]
@@ -151,10 +154,10 @@ def test_droop_matches_charge_sharing(runs):
 
     # capacitances from the extracted netlists
     gen = runs["netlists"] / f"{CELL}.spice"
-    keeper = devices(runs["netlists"] / f"{droop.KEEPER}.spice")
+    keeper = devices(runs["netlists"] / f"{KEEPER}.spice")
     keeper_gates = [device for device in keeper if device["g"] == "X"]
     keeper_drain = [device for device in keeper if device["d"] == "X" or device["s"] == "X"]
-    load = WIRE_FF + wiring(runs["netlists"] / f"{droop.KEEPER}.spice", "X")
+    load = WIRE_FF + wiring(runs["netlists"] / f"{KEEPER}.spice", "X")
     load += sum(junction(device, "d" if device["d"] == "X" else "s", VDD) for device in keeper_drain)
     total = node_capacitance(gen, "G0_N", VDD, keeper_gates) + load
     rising = {pin for pin, level in TEST.items() if level and pin != "CK"}

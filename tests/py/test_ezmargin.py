@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import droop  # noqa: E402
 import ezmargin  # noqa: E402
 import skew  # noqa: E402
 from test_droop import sweep, write  # noqa: E402
@@ -21,7 +22,8 @@ CASES = ROOT / "tests" / "cases" / "ezmargin"
 # The synthetic waveforms below are drawn for a 2000 ps clock, whatever the rated period is.
 PERIOD = 2000
 HALF = PERIOD / 2
-THRESHOLD = 0.6
+# a threshold of its own for each keeper inverter, so that a node judged against another's shows
+THRESHOLDS = {"zgs_kpinv_1": 0.60, "zgs_kpinv_2": 0.62, "zgs_kpinv_4": 0.65}
 
 # Synthetic harness: clock edges 100 ps wide from 0 to 100%, so CKB starts to rise 40 ps before its 50%
 # point. A high P output starts to rise EVALUATE ps after CK and takes 50 ps; it is pre-discharged
@@ -124,21 +126,25 @@ def driver_waves(ck=(90, 100), ckb=(95, 92), widths=(80, 80, 80, 120)):
 class FakeSimulator:
     """Writes what ngspice would for each deck of the bench, from the synthetic harness."""
 
-    def __init__(self, placed, tran=None, **options):
-        self.placed, self.tran, self.options, self.decks = placed, tran, options, []
+    def __init__(self, placed, tran=None, unswept=(), **options):
+        self.placed, self.tran, self.options, self.decks = placed, tran, options | {"unswept": unswept}, []
 
     def run(self, folder, text):
         folder.mkdir(parents=True, exist_ok=True)
         title = text.partition("\n")[0]
         self.decks.append(title)
         if "switching threshold" in title:
-            write(folder / ezmargin.SWEEP_FILE, sweep(THRESHOLD), axis="v-sweep")
+            for variant, threshold in THRESHOLDS.items():
+                if variant not in self.options.get("unswept", ()):
+                    write(folder / droop.sweep_file(ezmargin.SWEEP_STEM, variant), sweep(threshold, variant),
+                          axis="v-sweep")
         elif ezmargin.DRIVER_DECK.read_text().partition("\n")[0] in title:
             write(folder / skew.WAVE_FILE, driver_waves())
         else:
             skew_ps = float(re.search(r"shifted by (\S+) ps", title)[1])
             if self.tran is None:
-                write(folder / ezmargin.TRAN_FILE, synthetic(self.placed, skew_ps, **self.options))
+                options = {key: value for key, value in self.options.items() if key != "unswept"}
+                write(folder / ezmargin.TRAN_FILE, synthetic(self.placed, skew_ps, **options))
             elif self.tran != "none":
                 shutil.copy(self.tran, folder / ezmargin.TRAN_FILE)
 
@@ -181,10 +187,36 @@ def test_bench_lists_every_cell_that_it_instantiates(placed):
     config = tomllib.loads((ROOT / "signoff" / "zgs.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "ezmargin")
     shape = [(-50.0, 0.0), (0.0, 0.5), (50.0, 1.0)]
-    text = ezmargin.deck_text(placed, shape, 0.0) + ezmargin.threshold_text() + ezmargin.driver_text()
+    text = ezmargin.deck_text(placed, shape, 0.0) + ezmargin.threshold_text(ezmargin.variants(placed))
+    text += ezmargin.driver_text()
     used = set(re.findall(r"(?m)^X\S*\s.*\s(zgs_\w+)\s*$", text))
     assert used == set(bench["cell"])
     assert bench["command"] == "$PYTHON_EXE benches/ezmargin.py"
+
+
+def test_every_raw_node_carries_its_own_keeper(placed):
+    text = ezmargin.deck_text(placed, [(-50.0, 0.0), (0.0, 0.5), (50.0, 1.0)], 0.0)
+    found = dict(re.findall(r"(?m)^X(\S+)_keeper \1 \1_out VDD VSS (zgs_\w+)$", text))
+    assert found == {f"{prefix}_{pin}": ezmargin.keepers.keeper(name, pin) for prefix, name, pins in
+                     [("gen10", ezmargin.GEN, ("G0_N", "EG1_N")), ("gen32", ezmargin.GEN, ("G0_N", "EG1_N")),
+                      ("prop10", ezmargin.PROP, ("P0_N", "EP1_N")), ("prop32", ezmargin.PROP, ("P0_N", "EP1_N")),
+                      ("rgg", ezmargin.READER, ("F1_N",)), ("rgp", ezmargin.READER, ("F1_N",))] for pin in pins}
+    assert found["prop10_EP1_N"] == "zgs_kpinv_4" and found["rgg_F1_N"] == "zgs_kpinv_2"
+    assert ezmargin.variants(placed) == ["zgs_kpinv_1", "zgs_kpinv_2", "zgs_kpinv_4"]
+    assert not re.search(r"(?m)^X(gg|gp)_\S+_keeper", text)
+
+
+def test_threshold_deck_sweeps_each_variant_once(placed):
+    text = ezmargin.threshold_text(ezmargin.variants(placed))
+    assert re.findall(r"(?m)^dc (\S+) ", text) == ["Vshare_kpinv_1", "Vshare_kpinv_2", "Vshare_kpinv_4"]
+    assert re.findall(r"(?m)^wrdata (\S+) ", text) == [f"ezmargin_threshold_kpinv_{n}.txt" for n in (1, 2, 4)]
+
+
+def test_raw_node_without_a_keeper_fails(monkeypatch):
+    monkeypatch.delitem(ezmargin.keepers.KEEPERS, (ezmargin.GEN, "EG1_N"))
+    cells = ezmargin.views.read_description(ROOT / "char" / "cells.toml")
+    with pytest.raises(skew.MeasureError, match="zgs_modl_gen2_1: no keeper inverter is chosen for raw node EG1_N"):
+        ezmargin.harness(cells)
 
 
 def test_clock_takes_the_shape_at_each_edge():
@@ -239,24 +271,25 @@ def test_missing_driver_edge_fails():
 def test_ideal_run_passes(placed, skew_ps):
     waves = synthetic(placed, skew_ps)
     ezmargin.check_run(waves, placed, skew_ps, VDD)
-    assert ezmargin.judge(waves, placed, skew_ps, VDD, THRESHOLD) is None
+    assert ezmargin.judge(waves, placed, skew_ps, VDD, THRESHOLDS) is None
 
 
 def test_early_ckb_cuts_the_evaluation(placed):
     skew_ps = -EARLY_BOUND * 1.01
-    failure = ezmargin.judge(synthetic(placed, skew_ps), placed, skew_ps, VDD, THRESHOLD)
+    failure = ezmargin.judge(synthetic(placed, skew_ps), placed, skew_ps, VDD, THRESHOLDS)
     assert failure.startswith("cycle 1: gg_GG3 is at") and failure.endswith("as CKB starts to rise, where it must be high")
 
 
 def test_late_precharge_discharges_the_reader(placed):
     skew_ps = LATE_BOUND * 1.01
-    failure = ezmargin.judge(synthetic(placed, skew_ps), placed, skew_ps, VDD, THRESHOLD)
-    assert re.match(r"cycle 2: rgg_F1_N falls to \S+ V while CK is high, below the 0.600 V threshold", failure)
+    failure = ezmargin.judge(synthetic(placed, skew_ps), placed, skew_ps, VDD, THRESHOLDS)
+    assert re.match(r"cycle 2: rgg_F1_N falls to \S+ V while CK is high, below the 0.620 V threshold of zgs_kpinv_2",
+                    failure)
 
 
 def test_precharge_too_late_for_the_next_evaluation(placed):
     # The output is still high as CKB falls again, so it stays high into a cycle where it must be low.
-    failure = ezmargin.judge(synthetic(placed, -500.0, precharge=600.0), placed, -500.0, VDD, THRESHOLD)
+    failure = ezmargin.judge(synthetic(placed, -500.0, precharge=600.0), placed, -500.0, VDD, THRESHOLDS)
     assert failure == "cycle 2: gg_GG3 is at 1.200 V as CKB starts to rise, where it must be low"
 
 
@@ -264,7 +297,7 @@ def test_precharge_too_late_for_the_next_evaluation(placed):
 def test_p_output_either_side_of_ninety_percent(placed, share, passes):
     waves = synthetic(placed)
     waves["v(gp_gp3)"] = np.minimum(waves["v(gp_gp3)"], share * VDD)
-    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLD)
+    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLDS)
     assert (failure is None) == passes
     if not passes:
         assert failure.startswith("cycle 5: gp_GP3 is at 1.079 V")
@@ -274,7 +307,7 @@ def test_p_output_either_side_of_ninety_percent(placed, share, passes):
 def test_p_output_either_side_of_ten_percent(placed, share, passes):
     waves = synthetic(placed)
     waves["v(gg_gg3)"] = np.maximum(waves["v(gg_gg3)"], share * VDD)
-    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLD)
+    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLDS)
     if passes:
         assert failure is None
     else:
@@ -283,20 +316,43 @@ def test_p_output_either_side_of_ten_percent(placed, share, passes):
 
 @pytest.mark.parametrize("offset, passes", [(-0.001, False), (0.001, True)])
 def test_stage_one_node_either_side_of_the_threshold(placed, offset, passes):
+    # prop10_EP1_N carries zgs_kpinv_4, at 0.65 V
     waves = synthetic(placed)
     dip = (waves["time"] > 3700 * PS) & (waves["time"] < 3800 * PS)
-    waves["v(prop10_ep1_n)"] = np.where(dip, THRESHOLD + offset, waves["v(prop10_ep1_n)"])
-    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLD)
+    waves["v(prop10_ep1_n)"] = np.where(dip, THRESHOLDS["zgs_kpinv_4"] + offset, waves["v(prop10_ep1_n)"])
+    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLDS)
     assert (failure is None) == passes
     if not passes:
-        assert failure.startswith("cycle 1: prop10_EP1_N falls to 0.599 V")
+        assert failure == ("cycle 1: prop10_EP1_N falls to 0.649 V while CK is high, below the 0.650 V threshold of "
+                           "zgs_kpinv_4")
+
+
+# gen10_EG1_N (zgs_kpinv_2) and prop10_EP1_N (zgs_kpinv_4) both dip to 0.63 V in cycle 1, where both must
+# stay high. Only the node whose own inverter switches above that fails, whichever it is.
+@pytest.mark.parametrize("thresholds, failing", [
+    ({"zgs_kpinv_2": 0.60, "zgs_kpinv_4": 0.66}, "prop10_EP1_N"),
+    ({"zgs_kpinv_2": 0.66, "zgs_kpinv_4": 0.60}, "gen10_EG1_N"),
+])
+def test_stage_one_nodes_against_their_own_thresholds_in_both_orders(placed, thresholds, failing):
+    waves = synthetic(placed)
+    dip = (waves["time"] > 3700 * PS) & (waves["time"] < 3800 * PS)
+    for net in ("gen10_eg1_n", "prop10_ep1_n"):
+        waves[f"v({net})"] = np.where(dip, 0.63, waves[f"v({net})"])
+    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLDS | thresholds)
+    assert failure.startswith(f"cycle 1: {failing} falls to 0.630 V while CK is high, below the 0.660 V threshold")
+
+
+def test_missing_threshold_of_a_variant_fails(placed):
+    thresholds = {variant: level for variant, level in THRESHOLDS.items() if variant != "zgs_kpinv_4"}
+    with pytest.raises(skew.MeasureError, match="no threshold of zgs_kpinv_4"):
+        ezmargin.judge(synthetic(placed), placed, 0.0, VDD, thresholds)
 
 
 @pytest.mark.parametrize("share, passes", [(0.101, False), (0.099, True)])
 def test_reader_either_side_of_discharged(placed, share, passes):
     waves = synthetic(placed)
     waves["v(rgp_f1_n)"] = np.maximum(waves["v(rgp_f1_n)"], share * VDD)
-    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLD)
+    failure = ezmargin.judge(waves, placed, 0.0, VDD, THRESHOLDS)
     assert (failure is None) == passes
     if not passes:
         assert failure == "cycle 5: rgp_F1_N is at 0.121 V as CK starts to fall, where it must be discharged"
@@ -375,7 +431,7 @@ def test_far_end_that_passes_is_the_bound():
 
 @pytest.mark.parametrize("late, early, smaller", [(800.0, 210.0, 210.0), (210.0, 800.0, 210.0)])
 def test_smaller_direction_is_the_tolerated_skew(late, early, smaller):
-    figures = ezmargin.figures_of({"worst_skew_ps": -3.0}, ("CK rise", 50.0, []), 0.6, (700.0, 250.0),
+    figures = ezmargin.figures_of({"worst_skew_ps": -3.0}, ("CK rise", 50.0, []), THRESHOLDS, (700.0, 250.0),
                                   (late, late + 4, []), (early, early + 4, []))
     assert figures["tolerated_ps"] == smaller
     assert figures["margin_ps"] == smaller - 3.0
@@ -387,7 +443,7 @@ def test_margin_either_side_of_the_limit(tolerated, met):
     limits = tomllib.loads((ROOT / "signoff" / "zgs.limits.toml").read_text())
     row = next(row for row in limits["spec"] if row["name"] == "ezmodl_skew_margin")
     assert row["figure"] == "ezmargin.margin_ps"
-    figures = ezmargin.figures_of({"worst_skew_ps": -10.0}, ("CK rise", 50.0, []), 0.6, (700.0, 250.0),
+    figures = ezmargin.figures_of({"worst_skew_ps": -10.0}, ("CK rise", 50.0, []), THRESHOLDS, (700.0, 250.0),
                                   (500.0, 504.0, []), (tolerated, tolerated + 4, []))
     assert figures["margin_ps"] == pytest.approx(tolerated - 10.0)
     assert (figures["margin_ps"] >= row["min"]) == met
@@ -404,7 +460,9 @@ def test_main_prints_figures_and_writes_the_report(tmp_path, placed, capsys):
     assert figures["early_tolerated_ps"] == 613.28
     assert figures["late_tolerated_ps"] == 972.66
     assert figures["tolerated_ps"] == 613.28 and figures["margin_ps"] == pytest.approx(605.28, abs=0.01)
-    assert figures["threshold_mv"] == pytest.approx(600, abs=0.5)
+    for variant, threshold in THRESHOLDS.items():
+        assert figures[f"threshold_{droop.tag(variant)}_mv"] == pytest.approx(threshold * 1e3, abs=0.5)
+    assert "threshold_mv" not in figures
 
     # driver and threshold, zero, then 9 runs in each direction
     assert len(simulator.decks) == 2 + 1 + 18
@@ -414,6 +472,16 @@ def test_main_prints_figures_and_writes_the_report(tmp_path, placed, capsys):
     assert steps[1].startswith("late +1000.00000 cycle ") and steps[10].startswith("early -1000.00000 cycle 1: gg_GG3")
     assert "late -" not in "\n".join(steps) and len(steps) == 19
     assert "# early: passes at 613.28125 ps, fails at 617.18750 ps" in lines
+
+
+@pytest.mark.parametrize("variant", list(THRESHOLDS))
+def test_main_fails_without_the_sweep_of_a_variant(tmp_path, placed, capsys, variant):
+    simulator = FakeSimulator(placed, unswept=(variant,))
+    assert ezmargin.main(environment(tmp_path), simulator) == 1
+    captured = capsys.readouterr()
+    assert f"ezmargin_threshold_{droop.tag(variant)}.txt: no such file" in captured.err
+    assert printed(captured.out) == {}
+    assert len(simulator.decks) == 2
 
 
 def test_main_fails_at_zero_skew(tmp_path, placed, capsys):

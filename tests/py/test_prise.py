@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import droop  # noqa: E402
+import keepers  # noqa: E402
 import prise  # noqa: E402
 import run_study  # noqa: E402
 import test_droop  # noqa: E402
@@ -23,7 +25,10 @@ DROOP_CASES = ROOT / "tests" / "cases" / "droop"
 DRIVE = {"A_N": "tst_X_N", "B_N": "tst_Y_N"}
 LEVELS = {"tst_X_N": 1.16, "tst_Y_N": 1.18}
 READER_LEVELS = {"A": 0.60, "B": 0.62, "C": 0.63}
+# the reader's keeper inverter, and the thresholds of the driving nodes' inverters, which must not reach it
+READER_KEEPER = "zgs_kpinv_2"
 KEEPER_THRESHOLD = 0.6
+DRIVER_THRESHOLDS = (0.55, 0.66)
 
 # CKB edges of the synthetic runs, 50% points in ps after the start of a cycle
 CKB_FALL = prise.CLK_RISE + 150
@@ -96,19 +101,20 @@ def synthetic(cells, highs, levels=LEVELS, vdd=VDD, ckb_fall=CKB_FALL, charged=1
     return waves
 
 
-def sweep(levels=READER_LEVELS, vdd=VDD):
-    """Keeper inverter at KEEPER_THRESHOLD, and reader raw nodes that fall through it at levels[input]."""
+def sweep(levels=READER_LEVELS, vdd=VDD, threshold=KEEPER_THRESHOLD, keeper=READER_KEEPER):
+    """The sweeps of the reader deck: the reader's keeper inverter at threshold, by its name, and for each input
+    pin a reader raw node that falls through it at levels[pin]."""
     x = np.linspace(0, vdd, 2001)
-    keeper = vdd / (1 + np.exp((x - KEEPER_THRESHOLD) / 0.02))
-    found = {"v-sweep": x / vdd, "v(threshold_in)": x, "v(threshold_out)": keeper}
+    given, found = prise.droop.sweep_columns(keeper)
+    sweeps = {keeper: {"v-sweep": x / vdd, given: x, found: np.clip(threshold - 20 * (x - threshold), 0, vdd)}}
     for pin, level in levels.items():
-        found[f"v(read_{pin.lower()}_in)"] = x
-        found[f"v(read_{pin.lower()}_raw)"] = vdd / (1 + np.exp((x - level) / 0.005))
-    return found
+        sweeps[pin] = {"v-sweep": x / vdd, f"v(read_{pin.lower()}_in)": x,
+                       f"v(read_{pin.lower()}_raw)": vdd / (1 + np.exp((x - level) / 0.005))}
+    return sweeps
 
 
-def measure(cells, waves, reader=None):
-    return prise.measure(waves, sweep() if reader is None else reader, cells, DRIVE, LEVELS, VDD)
+def measure(cells, waves, reader=None, keeper=READER_KEEPER):
+    return prise.measure(waves, sweep() if reader is None else reader, keeper, cells, DRIVE, LEVELS, VDD)
 
 
 # sequences
@@ -169,27 +175,69 @@ def test_reader_threshold_is_its_lowest_input(cells, levels, lowest):
     for pin, level in levels.items():
         assert figures[f"reader_{pin.lower()}_mv"] == pytest.approx(level * 1e3, abs=0.5)
     assert figures["reader_threshold_mv"] == figures[f"reader_{lowest}_mv"]
-    assert figures["keeper_threshold_mv"] == pytest.approx(KEEPER_THRESHOLD * 1e3, abs=0.5)
+    assert figures["threshold_kpinv_2_mv"] == pytest.approx(KEEPER_THRESHOLD * 1e3, abs=0.5)
+
+
+def test_reader_keeper_comes_from_the_table():
+    assert prise.reader_keeper(prise.read_reader()) == keepers.keeper(prise.READER, "F1_N") == READER_KEEPER
+    with pytest.raises(prise.MeasureError, match="no keeper inverter is chosen for raw node F1_N"):
+        prise.reader_keeper(prise.read_reader(), lambda cell, pin: keepers.keeper("zgs_zmodl_gg4_1", pin))
+
+
+# The reader's raw node falls linearly over 0.2 V of input, so the level at which it reaches its keeper's
+# threshold moves with that threshold: 0.55 V at a threshold of 0.9 V, 0.65 V at 0.3 V.
+@pytest.mark.parametrize("threshold, level", [(0.9, 0.55), (0.3, 0.65)])
+def test_reader_level_is_where_the_raw_node_reaches_its_keeper_threshold(threshold, level):
+    sweeps = sweep(threshold=threshold)
+    x = sweeps["A"]["v(read_a_in)"]
+    sweeps["A"]["v(read_a_raw)"] = np.clip(VDD * (1 - (x - 0.5) / 0.2), 0, VDD)
+    switching, found = prise.reader_levels(sweeps, READER_KEEPER, VDD)
+    assert switching == pytest.approx(threshold, abs=1e-3)
+    assert found["A"] == pytest.approx(level, abs=1e-3)
+
+
+def test_reader_sweep_of_another_keeper_fails():
+    sweeps = sweep(keeper="zgs_kpinv_1")
+    with pytest.raises(prise.MeasureError, match="the reader run has no sweep of zgs_kpinv_2"):
+        prise.reader_levels(sweeps, READER_KEEPER, VDD)
+    sweeps[READER_KEEPER] = sweeps.pop("zgs_kpinv_1")
+    with pytest.raises(prise.MeasureError, match="sweep of zgs_kpinv_2 has no column"):
+        prise.reader_levels(sweeps, READER_KEEPER, VDD)
+
+
+@pytest.mark.parametrize("pin", ["A", "B", "C"])
+def test_reader_without_the_sweep_of_an_input_fails(pin):
+    sweeps = sweep()
+    del sweeps[pin]
+    with pytest.raises(prise.MeasureError, match=f"the reader run has no sweep of {pin}"):
+        prise.reader_levels(sweeps, READER_KEEPER, VDD)
+
+
+def test_reader_sweep_of_another_input_fails():
+    sweeps = sweep()
+    sweeps["B"] = sweeps["C"]
+    with pytest.raises(prise.MeasureError, match=r"the sweep of zgs_domino_ao21_1 input B has no column v\(read_b_in\)"):
+        prise.reader_levels(sweeps, READER_KEEPER, VDD)
 
 
 def test_reader_sweep_starting_low_fails(cells):
     low = sweep()
-    low["v(read_b_raw)"] = np.zeros_like(low["v-sweep"])
+    low["B"]["v(read_b_raw)"] = np.zeros_like(low["B"]["v-sweep"])
     with pytest.raises(prise.MeasureError, match="input B swept: its raw node starts at 0.000 V"):
         measure(cells, synthetic(cells, {"hd": 0.05, "ft": 0.08}), low)
 
 
 def test_reader_sweep_without_a_crossing_fails(cells):
     high = sweep()
-    high["v(read_c_raw)"] = np.full_like(high["v-sweep"], VDD)
+    high["C"]["v(read_c_raw)"] = np.full_like(high["C"]["v-sweep"], VDD)
     with pytest.raises(prise.MeasureError, match="input C swept: its raw node falls through the threshold 0 times"):
         measure(cells, synthetic(cells, {"hd": 0.05, "ft": 0.08}), high)
 
 
 def test_keeper_sweep_without_a_crossing_fails(cells):
     flat = sweep()
-    flat["v(threshold_out)"] = np.zeros_like(flat["v-sweep"])
-    with pytest.raises(prise.MeasureError, match="0 points where output equals input"):
+    flat[READER_KEEPER]["v(threshold_kpinv_2_out)"] = np.zeros_like(flat[READER_KEEPER]["v-sweep"])
+    with pytest.raises(prise.MeasureError, match="threshold sweep of zgs_kpinv_2 has 0 points where output equals input"):
         measure(cells, synthetic(cells, {"hd": 0.05, "ft": 0.08}), flat)
 
 
@@ -252,33 +300,61 @@ def test_missing_cycle_fails(cells):
 def test_deck_loads_every_output_on_the_reader_input():
     cells = prise.read_cells()
     levels = {"gen_EG1_N": 1.18, "prop_EP1_N": 1.17}
-    text = prise.deck_text(cells, levels, prise.DRIVE, prise.read_reader(), "B")
+    text = prise.deck_text(cells, levels, prise.DRIVE, prise.read_reader(), "B", READER_KEEPER)
     assert text.splitlines()[1] == "* Generated by benches/prise.py; do not edit."
     for node in ("zgg_GG3", "zgp_GP3", "ezgg_GG3", "ezgp_GP3"):
         assert f"X{node}_reader 0 {node} VDD CK {node}_read VDD VSS zgs_domino_ao21_1" in text
+        assert f"\nX{node}_keeper {node}_read {node}_read_out VDD VSS zgs_kpinv_2\n" in text
         assert f"C{node}_wire {node} 0 5f" in text
+    assert "zgs_kpinv_1" not in text and "zgs_kpinv_4" not in text
     assert "Bzgg_EP3_N zgg_EP3_N 0 V = {level_prop_ep1_n} * v(zgg_EP3_N_pattern)" in text
     assert ".param level_gen_eg1_n = 1.180000" in text
 
 
 def test_deck_without_a_driving_level_fails():
     with pytest.raises(prise.MeasureError, match="no driving level for input EP3_N"):
-        prise.deck_text(prise.read_cells(), {"gen_EG1_N": 1.18}, prise.DRIVE, prise.read_reader(), "A")
+        prise.deck_text(prise.read_cells(), {"gen_EG1_N": 1.18}, prise.DRIVE, prise.read_reader(), "A", READER_KEEPER)
 
 
 def test_reader_deck_starts_every_sweep_high():
-    text = prise.reader_deck_text(prise.read_reader())
+    text = prise.reader_deck_text(prise.read_reader(), READER_KEEPER)
     for pin in "ABC":
         assert f".nodeset v(read_{pin}_raw)={{vdd}} v(read_{pin}_out)=0" in text
     assert "Xread_C 0 VDD read_C_in VDD read_C_raw VDD VSS zgs_domino_ao21_1" in text
+
+
+def test_reader_deck_sweeps_the_keeper_and_each_input_on_its_own():
+    text = prise.reader_deck_text(prise.read_reader(), READER_KEEPER)
+    for pin in "ABC":
+        assert f"\nXread_{pin}_keeper read_{pin}_raw read_{pin}_out VDD VSS zgs_kpinv_2\n" in text
+        assert f"\nBread_{pin}_in read_{pin}_in 0 V = {{vdd}} * v(read_{pin}_share)\n" in text
+    assert "\nXthreshold_kpinv_2 threshold_kpinv_2_in threshold_kpinv_2_out VDD VSS zgs_kpinv_2\n" in text
+    assert re.findall(r"(?m)^dc (\S+) ", text) == ["Vshare_kpinv_2", "Vread_A_share", "Vread_B_share", "Vread_C_share"]
+    assert re.findall(r"(?m)^wrdata (\S+) ", text) == ["prise_reader_kpinv_2.txt", "prise_reader_input_A.txt",
+                                                       "prise_reader_input_B.txt", "prise_reader_input_C.txt"]
+    assert "zgs_kpinv_1" not in text and "zgs_kpinv_4" not in text
+
+
+def test_bench_lists_every_cell_that_it_instantiates():
+    config = tomllib.loads((ROOT / "signoff" / "zgs.toml").read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "prise")
+    setup = prise.setup()
+    levels = {node: 1.1 for node in set(prise.DRIVE.values())}
+    text = "\n".join([prise.droop.deck_text(setup["drivers"]), prise.reader_deck_text(setup["reader"], setup["keeper"]),
+                      prise.deck_text(setup["cells"], levels, prise.DRIVE, setup["reader"], "A", setup["keeper"])])
+    used = set(re.findall(r"(?m)^X\S*\s.*\s(zgs_\w+)\s*$", text))
+    assert used == set(bench["cell"])
+    # the driving nodes carry their own inverters
+    assert "\nXgen_EG1_N_keeper gen_EG1_N gen_EG1_N_out VDD VSS zgs_kpinv_2\n" in text
+    assert "\nXprop_EP1_N_keeper prop_EP1_N prop_EP1_N_out VDD VSS zgs_kpinv_4\n" in text
 
 
 # the command
 
 @pytest.fixture(scope="module")
 def bench(cells):
-    drivers = droop.read_cells(DROOP_CASES / "cells.toml", DROOP_CASES, {"tst_two_1": "tst"})
-    return {"drivers": drivers, "cells": cells, "reader": prise.read_reader(), "drive": DRIVE}
+    drivers = droop.read_cells(DROOP_CASES / "cells.toml", DROOP_CASES, {"tst_two_1": "tst"}, test_droop.case_keeper)
+    return {"drivers": drivers, "cells": cells, "reader": prise.read_reader(), "keeper": READER_KEEPER, "drive": DRIVE}
 
 
 def fake_run(bench, skip=(), garble=None):
@@ -289,9 +365,11 @@ def fake_run(bench, skip=(), garble=None):
         folder.mkdir(parents=True, exist_ok=True)
         if folder.name == "droop":
             test_droop.write(folder / "droop_tran.txt", test_droop.synthetic(bench["drivers"], lows))
-            test_droop.write(folder / "droop_dc.txt", test_droop.sweep(KEEPER_THRESHOLD), axis="v-sweep")
+            test_droop.write_sweeps(folder, test_droop.sweeps(*DRIVER_THRESHOLDS))
         elif folder.name == "reader":
-            test_droop.write(folder / prise.DC_FILE, sweep(), axis="v-sweep")
+            for name, columns in sweep().items():
+                path = prise.reader_file(name) if name in prise.READER_SIDES else droop.sweep_file(prise.DC_STEM, name)
+                test_droop.write(folder / path, columns, axis="v-sweep")
         elif folder.name not in skip:
             test_droop.write(folder / prise.TRAN_FILE, synthetic(bench["cells"], {"hd": 0.05, "ft": 0.08}))
             if garble is not None:
@@ -308,17 +386,38 @@ def test_main_prints_figures_and_cell_report(tmp_path, bench, capsys):
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     assert float(printed["margin_mv"]) == pytest.approx(520, abs=0.5)
     assert float(printed["tst_x_n_drive_mv"]) == pytest.approx(1160, abs=0.1)
-    assert set(printed) == {"tst_x_n_drive_mv", "tst_y_n_drive_mv", "keeper_threshold_mv", "reader_a_mv", "reader_b_mv",
+    assert float(printed["threshold_kpinv_2_mv"]) == pytest.approx(KEEPER_THRESHOLD * 1e3, abs=0.5)
+    assert set(printed) == {"tst_x_n_drive_mv", "tst_y_n_drive_mv", "threshold_kpinv_2_mv", "reader_a_mv", "reader_b_mv",
                             "reader_c_mv", "reader_threshold_mv", "hd_y_high_mv", "hd_y_margin_mv", "ft_z_high_mv",
                             "ft_z_margin_mv", "margin_mv"}
     lines = (tmp_path / prise.REPORT_FILE).read_text().splitlines()
-    assert lines[0].startswith("# outputs on input A of zgs_domino_ao21_1")
+    assert lines[0] == "# outputs on input A of zgs_domino_ao21_1 with zgs_kpinv_2; reader threshold 600.0 mV"
     assert lines[3] == "tst_foot_1 Z 80.0 520.0 5 CKB=0 A_N=1 B_N=1"
 
 
 def test_main_fails_without_the_transient(tmp_path, bench, capsys):
     assert run_main(tmp_path, bench, fake_run(bench, skip=("prise",))) == 1
     assert "prise_tran.txt: no such file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["prise_reader_kpinv_2.txt", "prise_reader_input_B.txt"])
+def test_main_fails_without_a_reader_sweep(tmp_path, bench, capsys, name):
+    def run(text, folder, environ):
+        fake_run(bench)(text, folder, environ)
+        if folder.name == "reader":
+            (folder / name).unlink()
+    assert run_main(tmp_path, bench, run) == 1
+    assert f"{name}: no such file" in capsys.readouterr().err
+    assert not (tmp_path / prise.REPORT_FILE).exists()
+
+
+def test_main_fails_without_the_sweep_of_a_driving_keeper(tmp_path, bench, capsys):
+    def run(text, folder, environ):
+        fake_run(bench)(text, folder, environ)
+        if folder.name == "droop":
+            (folder / droop.sweep_file(droop.DC_STEM, test_droop.SECOND)).unlink()
+    assert run_main(tmp_path, bench, run) == 1
+    assert "droop_dc_kpinv_2.txt: no such file" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, complaint", [

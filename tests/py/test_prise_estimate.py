@@ -45,14 +45,15 @@ def coupling(path, first, second):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, build_dir):
     folder = tmp_path_factory.mktemp("prise_estimate")
-    names = (CELL, prise.READER, prise.droop.KEEPER, prise.droop.DRIVER)
+    keeper = prise.reader_keeper(prise.read_reader())
+    names = (CELL, prise.READER, keeper, prise.droop.DRIVER)
     extracted = extracted_netlists(build_dir, names)
 
     cells = prise.read_cells(prefixes={CELL: "zgp"})
     charge = [entry for entry in cells[CELL]["schedule"] if entry[1] == "charge"]
     cells[CELL]["schedule"] = charge + [(TEST, "test")]
     levels = {node: VDD for node in set(prise.DRIVE.values())}
-    text = prise.deck_text(cells, levels, prise.DRIVE, prise.read_reader(), READER_INPUT)
+    text = prise.deck_text(cells, levels, prise.DRIVE, prise.read_reader(), READER_INPUT, keeper)
     includes = "\n".join(f".include {extracted / name}.spice" for name in names)
     deck = folder / "estimate.sp"
     deck.write_text(text.replace("\n.control", f"\n{includes}\n.control", 1))
