@@ -1,7 +1,8 @@
-"""The keeper inverter of every raw node of the library, chosen by the node's largest fan-out in zgs_carry8.
+"""The keeper inverter of every raw node of the library, chosen for its uses in zgs_carry8.
 
 A cell has one fixture in signoff/zgs.toml, so each output pin of a cell gets one inverter, the one that its
-most loaded use in the slice needs (doc/sizing.md gives the loads and the rule).
+most loaded use in the slice needs. The raw nodes of stage 1 keep zgs_kpinv_1, because the P blocks of
+two copies read the raw node itself (doc/sizing.md gives the loads and the sweep that chose them).
 """
 
 import re
@@ -16,9 +17,9 @@ VARIANTS = ("zgs_kpinv_1", "zgs_kpinv_2", "zgs_kpinv_4")
 
 KEEPERS = {
     ("zgs_modl_gen2_1", "G0_N"): "zgs_kpinv_1",
-    ("zgs_modl_gen2_1", "EG1_N"): "zgs_kpinv_2",
+    ("zgs_modl_gen2_1", "EG1_N"): "zgs_kpinv_1",
     ("zgs_modl_prop2_1", "P0_N"): "zgs_kpinv_1",
-    ("zgs_modl_prop2_1", "EP1_N"): "zgs_kpinv_4",
+    ("zgs_modl_prop2_1", "EP1_N"): "zgs_kpinv_1",
     ("zgs_domino_ao21_1", "F1_N"): "zgs_kpinv_2",
     ("zgs_modl_ao21d_1", "F1_N"): "zgs_kpinv_1",
     ("zgs_modl_ao21d_1", "F2_N"): "zgs_kpinv_2",

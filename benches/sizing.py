@@ -301,7 +301,7 @@ def deck_text(placed, variants):
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.0f}p 0 10p",
               f"wrdata {TRAN_FILE} {' '.join(probes(placed))}",
-              droop.SHARE_SWEEP,
+              f"dc Vshare {droop.SHARE_STEPS}",
               f"wrdata {SWEEP_FILE} {' '.join(threshold_probes(variants))}",
               ".endc", ""]
     return "\n".join(lines)
@@ -337,6 +337,22 @@ def clock_phases(waves, vdd):
                                f"outside the cycle from {begin * 1e12:.0f} ps")
         phases.append((float(rise), float(fall)))
     return phases
+
+
+def clock_skew(waves, phases, vdd):
+    """CKB less CK in ps at each edge through half the supply, the worst of them with its sign, and the
+    slowest 20% to 80% time of CK's rise, at the loads of the slice."""
+    time, ck, ckb = waves["time"], waves["v(ck)"], waves["v(ckb)"]
+    at_rise, at_fall, slews = [], [], []
+    for cycle, (rise, fall) in enumerate(phases):
+        begin = (START + cycle * PERIOD) * 1e-12
+        stop = phases[cycle + 1][0] if cycle + 1 < len(phases) else time[-1]
+        at_rise.append(skew.crossing(time, ckb, HALF * vdd, "fall", begin, fall, "CKB") - rise)
+        at_fall.append(skew.crossing(time, ckb, HALF * vdd, "rise", rise, stop, "CKB") - fall)
+        low = skew.crossing(time, ck, 0.2 * vdd, "rise", begin, rise, "CK", last=True)
+        slews.append(skew.crossing(time, ck, 0.8 * vdd, "rise", rise, fall, "CK") - low)
+    worst = skew.worst(max(at_rise + at_fall, key=abs), 0.0)
+    return {"ckb_skew_ps": worst * 1e12, "ck_rise_slew_ps": max(slews) * 1e12}
 
 
 def check_inputs(waves, phases, vdd):
@@ -464,16 +480,17 @@ def measure(waves, sweep, placed, vdd):
     values = expected(placed)
     check_inputs(waves, phases, vdd)
     check_levels(waves, placed, phases, values, vdd)
-    return {"thresholds": levels, "delays": delays(waves, placed, phases, values, vdd),
+    return {"thresholds": levels, "clock": clock_skew(waves, phases, vdd),
+            "delays": delays(waves, placed, phases, values, vdd),
             "precharges": precharges(waves, placed, phases, values, vdd),
             "holding": holding(waves, placed, phases, values, levels),
             "p_highest": p_highest(waves, placed, phases, values)}
 
 
 def figures_of(found):
-    """Printed figures: each stage output's delay from CK, each copy's path to C8, the worst precharge and
-    the worst holding margin, in ps and mV."""
-    figures = {}
+    """Printed figures: the clock driver's skew and CK slew at the slice's loads, each stage output's delay
+    from CK, each copy's path to C8, the worst precharge and the worst holding margin, in ps and mV."""
+    figures = dict(found["clock"])
     for name, level in found["thresholds"].items():
         figures[f"threshold_{name.removeprefix('zgs_')}_mv"] = level * 1e3
     for net, (delay, _) in found["delays"].items():

@@ -28,37 +28,50 @@ FIGURES = ("path_modl_ps", "path_zmodl_ps", "path_ezmodl_ps", "path_ps", "precha
            "p_highest_mv")
 
 # Device classes: the N stack, the foot and the precharge PMOS of the N stacks, and the PMOS network and
-# pre-discharge NMOS of the P blocks. A key "class:cell" sets one cell's devices of that class.
-POINTS = {
-    "first": {},
-    "n0.87": {"n_stack": 0.87},
-    "n1.00": {"n_stack": 1.00},
-    "deep1.00": {"n_stack:zgs_modl_gen2_1": 1.00, "n_stack:zgs_modl_prop2_1": 1.00, "n_stack": 0.87},
-    "n1.00_p1.20": {"n_stack": 1.00, "p_block": 1.20},
-    "n1.00_foot2.00": {"n_stack": 1.00, "foot": 2.00},
-    "n1.00_foot2.00_p1.20": {"n_stack": 1.00, "foot": 2.00, "p_block": 1.20},
-}
+# pre-discharge NMOS of the P blocks. A key "class:cell" sets one cell's devices of that class, and a key
+# "keeper:CELL:PIN" the inverter on one raw node. Every point sets every class and every raw node, so a
+# point means the same whatever sizes the schematics hold.
+FIRST_WIDTHS = {"n_stack": 0.74, "foot": 0.74, "precharge": 0.50, "p_block": 1.12, "predischarge": 0.30}
+RAW_NODES = (("zgs_modl_gen2_1", "G0_N"), ("zgs_modl_gen2_1", "EG1_N"), ("zgs_modl_prop2_1", "P0_N"),
+             ("zgs_modl_prop2_1", "EP1_N"), ("zgs_domino_ao21_1", "F1_N"), ("zgs_modl_ao21d_1", "F1_N"),
+             ("zgs_modl_ao21d_1", "F2_N"), ("zgs_dxor2_1", "S_N"))
 
-# keeper inverters tried at one set of widths: every raw node on zgs_kpinv_1, and each group of nodes
-# on other variants than the fan-out rule gives
-ALL_FIRST = {f"keeper:{cell}:{pin}": "zgs_kpinv_1" for cell, pin in (
-    ("zgs_modl_gen2_1", "EG1_N"), ("zgs_modl_prop2_1", "EP1_N"), ("zgs_domino_ao21_1", "F1_N"),
-    ("zgs_modl_ao21d_1", "F2_N"), ("zgs_dxor2_1", "S_N"))}
-WIDTHS = {"n_stack": 1.00, "foot": 2.00}
-POINTS |= {
-    "n1.00_foot2.00_kp1": WIDTHS | ALL_FIRST,
-    "n1.00_foot2.00_ep2": WIDTHS | {"keeper:zgs_modl_prop2_1:EP1_N": "zgs_kpinv_2"},
-    "n1.00_foot2.00_stage1kp1": WIDTHS | {"keeper:zgs_modl_gen2_1:EG1_N": "zgs_kpinv_1",
-                                         "keeper:zgs_modl_prop2_1:EP1_N": "zgs_kpinv_1"},
-    "n1.00_foot2.00_stage3kp1": WIDTHS | {"keeper:zgs_domino_ao21_1:F1_N": "zgs_kpinv_1",
-                                         "keeper:zgs_modl_ao21d_1:F2_N": "zgs_kpinv_1"},
-}
-STAGE_ONE_FIRST = {"keeper:zgs_modl_gen2_1:EG1_N": "zgs_kpinv_1", "keeper:zgs_modl_prop2_1:EP1_N": "zgs_kpinv_1"}
-POINTS |= {
-    "n1.00_foot2.00_stage3kp4": WIDTHS | STAGE_ONE_FIRST | {"keeper:zgs_domino_ao21_1:F1_N": "zgs_kpinv_4",
-                                                          "keeper:zgs_modl_ao21d_1:F2_N": "zgs_kpinv_4"},
-    "n1.00_foot3.00_stage1kp1": {"n_stack": 1.00, "foot": 3.00} | STAGE_ONE_FIRST,
-    "n1.00_foot4.00_stage1kp1": {"n_stack": 1.00, "foot": 4.00} | STAGE_ONE_FIRST,
+
+def keepers_of(**chosen):
+    """A keeper key for every raw node: zgs_kpinv_1, or the variant given by the node's short name."""
+    short = {"EG1_N": "eg", "EP1_N": "ep", ("zgs_domino_ao21_1", "F1_N"): "ao21", ("zgs_modl_ao21d_1", "F2_N"): "ao21d",
+             "S_N": "xor"}
+    found = {}
+    for cell, pin in RAW_NODES:
+        name = short.get(pin, short.get((cell, pin)))
+        found[f"keeper:{cell}:{pin}"] = f"zgs_kpinv_{chosen.get(name, 1)}"
+    return found
+
+
+# the plan's first keepers, those of the fan-out rule, and those that the sweep chose
+FIRST = FIRST_WIDTHS | keepers_of()
+FANOUT = keepers_of(eg=2, ep=4, ao21=2, ao21d=2, xor=2)
+CHOSEN = keepers_of(ao21=2, ao21d=2, xor=2)
+STACK = {"n_stack": 1.00, "foot": 1.00}
+DEEP = {"n_stack": 0.87, "foot": 0.87}
+for cell in ("zgs_modl_gen2_1", "zgs_modl_prop2_1"):
+    DEEP |= {f"n_stack:{cell}": 1.00, f"foot:{cell}": 1.00}
+
+POINTS = {
+    "first": FIRST,
+    "first_fanout": FIRST | FANOUT,
+    "n0.87_fanout": FIRST | FANOUT | {"n_stack": 0.87, "foot": 0.87},
+    "n1.00_fanout": FIRST | FANOUT | STACK,
+    "deep1.00_fanout": FIRST | FANOUT | DEEP,
+    "n1.00_p1.20_fanout": FIRST | FANOUT | STACK | {"p_block": 1.20},
+    "foot2.00_fanout": FIRST | FANOUT | STACK | {"foot": 2.00},
+    "foot2.00_first": FIRST | STACK | {"foot": 2.00},
+    "foot2.00_ep2": FIRST | FANOUT | STACK | {"foot": 2.00, "keeper:zgs_modl_prop2_1:EP1_N": "zgs_kpinv_2"},
+    "foot2.00_stage3kp1": FIRST | keepers_of(eg=2, ep=4, xor=2) | STACK | {"foot": 2.00},
+    "foot2.00_chosen": FIRST | CHOSEN | STACK | {"foot": 2.00},
+    "foot2.00_stage3kp4": FIRST | keepers_of(ao21=4, ao21d=4, xor=2) | STACK | {"foot": 2.00},
+    "foot3.00_chosen": FIRST | CHOSEN | STACK | {"foot": 3.00},
+    "foot4.00_chosen": FIRST | CHOSEN | STACK | {"foot": 4.00},
 }
 
 DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)

@@ -181,3 +181,17 @@ def test_garbled_output_fails(tmp_path, placed):
 def test_bench_fails_without_environment(capsys):
     assert sizing.main(environ={}) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("late_rise, late_fall", [(30.0, -50.0), (-50.0, 30.0)])
+def test_clock_skew_keeps_the_worst_edge_with_its_sign(placed, late_rise, late_fall):
+    waves = synthetic(placed)
+    edges = [(0.0, VDD)]
+    for rise, fall in clock_centres():
+        edges += [(rise + late_rise - EDGE / 2, VDD), (rise + late_rise + EDGE / 2, 0.0),
+                  (fall + late_fall - EDGE / 2, 0.0), (fall + late_fall + EDGE / 2, VDD)]
+    waves["v(ckb)"] = ramp(waves["time"], edges)
+    clock = measured(placed, waves)["clock"]
+    assert clock["ckb_skew_ps"] == pytest.approx(-50.0, abs=0.5)
+    # a 0 to 100% edge of EDGE ps takes 0.6 of it from 20% to 80%
+    assert clock["ck_rise_slew_ps"] == pytest.approx(0.6 * EDGE, abs=0.5)
