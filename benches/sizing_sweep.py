@@ -20,8 +20,10 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import views  # noqa: E402
 
-# widest single finger of each row in the template of zgs (doc/router.md), in um
-STRIP_UM = {"nmos": 1.00, "pmos": 1.20}
+# Widest single finger of each row in um. The template of zgs allows 1.00 um of N (doc/router.md), but the
+# kit's cells draw NWell down to 1.75 um at their sides and up to 0.30 um past them, so an N finger over
+# 0.96 um fails NW.d beside them in a row.
+STRIP_UM = {"nmos": 0.96, "pmos": 1.20}
 KIT = "ihp-sg13g2"
 COPIED = ("benches", "cells", "char", "signoff", "lef", "lib", "verilog")
 FIGURES = ("path_modl_ps", "path_zmodl_ps", "path_ezmodl_ps", "path_ps", "precharge_ps", "keeper_margin_mv",
@@ -52,26 +54,26 @@ def keepers_of(**chosen):
 FIRST = FIRST_WIDTHS | keepers_of()
 FANOUT = keepers_of(eg=2, ep=4, ao21=2, ao21d=2, xor=2)
 CHOSEN = keepers_of(ao21=2, ao21d=2, xor=2)
-STACK = {"n_stack": 1.00, "foot": 1.00}
+STACK = {"n_stack": 0.96, "foot": 0.96}
 DEEP = {"n_stack": 0.87, "foot": 0.87}
 for cell in ("zgs_modl_gen2_1", "zgs_modl_prop2_1"):
-    DEEP |= {f"n_stack:{cell}": 1.00, f"foot:{cell}": 1.00}
+    DEEP |= {f"n_stack:{cell}": 0.96, f"foot:{cell}": 0.96}
 
 POINTS = {
     "first": FIRST,
     "first_fanout": FIRST | FANOUT,
     "n0.87_fanout": FIRST | FANOUT | {"n_stack": 0.87, "foot": 0.87},
-    "n1.00_fanout": FIRST | FANOUT | STACK,
-    "deep1.00_fanout": FIRST | FANOUT | DEEP,
-    "n1.00_p1.20_fanout": FIRST | FANOUT | STACK | {"p_block": 1.20},
-    "foot2.00_fanout": FIRST | FANOUT | STACK | {"foot": 2.00},
-    "foot2.00_first": FIRST | STACK | {"foot": 2.00},
-    "foot2.00_ep2": FIRST | FANOUT | STACK | {"foot": 2.00, "keeper:zgs_modl_prop2_1:EP1_N": "zgs_kpinv_2"},
-    "foot2.00_stage3kp1": FIRST | keepers_of(eg=2, ep=4, xor=2) | STACK | {"foot": 2.00},
-    "foot2.00_chosen": FIRST | CHOSEN | STACK | {"foot": 2.00},
-    "foot2.00_stage3kp4": FIRST | keepers_of(ao21=4, ao21d=4, xor=2) | STACK | {"foot": 2.00},
-    "foot3.00_chosen": FIRST | CHOSEN | STACK | {"foot": 3.00},
-    "foot4.00_chosen": FIRST | CHOSEN | STACK | {"foot": 4.00},
+    "n0.96_fanout": FIRST | FANOUT | STACK,
+    "deep0.96_fanout": FIRST | FANOUT | DEEP,
+    "n0.96_p1.20_fanout": FIRST | FANOUT | STACK | {"p_block": 1.20},
+    "foot1.92_fanout": FIRST | FANOUT | STACK | {"foot": 1.92},
+    "foot1.92_first": FIRST | STACK | {"foot": 1.92},
+    "foot1.92_ep2": FIRST | FANOUT | STACK | {"foot": 1.92, "keeper:zgs_modl_prop2_1:EP1_N": "zgs_kpinv_2"},
+    "foot1.92_stage3kp1": FIRST | keepers_of(eg=2, ep=4, xor=2) | STACK | {"foot": 1.92},
+    "foot1.92_chosen": FIRST | CHOSEN | STACK | {"foot": 1.92},
+    "foot1.92_stage3kp4": FIRST | keepers_of(ao21=4, ao21d=4, xor=2) | STACK | {"foot": 1.92},
+    "foot2.88_chosen": FIRST | CHOSEN | STACK | {"foot": 2.88},
+    "foot3.84_chosen": FIRST | CHOSEN | STACK | {"foot": 3.84},
 }
 
 DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)

@@ -4,15 +4,15 @@
 MP0 P0_N CK VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP1 EP1_N CK VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * bit 0 propagate
-MN0 P0_N A0 n1 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN1 n1 B0_N foot VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN2 P0_N A0_N n2 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN3 n2 B0 foot VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
+MN0 P0_N A0 n1 VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
+MN1 n1 B0_N foot VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
+MN2 P0_N A0_N n2 VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
+MN3 n2 B0 foot VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
 * bit 1 propagate
-MN4 EP1_N A1 n3 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN5 n3 B1_N P0_N VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN6 EP1_N A1_N n4 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN7 n4 B1 P0_N VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
+MN4 EP1_N A1 n3 VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
+MN5 n3 B1_N P0_N VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
+MN6 EP1_N A1_N n4 VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
+MN7 n4 B1 P0_N VSS sg13_lv_nmos m=1 w=0.96u l=130.00n ng=1
 * foot
-MN8 foot CK VSS VSS sg13_lv_nmos m=1 w=2.00u l=130.00n ng=2
+MN8 foot CK VSS VSS sg13_lv_nmos m=1 w=1.92u l=130.00n ng=2
 .ENDS

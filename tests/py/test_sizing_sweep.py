@@ -27,9 +27,9 @@ def device(text, name):
 
 
 def test_stack_devices_and_foot_take_their_widths():
-    text = sizing_sweep.resize(STACK, "t_domino", "CK", {"n_stack": 1.00, "foot": 3.00})
-    assert "w=1.00u" in device(text, "MN0") and "ng=1" in device(text, "MN0")
-    assert "w=3.00u" in device(text, "MN1") and "ng=3" in device(text, "MN1")
+    text = sizing_sweep.resize(STACK, "t_domino", "CK", {"n_stack": 0.96, "foot": 2.88})
+    assert "w=0.96u" in device(text, "MN0") and "ng=1" in device(text, "MN0")
+    assert "w=2.88u" in device(text, "MN1") and "ng=3" in device(text, "MN1")
     assert "w=500.00n" in device(text, "MP0")
 
 
@@ -39,9 +39,9 @@ def test_foot_follows_the_stack_unless_set():
 
 
 def test_width_just_past_the_strip_takes_two_fingers():
-    text = sizing_sweep.resize(STACK, "t_domino", "CK", {"n_stack": 1.01})
+    text = sizing_sweep.resize(STACK, "t_domino", "CK", {"n_stack": 0.97})
     assert "ng=2" in device(text, "MN0")
-    text = sizing_sweep.resize(STACK, "t_domino", "CK", {"n_stack": 1.00})
+    text = sizing_sweep.resize(STACK, "t_domino", "CK", {"n_stack": 0.96})
     assert "ng=1" in device(text, "MN0")
 
 
@@ -52,8 +52,8 @@ def test_p_block_classes():
 
 
 def test_one_cell_key_beats_the_class():
-    point = {"n_stack": 0.87, "n_stack:t_domino": 1.00}
-    assert "w=1.00u" in device(sizing_sweep.resize(STACK, "t_domino", "CK", point), "MN0")
+    point = {"n_stack": 0.87, "n_stack:t_domino": 0.96}
+    assert "w=0.96u" in device(sizing_sweep.resize(STACK, "t_domino", "CK", point), "MN0")
     assert "w=0.87u" in device(sizing_sweep.resize(STACK, "t_other", "CK", point), "MN0")
 
 
