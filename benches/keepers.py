@@ -23,7 +23,7 @@ KEEPERS = {
     ("zgs_domino_ao21_1", "F1_N"): "zgs_kpinv_2",
     ("zgs_modl_ao21d_1", "F1_N"): "zgs_kpinv_1",
     ("zgs_modl_ao21d_1", "F2_N"): "zgs_kpinv_2",
-    ("zgs_dxor2_1", "S_N"): "zgs_kpinv_2",
+    ("zgs_dxor2_1", "S_N"): "zgs_kpinv_1",
 }
 
 # a fixture line: instance, raw node, restored net, supplies, inverter

@@ -50,10 +50,11 @@ def keepers_of(**chosen):
     return found
 
 
-# the plan's first keepers, those of the fan-out rule, and those that the sweep chose
+# The plan's first keepers, the first choice by fan-out, and those that the sweep chose. The sum bit's
+# node is not in the sizing bench, so its inverter does not change any figure of the sweep.
 FIRST = FIRST_WIDTHS | keepers_of()
 FANOUT = keepers_of(eg=2, ep=4, ao21=2, ao21d=2, xor=2)
-CHOSEN = keepers_of(ao21=2, ao21d=2, xor=2)
+CHOSEN = keepers_of(ao21=2, ao21d=2)
 STACK = {"n_stack": 0.96, "foot": 0.96}
 DEEP = {"n_stack": 0.87, "foot": 0.87}
 for cell in ("zgs_modl_gen2_1", "zgs_modl_prop2_1"):
