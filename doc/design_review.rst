@@ -6,17 +6,18 @@ The plan ("ZoneGridSynth architecture") had one design review before any design 
 short trial of signoff's logic check on hand-written netlists of three cells, with no layout.
 R14 had no fix at first. Its cost was measured later on static cells built from netlists that the
 project did not write, and the plan gained a compaction stage, whose own review raised R16 to R19.
-R21 is the plan's later finding on the CI budget. R20, R22 and R23 belong to the characteriser, the
-sizing bench and the block, and join this table with them.
+R21 is the plan's later finding on the CI budget. R22 came with the sizing bench. R20 and R23
+belong to the characteriser and the block, and join this table with them.
 This page keeps the findings with the evidence that the project itself holds, and it is updated as
 the parts of the plan land.
 
 State of this landing
 ---------------------
 
-All eleven core cells pass signoff's drc, abutment, lvs, pex, lef, original and logic checks at
-tt and ss. The droop bench holds every raw node of the five N stacks above the threshold of
-``zgs_kpinv_1``, the P output rise bench holds the four P blocks below the threshold of their
+All eleven core cells and the two stronger keeper inverters pass signoff's drc, abutment, lvs,
+pex, lef, original and logic checks at tt and ss. The N stacks are re-sized on the slice's
+evaluation path ("Sizing of the core cells"). The droop bench holds every raw node of the five N
+stacks above the threshold of its own keeper inverter, the P output rise bench holds the four P blocks below the threshold of their
 stage-3 reader, and the EZMODL precharge margin bench measures the CK/CKB skew that the footless
 cells tolerate at their rated period. The Liberty and arc checks wait for the characteriser, so
 the verdict is still OPEN.
@@ -179,8 +180,8 @@ Findings
        worst rising pattern.
      - droop bench and P output rise bench
      - In this landing. The droop bench judges every raw node of the five N stacks against the
-       threshold of ``zgs_kpinv_1`` (row ``droop_margin``), and the P output rise bench judges
-       the four P blocks with their high inputs at the lowest level that the droop run finds on
+       threshold of its own keeper inverter (row ``droop_margin``, and R22), and the P output rise
+       bench judges the four P blocks with their high inputs at the lowest level that the droop run finds on
        the raw nodes that drive them, against the input level at which a stage-3
        ``zgs_domino_ao21_1`` switches (row ``p_output_margin``). Figures are in "Core cells". With
        the pre-discharge device of R15 on ``mid``, GG3 no longer rises when only EG1_N falls. The
@@ -314,6 +315,29 @@ Findings
        1,380 s in all and 294 s in the test step (``doc/ci.md``). The test, router and cases
        steps together still exceed their 240 s (``plan:ci:test_budget`` in ``signoff/pending``).
        Characterisation and place and route are not built, so their share is not measured.
+   * - R22
+     - medium
+     - From the plan's review: the sizing bench, the fixtures and the droop row put a
+       ``zgs_kpinv_1`` on every raw node, while ``zgs_kpinv_2`` and ``zgs_kpinv_4`` would go on the
+       nodes of high fan-out. A 4x output inverter on EG1_N raises the A0 to EG1_N delay by about
+       40%, and a further skewed output stage moves the inverter's threshold by 23 mV at ss, which
+       a droop row fixed to ``zgs_kpinv_1`` would not see.
+     - The keeper inverter of each raw node is chosen for its uses in the block before the stacks
+       are sized, and that variant is used in the sizing bench, the fixtures and the droop row,
+       which judges each node against the threshold of its own inverter. The stronger inverters
+       keep the P/N ratio of ``zgs_kpinv_1``.
+     - ``benches/keepers.py`` with ``tests/py/test_keepers.py`` (the fixtures equal its table);
+       bench ``sizing`` and ``benches/sizing_sweep.py``; the droop, P output rise and EZMODL
+       margin benches with one threshold sweep per inverter in use
+     - In this landing. ``zgs_kpinv_2`` and ``zgs_kpinv_4`` are built and pass the drawn checks
+       and logic. The fan-out rule gave the stage-1 nodes stronger inverters, but the sweep
+       showed that they slow the ZMODL and EZMODL copies, which read the raw node itself: the
+       slowest copy was 5% slower and the EZMODL margin at ss fell from 245.5 ps to 81.5 ps, both
+       at the first sizes.
+       Stage 1 keeps ``zgs_kpinv_1``, and the stage-3 nodes that drive ports get ``zgs_kpinv_2``.
+       After re-sizing, the path to C8 at ss is 1.77 ns where it was 2.43 ns, the droop margin at
+       ss is 488.0 mV against each node's own threshold, and the EZMODL margin 532.7 ps
+       ("Sizing of the core cells"). The slice is still slower than its static twin.
 
 Rule precedence in the kit's DRC deck
 -------------------------------------

@@ -23,10 +23,10 @@ import run_study  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 HALF = ezmargin.RATED_PERIOD_PS / 2
-# The search spans a quarter period in 4 steps of 31 ps to keep the test short. A bound beyond it passes
-# at the far end, and the comparison below then fails.
-FAR = ezmargin.RATED_PERIOD_PS / 4
-STEPS = 4
+# The search spans half the period in 5 steps of 47 ps to keep the test short. A bound beyond it passes at
+# the far end, which the test refuses, since the comparison would then hold without a bracket.
+FAR = ezmargin.RATED_PERIOD_PS / 2
+STEPS = 5
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +57,7 @@ def test_early_bound_matches_the_estimate(search):
     evaluate, precharge = search["times"]
     estimate = HALF - max(evaluate + search["lead"], precharge)
     failure = next(failure for skew_ps, failure in search["trail"] if abs(skew_ps) == search["failing"])
+    assert failure is not None, f"the search passes at its far end, {FAR:.0f} ps, so it brackets no bound"
     print(f"evaluation {evaluate:.1f} ps + lead {search['lead']:.1f} ps, precharge {precharge:.1f} ps: "
           f"estimate {estimate:.1f} ps, half period less the precharge alone {HALF - precharge:.1f} ps; "
           f"passes at {search['bound']:.1f} ps, fails at {search['failing']:.1f} ps ({failure})")

@@ -8,14 +8,17 @@ tracks, and writes GDS, LEF and a pin report. Every spacing, width and layer num
 time, and the cell template (site, rails, tracks) from the kit's LEF files.
 
 `zgs` builds all eleven core cells of the plan from their schematics in `cells/`
-(`benches/router.py` reports their completion), and all eleven are the library that `signoff`
-judges. Its verdict is still OPEN (see Sign-off). `doc/core_cells.md` describes the dynamic cells,
-their rules of use and the figures of our benches.
+(`benches/router.py` reports their completion), and these with the two stronger keeper inverters
+are the library that `signoff` judges. Its verdict is still OPEN (see Sign-off). `doc/core_cells.md`
+describes the dynamic cells, their rules of use and the figures of our benches, and `doc/sizing.md`
+how their devices were sized on the slice's evaluation path.
 
 | Cell | Function | Note |
 |---|---|---|
 | `zgs_kpinv_1` | Y = !X, with a weak PMOS keeper holding X high | restores a precharged node |
-| `zgs_ckdrv_4` | CK = CLK, CKB = !CLK | CK sized for about 55 fF and CKB for about 5 fF, so the edges match in the carry block |
+| `zgs_kpinv_2` | Y = !X, keeper as in `zgs_kpinv_1` | output inverter twice as wide, for a raw node of higher fan-out |
+| `zgs_kpinv_4` | Y = !X, keeper as in `zgs_kpinv_1` | output inverter four times as wide |
+| `zgs_ckdrv_4` | CK = CLK, CKB = !CLK | CK sized for about 55 fF and CKB for about 5 fF, the carry block's loads at the first sizes of the N stacks |
 | `zgs_modl_gen2_1` | G0_N = !(A0 B0), EG1_N = !(A1 B1 + (A1 ^ B1) A0 B0) while CK is high | MODL 2-bit generate, dual-rail A1 and B1 |
 | `zgs_modl_prop2_1` | P0_N = !(A0 ^ B0), EP1_N = !((A1 ^ B1)(A0 ^ B0)) while CK is high | MODL 2-bit propagate, dual-rail inputs |
 | `zgs_zmodl_gg4_1` | GG3 = EG3 + EP3 EG1 while CKB is low | ZMODL group generate, a P block read from raw nodes |

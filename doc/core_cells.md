@@ -1,8 +1,8 @@
 # Core cells
 
-These nine cells and the clock driver and keeper inverter make up the carry block. Their schematics in `cells/` are the synthesiser's inputs and the LVS references. N stacks precharge while CK is low and evaluate while it is high. P blocks pre-discharge while CKB is high and evaluate while it is low. Their inputs are raw nodes of N stacks, so an input is high during pre-discharge and falls during evaluation when its signal is true. A precharged raw node is always an output whose name ends in `_N`, and dual-rail inputs come as `X` and `X_N`.
+These nine cells, the clock driver and the keeper inverters make up the carry block. Their schematics in `cells/` are the synthesiser's inputs and the LVS references. N stacks precharge while CK is low and evaluate while it is high. P blocks pre-discharge while CKB is high and evaluate while it is low. Their inputs are raw nodes of N stacks, so an input is high during pre-discharge and falls during evaluation when its signal is true. A precharged raw node is always an output whose name ends in `_N`, and dual-rail inputs come as `X` and `X_N`.
 
-The devices have the first sizes of the plan. N stack and foot NMOS are 0.74 um by 0.13 um, precharge PMOS 0.50 um by 0.13 um, P-block PMOS (the head device too) 1.12 um by 0.13 um and pre-discharge NMOS 0.30 um by 0.13 um. NMOS bulks are on VSS and PMOS bulks on VDD.
+The N stacks are re-sized from the plan's first sizes on the slice's evaluation path (`doc/sizing.md`). Their stack NMOS are 0.96 um by 0.13 um, the widest single finger that keeps its distance to the NWell of the kit's cells beside it, and each foot is 1.92 um in two fingers. The precharge PMOS keep 0.50 um by 0.13 um, the P-block PMOS (the head device too) 1.12 um by 0.13 um and the pre-discharge NMOS 0.30 um by 0.13 um. NMOS bulks are on VSS and PMOS bulks on VDD.
 
 | Cell | Function during evaluation | Inputs | Outputs | Devices |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The last rule is the price of the missing head device. With CKB high and one inp
 
 ## Sign-off of the core cells
 
-All nine dynamic cells are in the library that `signoff` judges, beside `zgs_kpinv_1` and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty files keep the function only, so the liberty and arcs items stand in `signoff/pending` until the characteriser writes the tables.
+All nine dynamic cells are in the library that `signoff` judges, beside the three keeper inverters and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty files keep the function only, so the liberty and arcs items stand in `signoff/pending` until the characteriser writes the tables.
 
 The Verilog models and the Liberty functions include the clock, for example `G0_N = !(CK & A0 & B0)`, so an output is at its precharge level while CK is low (CKB high for a P block). The models say so in a comment.
 
@@ -62,52 +62,52 @@ The P blocks are judged on lists of vectors of our own. Each list pre-discharges
 
 | Cell | Sites | Area (um2) | Wiring (fF) | Logic steps per output |
 |---|---|---|---|---|
-| `zgs_modl_gen2_1` | 13 | 23.587 | 5.41 | 79 |
-| `zgs_modl_prop2_1` | 15 | 27.216 | 7.25 | 59 |
+| `zgs_modl_gen2_1` | 11 | 19.958 | 5.27 | 79 |
+| `zgs_modl_prop2_1` | 17 | 30.845 | 5.82 | 59 |
 | `zgs_zmodl_gg4_1` | 7 | 12.701 | 3.01 | 31 |
 | `zgs_zmodl_gp4_1` | 6 | 10.886 | 2.66 | 15 |
 | `zgs_ezmodl_gg4_1` | 7 | 12.701 | 2.84 | 27 |
 | `zgs_ezmodl_gp4_1` | 5 | 9.072 | 2.03 | 18 |
-| `zgs_domino_ao21_1` | 5 | 9.072 | 2.26 | 58 |
-| `zgs_modl_ao21d_1` | 9 | 16.330 | 3.69 | 114 |
-| `zgs_dxor2_1` | 6 | 10.886 | 2.46 | 16 |
+| `zgs_domino_ao21_1` | 6 | 10.886 | 3.11 | 58 |
+| `zgs_modl_ao21d_1` | 8 | 14.515 | 3.85 | 114 |
+| `zgs_dxor2_1` | 7 | 12.701 | 3.12 | 16 |
 
-Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` in the `.ci/run` of commit 7b233c2 on a clean clone (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`). The cells are compacted (see "Placement and routing of the core cells"), except `zgs_modl_prop2_1`, which is still built on site centres.
+Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` on commit b536893, after the re-sizing (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`), and `doc/sizing.md` compares the areas with those of the first sizes. The cells are compacted (see "Placement and routing of the core cells"), except `zgs_modl_prop2_1`, which is still built on site centres.
 
 ## Charge-sharing droop
 
-The droop bench (`[[bench]] droop`, deck `benches/droop.sp`, written by `benches/droop.py deck`) drives the five extracted N stacks from an extracted `zgs_ckdrv_4` that carries the slice's 55 fF on CK and 5 fF on CKB. CK also drives the clock pins of the five stacks, so its edge is a little slower than at the slice's load alone. Each raw node carries 5 fF of wire and the extracted keeper inverter that `benches/keepers.py` chooses for it by its largest fan-out in the slice. The three inverters have the same keeper device, and the output inverters of `zgs_kpinv_2` and `zgs_kpinv_4` are two and four times as wide as that of `zgs_kpinv_1`.
+The droop bench (`[[bench]] droop`, deck `benches/droop.sp`, written by `benches/droop.py deck`) drives the five extracted N stacks from an extracted `zgs_ckdrv_4` that carries the slice's 55 fF on CK and 5 fF on CKB. CK also drives the clock pins of the five stacks, so its edge is a little slower than at the slice's load alone. Each raw node carries 5 fF of wire and the extracted keeper inverter that `benches/keepers.py` chooses for it (`doc/sizing.md`). The three inverters have the same keeper device, and the output inverters of `zgs_kpinv_2` and `zgs_kpinv_4` are two and four times as wide as that of `zgs_kpinv_1`.
 
 Every legal input vector is applied once as a test. Before each test, the vectors that take every output low run one cycle each, which discharges every inner node of the stack (its series nodes and the foot). In these cycles the inputs fall again 100 ps before CLK falls, so no inner node is charged when precharge starts, and the floating inner nodes are coupled about 0.2 V below ground, which makes the test slightly harsher. Every input is low when an evaluation starts, as it is when it comes from a domino stage, so the inner nodes stay discharged until the test inputs rise, 400 ps after CLK, when CK has settled high. In a test the inputs fall only in the next precharge, so their coupling does not reach a node that is being judged. This is the sequence that shares the most charge with a node that must stay high. The bench checks each of these conditions in the waveforms and fails when one does not hold. A raw node is judged in every test whose function keeps it high, and its margin is its lowest voltage there less the switching threshold of its own keeper inverter (where the inverter's output equals its input). The deck sweeps each inverter in use on its own, one DC sweep of the extracted cell each, in the same run. The bench prints each threshold as a figure (`droop.threshold_kpinv_2_mv`, for example) beside the lowest voltage and margin of each node.
 
 | Cell | Node | Keeper | Corner | Lowest (mV) | Threshold (mV) | Margin (mV) | Worst test |
 |---|---|---|---|---|---|---|---|
-| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1182.6 | 635.9 | 546.8 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1062.1 | 573.9 | 488.1 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1189.5 | 631.5 | 558.0 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1068.5 | 567.0 | 501.4 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1187.9 | 635.9 | 552.0 | A0=0 B0=0 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1067.6 | 573.9 | 493.6 | A0=0 B0=0 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_4` | `typ_1p20V_25C` | 1188.7 | 631.5 | 557.3 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_4` | `slow_1p08V_125C` | 1068.1 | 567.0 | 501.1 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1190.7 | 631.5 | 559.2 | A=0 B=1 C=0 |
-| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1072.0 | 567.0 | 505.0 | A=0 B=1 C=0 |
-| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1186.4 | 635.9 | 550.5 | A=0 B=1 C=0 D=0 |
-| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1068.4 | 573.9 | 494.5 | A=0 B=1 C=0 D=0 |
-| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1187.0 | 631.5 | 555.5 | A=1 B=1 C=1 D=0 |
-| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1069.3 | 567.0 | 502.3 | A=0 B=1 C=1 D=0 |
-| `zgs_dxor2_1` | S_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1189.9 | 631.5 | 558.4 | P=0 C=0 |
-| `zgs_dxor2_1` | S_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1071.1 | 567.0 | 504.1 | P=0 C=0 |
+| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1179.7 | 635.9 | 543.8 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1062.0 | 573.9 | 488.0 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1181.3 | 635.9 | 545.5 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1064.1 | 573.9 | 490.1 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1184.8 | 635.9 | 549.0 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1064.0 | 573.9 | 490.1 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1185.8 | 635.9 | 549.9 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1067.4 | 573.9 | 493.4 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1188.7 | 631.5 | 557.2 | A=0 B=1 C=0 |
+| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1070.2 | 567.0 | 503.2 | A=0 B=1 C=0 |
+| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1188.2 | 635.9 | 552.3 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1069.5 | 573.9 | 495.5 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1184.9 | 631.5 | 553.4 | A=0 B=1 C=1 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1067.0 | 567.0 | 500.0 | A=0 B=1 C=1 D=0 |
+| `zgs_dxor2_1` | S_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1188.0 | 635.9 | 552.2 | P=1 C=1 |
+| `zgs_dxor2_1` | S_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1069.8 | 573.9 | 495.8 | P=1 C=1 |
 
-The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 488.1 mV above the threshold of its `zgs_kpinv_1`, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The thresholds of `zgs_kpinv_2` and `zgs_kpinv_4` agree to 0.01 mV, since both are built of the same fingers, and lie 4.4 mV (tt) and 6.9 mV (slow corner) below that of `zgs_kpinv_1`, whose NMOS is a single 0.42 um finger. A node with a wider inverter therefore has 5 mV to 10 mV more margin than it had with `zgs_kpinv_1`. Part of it is the lower threshold, and the rest is the larger input capacitance of the wider inverter, which leaves less droop (EP1_N with `zgs_kpinv_4` stays 4.7 mV higher at tt). The lowest voltages lie only 8 mV to 18 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run --only spec` on branch keepers, commit 4566ef3. Its per-node report (`droop_nodes.txt`) gives the keeper and threshold of each node beside its lowest voltage, and `.ci/run` prints it for every run.
+The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 488.0 mV above the threshold of its `zgs_kpinv_1`, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The threshold of `zgs_kpinv_2` lies 4.4 mV (tt) and 6.9 mV (slow corner) below that of `zgs_kpinv_1`, whose NMOS is a single 0.42 um finger, and `zgs_kpinv_4`, built of the same fingers as `zgs_kpinv_2`, had the same threshold to 0.01 mV when the run of commit 4566ef3 swept both. It carries no node of the library now. The lowest voltages lie only 10 mV to 21 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml --only spec` on commit da0d1c8, after the re-sizing of the N stacks. At the first sizes the worst node was the same, 488.6 mV above its threshold. Its per-node report (`droop_nodes.txt`) gives the keeper and threshold of each node beside its lowest voltage, and `.ci/run` prints it for every run.
 
-A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the capacitance of G0_N. Before compaction it printed an estimate of 32.4 mV against 29.5 mV simulated (clean clone of commit ca43671), within the 35% that it allows. Compaction shrank the uncontacted diffusions n1 and n3 to 0.18 um, and run with `pytest -s` in the clean clone of commit 7b233c2 the test printed an estimate of 8.7 mV against 23.8 mV simulated, over 12.21 fF. The test stays in as a listed miss. The inversion charge of the two devices that turn on is not in the estimate and is the likely rest, but it was not worked out.
+A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the capacitance of G0_N. Before compaction it printed an estimate of 32.4 mV against 29.5 mV simulated (clean clone of commit ca43671), within the 35% that it allows. Compaction shrank the uncontacted diffusions n1 and n3 to 0.18 um, and run with `pytest -s` in the clean clone of commit 7b233c2 the test printed an estimate of 8.7 mV against 23.8 mV simulated, over 12.21 fF. After the re-sizing of the N stacks (commit da0d1c8) it printed 8.2 mV against 26.5 mV, over 13.05 fF. The test stays in as a listed miss. The inversion charge of the two devices that turn on is not in the estimate and is the likely rest, but it was not worked out.
 
 ## P-output rise
 
 A P block's output carries no keeper, so while its function keeps it low it floats, and a charged inner node, coupling or leakage can lift it towards the threshold of the stage-3 gate that reads it. The P output rise bench (`[[bench]] prise`, `benches/prise.py`) is a command bench. It writes its decks into its run folder at every corner and runs three simulations on the extracted cells.
 
-1. The droop deck of the two stage-1 stacks, each raw node with its own keeper inverter, gives the lowest level of EG1_N (which carries `zgs_kpinv_2` and drives EG3_N and EG1_N of the P blocks) and of EP1_N (which carries `zgs_kpinv_4` and drives EP3_N and EP1_N), found as the droop bench finds it.
+1. The droop deck of the two stage-1 stacks, each raw node with its own keeper inverter, gives the lowest level of EG1_N (which drives EG3_N and EG1_N of the P blocks) and of EP1_N (which drives EP3_N and EP1_N), found as the droop bench finds it.
 2. A DC sweep of each input of an extracted `zgs_domino_ao21_1`, with CK high, its raw node F1_N held by its own keeper inverter `zgs_kpinv_2` and the other series input conducting, gives the input level at which the raw node reaches the threshold of `zgs_kpinv_2`. A DC sweep of `zgs_kpinv_2` in the same deck gives that threshold. Each input is swept on its own, because in a common sweep ngspice restarted the operating point with gmin stepping as the first raw node fell, and the restart dropped the other two onto the branch that the keeper holds low. The sweep starts with the raw node high, which the bench checks. The lowest of the three levels is the reader's threshold, because the wiring of the readers in the block is not fixed yet.
 3. A transient runs the four P blocks with CKB from an extracted `zgs_ckdrv_4` at the slice's loads, each output on input A of an extracted reader with its keeper inverter `zgs_kpinv_2` and 5 fF of wire. Every input vector that keeps the output low is a test, and before each test the vectors that take the output high run one cycle each, so `top` and `mid` have been charged in an earlier evaluation. High inputs sit at the lowest level from step 1. The inputs fall 1600 ps into each cycle, after CKB has settled low. The inputs of the cells with a head device return as CKB rises, and those of the footless cells return before it rises, as their rule of use requires.
 
@@ -115,23 +115,23 @@ The cycle is 4000 ps, twice the droop bench's, because CKB carries the four P bl
 
 | Figure (mV) | `typ_1p20V_25C` | `slow_1p08V_125C` |
 |---|---|---|
-| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1188.9 | 1067.9 |
-| Lowest level of EP1_N of `zgs_modl_prop2_1` | 1188.7 | 1067.6 |
+| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1178.5 | 1062.5 |
+| Lowest level of EP1_N of `zgs_modl_prop2_1` | 1179.2 | 1062.3 |
 | Threshold of `zgs_kpinv_2` | 631.5 | 567.0 |
-| Reader level on input A, B, C | 627.1, 645.1, 640.3 | 582.2, 598.4, 598.4 |
-| Highest GG3 of `zgs_zmodl_gg4_1`, margin | 0.0, 627.1 | -2.7, 584.9 |
-| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -4.1, 631.2 | -6.6, 588.8 |
-| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -6.8, 633.9 | -6.1, 588.3 |
-| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -18.6, 645.6 | -16.9, 599.1 |
-| `prise.margin_mv` | 627.1 | 584.9 |
+| Reader level on input A, B, C | 586.9, 599.5, 597.7 | 543.3, 554.7, 557.4 |
+| Highest GG3 of `zgs_zmodl_gg4_1`, margin | -5.3, 592.2 | -4.6, 547.9 |
+| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -9.8, 596.7 | -8.4, 551.7 |
+| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -7.3, 594.2 | -6.7, 550.0 |
+| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -18.9, 605.7 | -17.3, 560.6 |
+| `prise.margin_mv` | 592.2 | 547.9 |
 
-The worst output at both corners is GG3 of `zgs_zmodl_gg4_1` in the test with EP3_N low and EG3_N and EG1_N high, 584.9 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. The highest voltages stay at or below ground (GG3 of `zgs_zmodl_gg4_1` reaches 0.03 mV at tt), because the fall of CKB couples each output below ground before the inputs move. The rise that an input pattern causes comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and the output follows it through the wiring capacitance between them. `tests/py/test_prise_estimate.py` compares this rise for GP3 of `zgs_zmodl_gp4_1` at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3. Run with `pytest -s` in the clean clone of commit 7b233c2, it printed 27.6 mV simulated against an estimate of 27.1 mV (GP3 7.79 fF, 0.259 fF to `mid`), and it allows 25%. The figures of the table come from bench `prise` of `signoff run --only spec` on branch keepers, commit 4566ef3 (its `command.log` at each corner), and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
+The worst output at both corners is GG3 of `zgs_zmodl_gg4_1` in the test with EP3_N low and EG3_N and EG1_N high, 547.9 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. The margin was 584.9 mV at the first sizes. It fell because the re-sized reader, with 0.96 um inputs, switches at a lower input level (543.3 mV at the slow corner, where it was 582.2 mV), not because the outputs rise further. The highest voltages stay below ground, because the fall of CKB couples each output below ground before the inputs move. The rise that an input pattern causes comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and the output follows it through the wiring capacitance between them. `tests/py/test_prise_estimate.py` compares this rise for GP3 of `zgs_zmodl_gp4_1` at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3. Run with `pytest -s` on commit da0d1c8, after the re-sizing, it printed 26.5 mV simulated against an estimate of 26.0 mV (GP3 8.11 fF, 0.259 fF to `mid`), and it allows 25%. The figures of the table come from bench `prise` of `signoff run signoff/zgs.toml --only spec` on commit da0d1c8 (its `command.log` at each corner), and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
 
 Three limits of the bench should be kept in mind. The highest voltage depends on where the judged window starts, since the kick of CKB's fall decays through it. Only input A of the reader loads the outputs. The high inputs are ideal sources at the drooped level for the whole run, and longer evaluations are left to the hold bench.
 
 ## EZMODL precharge margin
 
-The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. At the droop bench's 2000 ps they fail at the slow corner even with no skew, because the slowest P outputs need about 1300 ps from the rise of CK to pass 90% of the supply. In the ezmargin run named below, GP3 with both bit pairs propagating took 1299.8 ps at the slow corner, and GG3 through EP3 and EG1, where EG1 comes by the ripple path of the lower bit pair, took 1298.2 ps.
+The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. The rating was set at the first sizes, when the slowest P outputs needed about 1140 ps from the rise of CK to pass 90% of the supply at the slow corner (1136.2 ps in the ezmargin run of commit 7b233c2), so the droop bench's 2000 ps failed there even with no skew. After the re-sizing of the N stacks the slowest P output needs 854.3 ps (the ezmargin run named below), and the rating has not been revisited.
 
 The precharge margin bench (`[[bench]] ezmargin`, `benches/ezmargin.py`) is a command bench. Two bit pairs of stage 1, each a `zgs_modl_gen2_1` and a `zgs_modl_prop2_1` with its own keeper inverter and 5 fF on every raw node, drive `zgs_ezmodl_gg4_1` and `zgs_ezmodl_gp4_1` as the slice does, and each P output drives input A of a `zgs_domino_ao21_1` with its keeper inverter `zgs_kpinv_2`. All cells are extracted. A sequence of 13 cycles makes each P output evaluate high through each of its paths and stay low, and every cycle in which an output is high is followed by one in which it is low, so a late pre-discharge shows.
 
@@ -139,9 +139,9 @@ CK and CKB come from ideal sources shaped like the slowest output edge of the ex
 
 | Corner | CKB late, tolerated (ps) | CKB early, tolerated (ps) | Driver skew (ps) | `ezmargin.margin_ps` |
 |---|---|---|---|---|
-| `typ_1p20V_25C` | 1300.8 | 638.7 | -1.58 | 637.1 |
-| `slow_1p08V_125C` | 902.3 | 87.9 | 6.41 | 81.5 |
+| `typ_1p20V_25C` | 1330.1 | 908.2 | -1.58 | 906.6 |
+| `slow_1p08V_125C` | 1236.3 | 539.1 | 6.41 | 532.7 |
 
-The margin is 81.5 ps at the slow corner, so row `ezmodl_skew_margin` still holds at the rated period, but with much less room than the 245.5 ps that the bench found when every raw node carried `zgs_kpinv_1`. The wider inverters on the stage-1 raw nodes that drive the P blocks (`zgs_kpinv_2` on EG1_N, `zgs_kpinv_4` on EP1_N) add gate capacitance to those nodes, so they fall more slowly, and the slowest P output at the slow corner now needs 1299.8 ps where it needed 1136.2 ps. The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early. At the bound the first failure is GP3 of the cycle in which both bit pairs propagate, which is still below 90% when CKB starts to rise, and GG3 of the ripple cycle, which needs almost as long (1298.2 ps against 1299.8 ps at the slow corner), fails a little further out. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (789.7 ps from CK's rise to GP3 at 90%) and the lead of CKB's start over its 50% point (67.8 ps) give an estimate of 1500 - 789.7 - 67.8 = 642.5 ps, and `tests/py/test_ezmargin_estimate.py` holds it within 25% of a coarser search of its own. Run with `pytest -s` on commit 4566ef3, that search passed at 609.4 ps and failed at 656.2 ps. Half the period less the precharge time (268.3 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1231.7 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
+The margin is 532.7 ps at the slow corner, so row `ezmodl_skew_margin` holds at the rated period with room. At the first sizes it was 245.5 ps, and with the first choice of stronger keeper inverters on the stage-1 raw nodes it fell to 81.5 ps (run of commit 4566ef3), which is why those nodes keep `zgs_kpinv_1` (`doc/sizing.md`). The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early. At the bound the first failure is GG3 of the ripple cycle (through EP3 and EG1, with EG1 by the ripple path of the lower bit pair), which is still below 90% when CKB starts to rise. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (524.4 ps from CK's rise to the slowest P output at 90%) and the lead of CKB's start over its 50% point (67.8 ps) give an estimate of 1500 - 524.4 - 67.8 = 907.8 ps, against the 908.2 ps that the bisection found, and `tests/py/test_ezmargin_estimate.py` holds the estimate within 25% of a coarser search of its own. Run with `pytest -s` on the cells of commit da0d1c8, that search passed at 890.6 ps and failed at 937.5 ps. Its search was widened in the same landing from a quarter of the period to half of it, because the bound now lies beyond a quarter, and a search that passes at its far end now fails the test. Half the period less the precharge time (275.5 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1224.5 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
 
-The figures come from bench `ezmargin` of `signoff run --only spec` on branch keepers, commit 4566ef3, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.
+The figures come from bench `ezmargin` of `signoff run signoff/zgs.toml --only spec` on commit da0d1c8, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.

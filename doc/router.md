@@ -55,6 +55,13 @@ as wide, which with the kit's rules is 1.00 um for N and 1.20 um for P. A 0.77 u
 one finger. `--n-strip` and `--p-strip` still cap the fingers, and `--no-compaction` keeps the gates
 on site centres.
 
+The template keeps NW.d between its own NWell and its N strip, but not to the NWell of the kit's
+cells, which reaches down to 1.75 um at their sides and 0.24 um to 0.30 um past them, where ours
+starts at 1.79 um. An N finger wider than 0.96 um therefore fails NW.d beside a kit cell in a row.
+A build of the core cells with 1.00 um stack devices failed signoff's abutment check in 116 places
+in that way (commit 6cba974), so the schematics keep their N fingers at 0.96 um or less. zgs itself
+does not yet refuse a wider N finger, and this is a known weakness.
+
 ## Routing
 
 The router is an A* search over a three-dimensional grid of GatPoly, Metal1 and Metal2. Its vertical
@@ -171,8 +178,10 @@ supply), both straps are extended to the first Metal1 track that keeps `M1_b` fr
 and joined by a bar on that track (y = 1.54 um in the N row with the kit's rules). A bar is drawn only
 where it keeps its spacing from every other strap, and two bars never overlap. The router takes the
 bridged contacts as one group, and the middle contact leaves through a via at its strap as before.
-No device of the eleven core cells is folded, so they are drawn exactly as before (their GDS was
-compared byte for byte with that of commit 2d82590).
+When the bridges were added, no device of the eleven core cells was folded, and they were drawn
+exactly as before (their GDS was compared byte for byte with that of commit 2d82590). Since the
+re-sizing of "Sizing of the core cells", the foot of each of the five N stacks has two fingers, and
+all five route.
 
 The cases of `tests/cases/fingers2` are core cells with every NMOS at two fingers of 0.74 um, and a
 static three-input NOR with every device at two fingers. The table compares the zgs of commit
@@ -307,8 +316,12 @@ of those phases, not all of them.
 
 ## Known weaknesses
 
+An N finger wider than 0.96 um fails NW.d beside the kit's cells, and zgs does not refuse one (see
+"Compaction").
+
 `zgs_modl_prop2_1` is not compacted. Its compacted placements start at 9 sites, but none of them
-routed up to 13 sites, and the cell is built on site centres at 15, as before. It has nine input
+routed up to 13 sites, and the cell is built on site centres, at 15 sites with its first sizes and at
+17 after the re-sizing of its stacks (121 attempts in the record of zgs at commit b536893). It has nine input
 pins, and the only block track crossings between the rows lie on y = 1.68 um, so most of their
 landings end up on that one row. By reading the unrouted nets of the failed attempts, the held
 pads and Metal2 there then leave too little room for the gate contacts and the horizontal Metal1
