@@ -808,6 +808,20 @@ private:
 
     Shape pad(size_t v, const std::string& net) const { return access_pad(lattice_.x(v), lattice_.y(v), rules_, net); }
 
+    // OpenROAD's pin access takes a Via1 as reachable only where a Metal2 wire as long as the
+    // minimum area asks fits from the via's centre up or down the track. The held stub is centred
+    // on the via, so a finished round is checked for one of the two as well.
+    bool reachable(const World& in, size_t v, const std::string& net) const
+    {
+        Coord x = lattice_.x(v), y = lattice_.y(v), half = rules_.width[M2] / 2;
+        Coord reach = rules_.grid * ((rules_.m2_area + rules_.width[M2] * rules_.grid - 1) /
+                                     (rules_.width[M2] * rules_.grid));
+        for (Rect stub : {Rect{x - half, y - reach, x + half, y}, Rect{x - half, y, x + half, y + reach}})
+            if (in.legal(Shape{Layer::Metal2, stub, net}, net))
+                return true;
+        return false;
+    }
+
     // a landing's shapes, the held ones with the pad or the pad alone, each legal in a world
     bool lands(const World& in, size_t v, const std::string& net, bool hold) const
     {
@@ -993,6 +1007,12 @@ private:
                 result.unrouted = failed;
                 return result;
             }
+            // a landing that OpenROAD could not reach fails its net, which takes another next round
+            for (const auto& [net, v] : landings)
+                if (std::find(failed.begin(), failed.end(), net) == failed.end() && !reachable(world, v, net)) {
+                    failed.push_back(net);
+                    ++landing_skip_[net];
+                }
             if (probe) {
                 keep_probed_landings(world);
                 if (failed.empty()) {

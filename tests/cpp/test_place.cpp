@@ -179,7 +179,7 @@ BOOST_AUTO_TEST_CASE(bridge_pairs_of_a_series_stack)
 }
 
 // The domino AO21 at two fingers per NMOS has n1 bridged over the middle contact of MN1 and foot
-// over those of MN0 and MN3, one bar each on one track. A core cell at one finger per device has no
+// over those of MN0 and MN3, one bar each on one track. A core cell with one finger per device has no
 // bridge.
 BOOST_AUTO_TEST_CASE(bridge_drawn_over_a_folded_device)
 {
@@ -207,8 +207,8 @@ BOOST_AUTO_TEST_CASE(bridge_drawn_over_a_folded_device)
     }
     BOOST_TEST((nets == std::set<std::string>{"foot", "n1"}));
 
-    auto core = zgs::read_cdl(source("cells/zgs_domino_ao21_1.cdl"));
-    auto single = zgs::place_cell(zgs::find_subckt(core, "zgs_domino_ao21_1"), tech, {});
+    auto core = zgs::read_cdl(source("cells/zgs_zmodl_gg4_1.cdl"));
+    auto single = zgs::place_cell(zgs::find_subckt(core, "zgs_zmodl_gg4_1"), tech, {});
     for (const auto& t : single.terminals)
         BOOST_TEST(t.bridge == -1, t.net);
 }
