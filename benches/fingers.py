@@ -15,12 +15,11 @@ import router
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# name: (schematic, fingers per device); each device of the schematic is one finger of its width
+# name: (schematic, fingers per device); each device of the schematic is one finger of its width. The AO21
+# keeps the first sizes of the library, the cell that the bench's table was measured on.
+AO21 = "tests/cases/cells/ao21_first_sizes.cdl"
 CASES = {
-    "ao21_1": ("cells/zgs_domino_ao21_1.cdl", 1), "ao21_2": ("cells/zgs_domino_ao21_1.cdl", 2),
-    "ao21_4": ("cells/zgs_domino_ao21_1.cdl", 4), "ao21_8": ("cells/zgs_domino_ao21_1.cdl", 8),
-    "ao21_16": ("cells/zgs_domino_ao21_1.cdl", 16), "ao21_25": ("cells/zgs_domino_ao21_1.cdl", 25),
-    "ao21_32": ("cells/zgs_domino_ao21_1.cdl", 32), "inv_64": ("tests/cases/compact/inv.cdl", 64),
+    **{f"ao21_{k}": (AO21, k) for k in (1, 2, 4, 8, 16, 25, 32)}, "inv_64": ("tests/cases/compact/inv.cdl", 64),
 }
 DEVICE = re.compile(r"^(M\S+\s.*\sw=)([0-9.]+)(n|u)(\s.*\sng=)1(\s.*)?$", re.IGNORECASE)
 

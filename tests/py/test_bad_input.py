@@ -132,23 +132,26 @@ def test_ao21_at_740_um_is_refused_by_its_fingers(tmp_path):
     assert written(out, "zgs_domino_ao21_1") == []
 
 
-# The footed domino AO21 routes on its ninth attempt with 55558 search steps; one less of either
-# is a miss that names its nets and writes no view.
+# The footed domino AO21 at its first sizes routes on its ninth attempt with 51579 search steps; one
+# less of either is a miss that names its nets and writes no view. The case keeps the first sizes, so
+# that its counts do not follow the library's sizing.
+FIRST_SIZES = ROOT / "tests" / "cases" / "cells" / "ao21_first_sizes.cdl"
 BOUNDS = [("--attempts", "attempts", 9, "the limit of 8 attempts"),
-          ("--search-steps", "search_steps", 55558, "the limit of 55557 search steps")]
+          ("--search-steps", "search_steps", 51579, "the limit of 51578 search steps")]
 
 
 @pytest.mark.parametrize("option, field, count, _", BOUNDS)
 def test_bound_at_the_count_that_routes(tmp_path, option, field, count, _):
     report = tmp_path / "record.txt"
-    assert run(AO21, tmp_path / "out", option, count, "--report", report).returncode == 0
+    result = run(FIRST_SIZES, tmp_path / "out", "--cell", "zgs_domino_ao21_1", option, count, "--report", report)
+    assert result.returncode == 0
     assert record(report)[field] == count
 
 
 @pytest.mark.parametrize("option, field, count, stop", BOUNDS)
 def test_bound_one_short(tmp_path, option, field, count, stop):
     report = tmp_path / "record.txt"
-    result = run(AO21, tmp_path / "out", option, count - 1, "--report", report)
+    result = run(FIRST_SIZES, tmp_path / "out", "--cell", "zgs_domino_ao21_1", option, count - 1, "--report", report)
     assert result.returncode == 1
     line = error_line(result)
     assert "not routed in " in line and stop in line
@@ -158,11 +161,11 @@ def test_bound_one_short(tmp_path, option, field, count, stop):
 
 
 def test_fingers_at_the_count(tmp_path):
-    assert run(AO21, tmp_path / "out", "--fingers", 5).returncode == 0
+    assert run(FIRST_SIZES, tmp_path / "out", "--cell", "zgs_domino_ao21_1", "--fingers", 5).returncode == 0
 
 
 def test_fingers_one_short(tmp_path):
-    result = run(AO21, tmp_path / "out", "--fingers", 4)
+    result = run(FIRST_SIZES, tmp_path / "out", "--cell", "zgs_domino_ao21_1", "--fingers", 4)
     assert result.returncode == 1
     assert "5 fingers, more than the 4" in error_line(result)
 

@@ -142,7 +142,8 @@ def test_deck_gives_every_raw_node_its_own_keeper_and_sweeps_each_variant():
         for pin in droop.outputs(entry["cell"]):
             node = droop.net(entry["prefix"], pin["name"])
             assert f"\nX{node}_keeper {node} {node}_out VDD VSS {keepers.keeper(name, pin['name'])}\n" in text
-    assert droop.variants(cells) == keepers.used() == ["zgs_kpinv_1", "zgs_kpinv_2", "zgs_kpinv_4"]
+    assert droop.variants(cells) == keepers.used()
+    assert len(keepers.used()) > 1
     for variant in keepers.used():
         tag = droop.tag(variant)
         assert text.count(f"\ndc Vshare_{tag} ") == 1

@@ -25,6 +25,21 @@ HALF = PERIOD / 2
 # a threshold of its own for each keeper inverter, so that a node judged against another's shows
 THRESHOLDS = {"zgs_kpinv_1": 0.60, "zgs_kpinv_2": 0.62, "zgs_kpinv_4": 0.65}
 
+# The tests judge nodes against three thresholds at once, so they run with a keeper table of their own
+# that puts every variant on some node; the library's table is checked against the configuration alone.
+LIBRARY_KEEPERS = dict(ezmargin.keepers.KEEPERS)
+TEST_KEEPERS = {key: "zgs_kpinv_1" for key in LIBRARY_KEEPERS} | {
+    ("zgs_modl_gen2_1", "EG1_N"): "zgs_kpinv_2", ("zgs_modl_prop2_1", "EP1_N"): "zgs_kpinv_4",
+    ("zgs_domino_ao21_1", "F1_N"): "zgs_kpinv_2"}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def test_keeper_table():
+    patch = pytest.MonkeyPatch()
+    patch.setattr(ezmargin.keepers, "KEEPERS", TEST_KEEPERS)
+    yield
+    patch.undo()
+
 # Synthetic harness: clock edges 100 ps wide from 0 to 100%, so CKB starts to rise 40 ps before its 50%
 # point. A high P output starts to rise EVALUATE ps after CK and takes 50 ps; it is pre-discharged
 # PRECHARGE ps after CK falls, or as CKB rises if that is later, and only while CKB is still high. So the
@@ -183,7 +198,9 @@ def test_dual_rail_inputs_are_complementary():
         assert all(levels[f"{name}_N"] == 1 - levels[name] for name in levels if not name.endswith("_N"))
 
 
-def test_bench_lists_every_cell_that_it_instantiates(placed):
+def test_bench_lists_every_cell_that_it_instantiates(monkeypatch):
+    monkeypatch.setattr(ezmargin.keepers, "KEEPERS", LIBRARY_KEEPERS)
+    placed = ezmargin.harness(ezmargin.views.read_description(ROOT / "char" / "cells.toml"))
     config = tomllib.loads((ROOT / "signoff" / "zgs.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "ezmargin")
     shape = [(-50.0, 0.0), (0.0, 0.5), (50.0, 1.0)]

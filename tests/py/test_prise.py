@@ -345,8 +345,9 @@ def test_bench_lists_every_cell_that_it_instantiates():
     used = set(re.findall(r"(?m)^X\S*\s.*\s(zgs_\w+)\s*$", text))
     assert used == set(bench["cell"])
     # the driving nodes carry their own inverters
-    assert "\nXgen_EG1_N_keeper gen_EG1_N gen_EG1_N_out VDD VSS zgs_kpinv_2\n" in text
-    assert "\nXprop_EP1_N_keeper prop_EP1_N prop_EP1_N_out VDD VSS zgs_kpinv_4\n" in text
+    for prefix, cell, pin in (("gen", "zgs_modl_gen2_1", "EG1_N"), ("prop", "zgs_modl_prop2_1", "EP1_N")):
+        node = f"{prefix}_{pin}"
+        assert f"\nX{node}_keeper {node} {node}_out VDD VSS {prise.keepers.keeper(cell, pin)}\n" in text
 
 
 # the command

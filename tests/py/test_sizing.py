@@ -140,12 +140,16 @@ def test_worst_cycle_is_picked_in_both_orders(placed, order):
 
 @pytest.mark.parametrize("first, second", [(0.55, 0.65), (0.65, 0.55)])
 def test_holding_margin_uses_each_node_own_threshold(placed, first, second):
+    by_keeper = {}
+    for node, cell, pin in sizing.raw_nodes(placed):
+        by_keeper.setdefault(sizing.keepers.keeper(cell, pin), node)
+    assert {"zgs_kpinv_1", "zgs_kpinv_2"} <= set(by_keeper)
     found = measured(placed, synthetic(placed), {"zgs_kpinv_1": first, "zgs_kpinv_2": second, "zgs_kpinv_4": second})
-    low, _, threshold = found["holding"]["G0_N"]
-    assert threshold == pytest.approx(first, abs=0.01)
-    assert found["holding"]["EG1_N"][2] == pytest.approx(second, abs=0.01)
+    assert found["holding"][by_keeper["zgs_kpinv_1"]][2] == pytest.approx(first, abs=0.01)
+    assert found["holding"][by_keeper["zgs_kpinv_2"]][2] == pytest.approx(second, abs=0.01)
+    # every raw node dips to the same level, so the worst margin is that of the higher threshold
     margin = sizing.figures_of(found)["keeper_margin_mv"]
-    assert margin == pytest.approx((low - max(first, second)) * 1e3, abs=1.0)
+    assert margin == pytest.approx((LOW - max(first, second)) * 1e3, abs=1.0)
 
 
 def test_missing_crossing_fails(placed):

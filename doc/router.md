@@ -128,7 +128,7 @@ earlier run.
 
 ## Time and memory against fingers
 
-`benches/fingers.py` widens every device of `zgs_domino_ao21_1` to 1 to 32 fingers per device,
+`benches/fingers.py` widens every device of `zgs_domino_ao21_1` at its first sizes (`tests/cases/cells/ao21_first_sizes.cdl`) to 1 to 32 fingers per device,
 and those of `compact_inv` to 64, and builds each case three times under GNU time, held to one
 processor. The table gives the median wall time and the largest peak memory of the three runs. It
 comes from `$PYTHON_EXE benches/fingers.py --runs 3 --core 6` with the zgs of commit c12da60, on the
@@ -309,6 +309,18 @@ Metal2. `tests/py/test_pin_access.py` places one instance of each core cell in R
 with the platform's tech LEF and tracks, runs OpenROAD's `pin_access`, and repeats with every
 reported pin left open until a pass completes. It fails if any pin was never reached.
 
+The re-sized cells of "Sizing of the core cells" failed that test at first (commit 7bf69c2): pin A of
+`zgs_domino_ao21_1` in all four orientations and A1 of `zgs_modl_gen2_1` in two had no access point.
+Their landings were legal as zgs held them, with a Metal2 stub of the minimum area's length centred
+on the via, but other nets' Metal2 came within `Mn_b` of the stub's length on both sides of the
+via. By moving an obstruction of the LEF in steps, OpenROAD was seen to take a Via1 as reachable
+only where a Metal2 wire as long as the minimum area asks (0.72 um at 0.20 um wide) fits from the
+via's centre up or down the track. The router now checks that at the end of every round with held
+landings, and a landing that fails it fails its net, which takes another landing in the next
+round. The held stub stays centred, because holding a one-sided stub instead grew `zgs_ckdrv_4`
+from 14 compacted sites to 19 on site centres. With the check, every core cell passes the pin
+access test again.
+
 The platform's `make_tracks.tcl` sets a pitch of 0.48 um on Metal1 and 0.42 um on Metal2, the other
 way round from the kit's tech LEF, so in a block the vertical tracks meet a cell at one of
 several phases. The pin access test places each orientation at one x only, so it samples one or two
@@ -321,7 +333,7 @@ An N finger wider than 0.96 um fails NW.d beside the kit's cells, and zgs does n
 
 `zgs_modl_prop2_1` is not compacted. Its compacted placements start at 9 sites, but none of them
 routed up to 13 sites, and the cell is built on site centres, at 15 sites with its first sizes and at
-17 after the re-sizing of its stacks (121 attempts in the record of zgs at commit b536893). It has nine input
+17 after the re-sizing of its stacks (121 attempts in the record of zgs at commit ec9ca81). It has nine input
 pins, and the only block track crossings between the rows lie on y = 1.68 um, so most of their
 landings end up on that one row. By reading the unrouted nets of the failed attempts, the held
 pads and Metal2 there then leave too little room for the gate contacts and the horizontal Metal1

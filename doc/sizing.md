@@ -5,8 +5,8 @@ P-block PMOS 1.12 um, pre-discharge NMOS 0.30 um and a `zgs_kpinv_1` on every ra
 the slice needs 2.43 ns from the rise of CK to C8 at the slow corner, while OpenSTA puts the static
 twin of minimum-drive kit cells at 0.733 ns on the kit's slow Liberty. We re-sized the N stacks on the
 slice's own evaluation path, simulated on extracted cells, and chose the keeper inverter of each raw
-node on the same path. The result is 1.77 ns at the slow corner and 1.08 ns at tt, 27% and 26% less
-than before. The slice is still well behind the twin, and the last section says why.
+node on the same path. The result is 1.76 ns at the slow corner and 1.07 ns at tt, 27% less at both
+corners. The slice is still well behind the twin, and the last section says why.
 
 ## The sizing bench
 
@@ -128,12 +128,12 @@ points.
 
 The precharge devices must restore every node within the precharge phase, which at 50% duty is as
 long as the evaluation phase and so longer than the slowest path. The slowest precharge of a raw node
-is 661 ps at the slow corner after re-sizing (EG1_N, from CK's fall to 90% of the supply), and the
-slowest pre-discharge of a P output is 818 ps (EZMODL GG3), both well inside the 1.77 ns of
+is 658 ps at the slow corner after re-sizing (EG1_N, from CK's fall to 90% of the supply), and the
+slowest pre-discharge of a P output is 814 ps (EZMODL GG3), both well inside the 1.76 ns of
 evaluation. A smaller precharge PMOS would take off little of the raw node's capacitance, and the
 precharge PMOS (0.50 um) and pre-discharge NMOS (0.30 um, the narrowest contactable device) keep their
 first sizes. The keeper stays at 0.30/0.52 um and was not swept. The lowest level of any raw node that
-must hold is still 490.6 mV above its inverter's threshold at the slow corner, against the droop row's
+must hold is still 492.0 mV above its inverter's threshold at the slow corner, against the droop row's
 100 mV, so there is room for a weaker keeper, and a longer one is a point for a later sweep.
 
 ### The sweep
@@ -168,55 +168,58 @@ EG1_N and on the stage-3 nodes and `_4` on EP1_N, and the chosen set keeps `_1` 
 | `foot3.84_chosen` | 0.96, 3.84 | chosen | 1015.7 | 1667.7 | 1562.4, 1667.7, 1542.7 |
 
 The chosen point is `foot1.92_chosen`: every stack device 0.96 um, each foot two fingers (1.92 um),
-the first sizes elsewhere and the chosen inverters. Three and four fingers on the foot gain another
+the first sizes elsewhere and the chosen inverters. The cells of the final commit were built by a zgs
+that checks one more rule of its pin landings ("Pin access" in `doc/router.md`), so their layouts and
+figures below differ a little from this point of the sweep (1762.3 ps against 1772.6 ps at the slow
+corner). Three and four fingers on the foot gain another
 3% each, but the foot is the cell's clock load. At two fingers the block's CK already drives 48 um
 of NMOS gate where it drove 18.5 um (25 feet), beside 18 um of precharge PMOS, and the CK slew of
-`zgs_ckdrv_4`, which was sized for the first sizes' load of about 55 fF, grows from 110 ps to 164 ps
-at the slow corner (20% to 80%, figure `sizing.ck_rise_slew_ps`). The driver's outputs are to be
+`zgs_ckdrv_4`, which was sized for the first sizes' load of about 55 fF, grows from 110 ps to 160 ps
+at the slow corner (20% to 80%, figure `sizing.ck_rise_slew_ps`, run of commit ec9ca81). The driver's outputs are to be
 re-sized for the clock loads of the extracted block, which `signoff/pending` keeps as a row.
 
 ## Result
 
 Delays in ps from CK's rise through half the supply, the worst cycle of each node. "Before" is the
 first sizes with `zgs_kpinv_1` on every raw node (point `first` of the sweep run above), and "after"
-is bench `sizing` of `signoff run signoff/zgs.toml --only spec` on commit da0d1c8 (its `sizing_nodes.txt` at each
+is bench `sizing` of `signoff run signoff/zgs.toml` on commit ec9ca81 (its `sizing_nodes.txt` at each
 corner).
 
 | Node | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
-| Stage 1, G0_N falls | 121.3 | 92.2 | 199.0 | 151.2 |
-| Stage 1, EG1_N falls | 424.8 | 289.3 | 707.3 | 477.3 |
-| Stage 1, EP3_N falls | 476.4 | 320.5 | 790.8 | 529.1 |
-| Stage 1, EP3 restored | 639.1 | 457.8 | 1072.5 | 761.0 |
-| Stage 2, ZMODL GG3 | 806.8 | 606.0 | 1338.5 | 994.5 |
-| Stage 2, ZMODL GP3 | 803.2 | 608.1 | 1332.3 | 997.6 |
-| Stage 2, EZMODL GG3 | 755.0 | 554.8 | 1259.8 | 915.5 |
-| Stage 2, EZMODL GP3 | 745.1 | 549.8 | 1243.5 | 907.3 |
-| Stage 2, MODL GG3 restored | 857.3 | 615.3 | 1430.6 | 1016.9 |
-| Stage 3, MODL X5 restored | 1045.9 | 744.8 | 1741.7 | 1228.7 |
-| Stage 3, MODL EGG7 restored | 1248.2 | 880.8 | 2073.8 | 1450.8 |
-| Stage 3, MODL EGP7 restored | 1251.7 | 881.4 | 2084.1 | 1453.1 |
-| Stage 3, MODL C8 restored | 1461.1 | 1020.3 | 2427.1 | 1679.3 |
-| Stage 3, ZMODL X5 restored | 1047.7 | 794.6 | 1739.2 | 1307.8 |
-| Stage 3, ZMODL EGG7 restored | 1250.5 | 932.8 | 2072.2 | 1533.0 |
-| Stage 3, ZMODL EGP7 restored | 1257.1 | 940.5 | 2086.2 | 1546.1 |
-| Stage 3, ZMODL C8 restored | 1466.6 | 1079.6 | 2429.2 | 1772.6 |
-| Stage 3, EZMODL X5 restored | 977.2 | 725.3 | 1628.8 | 1197.4 |
-| Stage 3, EZMODL EGG7 restored | 1178.5 | 861.2 | 1959.6 | 1419.1 |
-| Stage 3, EZMODL EGP7 restored | 1177.4 | 860.8 | 1961.1 | 1419.0 |
-| Stage 3, EZMODL C8 restored | 1386.8 | 999.8 | 2304.0 | 1645.3 |
+| Stage 1, G0_N falls | 121.3 | 90.7 | 199.0 | 149.2 |
+| Stage 1, EG1_N falls | 424.8 | 288.2 | 707.3 | 475.5 |
+| Stage 1, EP3_N falls | 476.4 | 319.7 | 790.8 | 527.8 |
+| Stage 1, EP3 restored | 639.1 | 454.1 | 1072.5 | 755.0 |
+| Stage 2, ZMODL GG3 | 806.8 | 605.0 | 1338.5 | 992.9 |
+| Stage 2, ZMODL GP3 | 803.2 | 605.5 | 1332.3 | 993.6 |
+| Stage 2, EZMODL GG3 | 755.0 | 554.1 | 1259.8 | 914.2 |
+| Stage 2, EZMODL GP3 | 745.1 | 547.9 | 1243.5 | 904.1 |
+| Stage 2, MODL GG3 restored | 857.3 | 609.5 | 1430.6 | 1007.5 |
+| Stage 3, MODL X5 restored | 1045.9 | 738.7 | 1741.7 | 1219.0 |
+| Stage 3, MODL EGG7 restored | 1248.2 | 875.7 | 2073.8 | 1442.6 |
+| Stage 3, MODL EGP7 restored | 1251.7 | 874.1 | 2084.1 | 1441.3 |
+| Stage 3, MODL C8 restored | 1461.1 | 1012.7 | 2427.1 | 1667.1 |
+| Stage 3, ZMODL X5 restored | 1047.7 | 791.9 | 1739.2 | 1303.3 |
+| Stage 3, ZMODL EGG7 restored | 1250.5 | 930.6 | 2072.2 | 1529.2 |
+| Stage 3, ZMODL EGP7 restored | 1257.1 | 934.4 | 2086.2 | 1536.4 |
+| Stage 3, ZMODL C8 restored | 1466.6 | 1073.2 | 2429.2 | 1762.3 |
+| Stage 3, EZMODL X5 restored | 977.2 | 723.5 | 1628.8 | 1194.4 |
+| Stage 3, EZMODL EGG7 restored | 1178.5 | 860.6 | 1959.6 | 1418.1 |
+| Stage 3, EZMODL EGP7 restored | 1177.4 | 856.3 | 1961.1 | 1411.7 |
+| Stage 3, EZMODL C8 restored | 1386.8 | 995.0 | 2304.0 | 1637.5 |
 
-The path to C8 of the slowest copy falls from 1466.6 ps to 1079.6 ps at tt and from 2429.2 ps to
-1772.6 ps at the slow corner. The ZMODL copy is the slowest before and after. Its P blocks wait for
+The path to C8 of the slowest copy falls from 1466.6 ps to 1073.2 ps at tt and from 2429.2 ps to
+1762.3 ps at the slow corner. The ZMODL copy is the slowest before and after. Its P blocks wait for
 the raw nodes of stage 1 and carry their outputs' 6 fF ports, and then feed the same three domino
 levels as the other copies.
 
 | Cell | Devices | W before (um) | W after (um) | Sites before | Sites after | Area before (um2) | Area after (um2) |
 |---|---|---|---|---|---|---|---|
-| `zgs_modl_gen2_1` | 11 | 7.66 | 10.60 | 13 | 11 | 23.587 | 19.958 |
+| `zgs_modl_gen2_1` | 11 | 7.66 | 10.60 | 13 | 12 | 23.587 | 21.773 |
 | `zgs_modl_prop2_1` | 11 | 7.66 | 10.60 | 15 | 17 | 27.216 | 30.845 |
 | `zgs_domino_ao21_1` | 5 | 3.46 | 5.30 | 5 | 6 | 9.072 | 10.886 |
-| `zgs_modl_ao21d_1` | 7 | 4.70 | 6.76 | 9 | 8 | 16.330 | 14.515 |
+| `zgs_modl_ao21d_1` | 7 | 4.70 | 6.76 | 9 | 9 | 16.330 | 16.330 |
 | `zgs_dxor2_1` | 6 | 4.20 | 6.26 | 6 | 7 | 10.886 | 12.701 |
 | `zgs_zmodl_gg4_1` | 6 | 5.08 | 5.08 | 7 | 7 | 12.701 | 12.701 |
 | `zgs_zmodl_gp4_1` | 5 | 3.96 | 3.96 | 6 | 6 | 10.886 | 10.886 |
@@ -228,30 +231,29 @@ levels as the other copies.
 | `zgs_ckdrv_4` | 6 | 12.88 | 12.88 | 14 | 14 | 25.402 | 25.402 |
 
 Over the five re-sized cells the transistor width grows by 43% (27.68 um to 39.52 um) and the area by
-2% (87.09 um2 to 88.91 um2). Widths are the sum of W over the schematic's devices and areas the LEF
+6% (87.09 um2 to 92.54 um2). Widths are the sum of W over the schematic's devices and areas the LEF
 outlines, both printed by
-`$PYTHON_EXE benches/cell_sizes.py` on commits 2d82590 (before) and b536893 (after). `zgs_modl_gen2_1`
-and `zgs_modl_ao21d_1` came out smaller, because the wider devices gave zgs a narrower compacted
-placement. `zgs_modl_prop2_1` grew from 15 to 17 sites and is still routed on site centres, after
+`$PYTHON_EXE benches/cell_sizes.py` on commits 2d82590 (before) and ec9ca81 (after). `zgs_modl_gen2_1`
+came out smaller, because the wider devices gave zgs a narrower compacted placement. `zgs_modl_prop2_1` grew from 15 to 17 sites and is still routed on site centres, after
 121 attempts.
 
 | Margin | Row and limit | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|---|
-| Charge-sharing droop (mV) | `droop_margin`, at least 100 | 546.3 | 543.8 | 488.6 | 488.0 |
-| P output rise (mV) | `p_output_margin`, at least 100 | 627.4 | 592.2 | 585.0 | 547.9 |
+| Charge-sharing droop (mV) | `droop_margin`, at least 100 | 546.3 | 548.3 | 488.6 | 489.7 |
+| P output rise (mV) | `p_output_margin`, at least 100 | 627.4 | 588.3 | 585.0 | 544.6 |
 | EZMODL skew margin (ps) | `ezmodl_skew_margin`, at least 20 | 736.7 | 906.6 | 245.5 | 532.7 |
-| Keeper margin in the slice (mV) | reported | 549.0 | 547.0 | 492.5 | 490.6 |
-| Highest P output while low in the slice (mV) | reported | 36.5 | 67.7 | 31.5 | 59.1 |
+| Keeper margin in the slice (mV) | reported | 549.0 | 547.9 | 492.5 | 492.0 |
+| Highest P output while low in the slice (mV) | reported | 36.5 | 53.6 | 31.5 | 46.3 |
 
 The "before" figures of the first three rows are those of `doc/core_cells.md` at commit 2d82590
-(`.ci/run` of commit 7b233c2), and the "after" figures come from `signoff run signoff/zgs.toml
---only spec` on commit da0d1c8, the run of the delays. The keeper margin and the P output level in the slice come from the sizing
+(`.ci/run` of commit 7b233c2), and the "after" figures come from `signoff run signoff/zgs.toml` on
+commit ec9ca81, the run of the delays. The keeper margin and the P output level in the slice come from the sizing
 bench of the two runs named for the delays. The EZMODL margin more than doubles at the slow corner,
 because the P blocks now finish their evaluation much earlier in the rated 3000 ps period. The P
-output margin loses 37 mV at the slow corner, well clear of its limit. The P outputs of that bench
+output margin loses 40 mV at the slow corner, well clear of its limit. The P outputs of that bench
 still stay below ground, and the loss comes from the reader, whose 0.96 um inputs switch at a lower
 level (543.3 mV where it was 582.2 mV). In the slice the P outputs rise further while they must stay
-low (59.1 mV against 31.5 mV at the slow corner). We have not traced the cause of that rise.
+low (46.3 mV against 31.5 mV at the slow corner). We have not traced the cause of that rise.
 
 ## A check by logical effort
 
@@ -266,13 +268,13 @@ and 25.7 ps. The gate capacitance is 1.686 fF and 1.427 fF per um of NMOS and PM
 - The stack of 0.96, 0.96 and 1.92 um pulls down like one NMOS of 0.384 um, and an inverter of that
   strength with the keeper inverters' ratio has a 1.024 um PMOS and 2.11 fF of input at tt. Input C
   has 1.62 fF, so g = 0.77, and the same at the slow corner.
-- The load is the input of `zgs_kpinv_2` (0.84 um N and 2.24 um P, 4.61 fF), 5 fF of wire and 0.77 fF
-  of the cell's own wiring on F1_N (its wiring capacitors in the netlist that `signoff extract` writes), 10.38 fF in all, so h = 6.41 (10.10 fF
-  and 6.66 at the slow corner).
-- With p = 1, d = 16.2 ps x (4.92 + 1) = 95.8 ps at tt, and 25.7 ps x (5.10 + 1) = 156.8 ps at the
+- The load is the input of `zgs_kpinv_2` (0.84 um N and 2.24 um P, 4.61 fF), 5 fF of wire and 0.84 fF
+  of the cell's own wiring on F1_N (its wiring capacitors in the netlist that `signoff extract` writes), 10.45 fF in all, so h = 6.46 (10.17 fF
+  and 6.71 at the slow corner).
+- With p = 1, d = 16.2 ps x (4.96 + 1) = 96.4 ps at tt, and 25.7 ps x (5.14 + 1) = 157.7 ps at the
   slow corner.
 
-The bench gives 692.6 - 615.3 = 77.3 ps at tt and 1142.2 - 1016.9 = 125.3 ps at the slow corner (both
+The bench gives 687.0 - 609.5 = 77.5 ps at tt and 1133.3 - 1007.5 = 125.8 ps at the slow corner (both
 in the ripple cycle, run as above), so the estimate is 24% and 25% high at the two corners. The
 estimate counts the whole wire as lumped load and takes the parasitic delay of an inverter for the
 gate's own drains. A factor of two in the bench's delays, or a measurement on the wrong edge, would
@@ -280,9 +282,9 @@ be far outside that.
 
 ## What the slice reaches
 
-At the slow corner the evaluation phase must hold the path to C8, 1.77 ns, and the precharge phase
-the slowest precharge, 0.82 ns. At 50% duty the re-sized slice should therefore reach a CK period of
-about 3.6 ns, beside 0.733 ns for the static twin's path (OpenSTA on the kit's slow Liberty, 80 ps
+At the slow corner the evaluation phase must hold the path to C8, 1.76 ns, and the precharge phase
+the slowest precharge, 0.81 ns. At 50% duty the re-sized slice should therefore reach a CK period of
+about 3.5 ns, beside 0.733 ns for the static twin's path (OpenSTA on the kit's slow Liberty, 80 ps
 input slew, 6 fF load, no wire). Even its evaluation phase alone is 2.4 times the twin's delay. A
 clock with a short precharge phase would bring the period to about 2.6 ns, which is still well
 behind.
