@@ -4,6 +4,7 @@
 #include <cstdint>
 #include <functional>
 #include <limits>
+#include <optional>
 #include <set>
 
 #include <boost/graph/detail/d_ary_heap.hpp>
@@ -790,23 +791,55 @@ private:
 
     // A landing is held from the start: the Metal1 pad that the pin's net must reach, and the
     // Via1, its largest Metal2 enclosure and a Metal2 stub along the track, which no other net
-    // may come near.
-    std::vector<Shape> keep_out(size_t v, const std::string& net) const
+    // may come near. The stub is as long as the Metal2 minimum area asks of a wire and centred on
+    // the via (side 0), or wholly below (-1) or above (1) it from the via's centre, which is where
+    // OpenROAD's pin access looks for it.
+    std::vector<Shape> keep_out(size_t v, const std::string& net, int side = 0) const
     {
         Coord x = lattice_.x(v), y = lattice_.y(v);
-        // the Metal2 enclosure of a Via1 on a vertical track, with the larger end cap along it, and
-        // a stub along the track as long as the Metal2 minimum area asks of a wire
+        // the Metal2 enclosure of a Via1 on a vertical track, with the larger end cap along it
         Coord pad_w = rules_.v1 + 2 * rules_.m2_c, pad_h = rules_.v1 + 2 * rules_.m2_c1;
         Coord stub = std::max(pad_h, rules_.grid * ((rules_.m2_area + rules_.width[M2] * rules_.grid - 1) /
                                                     (rules_.width[M2] * rules_.grid)));
+        Coord half = rules_.width[M2] / 2;
+        Rect held = side == 0 ? centred(x, y, rules_.width[M2], stub, rules_.grid)
+                    : side < 0 ? Rect{x - half, y - stub, x + half, y}
+                               : Rect{x - half, y, x + half, y + stub};
         // The LEF gives the cell's Metal2 as obstruction with no net, so the pin's own Metal2
         // must keep its distance too: the held shapes belong to a net of their own.
         return {{Layer::Via1, centred(x, y, rules_.v1, rules_.v1, rules_.grid), net},
                 {Layer::Metal2, centred(x, y, pad_w, pad_h, rules_.grid), net},
-                {Layer::Metal2, centred(x, y, rules_.width[M2], stub, rules_.grid), net}};
+                {Layer::Metal2, held, net}};
     }
 
     Shape pad(size_t v, const std::string& net) const { return access_pad(lattice_.x(v), lattice_.y(v), rules_, net); }
+
+    // the sides on which the strategy holds a landing's stub
+    std::vector<int> sides() const
+    {
+        return options_.landings == Landings::OneSided ? std::vector<int>{-1, 1} : std::vector<int>{0};
+    }
+
+    // the first side on which a landing's held shapes and pad are legal in a world, if any
+    std::optional<int> landing_side(const World& in, size_t v, const std::string& net) const
+    {
+        if (!in.legal(pad(v, net), net))
+            return std::nullopt;
+        for (int side : sides()) {
+            auto shapes = keep_out(v, net, side);
+            if (std::all_of(shapes.begin(), shapes.end(), [&](const Shape& h) { return in.legal(h, h.net); }))
+                return side;
+        }
+        return std::nullopt;
+    }
+
+    // a landing's shapes, the held ones with the pad or the pad alone, each legal in a world
+    bool lands(const World& in, size_t v, const std::string& net, bool hold) const
+    {
+        if (hold)
+            return landing_side(in, v, net).has_value();
+        return in.legal(pad(v, net), net);
+    }
 
     // OpenROAD's pin access takes a Via1 as reachable only where a Metal2 wire as long as the
     // minimum area asks fits from the via's centre up or down the track. The held stub is centred
@@ -820,14 +853,6 @@ private:
             if (in.legal(Shape{Layer::Metal2, stub, net}, net))
                 return true;
         return false;
-    }
-
-    // a landing's shapes, the held ones with the pad or the pad alone, each legal in a world
-    bool lands(const World& in, size_t v, const std::string& net, bool hold) const
-    {
-        std::vector<Shape> shapes = hold ? keep_out(v, net) : std::vector<Shape>{};
-        shapes.push_back(pad(v, net));
-        return std::all_of(shapes.begin(), shapes.end(), [&](const Shape& h) { return in.legal(h, h.net); });
     }
 
     // the crossings of each pin net, nearest to its terminals first
@@ -864,10 +889,7 @@ private:
         std::map<std::string, size_t> chosen;
         World probe = empty_world();
         for (const auto& [net, order] : landing_order_) {
-            std::vector<size_t> legal;
-            for (size_t v : order)
-                if (lands(probe, v, net, true))
-                    legal.push_back(v);
+            auto legal = legal_landings(probe, order, net);
             if (legal.empty()) {
                 without.push_back(net);
                 continue;
@@ -875,17 +897,36 @@ private:
             // where the net landed in the first round comes first
             auto found = found_landing_.find(net);
             if (found != found_landing_.end()) {
-                auto at = std::find(legal.begin(), legal.end(), found->second);
+                auto at = std::find_if(legal.begin(), legal.end(), [&](const auto& l) { return l.first == found->second; });
                 if (at != legal.end())
                     std::rotate(legal.begin(), at, at + 1);
             }
-            size_t v = legal[landing_skip_[net] % legal.size()];
+            auto [v, side] = legal[landing_skip_[net] % legal.size()];
             chosen[net] = v;
-            for (const Shape& h : keep_out(v, net))
+            side_[net] = side;
+            for (const Shape& h : keep_out(v, net, side))
                 probe.add(h);
             probe.add(pad(v, net));
         }
         return chosen;
+    }
+
+    // Every crossing of a net's order with each side of the strategy on which its landing is legal,
+    // so that a net that fails with one held tries the next in a later round.
+    std::vector<std::pair<size_t, int>> legal_landings(const World& probe, const std::vector<size_t>& order,
+                                                       const std::string& net) const
+    {
+        std::vector<std::pair<size_t, int>> legal;
+        for (size_t v : order) {
+            if (!probe.legal(pad(v, net), net))
+                continue;
+            for (int side : sides()) {
+                auto shapes = keep_out(v, net, side);
+                if (std::all_of(shapes.begin(), shapes.end(), [&](const Shape& h) { return probe.legal(h, h.net); }))
+                    legal.push_back({v, side});
+            }
+        }
+        return legal;
     }
 
     // Each pin's landing for the later rounds: on its own Metal1 where no other net's Metal2
@@ -948,7 +989,7 @@ private:
         taken.insert(taken.end(), path.begin(), path.end());
         size_t v = path.back();
         if (hold)
-            for (const Shape& h : keep_out(v, net))
+            for (const Shape& h : keep_out(v, net, landing_side(world, v, net).value_or(0)))
                 world.add(h);
         world.add(pad(v, net));
         return true;
@@ -971,14 +1012,15 @@ private:
         bool confirm = false;
         for (int round = 0; round < options_.rounds; ++round) {
             std::vector<std::string> failed;
-            bool probe = options_.landings == Landings::Probes ? !confirm : round == 0;
+            bool repeated = options_.landings == Landings::Probes || options_.landings == Landings::OneSided;
+            bool probe = repeated ? !confirm : round == 0;
             std::map<std::string, size_t> landings;
             if (!probe)
                 landings = choose_landings(failed);
             World world = empty_world();
             std::vector<Shape> reserved;
             for (const auto& [net, v] : landings)
-                for (const Shape& h : keep_out(v, net)) {
+                for (const Shape& h : keep_out(v, net, side_.at(net))) {
                     world.add(h);
                     reserved.push_back(h);
                 }
@@ -1007,9 +1049,13 @@ private:
                 result.unrouted = failed;
                 return result;
             }
-            // a landing that OpenROAD could not reach fails its net, which takes another next round
+            // A landing that OpenROAD could not reach fails its net, which takes another one next
+            // round. OpenROAD sees the drawn shapes only, not the Metal2 that zgs holds for other pins.
+            World drawn = empty_world();
+            for (size_t k = written_from; k < world.shapes.size(); ++k)
+                drawn.add(world.shapes[k]);
             for (const auto& [net, v] : landings)
-                if (std::find(failed.begin(), failed.end(), net) == failed.end() && !reachable(world, v, net)) {
+                if (std::find(failed.begin(), failed.end(), net) == failed.end() && !reachable(drawn, v, net)) {
                     failed.push_back(net);
                     ++landing_skip_[net];
                 }
@@ -1057,6 +1103,7 @@ private:
     std::map<std::string, std::vector<size_t>> landing_order_;
     std::map<std::string, size_t> landing_skip_;
     std::map<std::string, size_t> found_landing_;  // where the probe round's nets landed
+    std::map<std::string, int> side_;              // the side of each chosen landing's stub
     std::vector<Coord> history_;
 };
 

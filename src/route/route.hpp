@@ -13,7 +13,7 @@ namespace zgs {
 // How pins find their landings before the rounds that hold them from the start:
 // FirstRound probes once with no landing held; HeldProbe probes once and holds
 // each landing as it is found; Probes repeats held probes until one completes.
-enum class Landings { FirstRound, HeldProbe, Probes };
+enum class Landings { FirstRound, HeldProbe, Probes, OneSided };
 
 struct RouteOptions {
     Coord cont_cost = 600;     // GatPoly to Metal1, in nm of Metal1

@@ -12,6 +12,7 @@ const char* landing_name(Landings landings)
     case Landings::FirstRound: return "landings probed once";
     case Landings::HeldProbe: return "landings held as probed";
     case Landings::Probes: return "landings probed until complete";
+    case Landings::OneSided: return "landings probed until complete, held to one side";
     }
     return "";
 }
@@ -73,7 +74,7 @@ bool attempts_spent(Synthesis& result, const SynthesisLimits& limits)
 void route_placement(Synthesis& result, const Subckt& cell, const Technology& tech, RouteOptions route_options,
                      const SynthesisLimits& limits, SearchBudget& budget, bool compact, int variant, std::ostream* log)
 {
-    const Landings strategies[] = {Landings::FirstRound, Landings::HeldProbe, Landings::Probes};
+    const Landings strategies[] = {Landings::FirstRound, Landings::HeldProbe, Landings::Probes, Landings::OneSided};
     for (Landings landings : strategies) {
         if (attempts_spent(result, limits))
             return;

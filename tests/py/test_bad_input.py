@@ -113,7 +113,7 @@ def test_ao21_at_20_um_ends_within_its_counts(tmp_path):
     out, report = tmp_path / "out", tmp_path / "record.txt"
     result = run(CASES / "ao21_20um.cdl", out, "--cell", cell, "--report", report)
     fields = record(report)
-    assert fields["attempts"] <= 240
+    assert fields["attempts"] <= 320
     assert fields["search_steps"] <= 12000000
     if result.returncode == 0:
         assert fields["routed"]
@@ -132,12 +132,12 @@ def test_ao21_at_740_um_is_refused_by_its_fingers(tmp_path):
     assert written(out, "zgs_domino_ao21_1") == []
 
 
-# The footed domino AO21 at its first sizes routes on its ninth attempt with 51579 search steps; one
+# The footed domino AO21 at its first sizes routes on its fourth attempt with 24406 search steps; one
 # less of either is a miss that names its nets and writes no view. The case keeps the first sizes, so
 # that its counts do not follow the library's sizing.
 FIRST_SIZES = ROOT / "tests" / "cases" / "cells" / "ao21_first_sizes.cdl"
-BOUNDS = [("--attempts", "attempts", 9, "the limit of 8 attempts"),
-          ("--search-steps", "search_steps", 51579, "the limit of 51578 search steps")]
+BOUNDS = [("--attempts", "attempts", 4, "the limit of 3 attempts"),
+          ("--search-steps", "search_steps", 24406, "the limit of 24405 search steps")]
 
 
 @pytest.mark.parametrize("option, field, count, _", BOUNDS)

@@ -90,10 +90,11 @@ Via1's Metal2 enclosure on a vertical track (`Mn_c` on the sides and `Vn_c1` at 
 Metal2 stub along the track as long as the Metal2 minimum area (`Mn_d`) asks of a wire. Other nets
 keep their spacing from all of it. The pin's own Metal2 is written into the LEF as part of the pin,
 so OpenROAD sees it as the same net. The landings are found in a probe round and held from the
-start of every later round, so no net can take a crossing that a pin needs. Three ways of probing
+start of every later round, so no net can take a crossing that a pin needs. Four ways of probing
 are tried on each placement in turn: one probe with no landing held, one probe that holds each
-landing as it is found, and held probes repeated until one completes. The rounds after a probe
-hold its landings, and a pin whose net still fails moves to its next crossing.
+landing as it is found, held probes repeated until one completes, and the same with each landing's
+Metal2 stub held wholly to one side of its via (see "Pin access"). The rounds after a probe hold
+its landings, and a pin whose net still fails moves to its next crossing.
 
 When a cell does not route, zgs tries the next placement of the same width (eight at most) and
 then a placement one site wider, up to four sites wider, and after that the same on site centres.
@@ -106,7 +107,7 @@ any machine.
 
 | Bound | Option | Default | When it is reached |
 |---|---|---|---|
-| Attempts, each placement under each landing strategy | `--attempts` | 240, all that the widths, placements, strategies and grids give | no further attempt is made |
+| Attempts, each placement under each landing strategy | `--attempts` | 320, all that the widths, placements, strategies and grids give | no further attempt is made |
 | Search steps, states taken from the A* queue and nodes of the goal floods, over all attempts | `--search-steps` | 12,000,000 | the attempt in hand ends and no other is made |
 | Fingers of the cell as the template folds them | `--fingers` | 256 | the cell is refused before placement |
 
@@ -312,14 +313,18 @@ reported pin left open until a pass completes. It fails if any pin was never rea
 The re-sized cells of "Sizing of the core cells" failed that test at first (commit 7bf69c2): pin A of
 `zgs_domino_ao21_1` in all four orientations and A1 of `zgs_modl_gen2_1` in two had no access point.
 Their landings were legal as zgs held them, with a Metal2 stub of the minimum area's length centred
-on the via, but other nets' Metal2 came within `Mn_b` of the stub's length on both sides of the
+on the via, but other nets' Metal2 came within `Mn_b` of a stub of that length on both sides of the
 via. By moving an obstruction of the LEF in steps, OpenROAD was seen to take a Via1 as reachable
 only where a Metal2 wire as long as the minimum area asks (0.72 um at 0.20 um wide) fits from the
-via's centre up or down the track. The router now checks that at the end of every round with held
-landings, and a landing that fails it fails its net, which takes another landing in the next
-round. The held stub stays centred, because holding a one-sided stub instead grew `zgs_ckdrv_4`
-from 14 compacted sites to 19 on site centres. With the check, every core cell passes the pin
-access test again.
+via's centre up or down the track. The router now checks that against the drawn shapes at the end
+of every round with held landings, and a landing that fails it fails its net, which takes another
+landing in the next round. With the check alone, `stress_aoi222` and `fingers2_nor3` no longer
+routed in 240 attempts, so a fourth landing strategy holds the stub wholly below the via or wholly
+above it, with both sides as candidates for each crossing. That strategy comes last on each
+placement, because holding one-sided stubs in every strategy grew `zgs_ckdrv_4` from 14 compacted
+sites to 19 on site centres. With four strategies the default bound on attempts is 320. Every core
+cell passes the pin access test again, and `stress_aoi222` and `fingers2_nor3` route at 14 and 15
+sites on site centres after 192 and 200 attempts (zgs of this landing).
 
 The platform's `make_tracks.tcl` sets a pitch of 0.48 um on Metal1 and 0.42 um on Metal2, the other
 way round from the kit's tech LEF, so in a block the vertical tracks meet a cell at one of
