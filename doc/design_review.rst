@@ -335,8 +335,8 @@ Findings
        slowest copy was 5% slower and the EZMODL margin at ss fell from 245.5 ps to 81.5 ps, both
        at the first sizes.
        Stage 1 keeps ``zgs_kpinv_1``, and the stage-3 nodes that drive ports get ``zgs_kpinv_2``.
-       After re-sizing, the path to C8 at ss is 1.76 ns where it was 2.43 ns, the droop margin at
-       ss is 489.7 mV against each node's own threshold, and the EZMODL margin 532.7 ps
+       After re-sizing, the path to C8 at ss is 1.77 ns where it was 2.43 ns, the droop margin at
+       ss is 482.6 mV against each node's own threshold, and the EZMODL margin 544.4 ps
        ("Sizing of the core cells"). The slice is still slower than its static twin.
 
 Rule precedence in the kit's DRC deck

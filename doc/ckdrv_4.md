@@ -2,7 +2,7 @@
 
 The driver makes both clock phases of the slice from one input. CK follows CLK and drives the N stacks, about 55 fF of gate. CKB is the complement and drives the P blocks, about 5 fF. Each CK edge must arrive together with the opposite CKB edge at these loads, because a CKB edge that leads CK eats into the precharge margin of the footless P blocks. The design review of the architecture found that with equal last stages CKB would lead by some tens of picoseconds, so each output is sized for its own load.
 
-These loads are those of the N stacks at their first sizes. The re-sized stacks ("Sizing of the core cells") have feet of 1.92 um, so CK now drives 48 um of NMOS gate in the block where it drove 18.5 um. At the slice's loads the sizing bench measures a CK slew (20% to 80%) of 160 ps and CKB up to 130 ps later than CK at the slow corner. The outputs are to be re-sized for the clock loads of the extracted block, and `signoff/pending` keeps that as a row.
+These loads are those of the N stacks at their first sizes. The re-sized stacks ("Sizing of the core cells") have feet of 1.92 um, so CK now drives 48 um of NMOS gate in the block where it drove 18.5 um. At the slice's loads the sizing bench measures a CK slew (20% to 80%) of 162 ps and CKB up to 129 ps later than CK at the slow corner. The outputs are to be re-sized for the clock loads of the extracted block, and `signoff/pending` keeps that as a row.
 
 | Port | Direction | Function | Load in the slice |
 |---|---|---|---|

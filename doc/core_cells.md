@@ -62,17 +62,17 @@ The P blocks are judged on lists of vectors of our own. Each list pre-discharges
 
 | Cell | Sites | Area (um2) | Wiring (fF) | Logic steps per output |
 |---|---|---|---|---|
-| `zgs_modl_gen2_1` | 12 | 21.773 | 5.03 | 79 |
+| `zgs_modl_gen2_1` | 11 | 19.958 | 5.25 | 79 |
 | `zgs_modl_prop2_1` | 17 | 30.845 | 5.82 | 59 |
 | `zgs_zmodl_gg4_1` | 7 | 12.701 | 2.91 | 31 |
 | `zgs_zmodl_gp4_1` | 6 | 10.886 | 2.66 | 15 |
-| `zgs_ezmodl_gg4_1` | 7 | 12.701 | 2.86 | 27 |
+| `zgs_ezmodl_gg4_1` | 6 | 10.886 | 2.48 | 27 |
 | `zgs_ezmodl_gp4_1` | 5 | 9.072 | 2.12 | 18 |
-| `zgs_domino_ao21_1` | 6 | 10.886 | 2.72 | 58 |
-| `zgs_modl_ao21d_1` | 9 | 16.330 | 3.36 | 114 |
+| `zgs_domino_ao21_1` | 6 | 10.886 | 2.83 | 58 |
+| `zgs_modl_ao21d_1` | 8 | 14.515 | 3.75 | 114 |
 | `zgs_dxor2_1` | 7 | 12.701 | 3.12 | 16 |
 
-Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` on commit b536893, after the re-sizing (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`), and `doc/sizing.md` compares the areas with those of the first sizes. The cells are compacted (see "Placement and routing of the core cells"), except `zgs_modl_prop2_1`, which is still built on site centres.
+Every step agreed with the Verilog model and the Liberty function at both corners. The figures come from `signoff run signoff/zgs.toml` on commit bb3af85, after the re-sizing (figures `CELL.area_um2` and `CELL.wiring_fF`, and the logic items, in its `build/signoff/zgs/report.json`), and `doc/sizing.md` compares the areas with those of the first sizes. The cells are compacted (see "Placement and routing of the core cells"), except `zgs_modl_prop2_1`, which is still built on site centres.
 
 ## Charge-sharing droop
 
@@ -82,26 +82,26 @@ Every legal input vector is applied once as a test. Before each test, the vector
 
 | Cell | Node | Keeper | Corner | Lowest (mV) | Threshold (mV) | Margin (mV) | Worst test |
 |---|---|---|---|---|---|---|---|
-| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1184.1 | 635.9 | 548.3 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1063.6 | 573.9 | 489.7 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1188.3 | 635.9 | 552.4 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1068.2 | 573.9 | 494.2 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1172.6 | 635.9 | 536.7 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | G0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1056.5 | 573.9 | 482.6 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1181.5 | 635.9 | 545.7 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_gen2_1` | EG1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1064.8 | 573.9 | 490.8 | A0=1 B0=1 A1=0 B1=0 |
 | `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1184.8 | 635.9 | 548.9 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1064.0 | 573.9 | 490.0 | A0=1 B0=1 A1=0 B1=0 |
-| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1185.8 | 635.9 | 549.9 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1067.4 | 573.9 | 493.4 | A0=1 B0=0 A1=1 B1=1 |
-| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1188.8 | 631.5 | 557.4 | A=0 B=1 C=0 |
-| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1070.0 | 567.0 | 503.0 | A=0 B=1 C=0 |
-| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1188.3 | 635.9 | 552.4 | A=0 B=1 C=0 D=0 |
-| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1069.5 | 573.9 | 495.6 | A=0 B=1 C=0 D=0 |
-| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1190.9 | 631.5 | 559.4 | A=0 B=1 C=1 D=0 |
-| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1072.3 | 567.0 | 505.2 | A=0 B=1 C=1 D=0 |
-| `zgs_dxor2_1` | S_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1188.0 | 635.9 | 552.1 | P=1 C=1 |
-| `zgs_dxor2_1` | S_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1069.7 | 573.9 | 495.8 | P=1 C=1 |
+| `zgs_modl_prop2_1` | P0_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1063.9 | 573.9 | 489.9 | A0=1 B0=1 A1=0 B1=0 |
+| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1179.2 | 635.9 | 543.4 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_modl_prop2_1` | EP1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1062.4 | 573.9 | 488.5 | A0=1 B0=0 A1=1 B1=1 |
+| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1190.2 | 631.5 | 558.7 | A=0 B=1 C=0 |
+| `zgs_domino_ao21_1` | F1_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1071.9 | 567.0 | 504.8 | A=0 B=1 C=0 |
+| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1186.2 | 635.9 | 550.3 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F1_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1068.4 | 573.9 | 494.4 | A=0 B=1 C=0 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `typ_1p20V_25C` | 1189.6 | 631.5 | 558.1 | A=0 B=1 C=1 D=0 |
+| `zgs_modl_ao21d_1` | F2_N | `zgs_kpinv_2` | `slow_1p08V_125C` | 1070.8 | 567.0 | 503.7 | A=0 B=1 C=1 D=0 |
+| `zgs_dxor2_1` | S_N | `zgs_kpinv_1` | `typ_1p20V_25C` | 1186.5 | 635.9 | 550.7 | P=1 C=1 |
+| `zgs_dxor2_1` | S_N | `zgs_kpinv_1` | `slow_1p08V_125C` | 1068.2 | 573.9 | 494.3 | P=1 C=1 |
 
-The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 489.7 mV above the threshold of its `zgs_kpinv_1`, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The threshold of `zgs_kpinv_2` lies 4.4 mV (tt) and 6.9 mV (slow corner) below that of `zgs_kpinv_1`, whose NMOS is a single 0.42 um finger, and `zgs_kpinv_4`, built of the same fingers as `zgs_kpinv_2`, had the same threshold to 0.01 mV when the run of commit 4566ef3 swept both. It carries no node of the library now. The lowest voltages lie only 8 mV to 16 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` on commit ec9ca81, after the re-sizing of the N stacks. At the first sizes the worst node was the same, 488.6 mV above its threshold. Its per-node report (`droop_nodes.txt`) gives the keeper and threshold of each node beside its lowest voltage, and `.ci/run` prints it for every run.
+The worst test is given by its true inputs (the `_N` rails are their complements). The worst node is G0_N of `zgs_modl_gen2_1` at the slow corner, 482.6 mV above the threshold of its `zgs_kpinv_1`, so `droop.margin_mv` meets the 100 mV of row `droop_margin` with room, and no circuit change was needed. The threshold of `zgs_kpinv_2` lies 4.4 mV (tt) and 6.9 mV (slow corner) below that of `zgs_kpinv_1`, whose NMOS is a single 0.42 um finger, and `zgs_kpinv_4`, built of the same fingers as `zgs_kpinv_2`, had the same threshold to 0.01 mV when the run of commit 4566ef3 swept both. It carries no node of the library now. The lowest voltages lie only 8 mV to 28 mV below the supply, because the rising inputs also couple charge into the raw node and into the inner nodes through their gate overlaps, which offsets a large part of the charge that the inner nodes take. The figures come from bench `droop` of `signoff run signoff/zgs.toml` on commit bb3af85, after the re-sizing of the N stacks. At the first sizes the worst node was the same, 488.6 mV above its threshold. Its per-node report (`droop_nodes.txt`) gives the keeper and threshold of each node beside its lowest voltage, and `.ci/run` prints it for every run.
 
-A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the capacitance of G0_N. Before compaction it printed an estimate of 32.4 mV against 29.5 mV simulated (clean clone of commit ca43671), within the 35% that it allows. Compaction shrank the uncontacted diffusions n1 and n3 to 0.18 um, and run with `pytest -s` in the clean clone of commit 7b233c2 the test printed an estimate of 8.7 mV against 23.8 mV simulated, over 12.21 fF. After the re-sizing of the N stacks (commit ec9ca81) it printed 9.3 mV against 21.9 mV, over 12.81 fF. The test stays in as a listed miss. The inversion charge of the two devices that turn on is not in the estimate and is the likely rest, but it was not worked out.
+A test (`tests/py/test_droop_estimate.py`) runs the worst test of G0_N at tt on the extracted netlists and compares its droop with a charge estimate from the extracted wiring capacitances and the junction and overlap capacitances of the kit's model cards. It counts the charge that the junctions, wiring and overlaps of n1 and n3 take as they rise, less the charge that the rising gates bring, and the overlap charge that the gates push into G0_N, over the capacitance of G0_N. Before compaction it printed an estimate of 32.4 mV against 29.5 mV simulated (clean clone of commit ca43671), within the 35% that it allows. Compaction shrank the uncontacted diffusions n1 and n3 to 0.18 um, and run with `pytest -s` in the clean clone of commit 7b233c2 the test printed an estimate of 8.7 mV against 23.8 mV simulated, over 12.21 fF. After the re-sizing of the N stacks (commit bb3af85) it printed 8.2 mV against 32.9 mV, over 12.74 fF. The test stays in as a listed miss. The inversion charge of the two devices that turn on is not in the estimate and is the likely rest, but it was not worked out.
 
 ## P-output rise
 
@@ -115,23 +115,23 @@ The cycle is 4000 ps, twice the droop bench's, because CKB carries the four P bl
 
 | Figure (mV) | `typ_1p20V_25C` | `slow_1p08V_125C` |
 |---|---|---|
-| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1187.8 | 1066.8 |
+| Lowest level of EG1_N of `zgs_modl_gen2_1` | 1181.5 | 1064.7 |
 | Lowest level of EP1_N of `zgs_modl_prop2_1` | 1179.2 | 1062.3 |
 | Threshold of `zgs_kpinv_2` | 631.5 | 567.0 |
 | Reader level on input A, B, C | 586.9, 599.5, 597.7 | 543.3, 554.7, 557.4 |
-| Highest GG3 of `zgs_zmodl_gg4_1`, margin | -6.5, 593.4 | -5.8, 549.1 |
-| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -9.0, 595.9 | -7.7, 551.0 |
-| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -1.4, 588.3 | -1.3, 544.6 |
-| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -13.4, 600.2 | -12.3, 555.7 |
-| `prise.margin_mv` | 588.3 | 544.6 |
+| Highest GG3 of `zgs_zmodl_gg4_1`, margin | -5.8, 592.7 | -5.1, 548.4 |
+| Highest GP3 of `zgs_zmodl_gp4_1`, margin | -8.1, 594.9 | -7.1, 550.4 |
+| Highest GG3 of `zgs_ezmodl_gg4_1`, margin | -14.1, 600.9 | -12.8, 556.1 |
+| Highest GP3 of `zgs_ezmodl_gp4_1`, margin | -12.9, 599.8 | -11.9, 555.2 |
+| `prise.margin_mv` | 592.7 | 548.4 |
 
-The worst output at both corners is GG3 of `zgs_ezmodl_gg4_1` in the test with EP3_N low and EG3_N and EG1_N high, 544.6 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. The margin was 585.0 mV at the first sizes, where GG3 of `zgs_zmodl_gg4_1` was the worst output. It fell because the re-sized reader, with 0.96 um inputs, switches at a lower input level (543.3 mV at the slow corner, where it was 582.2 mV), not because the outputs rise further. The highest voltages stay below ground, because the fall of CKB couples each output below ground before the inputs move. The rise that an input pattern causes comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and the output follows it through the wiring capacitance between them. `tests/py/test_prise_estimate.py` compares this rise for GP3 of `zgs_zmodl_gp4_1` at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3. Run with `pytest -s` on the cells of commit ec9ca81, after the re-sizing, it printed 26.4 mV simulated against an estimate of 26.0 mV (GP3 8.14 fF, 0.259 fF to `mid`), and it allows 25%. The figures of the table come from bench `prise` of `signoff run signoff/zgs.toml` on commit ec9ca81 (its `command.log` at each corner), and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
+The worst output at both corners is GG3 of `zgs_zmodl_gg4_1` in the test with EP3_N low and EG3_N and EG1_N high, 548.4 mV below the reader's threshold at the slow corner, so row `p_output_margin` holds with room. The margin was 585.0 mV at the first sizes. It fell because the re-sized reader, with 0.96 um inputs, switches at a lower input level (543.3 mV at the slow corner, where it was 582.2 mV), not because the outputs rise further. The highest voltages stay below ground, because the fall of CKB couples each output below ground before the inputs move. The rise that an input pattern causes comes from coupling, not from charge sharing: `mid` has been pre-discharged by then, and as EP3_N falls, `mid` charges to VDD and the output follows it through the wiring capacitance between them. `tests/py/test_prise_estimate.py` compares this rise for GP3 of `zgs_zmodl_gp4_1` at tt with the charge that `mid`, EP3_N and `top` bring through their wiring capacitance to GP3. Run with `pytest -s` on the cells of commit bb3af85, after the re-sizing, it printed 26.6 mV simulated against an estimate of 26.2 mV (GP3 8.07 fF, 0.259 fF to `mid`), and it allows 25%. The figures of the table come from bench `prise` of `signoff run signoff/zgs.toml` on commit bb3af85 (its `command.log` at each corner), and `.ci/run` prints the per-cell report (`prise_cells.txt`) of every run.
 
 Three limits of the bench should be kept in mind. The highest voltage depends on where the judged window starts, since the kick of CKB's fall decays through it. Only input A of the reader loads the outputs. The high inputs are ideal sources at the drooped level for the whole run, and longer evaluations are left to the hold bench.
 
 ## EZMODL precharge margin
 
-The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. The rating was set at the first sizes, when the slowest P outputs needed about 1140 ps from the rise of CK to pass 90% of the supply at the slow corner (1136.2 ps in the ezmargin run of commit 7b233c2), so the droop bench's 2000 ps failed there even with no skew. After the re-sizing of the N stacks the slowest P output needs 853.3 ps (the ezmargin run named below), and the rating has not been revisited.
+The EZMODL cells are rated at a CK period of 3000 ps with CK high for half of it. The rating was set at the first sizes, when the slowest P outputs needed about 1140 ps from the rise of CK to pass 90% of the supply at the slow corner (1136.2 ps in the ezmargin run of commit 7b233c2), so the droop bench's 2000 ps failed there even with no skew. After the re-sizing of the N stacks the slowest P output needs 841.7 ps (the ezmargin run named below), and the rating has not been revisited.
 
 The precharge margin bench (`[[bench]] ezmargin`, `benches/ezmargin.py`) is a command bench. Two bit pairs of stage 1, each a `zgs_modl_gen2_1` and a `zgs_modl_prop2_1` with its own keeper inverter and 5 fF on every raw node, drive `zgs_ezmodl_gg4_1` and `zgs_ezmodl_gp4_1` as the slice does, and each P output drives input A of a `zgs_domino_ao21_1` with its keeper inverter `zgs_kpinv_2`. All cells are extracted. A sequence of 13 cycles makes each P output evaluate high through each of its paths and stay low, and every cycle in which an output is high is followed by one in which it is low, so a late pre-discharge shows.
 
@@ -139,9 +139,9 @@ CK and CKB come from ideal sources shaped like the slowest output edge of the ex
 
 | Corner | CKB late, tolerated (ps) | CKB early, tolerated (ps) | Driver skew (ps) | `ezmargin.margin_ps` |
 |---|---|---|---|---|
-| `typ_1p20V_25C` | 1330.1 | 908.2 | -1.58 | 906.6 |
-| `slow_1p08V_125C` | 1236.3 | 539.1 | 6.41 | 532.7 |
+| `typ_1p20V_25C` | 1335.9 | 914.1 | -1.58 | 912.5 |
+| `slow_1p08V_125C` | 1242.2 | 550.8 | 6.41 | 544.4 |
 
-The margin is 532.7 ps at the slow corner, so row `ezmodl_skew_margin` holds at the rated period with room. At the first sizes it was 245.5 ps, and with the first choice of stronger keeper inverters on the stage-1 raw nodes it fell to 81.5 ps (run of commit 4566ef3), which is why those nodes keep `zgs_kpinv_1` (`doc/sizing.md`). The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early. At the bound the first failure is GG3 of the ripple cycle (through EP3 and EG1, with EG1 by the ripple path of the lower bit pair), which is still below 90% when CKB starts to rise. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (523.8 ps from CK's rise to the slowest P output at 90%) and the lead of CKB's start over its 50% point (67.8 ps) give an estimate of 1500 - 523.8 - 67.8 = 908.4 ps, against the 908.2 ps that the bisection found, and `tests/py/test_ezmargin_estimate.py` holds the estimate within 25% of a coarser search of its own. Run with `pytest -s` on the cells of commit ec9ca81, that search passed at 890.6 ps and failed at 937.5 ps, with an estimate of 908.5 ps. Its search was widened in the same landing from a quarter of the period to half of it, because the bound now lies beyond a quarter, and a search that passes at its far end now fails the test. Half the period less the precharge time (274.0 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1226.0 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
+The margin is 544.4 ps at the slow corner, so row `ezmodl_skew_margin` holds at the rated period with room. At the first sizes it was 245.5 ps, and with the first choice of stronger keeper inverters on the stage-1 raw nodes it fell to 81.5 ps (run of commit 4566ef3), which is why those nodes keep `zgs_kpinv_1` (`doc/sizing.md`). The early direction is the smaller one at both corners. With CKB early, the evaluation of the P block ends early. At the bound the first failure is GG3 of the ripple cycle (through EP3 and EG1, with EG1 by the ripple path of the lower bit pair), which is still below 90% when CKB starts to rise. The pre-discharge that follows is not what limits it. At tt, the evaluation time at zero skew (516.8 ps from CK's rise to the slowest P output at 90%) and the lead of CKB's start over its 50% point (67.8 ps) give an estimate of 1500 - 516.8 - 67.8 = 915.4 ps, against the 914.1 ps that the bisection found, and `tests/py/test_ezmargin_estimate.py` holds the estimate within 25% of a coarser search of its own. Run with `pytest -s` on the cells of commit bb3af85, that search passed at 890.6 ps and failed at 937.5 ps, with an estimate of 915.4 ps. Its search was widened in the same landing from a quarter of the period to half of it, because the bound now lies beyond a quarter, and a search that passes at its far end now fails the test. Half the period less the precharge time (268.2 ps from CK's fall until the raw nodes are precharged and the output is below 10%) gives 1231.8 ps, which is not the binding limit. With CKB late, the evaluation starts late, and the run fails once a reader's raw node is still above 10% as CK starts to fall.
 
-The figures come from bench `ezmargin` of `signoff run signoff/zgs.toml` on commit ec9ca81, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.
+The figures come from bench `ezmargin` of `signoff run signoff/zgs.toml` on commit bb3af85, and `.ci/run` prints every step of the search (`ezmargin_steps.txt`). The driver's skew is measured at lumped loads. The skew at the cells' clock pins in the extracted block replaces it once the block exists.

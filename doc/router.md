@@ -338,7 +338,7 @@ An N finger wider than 0.96 um fails NW.d beside the kit's cells, and zgs does n
 
 `zgs_modl_prop2_1` is not compacted. Its compacted placements start at 9 sites, but none of them
 routed up to 13 sites, and the cell is built on site centres, at 15 sites with its first sizes and at
-17 after the re-sizing of its stacks (121 attempts in the record of zgs at commit ec9ca81). It has nine input
+17 after the re-sizing of its stacks (161 attempts in the record of zgs at commit bb3af85). It has nine input
 pins, and the only block track crossings between the rows lie on y = 1.68 um, so most of their
 landings end up on that one row. By reading the unrouted nets of the failed attempts, the held
 pads and Metal2 there then leave too little room for the gate contacts and the horizontal Metal1

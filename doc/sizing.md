@@ -5,7 +5,7 @@ P-block PMOS 1.12 um, pre-discharge NMOS 0.30 um and a `zgs_kpinv_1` on every ra
 the slice needs 2.43 ns from the rise of CK to C8 at the slow corner, while OpenSTA puts the static
 twin of minimum-drive kit cells at 0.733 ns on the kit's slow Liberty. We re-sized the N stacks on the
 slice's own evaluation path, simulated on extracted cells, and chose the keeper inverter of each raw
-node on the same path. The result is 1.76 ns at the slow corner and 1.07 ns at tt, 27% less at both
+node on the same path. The result is 1.77 ns at the slow corner and 1.08 ns at tt, 27% less at both
 corners. The slice is still well behind the twin, and the last section says why.
 
 ## The sizing bench
@@ -128,12 +128,12 @@ points.
 
 The precharge devices must restore every node within the precharge phase, which at 50% duty is as
 long as the evaluation phase and so longer than the slowest path. The slowest precharge of a raw node
-is 658 ps at the slow corner after re-sizing (EG1_N, from CK's fall to 90% of the supply), and the
-slowest pre-discharge of a P output is 814 ps (EZMODL GG3), both well inside the 1.76 ns of
+is 664 ps at the slow corner after re-sizing (EG1_N, from CK's fall to 90% of the supply), and the
+slowest pre-discharge of a P output is 799 ps (EZMODL GG3), both well inside the 1.77 ns of
 evaluation. A smaller precharge PMOS would take off little of the raw node's capacitance, and the
 precharge PMOS (0.50 um) and pre-discharge NMOS (0.30 um, the narrowest contactable device) keep their
 first sizes. The keeper stays at 0.30/0.52 um and was not swept. The lowest level of any raw node that
-must hold is still 492.0 mV above its inverter's threshold at the slow corner, against the droop row's
+must hold is still 488.6 mV above its inverter's threshold at the slow corner, against the droop row's
 100 mV, so there is room for a weaker keeper, and a longer one is a point for a later sweep.
 
 ### The sweep
@@ -169,61 +169,63 @@ EG1_N and on the stage-3 nodes and `_4` on EP1_N, and the chosen set keeps `_1` 
 
 The chosen point is `foot1.92_chosen`: every stack device 0.96 um, each foot two fingers (1.92 um),
 the first sizes elsewhere and the chosen inverters. The cells of the final commit were built by a zgs
-that checks one more rule of its pin landings ("Pin access" in `doc/router.md`), so their layouts and
-figures below differ a little from this point of the sweep (1762.3 ps against 1772.6 ps at the slow
-corner). Three and four fingers on the foot gain another
-3% each, but the foot is the cell's clock load. At two fingers the block's CK already drives 48 um
-of NMOS gate where it drove 18.5 um (25 feet), beside 18 um of precharge PMOS, and the CK slew of
-`zgs_ckdrv_4`, which was sized for the first sizes' load of about 55 fF, grows from 110 ps to 160 ps
-at the slow corner (20% to 80%, figure `sizing.ck_rise_slew_ps`, run of commit ec9ca81). The driver's outputs are to be
-re-sized for the clock loads of the extracted block, which `signoff/pending` keeps as a row.
+that checks its pin landings against OpenROAD's pin access and has a fourth landing strategy ("Pin
+access" in `doc/router.md`), so their layouts and figures below differ a little from this point of
+the sweep (1767.3 ps against 1772.6 ps at the slow corner).
+
+Three and four fingers on the foot gain another 3% each, but the foot is the cell's clock load. At
+two fingers the block's CK already drives 48 um of NMOS gate where it drove 18.5 um (25 feet), beside
+18 um of precharge PMOS, and the CK slew of `zgs_ckdrv_4`, which was sized for the first sizes' load
+of about 55 fF, grows from 110 ps to 162 ps at the slow corner (20% to 80%, figure
+`sizing.ck_rise_slew_ps`, run of commit bb3af85). The driver's outputs are to be re-sized for the
+clock loads of the extracted block, which `signoff/pending` keeps as a row.
 
 ## Result
 
 Delays in ps from CK's rise through half the supply, the worst cycle of each node. "Before" is the
 first sizes with `zgs_kpinv_1` on every raw node (point `first` of the sweep run above), and "after"
-is bench `sizing` of `signoff run signoff/zgs.toml` on commit ec9ca81 (its `sizing_nodes.txt` at each
+is bench `sizing` of `signoff run signoff/zgs.toml` on commit bb3af85 (its `sizing_nodes.txt` at each
 corner).
 
 | Node | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
-| Stage 1, G0_N falls | 121.3 | 90.7 | 199.0 | 149.2 |
-| Stage 1, EG1_N falls | 424.8 | 288.2 | 707.3 | 475.5 |
-| Stage 1, EP3_N falls | 476.4 | 319.7 | 790.8 | 527.8 |
-| Stage 1, EP3 restored | 639.1 | 454.1 | 1072.5 | 755.0 |
-| Stage 2, ZMODL GG3 | 806.8 | 605.0 | 1338.5 | 992.9 |
-| Stage 2, ZMODL GP3 | 803.2 | 605.5 | 1332.3 | 993.6 |
-| Stage 2, EZMODL GG3 | 755.0 | 554.1 | 1259.8 | 914.2 |
-| Stage 2, EZMODL GP3 | 745.1 | 547.9 | 1243.5 | 904.1 |
-| Stage 2, MODL GG3 restored | 857.3 | 609.5 | 1430.6 | 1007.5 |
-| Stage 3, MODL X5 restored | 1045.9 | 738.7 | 1741.7 | 1219.0 |
-| Stage 3, MODL EGG7 restored | 1248.2 | 875.7 | 2073.8 | 1442.6 |
-| Stage 3, MODL EGP7 restored | 1251.7 | 874.1 | 2084.1 | 1441.3 |
-| Stage 3, MODL C8 restored | 1461.1 | 1012.7 | 2427.1 | 1667.1 |
-| Stage 3, ZMODL X5 restored | 1047.7 | 791.9 | 1739.2 | 1303.3 |
-| Stage 3, ZMODL EGG7 restored | 1250.5 | 930.6 | 2072.2 | 1529.2 |
-| Stage 3, ZMODL EGP7 restored | 1257.1 | 934.4 | 2086.2 | 1536.4 |
-| Stage 3, ZMODL C8 restored | 1466.6 | 1073.2 | 2429.2 | 1762.3 |
-| Stage 3, EZMODL X5 restored | 977.2 | 723.5 | 1628.8 | 1194.4 |
-| Stage 3, EZMODL EGG7 restored | 1178.5 | 860.6 | 1959.6 | 1418.1 |
-| Stage 3, EZMODL EGP7 restored | 1177.4 | 856.3 | 1961.1 | 1411.7 |
-| Stage 3, EZMODL C8 restored | 1386.8 | 995.0 | 2304.0 | 1637.5 |
+| Stage 1, G0_N falls | 121.3 | 90.7 | 199.0 | 149.1 |
+| Stage 1, EG1_N falls | 424.8 | 288.4 | 707.3 | 475.7 |
+| Stage 1, EP3_N falls | 476.4 | 319.6 | 790.8 | 527.7 |
+| Stage 1, EP3 restored | 639.1 | 460.2 | 1072.5 | 764.9 |
+| Stage 2, ZMODL GG3 | 806.8 | 605.6 | 1338.5 | 993.9 |
+| Stage 2, ZMODL GP3 | 803.2 | 605.3 | 1332.3 | 993.1 |
+| Stage 2, EZMODL GG3 | 755.0 | 551.5 | 1259.8 | 909.7 |
+| Stage 2, EZMODL GP3 | 745.1 | 547.7 | 1243.5 | 903.9 |
+| Stage 2, MODL GG3 restored | 857.3 | 617.0 | 1430.6 | 1019.5 |
+| Stage 3, MODL X5 restored | 1045.9 | 746.0 | 1741.7 | 1230.6 |
+| Stage 3, MODL EGG7 restored | 1248.2 | 882.9 | 2073.8 | 1454.0 |
+| Stage 3, MODL EGP7 restored | 1251.7 | 884.3 | 2084.1 | 1457.8 |
+| Stage 3, MODL C8 restored | 1461.1 | 1023.4 | 2427.1 | 1684.1 |
+| Stage 3, ZMODL X5 restored | 1047.7 | 791.9 | 1739.2 | 1303.2 |
+| Stage 3, ZMODL EGG7 restored | 1250.5 | 930.3 | 2072.2 | 1528.6 |
+| Stage 3, ZMODL EGP7 restored | 1257.1 | 937.2 | 2086.2 | 1540.7 |
+| Stage 3, ZMODL C8 restored | 1466.6 | 1076.4 | 2429.2 | 1767.3 |
+| Stage 3, EZMODL X5 restored | 977.2 | 718.9 | 1628.8 | 1186.3 |
+| Stage 3, EZMODL EGG7 restored | 1178.5 | 855.4 | 1959.6 | 1408.9 |
+| Stage 3, EZMODL EGP7 restored | 1177.4 | 859.3 | 1961.1 | 1416.6 |
+| Stage 3, EZMODL C8 restored | 1386.8 | 998.4 | 2304.0 | 1642.9 |
 
-The path to C8 of the slowest copy falls from 1466.6 ps to 1073.2 ps at tt and from 2429.2 ps to
-1762.3 ps at the slow corner. The ZMODL copy is the slowest before and after. Its P blocks wait for
+The path to C8 of the slowest copy falls from 1466.6 ps to 1076.4 ps at tt and from 2429.2 ps to
+1767.3 ps at the slow corner. The ZMODL copy is the slowest before and after. Its P blocks wait for
 the raw nodes of stage 1 and carry their outputs' 6 fF ports, and then feed the same three domino
 levels as the other copies.
 
 | Cell | Devices | W before (um) | W after (um) | Sites before | Sites after | Area before (um2) | Area after (um2) |
 |---|---|---|---|---|---|---|---|
-| `zgs_modl_gen2_1` | 11 | 7.66 | 10.60 | 13 | 12 | 23.587 | 21.773 |
+| `zgs_modl_gen2_1` | 11 | 7.66 | 10.60 | 13 | 11 | 23.587 | 19.958 |
 | `zgs_modl_prop2_1` | 11 | 7.66 | 10.60 | 15 | 17 | 27.216 | 30.845 |
 | `zgs_domino_ao21_1` | 5 | 3.46 | 5.30 | 5 | 6 | 9.072 | 10.886 |
-| `zgs_modl_ao21d_1` | 7 | 4.70 | 6.76 | 9 | 9 | 16.330 | 16.330 |
+| `zgs_modl_ao21d_1` | 7 | 4.70 | 6.76 | 9 | 8 | 16.330 | 14.515 |
 | `zgs_dxor2_1` | 6 | 4.20 | 6.26 | 6 | 7 | 10.886 | 12.701 |
 | `zgs_zmodl_gg4_1` | 6 | 5.08 | 5.08 | 7 | 7 | 12.701 | 12.701 |
 | `zgs_zmodl_gp4_1` | 5 | 3.96 | 3.96 | 6 | 6 | 10.886 | 10.886 |
-| `zgs_ezmodl_gg4_1` | 5 | 3.96 | 3.96 | 7 | 7 | 12.701 | 12.701 |
+| `zgs_ezmodl_gg4_1` | 5 | 3.96 | 3.96 | 7 | 6 | 12.701 | 10.886 |
 | `zgs_ezmodl_gp4_1` | 4 | 2.84 | 2.84 | 5 | 5 | 9.072 | 9.072 |
 | `zgs_kpinv_1` | 3 | 1.84 | 1.84 | 4 | 4 | 7.258 | 7.258 |
 | `zgs_kpinv_2` | 3 | new | 3.38 | new | 6 | new | 10.886 |
@@ -231,29 +233,31 @@ levels as the other copies.
 | `zgs_ckdrv_4` | 6 | 12.88 | 12.88 | 14 | 14 | 25.402 | 25.402 |
 
 Over the five re-sized cells the transistor width grows by 43% (27.68 um to 39.52 um) and the area by
-6% (87.09 um2 to 92.54 um2). Widths are the sum of W over the schematic's devices and areas the LEF
+2% (87.09 um2 to 88.91 um2). Widths are the sum of W over the schematic's devices and areas the LEF
 outlines, both printed by
-`$PYTHON_EXE benches/cell_sizes.py` on commits 2d82590 (before) and ec9ca81 (after). `zgs_modl_gen2_1`
-came out smaller, because the wider devices gave zgs a narrower compacted placement. `zgs_modl_prop2_1` grew from 15 to 17 sites and is still routed on site centres, after
+`$PYTHON_EXE benches/cell_sizes.py` on commits 2d82590 (before) and bb3af85 (after). `zgs_modl_gen2_1`
+and `zgs_modl_ao21d_1` came out smaller, because the wider devices gave zgs a narrower compacted
+placement, and `zgs_ezmodl_gg4_1`, which was not re-sized, is one site narrower, because the fourth
+landing strategy of zgs routed a narrower placement. `zgs_modl_prop2_1` grew from 15 to 17 sites and is still routed on site centres, after
 121 attempts.
 
 | Margin | Row and limit | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|---|
-| Charge-sharing droop (mV) | `droop_margin`, at least 100 | 546.3 | 548.3 | 488.6 | 489.7 |
-| P output rise (mV) | `p_output_margin`, at least 100 | 627.4 | 588.3 | 585.0 | 544.6 |
-| EZMODL skew margin (ps) | `ezmodl_skew_margin`, at least 20 | 736.7 | 906.6 | 245.5 | 532.7 |
-| Keeper margin in the slice (mV) | reported | 549.0 | 547.9 | 492.5 | 492.0 |
-| Highest P output while low in the slice (mV) | reported | 36.5 | 53.6 | 31.5 | 46.3 |
+| Charge-sharing droop (mV) | `droop_margin`, at least 100 | 546.3 | 536.7 | 488.6 | 482.6 |
+| P output rise (mV) | `p_output_margin`, at least 100 | 627.4 | 592.7 | 585.0 | 548.4 |
+| EZMODL skew margin (ps) | `ezmodl_skew_margin`, at least 20 | 736.7 | 912.5 | 245.5 | 544.4 |
+| Keeper margin in the slice (mV) | reported | 549.0 | 544.9 | 492.5 | 488.6 |
+| Highest P output while low in the slice (mV) | reported | 36.5 | 45.0 | 31.5 | 38.7 |
 
 The "before" figures of the first three rows are those of `doc/core_cells.md` at commit 2d82590
 (`.ci/run` of commit 7b233c2), and the "after" figures come from `signoff run signoff/zgs.toml` on
-commit ec9ca81, the run of the delays. The keeper margin and the P output level in the slice come from the sizing
+commit bb3af85, the run of the delays. The keeper margin and the P output level in the slice come from the sizing
 bench of the two runs named for the delays. The EZMODL margin more than doubles at the slow corner,
 because the P blocks now finish their evaluation much earlier in the rated 3000 ps period. The P
-output margin loses 40 mV at the slow corner, well clear of its limit. The P outputs of that bench
+output margin loses 37 mV at the slow corner, well clear of its limit. The P outputs of that bench
 still stay below ground, and the loss comes from the reader, whose 0.96 um inputs switch at a lower
 level (543.3 mV where it was 582.2 mV). In the slice the P outputs rise further while they must stay
-low (46.3 mV against 31.5 mV at the slow corner). We have not traced the cause of that rise.
+low (38.7 mV against 31.5 mV at the slow corner). We have not traced the cause of that rise.
 
 ## A check by logical effort
 
@@ -268,22 +272,22 @@ and 25.7 ps. The gate capacitance is 1.686 fF and 1.427 fF per um of NMOS and PM
 - The stack of 0.96, 0.96 and 1.92 um pulls down like one NMOS of 0.384 um, and an inverter of that
   strength with the keeper inverters' ratio has a 1.024 um PMOS and 2.11 fF of input at tt. Input C
   has 1.62 fF, so g = 0.77, and the same at the slow corner.
-- The load is the input of `zgs_kpinv_2` (0.84 um N and 2.24 um P, 4.61 fF), 5 fF of wire and 0.84 fF
-  of the cell's own wiring on F1_N (its wiring capacitors in the netlist that `signoff extract` writes), 10.45 fF in all, so h = 6.46 (10.17 fF
-  and 6.71 at the slow corner).
-- With p = 1, d = 16.2 ps x (4.96 + 1) = 96.4 ps at tt, and 25.7 ps x (5.14 + 1) = 157.7 ps at the
+- The load is the input of `zgs_kpinv_2` (0.84 um N and 2.24 um P, 4.61 fF), 5 fF of wire and 0.66 fF
+  of the cell's own wiring on F1_N (its wiring capacitors in the netlist that `signoff extract` writes), 10.27 fF in all, so h = 6.35 (9.99 fF
+  and 6.59 at the slow corner).
+- With p = 1, d = 16.2 ps x (4.87 + 1) = 95.0 ps at tt, and 25.7 ps x (5.05 + 1) = 155.4 ps at the
   slow corner.
 
-The bench gives 687.0 - 609.5 = 77.5 ps at tt and 1133.3 - 1007.5 = 125.8 ps at the slow corner (both
-in the ripple cycle, run as above), so the estimate is 24% and 25% high at the two corners. The
+The bench gives 694.6 - 617.0 = 77.6 ps at tt and 1145.3 - 1019.5 = 125.8 ps at the slow corner (both
+in the ripple cycle, run as above), so the estimate is 22% and 24% high at the two corners. The
 estimate counts the whole wire as lumped load and takes the parasitic delay of an inverter for the
 gate's own drains. A factor of two in the bench's delays, or a measurement on the wrong edge, would
 be far outside that.
 
 ## What the slice reaches
 
-At the slow corner the evaluation phase must hold the path to C8, 1.76 ns, and the precharge phase
-the slowest precharge, 0.81 ns. At 50% duty the re-sized slice should therefore reach a CK period of
+At the slow corner the evaluation phase must hold the path to C8, 1.77 ns, and the precharge phase
+the slowest precharge, 0.80 ns. At 50% duty the re-sized slice should therefore reach a CK period of
 about 3.5 ns, beside 0.733 ns for the static twin's path (OpenSTA on the kit's slow Liberty, 80 ps
 input slew, 6 fF load, no wire). Even its evaluation phase alone is 2.4 times the twin's delay. A
 clock with a short precharge phase would bring the period to about 2.6 ns, which is still well
