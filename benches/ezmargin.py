@@ -133,27 +133,42 @@ def input_nets():
     return [f"{rail}{bit}{suffix}" for bit in range(4) for rail in "AB" for suffix in ("", "_N")]
 
 
-def input_levels(cycle):
-    a, b = SEQUENCE[cycle]
+def dual_rail(a, b, bits):
+    """The level of every rail of words A and B over their lowest bits: A0, A0_N, B0, B0_N and so on."""
     levels = {}
-    for bit in range(4):
+    for bit in range(bits):
         for rail, word in (("A", a), ("B", b)):
             levels[f"{rail}{bit}"] = (word >> bit) & 1
             levels[f"{rail}{bit}_N"] = 1 - ((word >> bit) & 1)
     return levels
 
 
-def expected(placed):
-    """Value of every output net at the end of each cycle's evaluation, from the cells' functions."""
+def input_levels(cycle):
+    return dual_rail(*SEQUENCE[cycle], 4)
+
+
+def evaluations(placed, inputs, restored=lambda entry, node: None):
+    """Value of every net at the end of each evaluation, from the cells' functions, for the input levels
+    of each cycle in turn. restored(entry, node) names the keeper inverter's output on an output node, if
+    the harness reads it."""
     found = []
-    for cycle in range(len(SEQUENCE)):
-        values = input_levels(cycle) | {"CK": 1, "CKB": 0, "VSS": 0}
+    for levels in inputs:
+        values = levels | {"CK": 1, "CKB": 0, "VSS": 0}
         for entry in placed:
             pins = {pin: values[net] for pin, net in entry["nets"].items() if net in values}
             for pin in droop.outputs(entry["cell"]):
-                values[entry["nets"][pin["name"]]] = views.evaluate(pin["tree"], pins)
+                node = entry["nets"][pin["name"]]
+                values[node] = views.evaluate(pin["tree"], pins)
+                out = restored(entry, node)
+                if out is not None:
+                    values[out] = 1 - values[node]
         found.append(values)
     return found
+
+
+def expected(placed):
+    """Value of every output net at the end of each cycle's evaluation, from the cells' functions."""
+    return evaluations(placed, [input_levels(cycle) for cycle in range(len(SEQUENCE))])
 
 
 def probes(placed):
@@ -566,16 +581,22 @@ class Bench:
             (self.folder / REPORT_FILE).write_text(report(self.trail, bounds, figures, self.slowest[0]))
 
 
+def command_environment(environ):
+    """The supply of a command bench's run, once signoff's variables are set and name files that exist."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environ.get(name):
+            raise MeasureError(f"{name} is not set")
+    vdd = skew.supply(environ)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environ[name]).is_file():
+            raise MeasureError(f"{name} names {environ[name]}, which is no file")
+    return vdd
+
+
 def main(environ=None, simulator=None):
     environ = os.environ if environ is None else environ
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environ.get(name):
-                raise MeasureError(f"{name} is not set")
-        vdd = skew.supply(environ)
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(environ[name]).is_file():
-                raise MeasureError(f"{name} names {environ[name]}, which is no file")
+        vdd = command_environment(environ)
         if simulator is None:
             simulator = Simulator(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], environ.get("PDK_ROOT", "/opt/pdk"))
         bench = Bench(Path(environ["SIGNOFF_DIR"]), simulator, vdd)

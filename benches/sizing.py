@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import droop  # noqa: E402
+import ezmargin  # noqa: E402
 import keepers  # noqa: E402
 import run_study  # noqa: E402
 import skew  # noqa: E402
@@ -207,28 +208,14 @@ def input_nets():
 
 def input_levels(cycle):
     _, a, b, c0 = SEQUENCE[cycle]
-    levels = {"C0": c0}
-    for bit in range(8):
-        for rail, word in (("A", a), ("B", b)):
-            levels[f"{rail}{bit}"] = (word >> bit) & 1
-            levels[f"{rail}{bit}_N"] = 1 - ((word >> bit) & 1)
-    return levels
+    return ezmargin.dual_rail(a, b, 8) | {"C0": c0}
 
 
 def expected(placed):
-    """Every net's value at the end of each cycle's evaluation, from the cells' functions."""
-    found = []
-    for cycle in range(len(SEQUENCE)):
-        values = input_levels(cycle) | {"CK": 1, "CKB": 0, "VSS": 0}
-        for entry in placed:
-            pins = {pin: values[net] for pin, net in entry["nets"].items() if net in values}
-            for pin in droop.outputs(entry["cell"]):
-                node = entry["nets"][pin["name"]]
-                values[node] = views.evaluate(pin["tree"], pins)
-                if not is_p_block(entry["cell"]):
-                    values[restored(node)] = 1 - values[node]
-        found.append(values)
-    return found
+    """Every net's value at the end of each cycle's evaluation, from the cells' functions, the restored nets
+    of the N stacks with them."""
+    inputs = [input_levels(cycle) for cycle in range(len(SEQUENCE))]
+    return ezmargin.evaluations(placed, inputs, lambda entry, node: None if is_p_block(entry["cell"]) else restored(node))
 
 
 # the deck
@@ -538,10 +525,7 @@ def run(folder, environ, placed):
 def main(environ=None, cells=None):
     environ = os.environ if environ is None else environ
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environ.get(name):
-                raise MeasureError(f"{name} is not set")
-        vdd = skew.supply(environ)
+        vdd = ezmargin.command_environment(environ)
         folder = Path(environ["SIGNOFF_DIR"])
         table = views.read_description(ROOT / "char" / "cells.toml") if cells is None else cells
         placed = harness(table)
