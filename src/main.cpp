@@ -29,7 +29,7 @@ const char* kUsage =
     "--kit defaults to $PDK_ROOT/ihp-sg13g2, --out to build, --cell to the file's name.\n"
     "--report FILE writes the completion record of the cell, also when it does not route.\n"
     "--n-strip and --p-strip cap the N and P fingers; by default the template sets them.\n"
-    "--attempts, --search-steps and --fingers bound the work on a cell by count (defaults 320,\n"
+    "--attempts, --search-steps and --fingers bound the work on a cell by count (defaults 240,\n"
     "12000000 and 256); a cell that reaches a bound is a miss with its unrouted nets named.\n"
     "--no-compaction keeps the gates on site centres, as zgs drew them before compaction.\n"
     "--verbose prints the gate columns of both rows.\n";

@@ -11,7 +11,7 @@ namespace zgs {
 // landing strategy; search steps are shared by all of them. Fingers bound the cell that is
 // placed at all, because placement and compaction grow with the square of the columns.
 struct SynthesisLimits {
-    int attempts = 320;
+    int attempts = 240;
     long long search_steps = 12000000;
     int fingers = 256;
 };

@@ -113,7 +113,7 @@ def test_ao21_at_20_um_ends_within_its_counts(tmp_path):
     out, report = tmp_path / "out", tmp_path / "record.txt"
     result = run(CASES / "ao21_20um.cdl", out, "--cell", cell, "--report", report)
     fields = record(report)
-    assert fields["attempts"] <= 320
+    assert fields["attempts"] <= 240
     assert fields["search_steps"] <= 12000000
     if result.returncode == 0:
         assert fields["routed"]

@@ -20,7 +20,7 @@ def test_every_drive_case_is_listed():
 @pytest.mark.parametrize("cell", sorted(CASES))
 def test_high_drive_case_routes(cell, cases_dir):
     case = read_case(cases_dir, cell)
-    assert case.record["routed"] and case.record["attempts"] <= 320
+    assert case.record["routed"] and case.record["attempts"] <= 240
     for view in (case.gds, case.lef, cases_dir / "pins" / f"{cell}.txt"):
         assert view.is_file()
     for row in ("N", "P"):

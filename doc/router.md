@@ -107,7 +107,7 @@ any machine.
 
 | Bound | Option | Default | When it is reached |
 |---|---|---|---|
-| Attempts, each placement under each landing strategy | `--attempts` | 320, all that the widths, placements, strategies and grids give | no further attempt is made |
+| Attempts, each placement under each landing strategy | `--attempts` | 240 (the widths, placements, strategies and grids give up to 320) | no further attempt is made |
 | Search steps, states taken from the A* queue and nodes of the goal floods, over all attempts | `--search-steps` | 12,000,000 | the attempt in hand ends and no other is made |
 | Fingers of the cell as the template folds them | `--fingers` | 256 | the cell is refused before placement |
 
@@ -322,8 +322,9 @@ landing in the next round. With the check alone, `stress_aoi222` and `fingers2_n
 routed in 240 attempts, so a fourth landing strategy holds the stub wholly below the via or wholly
 above it, with both sides as candidates for each crossing. That strategy comes last on each
 placement, because holding one-sided stubs in every strategy grew `zgs_ckdrv_4` from 14 compacted
-sites to 19 on site centres. With four strategies the default bound on attempts is 320. Every core
-cell passes the pin access test again, and `stress_aoi222` and `fingers2_nor3` route at 14 and 15
+sites to 19 on site centres. The bound on attempts stays at 240, which covered every attempt with
+three strategies. With four, the placements, widths and grids give up to 320, so a cell can now stop
+at the bound before it has tried every placement. Every core cell passes the pin access test again, and `stress_aoi222` and `fingers2_nor3` route at 14 and 15
 sites on site centres after 192 and 200 attempts (zgs of this landing).
 
 The platform's `make_tracks.tcl` sets a pitch of 0.48 um on Metal1 and 0.42 um on Metal2, the other
