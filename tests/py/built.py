@@ -40,3 +40,12 @@ def extracted_netlists(build_dir, cells):
         if not (folder / f"{cell}.spice").is_file():
             pytest.fail(f"{folder / cell}.spice does not exist: run `make extracted` first", pytrace=False)
     return folder
+
+
+def listed_misses(folder):
+    """The cases that a case folder's misses.txt lists, one cell name a line, with # comment lines."""
+    path = Path(folder) / "misses.txt"
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist", pytrace=False)
+    lines = path.read_text().splitlines()
+    return {line.strip() for line in lines if line.strip() and not line.startswith("#")}

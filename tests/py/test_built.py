@@ -1,6 +1,6 @@
 import pytest
 
-from built import extracted_netlists, read_case
+from built import extracted_netlists, listed_misses, read_case
 from router import ReportError
 
 RECORD = ("cell = notch_a21oi\nfirst_sites = 5\nfirst_routed = 0\nfinal_sites = 6\nrouted = 0\ncompacted = 1\n"
@@ -51,3 +51,13 @@ def test_missing_extracted_netlist_fails(tmp_path):
     assert extracted_netlists(tmp_path, ["zgs_kpinv_1"]) == tmp_path / "extracted"
     with pytest.raises(pytest.fail.Exception, match=r"zgs_ckdrv_4.spice does not exist"):
         extracted_netlists(tmp_path, ["zgs_kpinv_1", "zgs_ckdrv_4"])
+
+
+def test_listed_misses_skip_comments_and_blank_lines(tmp_path):
+    (tmp_path / "misses.txt").write_text("# cases that miss\n\ncase_a\n  case_b \n")
+    assert listed_misses(tmp_path) == {"case_a", "case_b"}
+
+
+def test_missing_list_of_misses_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="misses.txt does not exist"):
+        listed_misses(tmp_path)

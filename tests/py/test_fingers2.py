@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+import built
 from built import read_case
 
 ROOT = Path(__file__).resolve().parents[1].parent
@@ -10,8 +11,7 @@ CASES = {f"fingers2_{name}": f"{name}.cdl" for name in ("gen2", "prop2", "ao21",
 
 
 def listed_misses():
-    lines = (FINGERS / "misses.txt").read_text().splitlines()
-    return {line.strip() for line in lines if line.strip() and not line.startswith("#")}
+    return built.listed_misses(FINGERS)
 
 
 def test_misses_name_known_cases():

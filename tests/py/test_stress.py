@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+import built
 from built import read_case
 
 ROOT = Path(__file__).resolve().parents[1].parent
@@ -10,8 +11,7 @@ CASES = {"stress_nand4": "nand4.cdl", "stress_aoi222": "aoi222.cdl", "stress_cha
 
 
 def listed_misses():
-    lines = (STRESS / "misses.txt").read_text().splitlines()
-    return {line.strip() for line in lines if line.strip() and not line.startswith("#")}
+    return built.listed_misses(STRESS)
 
 
 def test_misses_name_known_cases():
