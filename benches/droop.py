@@ -139,11 +139,7 @@ def read_cells(description=ROOT / "char" / "cells.toml", cdl_folder=ROOT / "cell
 
 def variants(cells):
     """The keeper inverters that the raw nodes of cells carry, in the order of keepers.VARIANTS."""
-    found = {variant for entry in cells.values() for variant in entry["keepers"].values()}
-    unknown = sorted(found - set(keepers.VARIANTS))
-    if unknown:
-        raise MeasureError(f"{', '.join(unknown)} is no keeper inverter of the library")
-    return [name for name in keepers.VARIANTS if name in found]
+    return keepers.in_order(variant for entry in cells.values() for variant in entry["keepers"].values())
 
 
 def cycle_count(cells):

@@ -117,11 +117,7 @@ def node_keepers(placed):
 
 def variants(placed):
     """The keeper inverters of the harness, in the order of keepers.VARIANTS."""
-    found = set(node_keepers(placed).values())
-    unknown = sorted(found - set(keepers.VARIANTS))
-    if unknown:
-        raise MeasureError(f"{', '.join(unknown)} is no keeper inverter of the library")
-    return [name for name in keepers.VARIANTS if name in found]
+    return keepers.in_order(node_keepers(placed).values())
 
 
 def outputs_of(placed, names):

@@ -38,9 +38,18 @@ def keeper(cell, pin):
         raise MeasureError(f"{cell}: no keeper inverter is chosen for raw node {pin}") from None
 
 
+def in_order(found):
+    """The variants among found, in the order of VARIANTS; a name that is no keeper inverter is an error."""
+    found = set(found)
+    unknown = sorted(found - set(VARIANTS))
+    if unknown:
+        raise MeasureError(f"{', '.join(unknown)} is no keeper inverter of the library")
+    return [name for name in VARIANTS if name in found]
+
+
 def used():
     """The variants that some raw node carries, in the order of VARIANTS."""
-    return [name for name in VARIANTS if name in KEEPERS.values()]
+    return in_order(KEEPERS.values())
 
 
 def fixture_keepers(config=CONFIG):

@@ -27,7 +27,7 @@ import views  # noqa: E402
 from skew import MeasureError  # noqa: E402
 
 TRAN_FILE = "sizing_tran.txt"
-SWEEP_FILE = "sizing_threshold.txt"
+SWEEP_STEM = "sizing_threshold"
 REPORT_FILE = "sizing_nodes.txt"
 
 GEN, PROP = "zgs_modl_gen2_1", "zgs_modl_prop2_1"
@@ -248,10 +248,6 @@ def level_text(level):
     return "{vdd}" if level else "0"
 
 
-def threshold_probes(variants):
-    return ["v(share)"] + [droop.probe(f"{name}_out") for name in variants]
-
-
 def probes(placed):
     nets = ["CK", "CKB"] + input_nets()
     for node, _, _ in raw_nodes(placed):
@@ -280,33 +276,18 @@ def deck_text(placed, variants):
     lines += [f"C{net}_port {net} 0 {PORT_FF}f" for net in port_nets()]
     lines += ["", "* data inputs, dual rail, changing while CK is low"]
     lines += [f"V{net} {net} 0 {input_pwl(net)}" for net in input_nets()]
-    lines += ["", "* switching threshold of each keeper inverter, swept as a share of the supply",
-              "Vshare share 0 0"]
-    for name in variants:
-        lines += [f"B{name}_in {name}_in 0 V = {{vdd}} * v(share)", f"X{name} {name}_in {name}_out VDD VSS {name}"]
+    lines += ["", "* switching threshold of each keeper inverter in use, swept as a share of the supply",
+              *droop.threshold_lines(variants)]
     stop = START + len(SEQUENCE) * PERIOD + STOP_AFTER
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.0f}p 0 10p",
               f"wrdata {TRAN_FILE} {' '.join(probes(placed))}",
-              f"dc Vshare {droop.SHARE_STEPS}",
-              f"wrdata {SWEEP_FILE} {' '.join(threshold_probes(variants))}",
+              *droop.sweep_lines(variants, SWEEP_STEM),
               ".endc", ""]
     return "\n".join(lines)
 
 
 # the measurement
-
-def thresholds(sweep, variants, vdd):
-    """Input level in V at which each inverter's output equals its input."""
-    found = {}
-    for name in variants:
-        share, out = sweep["v(share)"], sweep[droop.probe(f"{name}_out")]
-        crossings = skew.crossings(share * vdd, out - share * vdd, 0.0, "fall")
-        if len(crossings) != 1:
-            raise MeasureError(f"the sweep of {name} has {len(crossings)} points where output equals input, not one")
-        found[name] = float(crossings[0])
-    return found
-
 
 def clock_phases(waves, vdd):
     """(CK rise, CK fall) of every cycle in s, each through half the supply, one pair per cycle."""
@@ -459,10 +440,10 @@ def p_highest(waves, placed, phases, values):
     return found
 
 
-def measure(waves, sweep, placed, vdd):
-    """Delays, precharge times, holding levels and P output levels of one run, after its checks."""
-    variants = keepers.used()
-    levels = thresholds(sweep, variants, vdd)
+def measure(waves, sweeps, placed, vdd):
+    """Delays, precharge times, holding levels and P output levels of one run, after its checks. sweeps
+    holds the DC sweep of each keeper inverter in use."""
+    levels = droop.thresholds(sweeps, keepers.used())
     phases = clock_phases(waves, vdd)
     values = expected(placed)
     check_inputs(waves, phases, vdd)
@@ -513,13 +494,12 @@ def report(found):
 
 
 def run(folder, environ, placed):
-    """Writes and simulates the deck in folder, and returns its waveforms and sweep."""
+    """Writes and simulates the deck in folder, and returns its waveforms and the sweep of each inverter."""
     variants = keepers.used()
     run_study.run_deck(deck_text(placed, variants), folder, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                        Path(environ.get("PDK_ROOT", "/opt/pdk")))
     waves = skew.read_waveforms(folder / TRAN_FILE, probes(placed))
-    sweep = skew.read_waveforms(folder / SWEEP_FILE, threshold_probes(variants), axis="v-sweep")
-    return waves, sweep
+    return waves, droop.read_sweeps(folder, variants, SWEEP_STEM)
 
 
 def main(environ=None, cells=None):
@@ -530,8 +510,8 @@ def main(environ=None, cells=None):
         table = views.read_description(ROOT / "char" / "cells.toml") if cells is None else cells
         placed = harness(table)
         print(f"sizing.py: simulating {len(placed)} cells over {len(SEQUENCE)} cycles", file=sys.stderr)
-        waves, sweep = run(folder / "slice", environ, placed)
-        found = measure(waves, sweep, placed, vdd)
+        waves, sweeps = run(folder / "slice", environ, placed)
+        found = measure(waves, sweeps, placed, vdd)
         (folder / REPORT_FILE).write_text(report(found))
     except (MeasureError, run_study.RunError, views.ViewsError, OSError) as error:
         print(f"sizing.py: {error}", file=sys.stderr)

@@ -91,3 +91,9 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
     garbled.write_text('[[cell]\nname = "zgs_modl_gen2_1"\n')
     with pytest.raises(MeasureError, match="garbled.toml"):
         keepers.fixture_keepers(garbled)
+
+
+def test_variants_come_in_library_order_and_unknown_ones_fail():
+    assert keepers.in_order(iter(["zgs_kpinv_4", "zgs_kpinv_1", "zgs_kpinv_4"])) == ["zgs_kpinv_1", "zgs_kpinv_4"]
+    with pytest.raises(MeasureError, match="nokit_inv is no keeper inverter"):
+        keepers.in_order(["zgs_kpinv_1", "nokit_inv"])

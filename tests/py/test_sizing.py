@@ -78,11 +78,12 @@ def synthetic(placed, delays=None, precharge=PRECHARGE, lowest=LOW, step=5.0):
 
 def measured(placed, waves, thresholds=None):
     thresholds = thresholds or {"zgs_kpinv_1": 0.62, "zgs_kpinv_2": 0.60, "zgs_kpinv_4": 0.60}
-    share = np.linspace(0, 1, 2001)
-    sweep = {"v(share)": share}
+    level_in = np.linspace(0, VDD, 2001)
+    sweeps = {}
     for name, level in thresholds.items():
-        sweep[sizing.droop.probe(f"{name}_out")] = np.where(share * VDD < level, VDD, 0.0)
-    return sizing.measure(waves, sweep, placed, VDD)
+        columns = sizing.droop.sweep_columns(name)
+        sweeps[name] = {"v-sweep": level_in / VDD, columns[0]: level_in, columns[1]: np.where(level_in < level, VDD, 0.0)}
+    return sizing.measure(waves, sweeps, placed, VDD)
 
 
 def test_harness_holds_every_stage(placed):
@@ -199,3 +200,8 @@ def test_clock_skew_keeps_the_worst_edge_with_its_sign(placed, late_rise, late_f
     assert clock["ckb_skew_ps"] == pytest.approx(-50.0, abs=0.5)
     # a 0 to 100% edge of EDGE ps takes 0.6 of it from 20% to 80%
     assert clock["ck_rise_slew_ps"] == pytest.approx(0.6 * EDGE, abs=0.5)
+
+
+def test_missing_sweep_of_a_variant_fails(placed):
+    with pytest.raises(skew.MeasureError, match="no threshold sweep of zgs_kpinv_2"):
+        measured(placed, synthetic(placed), {"zgs_kpinv_1": 0.6})
