@@ -72,6 +72,93 @@ std::vector<std::pair<size_t, size_t>> bridge_pairs(const std::vector<std::strin
     return pairs;
 }
 
+namespace {
+
+// A folded device of a series stack leaves its inner net on two contacts with the device's
+// middle contact between them. They are joined by a Metal1 bridge on the first track clear of
+// the straps, because the router would otherwise need Metal2 over the whole stack for it.
+void draw_bridges(PlacedCell& placed, const Technology& tech, const std::vector<std::string>& outside)
+{
+    const RuleTable& r = tech.rules;
+    const Frame& fr = placed.frame;
+    Coord m1 = r.nm("M1_a");
+    std::set<std::string> inner;
+    for (const auto& t : placed.terminals)
+        if (!is_supply(t.net) && std::find(outside.begin(), outside.end(), t.net) == outside.end())
+            inner.insert(t.net);
+    Spacing spacing(r);
+    int bridges = 0;
+    for (auto type : {MosType::N, MosType::P}) {
+        bool is_n = type == MosType::N;
+        std::vector<size_t> row;
+        for (size_t i = 0; i < placed.terminals.size(); ++i)
+            if (placed.terminals[i].type == type)
+                row.push_back(i);
+        std::stable_sort(row.begin(), row.end(),
+                         [&](size_t a, size_t b) { return placed.terminals[a].x < placed.terminals[b].x; });
+        std::vector<const PlacedGate*> gates;
+        for (const PlacedGate& g : placed.gates)
+            if (g.finger.type == type)
+                gates.push_back(&g);
+        std::stable_sort(gates.begin(), gates.end(), [](const PlacedGate* a, const PlacedGate* b) { return a->x < b->x; });
+        std::vector<std::string> nets;
+        std::vector<bool> folded;
+        for (size_t i : row) {
+            const DiffusionTerminal& t = placed.terminals[i];
+            nets.push_back(t.net);
+            auto right = std::upper_bound(gates.begin(), gates.end(), t.x, [](Coord x, const PlacedGate* g) { return x < g->x; });
+            folded.push_back(right != gates.begin() && right != gates.end() &&
+                             (*(right - 1))->finger.device == (*right)->finger.device);
+        }
+        for (auto [a, c] : bridge_pairs(nets, folded, inner)) {
+            DiffusionTerminal& left = placed.terminals[row[a]];
+            DiffusionTerminal& right = placed.terminals[row[c]];
+            const DiffusionTerminal& middle = placed.terminals[row[a + 1]];
+            Coord bar_y0 = -1;
+            if (is_n) {
+                Coord clear = middle.metal.y1 + r.nm("M1_b");
+                for (Coord y : fr.m1_tracks)
+                    if (bar_y0 < 0 && grid_floor(y - m1 / 2, fr.grid) >= clear)
+                        bar_y0 = grid_floor(y - m1 / 2, fr.grid);
+            } else {
+                Coord clear = middle.metal.y0 - r.nm("M1_b");
+                for (Coord y : fr.m1_tracks)
+                    if (grid_floor(y - m1 / 2, fr.grid) + m1 <= clear)
+                        bar_y0 = grid_floor(y - m1 / 2, fr.grid);
+            }
+            if (bar_y0 < 0)
+                continue;
+            Rect bar{left.metal.x0, bar_y0, right.metal.x1, bar_y0 + m1};
+            auto leg = [&](const Rect& strap) {
+                return is_n ? Rect{strap.x0, strap.y0, strap.x1, std::max(strap.y1, bar.y1)}
+                            : Rect{strap.x0, std::min(strap.y0, bar.y0), strap.x1, strap.y1};
+            };
+            Rect left_leg = leg(left.metal), right_leg = leg(right.metal);
+            bool clear = true;
+            for (const Shape& other : placed.shapes)
+                if (other.layer == Layer::Metal1 && other.net != left.net)
+                    for (const Rect& piece : {bar, left_leg, right_leg})
+                        if (closer_than(piece, other.rect, spacing.between(Layer::Metal1, piece, other.rect)))
+                            clear = false;
+            if (!clear)
+                continue;
+            for (Shape& strap : placed.shapes)
+                if (strap.layer == Layer::Metal1 && strap.net == left.net) {
+                    if (strap.rect == left.metal)
+                        strap.rect = left_leg;
+                    else if (strap.rect == right.metal)
+                        strap.rect = right_leg;
+                }
+            left.metal = left_leg;
+            right.metal = right_leg;
+            placed.shapes.push_back({Layer::Metal1, bar, left.net});
+            left.bridge = right.bridge = left.bridge >= 0 ? left.bridge : bridges++;
+        }
+    }
+}
+
+}  // namespace
+
 PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOptions& options)
 {
     const RuleTable& r = tech.rules;
@@ -540,82 +627,7 @@ PlacedCell place_cell(const Subckt& cell, const Technology& tech, const PlaceOpt
     draw_row(ng, chosen.geometry.n, MosType::N);
     draw_row(pg, chosen.geometry.p, MosType::P);
 
-    // A folded device of a series stack leaves its inner net on two contacts with the device's
-    // middle contact between them. They are joined by a Metal1 bridge on the first track clear of
-    // the straps, because the router would otherwise need Metal2 over the whole stack for it.
-    std::set<std::string> inner;
-    for (const auto& t : placed.terminals)
-        if (!is_supply(t.net) && std::find(outside.begin(), outside.end(), t.net) == outside.end())
-            inner.insert(t.net);
-    Spacing spacing(r);
-    int bridges = 0;
-    for (auto type : {MosType::N, MosType::P}) {
-        bool is_n = type == MosType::N;
-        std::vector<size_t> row;
-        for (size_t i = 0; i < placed.terminals.size(); ++i)
-            if (placed.terminals[i].type == type)
-                row.push_back(i);
-        std::stable_sort(row.begin(), row.end(),
-                         [&](size_t a, size_t b) { return placed.terminals[a].x < placed.terminals[b].x; });
-        std::vector<const PlacedGate*> gates;
-        for (const PlacedGate& g : placed.gates)
-            if (g.finger.type == type)
-                gates.push_back(&g);
-        std::stable_sort(gates.begin(), gates.end(), [](const PlacedGate* a, const PlacedGate* b) { return a->x < b->x; });
-        std::vector<std::string> nets;
-        std::vector<bool> folded;
-        for (size_t i : row) {
-            const DiffusionTerminal& t = placed.terminals[i];
-            nets.push_back(t.net);
-            auto right = std::upper_bound(gates.begin(), gates.end(), t.x, [](Coord x, const PlacedGate* g) { return x < g->x; });
-            folded.push_back(right != gates.begin() && right != gates.end() &&
-                             (*(right - 1))->finger.device == (*right)->finger.device);
-        }
-        for (auto [a, c] : bridge_pairs(nets, folded, inner)) {
-            DiffusionTerminal& left = placed.terminals[row[a]];
-            DiffusionTerminal& right = placed.terminals[row[c]];
-            const DiffusionTerminal& middle = placed.terminals[row[a + 1]];
-            Coord bar_y0 = -1;
-            if (is_n) {
-                Coord clear = middle.metal.y1 + r.nm("M1_b");
-                for (Coord y : fr.m1_tracks)
-                    if (bar_y0 < 0 && grid_floor(y - m1 / 2, fr.grid) >= clear)
-                        bar_y0 = grid_floor(y - m1 / 2, fr.grid);
-            } else {
-                Coord clear = middle.metal.y0 - r.nm("M1_b");
-                for (Coord y : fr.m1_tracks)
-                    if (grid_floor(y - m1 / 2, fr.grid) + m1 <= clear)
-                        bar_y0 = grid_floor(y - m1 / 2, fr.grid);
-            }
-            if (bar_y0 < 0)
-                continue;
-            Rect bar{left.metal.x0, bar_y0, right.metal.x1, bar_y0 + m1};
-            auto leg = [&](const Rect& strap) {
-                return is_n ? Rect{strap.x0, strap.y0, strap.x1, std::max(strap.y1, bar.y1)}
-                            : Rect{strap.x0, std::min(strap.y0, bar.y0), strap.x1, strap.y1};
-            };
-            Rect left_leg = leg(left.metal), right_leg = leg(right.metal);
-            bool clear = true;
-            for (const Shape& other : placed.shapes)
-                if (other.layer == Layer::Metal1 && other.net != left.net)
-                    for (const Rect& piece : {bar, left_leg, right_leg})
-                        if (closer_than(piece, other.rect, spacing.between(Layer::Metal1, piece, other.rect)))
-                            clear = false;
-            if (!clear)
-                continue;
-            for (Shape& strap : placed.shapes)
-                if (strap.layer == Layer::Metal1 && strap.net == left.net) {
-                    if (strap.rect == left.metal)
-                        strap.rect = left_leg;
-                    else if (strap.rect == right.metal)
-                        strap.rect = right_leg;
-                }
-            left.metal = left_leg;
-            right.metal = right_leg;
-            placed.shapes.push_back({Layer::Metal1, bar, left.net});
-            left.bridge = right.bridge = left.bridge >= 0 ? left.bridge : bridges++;
-        }
-    }
+    draw_bridges(placed, tech, outside);
 
     // poly of paired gates joined across the gap
     for (const auto& a : placed.gates)
