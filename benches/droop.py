@@ -22,9 +22,9 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import keepers  # noqa: E402
-import skew  # noqa: E402
 import views  # noqa: E402
-from skew import MeasureError  # noqa: E402
+import waveforms  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 GENERATOR = "benches/droop.py deck"
 DECK = ROOT / "benches" / "droop.sp"
@@ -227,7 +227,7 @@ def sweep_lines(variants, stem, extra=()):
 
 def read_sweeps(folder, variants, stem):
     """{variant: sweep} from the files that sweep_lines has ngspice write in folder."""
-    return {variant: skew.read_waveforms(Path(folder) / sweep_file(stem, variant), sweep_columns(variant),
+    return {variant: waveforms.read_waveforms(Path(folder) / sweep_file(stem, variant), sweep_columns(variant),
                                          axis="v-sweep")
             for variant in variants}
 
@@ -279,7 +279,7 @@ def switching_threshold(sweep, variant):
         if column not in sweep:
             raise MeasureError(f"the threshold sweep of {variant} has no column {column}")
     x, y = sweep[columns[0]], sweep[columns[1]]
-    found = skew.crossings(x, y - x, 0.0, "fall")
+    found = waveforms.crossings(x, y - x, 0.0, "fall")
     if len(found) != 1:
         raise MeasureError(f"the threshold sweep of {variant} has {len(found)} points where output equals input, "
                            f"not one")
@@ -301,8 +301,8 @@ def node_keepers(cells):
 
 def phases(time, ck, vdd):
     """Evaluation phases: each CK rise through half the supply, to the fall after it."""
-    rises = skew.crossings(time, ck, 0.5 * vdd, "rise")
-    falls = skew.crossings(time, ck, 0.5 * vdd, "fall")
+    rises = waveforms.crossings(time, ck, 0.5 * vdd, "rise")
+    falls = waveforms.crossings(time, ck, 0.5 * vdd, "fall")
     found = []
     for rise in rises:
         later = falls[falls > rise]
@@ -340,7 +340,8 @@ def check_cycle(waves, entry, cycle, phase, vdd):
         if pin != cell["clock"]:
             signal = probe(net(prefix, pin))
             read[pin] = logic(level_at(time, waves[signal], settle), vdd, signal, settle)
-            rises += [t for t in skew.crossings(time, waves[signal], LOGIC * vdd, "rise") if start - 1e-9 < t < end]
+            found = waveforms.crossings(time, waves[signal], LOGIC * vdd, "rise")
+            rises += [t for t in found if start - 1e-9 < t < end]
     if read != values:
         raise MeasureError(f"{cell['name']}, cycle {cycle}: the inputs read {read}, not the sequence's {values}")
     if rises and level_at(time, ck, min(rises)) < SETTLED * vdd:
@@ -427,16 +428,16 @@ def main(argv=None, environ=None, cells=None):
             raise MeasureError(f"unknown arguments '{' '.join(argv)}'; give 'deck' or none")
         if not environ.get("SIGNOFF_DIR"):
             raise MeasureError("SIGNOFF_DIR is not set")
-        vdd = skew.supply(environ)
+        vdd = waveforms.supply(environ)
         folder = Path(environ["SIGNOFF_DIR"])
-        waves = skew.read_waveforms(folder / TRAN_FILE, probes(cells))
+        waves = waveforms.read_waveforms(folder / TRAN_FILE, probes(cells))
         sweeps = read_sweeps(folder, variants(cells), DC_STEM)
         figures, lowest = measure(waves, sweeps, cells, vdd)
         (folder / REPORT_FILE).write_text(report(lowest, cells, figures))
     except (MeasureError, views.ViewsError, OSError) as error:
         print(f"droop.py: {error}", file=sys.stderr)
         return 1
-    skew.print_figures(figures)
+    waveforms.print_figures(figures)
     return 0
 
 

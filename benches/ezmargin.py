@@ -24,7 +24,8 @@ import keepers  # noqa: E402
 import run_study  # noqa: E402
 import skew  # noqa: E402
 import views  # noqa: E402
-from skew import MeasureError  # noqa: E402
+import waveforms  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 # rated clock of the EZMODL cells; at 2000 ps the ripple paths miss the slow corner even at zero skew
 RATED_PERIOD_PS = 3000
@@ -195,13 +196,13 @@ def stop_time():
 def edge_points(time, values, vdd, direction, start, stop, name):
     """(ps from the 50% point, share of the supply) of one edge at EDGE_LEVELS; a fall is read as a rise of its mirror."""
     wave = np.asarray(values) if direction == "rise" else vdd - np.asarray(values)
-    middle = skew.crossing(time, wave, 0.5 * vdd, "rise", start, stop, name)
+    middle = waveforms.crossing(time, wave, 0.5 * vdd, "rise", start, stop, name)
     points = []
     for level in EDGE_LEVELS:
         if level < 0.5:
-            moment = skew.crossing(time, wave, level * vdd, "rise", start, middle, f"{name} ({direction})", last=True)
+            moment = waveforms.crossing(time, wave, level * vdd, "rise", start, middle, f"{name} ({direction})", last=True)
         elif level > 0.5:
-            moment = skew.crossing(time, wave, level * vdd, "rise", middle, stop, f"{name} ({direction})")
+            moment = waveforms.crossing(time, wave, level * vdd, "rise", middle, stop, f"{name} ({direction})")
         else:
             moment = middle
         points.append(((moment - middle) * 1e12, level))
@@ -217,8 +218,8 @@ def slowest_edge(waves, vdd):
     """Name, 20-80% time in ps and shape of the slowest of the driver's four output edges."""
     time = waves["time"]
     half, begin, end = 0.5 * vdd, time[0], time[-1]
-    clk_rise = skew.crossing(time, waves["v(clk)"], half, "rise", begin, end, "CLK")
-    clk_fall = skew.crossing(time, waves["v(clk)"], half, "fall", clk_rise, end, "CLK")
+    clk_rise = waveforms.crossing(time, waves["v(clk)"], half, "rise", begin, end, "CLK")
+    clk_fall = waveforms.crossing(time, waves["v(clk)"], half, "fall", clk_rise, end, "CLK")
     edges = {
         "CK rise": edge_points(time, waves["v(ck)"], vdd, "rise", begin, clk_fall, "CK"),
         "CKB fall": edge_points(time, waves["v(ckb)"], vdd, "fall", begin, clk_fall, "CKB"),
@@ -347,7 +348,7 @@ def check_run(waves, placed, skew_ps, vdd):
     edges = clock_edges(skew_ps)
     for signal, direction, column, name in (("v(ck)", "rise", 0, "CK"), ("v(ck)", "fall", 1, "CK"),
                                             ("v(ckb)", "fall", 2, "CKB"), ("v(ckb)", "rise", 3, "CKB")):
-        found = skew.crossings(time, waves[signal], 0.5 * vdd, direction) * 1e12
+        found = waveforms.crossings(time, waves[signal], 0.5 * vdd, direction) * 1e12
         planned = np.array([row[column] for row in edges])
         if len(found) != len(planned):
             raise MeasureError(f"{name} {direction}s through half the supply {len(found)} times, "
@@ -371,7 +372,7 @@ def check_run(waves, placed, skew_ps, vdd):
     for net in input_nets():
         signal = droop.probe(net)
         for direction in ("rise", "fall"):
-            for moment in skew.crossings(time, waves[signal], 0.5 * vdd, direction):
+            for moment in waveforms.crossings(time, waves[signal], 0.5 * vdd, direction):
                 if droop.level_at(time, ck, moment) > LOGIC * vdd:
                     raise MeasureError(f"{net} {direction}s at {moment * 1e12:.1f} ps, while CK is not low")
 
@@ -382,7 +383,7 @@ def start_of_edge(time, values, vdd, direction, centre, name):
     # conducts and pulls a floating high output down.
     level = LOGIC * vdd if direction == "rise" else (1 - LOGIC) * vdd
     window = (centre - RATED_PERIOD_PS / 4) * 1e-12, (centre + EDGE_TOLERANCE_PS) * 1e-12
-    return skew.crossing(time, values, level, direction, *window, name, last=True) * 1e12
+    return waveforms.crossing(time, values, level, direction, *window, name, last=True) * 1e12
 
 
 def judge(waves, placed, skew_ps, vdd, thresholds):
@@ -442,8 +443,8 @@ def phase_times(waves, placed, vdd):
         for net in outputs_of(placed, (GG, GP)):
             if values[cycle][net]:
                 wave = waves[droop.probe(net)]
-                up = skew.crossing(time, wave, (1 - LOGIC) * vdd, "rise", rise * 1e-12, fall * 1e-12, net)
-                down = skew.crossing(time, wave, LOGIC * vdd, "fall", fall * 1e-12, (fall + RATED_PERIOD_PS) * 1e-12, net)
+                up = waveforms.crossing(time, wave, (1 - LOGIC) * vdd, "rise", rise * 1e-12, fall * 1e-12, net)
+                down = waveforms.crossing(time, wave, LOGIC * vdd, "fall", fall * 1e-12, (fall + RATED_PERIOD_PS) * 1e-12, net)
                 evaluate.append(up * 1e12 - rise)
                 precharge.append(down * 1e12 - fall)
     if not precharge:
@@ -529,7 +530,7 @@ class Bench:
         """Driver skew and slowest edge, then the threshold of each keeper inverter, each from its own run."""
         folder = self.folder / "driver"
         self.simulator.run(folder, driver_text())
-        waves = skew.read_waveforms(folder / skew.WAVE_FILE)
+        waves = waveforms.read_waveforms(folder / skew.WAVE_FILE, skew.SIGNALS)
         self.driver = skew.measure(waves, self.vdd)
         self.slowest = slowest_edge(waves, self.vdd)
         folder = self.folder / "threshold"
@@ -543,7 +544,7 @@ class Bench:
             raise MeasureError("stopped after a failure in the other direction")
         folder = self.folder / folder_name(skew_ps)
         self.simulator.run(folder, deck_text(self.placed, self.slowest[2], skew_ps))
-        waves = skew.read_waveforms(folder / TRAN_FILE, probes(self.placed))
+        waves = waveforms.read_waveforms(folder / TRAN_FILE, probes(self.placed))
         check_run(waves, self.placed, skew_ps, self.vdd)
         failure = judge(waves, self.placed, skew_ps, self.vdd, self.thresholds)
         with self.lock:
@@ -582,7 +583,7 @@ def command_environment(environ):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not environ.get(name):
             raise MeasureError(f"{name} is not set")
-    vdd = skew.supply(environ)
+    vdd = waveforms.supply(environ)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(environ[name]).is_file():
             raise MeasureError(f"{name} names {environ[name]}, which is no file")
@@ -601,7 +602,7 @@ def main(environ=None, simulator=None):
     except (MeasureError, run_study.RunError, views.ViewsError, OSError) as error:
         print(f"ezmargin.py: {error}", file=sys.stderr)
         return 1
-    skew.print_figures(figures)
+    waveforms.print_figures(figures)
     return 0
 
 

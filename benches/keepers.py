@@ -9,7 +9,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from skew import MeasureError
+from waveforms import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "zgs.toml"

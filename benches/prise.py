@@ -22,10 +22,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import droop  # noqa: E402
 import keepers  # noqa: E402
 import run_study  # noqa: E402
-import skew  # noqa: E402
 import views  # noqa: E402
+import waveforms  # noqa: E402
 from droop import CLK_RISE, DISCHARGED, LOGIC, RAMP, SETTLED, level_at, net, outputs, probe  # noqa: E402
-from skew import MeasureError  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 GENERATOR = "benches/prise.py"
 DESCRIPTION = ROOT / "char" / "cells.toml"
@@ -253,7 +253,7 @@ def read_reader_sweeps(folder, keeper):
     """{keeper: its threshold sweep, reader input: its sweep} from the files of the reader deck in folder."""
     sweeps = droop.read_sweeps(folder, [keeper], DC_STEM)
     for pin in READER_SIDES:
-        sweeps[pin] = skew.read_waveforms(Path(folder) / reader_file(pin), reader_probes(pin), axis="v-sweep")
+        sweeps[pin] = waveforms.read_waveforms(Path(folder) / reader_file(pin), reader_probes(pin), axis="v-sweep")
     return sweeps
 
 
@@ -274,7 +274,7 @@ def reader_levels(sweeps, keeper, vdd):
         if raw[0] < SETTLED * vdd:
             raise MeasureError(f"{READER} with input {pin} swept: its raw node starts at {raw[0]:.3f} V, not high, "
                                f"so the sweep follows the branch that the keeper holds low")
-        crossings = skew.crossings(level, raw, threshold, "fall")
+        crossings = waveforms.crossings(level, raw, threshold, "fall")
         if len(crossings) != 1:
             raise MeasureError(f"{READER} with input {pin} swept: its raw node falls through the threshold "
                                f"{len(crossings)} times, not once")
@@ -284,8 +284,8 @@ def reader_levels(sweeps, keeper, vdd):
 
 def evaluations(time, ckb, vdd):
     """Evaluation phases: each CKB fall through half the supply, to the rise after it."""
-    falls = skew.crossings(time, ckb, 0.5 * vdd, "fall")
-    rises = skew.crossings(time, ckb, 0.5 * vdd, "rise")
+    falls = waveforms.crossings(time, ckb, 0.5 * vdd, "fall")
+    rises = waveforms.crossings(time, ckb, 0.5 * vdd, "rise")
     found = []
     for fall in falls:
         later = rises[rises > fall]
@@ -300,7 +300,7 @@ def check_falls(waves, entry, phases, vdd):
     time, ckb = waves["time"], waves["v(ckb)"]
     for pin in inputs(entry["cell"]):
         signal = probe(net(entry["prefix"], pin))
-        for moment in skew.crossings(time, waves[signal], (1 - LOGIC) * vdd, "fall"):
+        for moment in waveforms.crossings(time, waves[signal], (1 - LOGIC) * vdd, "fall"):
             inside = any(start < moment < end for start, end in phases)
             if not inside or level_at(time, ckb, moment) > (1 - SETTLED) * vdd:
                 raise MeasureError(f"{entry['cell']['name']}: {signal} falls at {moment * 1e12:.1f} ps, before CKB has "
@@ -330,12 +330,12 @@ def check_cycle(waves, entry, cycle, phase, vdd, levels):
         read[pin] = droop.logic(level, vdd, signal, settle)
         if read[pin] and abs(level - levels[signal]) > LEVEL_TOLERANCE:
             raise MeasureError(f"{name}: {signal} is at {level:.4f} V, not at its driving level {levels[signal]:.4f} V")
-        back = min([back] + [t for t in skew.crossings(time, waves[signal], LOGIC * vdd, "rise") if settle < t])
+        back = min([back] + [t for t in waveforms.crossings(time, waves[signal], LOGIC * vdd, "rise") if settle < t])
     if read != values:
         raise MeasureError(f"{name}: the inputs read {read}, not the sequence's {values}")
 
     if entry["footless"]:
-        rising = [t for t in skew.crossings(time, ckb, LOGIC * vdd, "rise") if start < t <= end]
+        rising = [t for t in waveforms.crossings(time, ckb, LOGIC * vdd, "rise") if start < t <= end]
         if not rising:
             raise MeasureError(f"{name}: CKB does not rise at the end of the evaluation")
         for pin in inputs(cell):
@@ -453,7 +453,7 @@ def main(argv=None, environ=None, bench=None, run=simulate):
             raise MeasureError(f"unknown arguments '{' '.join(argv)}'; the bench takes none")
         if not environ.get("SIGNOFF_DIR"):
             raise MeasureError("SIGNOFF_DIR is not set")
-        vdd = skew.supply(environ)
+        vdd = waveforms.supply(environ)
         folder = Path(environ["SIGNOFF_DIR"])
         bench = setup() if bench is None else bench
         drivers, cells, reader, drive = bench["drivers"], bench["cells"], bench["reader"], bench["drive"]
@@ -461,7 +461,7 @@ def main(argv=None, environ=None, bench=None, run=simulate):
 
         # lowest levels of the driving raw nodes
         run(droop.deck_text(drivers), folder / "droop", environ)
-        waves = skew.read_waveforms(folder / "droop" / droop.TRAN_FILE, droop.probes(drivers))
+        waves = waveforms.read_waveforms(folder / "droop" / droop.TRAN_FILE, droop.probes(drivers))
         sweeps = droop.read_sweeps(folder / "droop", droop.variants(drivers), droop.DC_STEM)
         _, lowest = droop.measure(waves, sweeps, drivers, vdd)
         missing = sorted(set(drive.values()) - set(lowest))
@@ -477,13 +477,13 @@ def main(argv=None, environ=None, bench=None, run=simulate):
 
         # the P blocks
         run(deck_text(cells, drive_levels, drive, reader, reader_input, keeper), folder / "prise", environ)
-        waves = skew.read_waveforms(folder / "prise" / TRAN_FILE, probes(cells))
+        waves = waveforms.read_waveforms(folder / "prise" / TRAN_FILE, probes(cells))
         figures, highest = measure(waves, sweeps, keeper, cells, drive, drive_levels, vdd)
         (folder / REPORT_FILE).write_text(report(cells, highest, figures["reader_threshold_mv"], reader_input, keeper))
     except (MeasureError, views.ViewsError, run_study.RunError, OSError) as error:
         print(f"prise.py: {error}", file=sys.stderr)
         return 1
-    skew.print_figures(figures)
+    waveforms.print_figures(figures)
     return 0
 
 

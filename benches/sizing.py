@@ -24,7 +24,8 @@ import keepers  # noqa: E402
 import run_study  # noqa: E402
 import skew  # noqa: E402
 import views  # noqa: E402
-from skew import MeasureError  # noqa: E402
+import waveforms  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 TRAN_FILE = "sizing_tran.txt"
 SWEEP_STEM = "sizing_threshold"
@@ -292,8 +293,8 @@ def deck_text(placed, variants):
 def clock_phases(waves, vdd):
     """(CK rise, CK fall) of every cycle in s, each through half the supply, one pair per cycle."""
     time, ck = waves["time"], waves["v(ck)"]
-    rises = skew.crossings(time, ck, HALF * vdd, "rise")
-    falls = skew.crossings(time, ck, HALF * vdd, "fall")
+    rises = waveforms.crossings(time, ck, HALF * vdd, "rise")
+    falls = waveforms.crossings(time, ck, HALF * vdd, "fall")
     if len(rises) != len(SEQUENCE) or len(falls) != len(SEQUENCE):
         raise MeasureError(f"CK rises {len(rises)} and falls {len(falls)} times, where the sequence has "
                            f"{len(SEQUENCE)} cycles")
@@ -315,10 +316,10 @@ def clock_skew(waves, phases, vdd):
     for cycle, (rise, fall) in enumerate(phases):
         begin = (START + cycle * PERIOD) * 1e-12
         stop = phases[cycle + 1][0] if cycle + 1 < len(phases) else time[-1]
-        at_rise.append(skew.crossing(time, ckb, HALF * vdd, "fall", begin, fall, "CKB") - rise)
-        at_fall.append(skew.crossing(time, ckb, HALF * vdd, "rise", rise, stop, "CKB") - fall)
-        low = skew.crossing(time, ck, 0.2 * vdd, "rise", begin, rise, "CK", last=True)
-        slews.append(skew.crossing(time, ck, 0.8 * vdd, "rise", rise, fall, "CK") - low)
+        at_rise.append(waveforms.crossing(time, ckb, HALF * vdd, "fall", begin, fall, "CKB") - rise)
+        at_fall.append(waveforms.crossing(time, ckb, HALF * vdd, "rise", rise, stop, "CKB") - fall)
+        low = waveforms.crossing(time, ck, 0.2 * vdd, "rise", begin, rise, "CK", last=True)
+        slews.append(waveforms.crossing(time, ck, 0.8 * vdd, "rise", rise, fall, "CK") - low)
     worst = skew.worst(max(at_rise + at_fall, key=abs), 0.0)
     return {"ckb_skew_ps": worst * 1e12, "ck_rise_slew_ps": max(slews) * 1e12}
 
@@ -335,7 +336,7 @@ def check_inputs(waves, phases, vdd):
                 raise MeasureError(f"cycle {cycle}: {net} reads {read}, where the sequence has {level}")
     for net in input_nets():
         for direction in ("rise", "fall"):
-            for moment in skew.crossings(time, waves[droop.probe(net)], HALF * vdd, direction):
+            for moment in waveforms.crossings(time, waves[droop.probe(net)], HALF * vdd, direction):
                 if droop.level_at(time, ck, moment) > LOGIC * vdd:
                     raise MeasureError(f"{net} {direction}s at {moment * 1e12:.1f} ps, while CK is not low")
 
@@ -345,7 +346,7 @@ def check_levels(waves, placed, phases, values, vdd):
     time, ck = waves["time"], waves["v(ck)"]
     nets = [net for node, _, _ in raw_nodes(placed) for net in (node, restored(node))] + p_outputs(placed)
     for cycle, (rise, fall) in enumerate(phases):
-        end = skew.crossing(time, ck, (1 - LOGIC) * vdd, "fall", rise, fall, "CK", last=True)
+        end = waveforms.crossing(time, ck, (1 - LOGIC) * vdd, "fall", rise, fall, "CK", last=True)
         for net in nets:
             level = droop.level_at(time, waves[droop.probe(net)], end)
             want = values[cycle][net]
@@ -380,7 +381,7 @@ def delays(waves, placed, phases, values, vdd):
             active = values[cycle][net] == (1 if direction == "rise" else 0)
             if not active:
                 continue
-            moment = skew.crossing(time, waves[droop.probe(net)], HALF * vdd, direction, rise, fall,
+            moment = waveforms.crossing(time, waves[droop.probe(net)], HALF * vdd, direction, rise, fall,
                                    f"{net} in cycle {cycle} ({SEQUENCE[cycle][0]})")
             found[net] = worse(found.get(net), ((moment - rise) * 1e12, cycle))
     return found
@@ -397,7 +398,7 @@ def precharges(waves, placed, phases, values, vdd):
             if values[cycle][net] != (1 if direction == "rise" else 0):
                 continue
             stop = phases[cycle + 1][0] if cycle + 1 < len(phases) else time[-1]
-            moment = skew.crossing(time, waves[droop.probe(net)], level, back, fall, stop,
+            moment = waveforms.crossing(time, waves[droop.probe(net)], level, back, fall, stop,
                                    f"{net} after cycle {cycle} ({SEQUENCE[cycle][0]})")
             found[net] = worse(found.get(net), ((moment - fall) * 1e12, cycle))
     return found
@@ -498,7 +499,7 @@ def run(folder, environ, placed):
     variants = keepers.used()
     run_study.run_deck(deck_text(placed, variants), folder, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                        Path(environ.get("PDK_ROOT", "/opt/pdk")))
-    waves = skew.read_waveforms(folder / TRAN_FILE, probes(placed))
+    waves = waveforms.read_waveforms(folder / TRAN_FILE, probes(placed))
     return waves, droop.read_sweeps(folder, variants, SWEEP_STEM)
 
 
@@ -516,7 +517,7 @@ def main(environ=None, cells=None):
     except (MeasureError, run_study.RunError, views.ViewsError, OSError) as error:
         print(f"sizing.py: {error}", file=sys.stderr)
         return 1
-    skew.print_figures(figures_of(found))
+    waveforms.print_figures(figures_of(found))
     return 0
 
 

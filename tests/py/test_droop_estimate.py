@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import droop  # noqa: E402
 import keepers  # noqa: E402
 import run_study  # noqa: E402
+import waveforms  # noqa: E402
 
 CELL = "zgs_modl_gen2_1"
 VDD = 1.2
@@ -121,7 +122,7 @@ def runs(tmp_path_factory, build_dir):
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     run_study.build(deck, corner, folder / "run", pdk_root)
     run_study.simulate(folder / "run", pdk_root)
-    waves = droop.skew.read_waveforms(folder / "run" / droop.TRAN_FILE, droop.probes(cells))
+    waves = waveforms.read_waveforms(folder / "run" / droop.TRAN_FILE, droop.probes(cells))
     return {"cells": cells, "waves": waves, "netlists": extracted}
 
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import droop  # noqa: E402
 import ezmargin  # noqa: E402
 import skew  # noqa: E402
+import waveforms  # noqa: E402
 from test_droop import sweep, write  # noqa: E402
 
 VDD = 1.2
@@ -232,7 +233,7 @@ def test_threshold_deck_sweeps_each_variant_once(placed):
 def test_raw_node_without_a_keeper_fails(monkeypatch):
     monkeypatch.delitem(ezmargin.keepers.KEEPERS, (ezmargin.GEN, "EG1_N"))
     cells = ezmargin.views.read_description(ROOT / "char" / "cells.toml")
-    with pytest.raises(skew.MeasureError, match="zgs_modl_gen2_1: no keeper inverter is chosen for raw node EG1_N"):
+    with pytest.raises(waveforms.MeasureError, match="zgs_modl_gen2_1: no keeper inverter is chosen for raw node EG1_N"):
         ezmargin.harness(cells)
 
 
@@ -278,7 +279,7 @@ def test_slowest_edge_in_each_place(widths, name):
 def test_missing_driver_edge_fails():
     data = driver_waves()
     data["v(ckb)"] = np.full_like(data["time"], VDD)
-    with pytest.raises(skew.MeasureError, match="CKB"):
+    with pytest.raises(waveforms.MeasureError, match="CKB"):
         ezmargin.slowest_edge(data, VDD)
 
 
@@ -361,7 +362,7 @@ def test_stage_one_nodes_against_their_own_thresholds_in_both_orders(placed, thr
 
 def test_missing_threshold_of_a_variant_fails(placed):
     thresholds = {variant: level for variant, level in THRESHOLDS.items() if variant != "zgs_kpinv_4"}
-    with pytest.raises(skew.MeasureError, match="no threshold of zgs_kpinv_4"):
+    with pytest.raises(waveforms.MeasureError, match="no threshold of zgs_kpinv_4"):
         ezmargin.judge(synthetic(placed), placed, 0.0, VDD, thresholds)
 
 
@@ -380,7 +381,7 @@ def test_reader_either_side_of_discharged(placed, share, passes):
 def test_input_against_the_sequence(placed):
     waves = synthetic(placed)
     waves["v(b2)"] = np.zeros_like(waves["time"])
-    with pytest.raises(skew.MeasureError, match="cycle 3: B2 reads 0, where the sequence has 1"):
+    with pytest.raises(waveforms.MeasureError, match="cycle 3: B2 reads 0, where the sequence has 1"):
         ezmargin.check_run(waves, placed, 0.0, VDD)
 
 
@@ -388,7 +389,7 @@ def test_input_changing_while_ck_is_high(placed):
     waves = synthetic(placed)
     late = (waves["time"] > 3600 * PS) & (waves["time"] < 3700 * PS)
     waves["v(a0)"] = np.where(late, VDD, waves["v(a0)"])
-    with pytest.raises(skew.MeasureError, match="A0 rises at 3.*while CK is not low"):
+    with pytest.raises(waveforms.MeasureError, match="A0 rises at 3.*while CK is not low"):
         ezmargin.check_run(waves, placed, 0.0, VDD)
 
 
@@ -398,21 +399,21 @@ def test_ckb_edges_either_side_of_the_tolerance(placed, shift, passes):
     if passes:
         ezmargin.check_run(waves, placed, 200.0, VDD)
     else:
-        with pytest.raises(skew.MeasureError, match="cycle 0: CKB falls through half the supply at 1701.1 ps, where the bench puts it at 1700.0"):
+        with pytest.raises(waveforms.MeasureError, match="cycle 0: CKB falls through half the supply at 1701.1 ps, where the bench puts it at 1700.0"):
             ezmargin.check_run(waves, placed, 200.0, VDD)
 
 
 def test_missing_ckb_crossing_fails(placed):
     waves = synthetic(placed)
     waves["v(ckb)"] = np.where(waves["time"] > 20000 * PS, VDD, waves["v(ckb)"])
-    with pytest.raises(skew.MeasureError, match="CKB falls through half the supply 10 times, where the bench has 13 such edges"):
+    with pytest.raises(waveforms.MeasureError, match="CKB falls through half the supply 10 times, where the bench has 13 such edges"):
         ezmargin.check_run(waves, placed, 0.0, VDD)
 
 
 def test_missing_p_output_crossing_fails(placed):
     waves = synthetic(placed)
     waves["v(gg_gg3)"] = np.zeros_like(waves["time"])
-    with pytest.raises(skew.MeasureError, match="gg_GG3 does not rise"):
+    with pytest.raises(waveforms.MeasureError, match="gg_GG3 does not rise"):
         ezmargin.phase_times(waves, placed, VDD)
 
 
@@ -527,7 +528,7 @@ def test_main_fails_on_a_missing_crossing(tmp_path, placed, capsys):
             super().run(folder, text)
             path = folder / ezmargin.TRAN_FILE
             if path.is_file():
-                waves = skew.read_waveforms(path, [])
+                waves = waveforms.read_waveforms(path, [])
                 waves["v(ckb)"] = np.full_like(waves["time"], VDD)
                 write(path, waves)
 

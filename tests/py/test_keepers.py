@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import keepers  # noqa: E402
 import views  # noqa: E402
-from skew import MeasureError  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "zgs.toml"
 

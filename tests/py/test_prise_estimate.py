@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import prise  # noqa: E402
 import run_study  # noqa: E402
+import waveforms  # noqa: E402
 from test_droop_estimate import devices, junction, overlap, wiring  # noqa: E402
 
 CELL = "zgs_zmodl_gp4_1"
@@ -60,7 +61,7 @@ def runs(tmp_path_factory, build_dir):
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     run_study.build(deck, run_study.corners()["typ_1p20V_25C"], folder / "run", pdk_root)
     run_study.simulate(folder / "run", pdk_root)
-    waves = prise.skew.read_waveforms(folder / "run" / prise.TRAN_FILE, prise.probes(cells))
+    waves = waveforms.read_waveforms(folder / "run" / prise.TRAN_FILE, prise.probes(cells))
     return {"cells": cells, "waves": waves, "levels": levels, "netlists": extracted}
 
 

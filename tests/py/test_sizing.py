@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sizing  # noqa: E402
-import skew  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 VDD = 1.2
 PS = 1e-12
@@ -156,14 +156,14 @@ def test_holding_margin_uses_each_node_own_threshold(placed, first, second):
 def test_missing_crossing_fails(placed):
     waves = synthetic(placed)
     waves[sizing.droop.probe("EG5_N")] = np.full_like(waves["time"], VDD)
-    with pytest.raises(skew.MeasureError, match="EG5_N"):
+    with pytest.raises(MeasureError, match="EG5_N"):
         measured(placed, waves)
 
 
 def test_wrong_level_fails(placed):
     waves = synthetic(placed)
     waves[sizing.droop.probe("zmodl_C8")] = np.zeros_like(waves["time"])
-    with pytest.raises(skew.MeasureError, match="zmodl_C8"):
+    with pytest.raises(MeasureError, match="zmodl_C8"):
         measured(placed, waves)
 
 
@@ -172,15 +172,8 @@ def test_input_moving_while_ck_high_fails(placed):
     rise, fall = clock_centres()[2]
     probe = sizing.droop.probe("C0")
     waves[probe] = np.where((waves["time"] > (rise + 500) * PS) & (waves["time"] < (rise + 900) * PS), VDD, waves[probe])
-    with pytest.raises(skew.MeasureError, match="C0"):
+    with pytest.raises(MeasureError, match="C0"):
         measured(placed, waves)
-
-
-def test_garbled_output_fails(tmp_path, placed):
-    path = tmp_path / sizing.TRAN_FILE
-    path.write_text("time v(ck)\n0 0\n1e-12 nan-ish\n")
-    with pytest.raises(skew.MeasureError, match="not a number"):
-        skew.read_waveforms(path, ["v(ck)"])
 
 
 def test_bench_fails_without_environment(capsys):
@@ -203,5 +196,5 @@ def test_clock_skew_keeps_the_worst_edge_with_its_sign(placed, late_rise, late_f
 
 
 def test_missing_sweep_of_a_variant_fails(placed):
-    with pytest.raises(skew.MeasureError, match="no threshold sweep of zgs_kpinv_2"):
+    with pytest.raises(MeasureError, match="no threshold sweep of zgs_kpinv_2"):
         measured(placed, synthetic(placed), {"zgs_kpinv_1": 0.6})

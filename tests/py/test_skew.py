@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import run_study  # noqa: E402
 import skew  # noqa: E402
+import waveforms  # noqa: E402
 from shared_build import build_once  # noqa: E402
 
 VDD = 1.2
@@ -89,12 +90,6 @@ def test_rise_slew_starts_at_the_last_low_crossing():
     assert skew.measure(data, VDD)["ck_rise_slew_ps"] == pytest.approx(50, abs=0.05)
 
 
-def test_crossing_interpolates_between_samples():
-    time = np.array([0.0, 1.0, 2.0])
-    assert skew.crossings(time, np.array([0.0, 0.4, 1.2]), 0.6, "rise") == pytest.approx([1.25])
-    assert skew.crossings(time, np.array([1.2, 0.9, 0.0]), 0.6, "fall") == pytest.approx([4 / 3])
-
-
 # limits
 
 @pytest.mark.parametrize("peak, found", [(0.5 * VDD - 1e-3, False), (0.5 * VDD + 1e-3, True)])
@@ -102,9 +97,9 @@ def test_ck_peak_just_either_side_of_half_supply(peak, found):
     data = waves(90 * PS, 90 * PS, 90 * PS, 90 * PS)
     data["v(ck)"] = np.minimum(data["v(ck)"], peak)
     if found:
-        assert skew.crossing(data["time"], data["v(ck)"], 0.5 * VDD, "rise", 0, 1, "CK") > 0
+        assert waveforms.crossing(data["time"], data["v(ck)"], 0.5 * VDD, "rise", 0, 1, "CK") > 0
     else:
-        with pytest.raises(skew.MeasureError, match="CK does not rise"):
+        with pytest.raises(waveforms.MeasureError, match="CK does not rise"):
             skew.measure(data, VDD)
 
 
@@ -115,7 +110,7 @@ def test_clk_swing_just_either_side_of_tolerance(share, passes):
     if passes:
         skew.measure(data, VDD)
     else:
-        with pytest.raises(skew.MeasureError, match="CLK swings"):
+        with pytest.raises(waveforms.MeasureError, match="CLK swings"):
             skew.measure(data, VDD)
 
 
@@ -124,14 +119,14 @@ def test_clk_swing_just_either_side_of_tolerance(share, passes):
 def test_missing_ck_fall_is_an_error():
     data = waves(90 * PS, 90 * PS, 90 * PS, 90 * PS)
     data["v(ck)"] = np.where(data["time"] > 1000 * PS, VDD, data["v(ck)"])
-    with pytest.raises(skew.MeasureError, match="CK does not fall"):
+    with pytest.raises(waveforms.MeasureError, match="CK does not fall"):
         skew.measure(data, VDD)
 
 
 def test_ckb_edge_in_the_wrong_phase_is_an_error():
     # CKB falls only after CLK has fallen again, which is no response to the CLK rise.
     data = waves(90 * PS, 1100 * PS, 90 * PS, 1300 * PS)
-    with pytest.raises(skew.MeasureError, match="CKB does not fall"):
+    with pytest.raises(waveforms.MeasureError, match="CKB does not fall"):
         skew.measure(data, VDD)
 
 
@@ -217,7 +212,7 @@ def test_ngspice_edges_twenty_ps_apart(tmp_path):
     done = subprocess.run(["ngspice", "-b", "ideal.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     assert done.returncode == 0, done.stdout + done.stderr
-    figures = skew.measure(skew.read_waveforms(tmp_path / skew.WAVE_FILE), VDD)
+    figures = skew.measure(waveforms.read_waveforms(tmp_path / skew.WAVE_FILE, skew.SIGNALS), VDD)
     assert figures["skew_ckrise_ps"] == pytest.approx(20, abs=1)
     assert figures["skew_ckfall_ps"] == pytest.approx(-20, abs=1)
     assert figures["worst_skew_ps"] == pytest.approx(20, abs=1)
@@ -297,7 +292,7 @@ def schematic_tt(shared_folder):
         return str(copy)
 
     waves = build_once(shared_folder, "skew_schematic_tt", simulate)
-    return skew.read_waveforms(Path(waves)), run_study.corners()[corner]["vdd"]
+    return waveforms.read_waveforms(Path(waves), skew.SIGNALS), run_study.corners()[corner]["vdd"]
 
 
 def test_hand_estimate_within_band_of_schematic(schematic_tt):
@@ -310,8 +305,8 @@ def test_hand_estimate_within_band_of_schematic(schematic_tt):
 def test_ckb_falls_after_clk_rises(schematic_tt):
     data, vdd = schematic_tt
     time, clk, ck, ckb = data["time"], data["v(clk)"], data["v(ck)"], data["v(ckb)"]
-    clk_rise = skew.crossing(time, clk, vdd / 2, "rise", time[0], time[-1], "CLK")
-    clk_fall = skew.crossing(time, clk, vdd / 2, "fall", clk_rise, time[-1], "CLK")
+    clk_rise = waveforms.crossing(time, clk, vdd / 2, "rise", time[0], time[-1], "CLK")
+    clk_fall = waveforms.crossing(time, clk, vdd / 2, "fall", clk_rise, time[-1], "CLK")
     before, settled = time < clk_rise, (time > clk_rise + 400 * PS) & (time < clk_fall)
     assert np.all(ckb[before] > 0.9 * vdd) and np.all(ckb[settled] < 0.1 * vdd)
     assert np.all(ck[before] < 0.1 * vdd) and np.all(ck[settled] > 0.9 * vdd)
