@@ -12,6 +12,8 @@ ZGS := $(CMAKE_DIR)/zgs
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBS := $(CORNERS:%=build/lib/zgs_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_DIR := build/char
+FIGURES := $(foreach corner,$(CORNERS),$(CELLS:%=$(CHAR_DIR)/$(corner)/%.json))
 
 # Router cases, each named by its folder and file (tests/cases/stress/nand4.cdl is stress_nand4). They
 # are built in a folder of their own to keep them out of build/lef, which update-views copies into lef/
@@ -25,7 +27,8 @@ LISTED := $(filter $(CASES),$(foreach dir,$(CASE_DIRS),$(shell grep -v '^\#' tes
 CASE_VIEWS := $(foreach case,$(filter-out $(LISTED),$(CASES)),$(CASE_OUT)/gds/$(case).gds $(CASE_OUT)/lef/$(case).lef) \
     $(LISTED:%=$(CASE_OUT)/reports/%.txt)
 
-.PHONY: all setup zgs cells views cases extracted update-views test test-cpp test-py signoff clean
+.PHONY: all setup zgs cells characterise views cases extracted update-views update-lef rewrite-views test test-cpp \
+    test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -71,13 +74,30 @@ $(call case_recipe,$(1))
 endef
 $(foreach dir,$(CASE_DIRS),$(eval $(call case_rule,$(dir))))
 
+# One ngspice process per cell and corner at a time, each with one thread, so make -j shares the cores.
+# The figures of a cell are taken on the netlists that signoff extracts, with the cell's signoff fixture.
+characterise: $(FIGURES)
+$(CHAR_DIR)/%.json: build/extracted/.made char/characterise.py char/arcs.py char/deck.py char/measure.py \
+    char/cells.toml benches/waveforms.py benches/run_study.py signoff/zgs.toml signoff/zgs.limits.toml
+	$(PYTHON) char/characterise.py $(*F) --corner $(*D) --out $(CHAR_DIR) >/dev/null
+
 views: $(LIBS) $(VERILOG)
-$(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS)
-	$(PYTHON) char/views.py --lef-dir build/lef --cdl-dir cells build
+$(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS) $(FIGURES)
+	$(PYTHON) char/views.py --lef-dir build/lef --cdl-dir cells --char-dir $(CHAR_DIR) build
 
 # the committed views, which signoff's rebuilt check holds equal to build/
 update-views: all
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# The abstracts alone, for a fault in the LEF writer; update-views would characterise the copy's cells again.
+update-lef: cells
+	cp build/lef/*.lef lef/
+
+# Liberty and Verilog written again from the figures already in build/char, for a fault in the writer.
+rewrite-views:
+	$(PYTHON) char/views.py --lef-dir build/lef --cdl-dir cells --char-dir $(CHAR_DIR) build
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 

@@ -1,11 +1,12 @@
 """Writes the Verilog model of each cell and one Liberty library per corner from char/cells.toml.
 
 The description gives each cell's pins, directions, clock and output functions. Areas come from the LEF
-SIZE that zgs writes, corners from the locked limits file. Nothing that has not been measured is written,
-so the Liberty files hold no capacitance, timing, power or leakage until the characteriser adds them.
+SIZE that zgs writes, corners from the locked limits file, and capacitance, timing, energy and leakage from
+the characteriser's figures. Without figures the views hold the functions only.
 """
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -20,6 +21,9 @@ POWER, GROUND = "VDD", "VSS"
 DIRECTIONS = ("input", "output")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 VIEWS = ("verilog", "liberty")
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+TYPICAL = "typ_1p20V_25C"
 
 
 class ViewsError(Exception):
@@ -122,14 +126,18 @@ VERILOG = {"not": "~", "and": "&", "or": "|", "xor": "^"}
 
 # description
 
-def read_description(path):
+def read_toml(path):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise ViewsError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise ViewsError(f"{path}: {error}") from None
+
+
+def read_description(path):
+    table = read_toml(path)
     if not table:
         raise ViewsError(f"{path}: describes no cell")
     return {name: check_cell(path, name, entry) for name, entry in table.items()}
@@ -139,7 +147,7 @@ def check_cell(path, name, entry):
     where = f"{path}: {name}"
     if not NAME.fullmatch(name) or not isinstance(entry, dict):
         raise ViewsError(f"{where}: a cell is a table named by an identifier")
-    if unknown := set(entry) - {"pins", "clock", "precharge"}:
+    if unknown := set(entry) - {"pins", "clock", "precharge", "head"}:
         raise ViewsError(f"{where}: unknown key {', '.join(sorted(unknown))}")
     pins = entry.get("pins")
     if not isinstance(pins, list) or not pins:
@@ -181,7 +189,10 @@ def check_cell(path, name, entry):
     if precharge is not None:
         if not isinstance(precharge, str) or clock is None or precharge.lstrip("!") != clock or precharge.count("!") > 1:
             raise ViewsError(f"{where}: precharge must be the clock or its inverse (CK or !CK), not {precharge!r}")
-    return {"name": name, "pins": checked, "clock": clock, "precharge": precharge}
+    head = entry.get("head", True)
+    if not isinstance(head, bool) or (not head and not (precharge or "").startswith("CKB")):
+        raise ViewsError(f"{where}: head is true or false, and only a P block (precharge CKB) may lack one")
+    return {"name": name, "pins": checked, "clock": clock, "precharge": precharge, "head": head}
 
 
 def check_against_cdl(cell, cdl_folder):
@@ -254,11 +265,78 @@ def number(value):
     return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
+# characterised figures
+
+def read_figures(char_folder, corner_name, cell_name):
+    """The characteriser's JSON of one cell at one corner; missing or garbled figures are an error."""
+    path = Path(char_folder) / corner_name / f"{cell_name}.json"
+    try:
+        figures = json.loads(path.read_text())
+    except OSError:
+        raise ViewsError(f"{path}: no figures; characterise {cell_name} at {corner_name} first") from None
+    except json.JSONDecodeError as error:
+        raise ViewsError(f"{path}: {error}") from None
+    if not isinstance(figures, dict) or figures.get("cell") != cell_name or figures.get("corner") != corner_name:
+        raise ViewsError(f"{path}: not the figures of {cell_name} at {corner_name}")
+    for key in ("index_1", "index_2", "arcs", "capacitance", "leakage"):
+        if key not in figures:
+            raise ViewsError(f"{path}: no {key}")
+    return figures
+
+
+def check_figures(cell, figures):
+    """Every input has a capacitance, every arc names pins of the cell, and every table is 7 by 7 numbers."""
+    inputs = {pin["name"] for pin in cell["pins"] if pin["direction"] == "input"}
+    outputs = {pin["name"] for pin in cell["pins"] if pin["direction"] == "output"}
+    where = f"the figures of {cell['name']} at {figures['corner']}"
+    if set(figures["capacitance"]) != inputs:
+        raise ViewsError(f"{where}: capacitances of {sorted(figures['capacitance'])}, inputs {sorted(inputs)}")
+    size = (len(figures["index_1"]), len(figures["index_2"]))
+    for arc in figures["arcs"]:
+        if arc.get("output") not in outputs or arc.get("related") not in inputs:
+            raise ViewsError(f"{where}: an arc from {arc.get('related')} to {arc.get('output')}")
+        for edge, tables in arc["tables"].items():
+            for key in ("delay", "transition", "energy"):
+                table = tables.get(key)
+                if (edge not in ("rise", "fall") or not isinstance(table, list) or len(table) != size[0]
+                        or any(len(row) != size[1] or not all(isinstance(value, (int, float)) for value in row)
+                               for row in table)):
+                    raise ViewsError(f"{where}: the {edge} {key} table of {arc['related']} to {arc['output']} "
+                                     f"is not {size[0]} by {size[1]} numbers")
+
+
 # writers
 
-def verilog(cell):
+def timescale():
+    return "`timescale 1ns/1ps"
+
+
+def specify_condition(text):
+    """A Liberty condition (pins, !pin, joined by &) in Verilog."""
+    terms = []
+    for term in text.split("&"):
+        term = term.strip()
+        terms.append(f"{term[1:]} == 1'b0" if term.startswith("!") else f"{term} == 1'b1")
+    return " && ".join(terms)
+
+
+def specify(figures):
+    """One path per Liberty arc, its delays taken from the tables' middle point."""
+    lines = ["", "  specify"]
+    for arc in figures["arcs"]:
+        middle = {edge: tables["delay"][len(tables["delay"]) // 2][len(tables["delay"][0]) // 2]
+                  for edge, tables in arc["tables"].items()}
+        rise, fall = middle.get("rise", middle.get("fall")), middle.get("fall", middle.get("rise"))
+        path = f"({arc['related']} => {arc['output']}) = ({number(rise)}, {number(fall)});"
+        condition = arc.get("when")
+        lines.append(f"    if ({specify_condition(condition)}) {path}" if condition else f"    {path}")
+    return lines + ["  endspecify"]
+
+
+def verilog(cell, figures=None):
     ports = [pin["name"] for pin in cell["pins"]]
-    lines = [f"// {HEADER}", f"module {cell['name']} ({', '.join(ports)});"]
+    lines = [f"// {HEADER}", timescale() if figures else None, f"module {cell['name']} ({', '.join(ports)});"]
+    lines = [line for line in lines if line is not None]
     lines += [f"  {pin['direction']} {pin['name']};" for pin in cell["pins"]]
     lines.append("")
     if cell.get("precharge"):
@@ -266,12 +344,88 @@ def verilog(cell):
         lines += [f"  // precharge while {cell['clock']} = {level}, which sets every output to its precharge level;",
                   f"  // evaluation while {cell['clock']} = {1 - level}"]
     lines += [f"  assign {pin['name']} = {render(pin['tree'], VERILOG)};" for pin in cell["pins"] if pin["function"]]
+    if figures:
+        lines += specify(figures)
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
-def liberty(corner, cells, areas):
-    name = f"{LIBRARY_PREFIX}_{corner['name']}"
+def index_text(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table_lines(group, template, figures, values, indent):
+    pad = " " * indent
+    rows = [f'{pad}    "{index_text(row)}"' for row in values]
+    return ([f"{pad}{group} ({template}) {{",
+             f'{pad}  index_1 ("{index_text(figures["index_1"])}");',
+             f'{pad}  index_2 ("{index_text(figures["index_2"])}");',
+             f"{pad}  values ( \\"]
+            + [row + (", \\" if position < len(rows) - 1 else " \\") for position, row in enumerate(rows)]
+            + [f"{pad}  );", f"{pad}}}"])
+
+
+def timing_lines(arc, figures):
+    lines = ["      timing () {", f'        related_pin : "{arc["related"]}";',
+             f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+    if arc.get("when"):
+        lines.append(f'        when : "{arc["when"]}";')
+    for edge in ("rise", "fall"):
+        if edge in arc["tables"]:
+            lines += table_lines(f"cell_{edge}", DELAY_TEMPLATE, figures, arc["tables"][edge]["delay"], 8)
+            lines += table_lines(f"{edge}_transition", DELAY_TEMPLATE, figures, arc["tables"][edge]["transition"], 8)
+    lines.append("      }")
+    lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
+    if arc.get("when"):
+        lines.append(f'        when : "{arc["when"]}";')
+    for edge in ("rise", "fall"):
+        if edge in arc["tables"]:
+            lines += table_lines(f"{edge}_power", POWER_TEMPLATE, figures, arc["tables"][edge]["energy"], 8)
+    return lines + ["      }"]
+
+
+def pin_lines(cell, pin, figures):
+    lines = [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};"]
+    if pin["name"] == cell["clock"]:
+        lines.append("      clock : true;")
+    if pin["function"]:
+        lines.append(f'      function : "{render(pin["tree"], LIBERTY)}";')
+    if figures and pin["direction"] == "input":
+        rise, fall = (figures["capacitance"][pin["name"]][edge] for edge in ("rise", "fall"))
+        lines += [f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(figures['index_1'][-1])};"]
+    if figures and pin["direction"] == "output":
+        lines.append(f"      max_capacitance : {number(figures['index_2'][-1])};")
+        for arc in figures["arcs"]:
+            if arc["output"] == pin["name"]:
+                lines += timing_lines(arc, figures)
+    lines += [f"      related_power_pin : {POWER};", f"      related_ground_pin : {GROUND};", "    }"]
+    return lines
+
+
+def leakage_lines(figures):
+    if not figures:
+        return []
+    states = figures["leakage"]
+    lines = [f"    cell_leakage_power : {number(sum(state['power'] for state in states) / len(states))};"]
+    for state in states:
+        lines += ["    leakage_power () {", f"      value : {number(state['power'])};", f'      when : "{state["when"]}";',
+                  "    }"]
+    return lines
+
+
+def template_lines(figures):
+    lines = []
+    for kind, name, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                                 ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{index_text(figures["index_1"])}");', f'    index_2 ("{index_text(figures["index_2"])}");',
+                  "  }"]
+    return lines
+
+
+def library_header(corner, name):
     vdd, temp = number(corner["vdd"]), number(corner["temp"])
     lines = [f"/* {HEADER} */", f"library ({name}) {{",
              "  delay_model : table_lookup;",
@@ -287,34 +441,51 @@ def liberty(corner, cells, areas):
     for edge in ("rise", "fall"):
         lines += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;",
                   f"  slew_lower_threshold_pct_{edge} : 20;", f"  slew_upper_threshold_pct_{edge} : 80;"]
-    lines += ["  slew_derate_from_library : 1;",
-              f"  voltage_map ({POWER}, {vdd});",
-              f"  voltage_map ({GROUND}, 0);",
-              f"  operating_conditions ({name}) {{",
-              "    process : 1;",
-              f"    temperature : {temp};",
-              f"    voltage : {vdd};",
-              "  }",
-              f"  default_operating_conditions : {name};"]
+    return lines + ["  slew_derate_from_library : 1;",
+                    f"  voltage_map ({POWER}, {vdd});",
+                    f"  voltage_map ({GROUND}, 0);",
+                    f"  operating_conditions ({name}) {{",
+                    "    process : 1;",
+                    f"    temperature : {temp};",
+                    f"    voltage : {vdd};",
+                    "  }",
+                    f"  default_operating_conditions : {name};"]
+
+
+def liberty(corner, cells, areas, figures=None):
+    """One library; figures maps a cell name to its characterised figures at this corner, or is None."""
+    name = f"{LIBRARY_PREFIX}_{corner['name']}"
+    lines = library_header(corner, name)
+    if figures:
+        lines += template_lines(next(iter(figures.values())))
     for cell in cells:
-        lines += [f"  cell ({cell['name']}) {{",
-                  f"    area : {number(areas[cell['name']])};",
+        own = figures[cell["name"]] if figures else None
+        lines += [f"  cell ({cell['name']}) {{", f"    area : {number(areas[cell['name']])};", *leakage_lines(own),
                   f"    pg_pin ({POWER}) {{", "      pg_type : primary_power;", f"      voltage_name : {POWER};", "    }",
                   f"    pg_pin ({GROUND}) {{", "      pg_type : primary_ground;", f"      voltage_name : {GROUND};", "    }"]
         for pin in cell["pins"]:
-            lines += [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};"]
-            if pin["name"] == cell["clock"]:
-                lines.append("      clock : true;")
-            if pin["function"]:
-                lines.append(f'      function : "{render(pin["tree"], LIBERTY)}";')
-            lines += [f"      related_power_pin : {POWER};", f"      related_ground_pin : {GROUND};", "    }"]
+            lines += pin_lines(cell, pin, own)
         lines.append("  }")
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def generate(out, description, corners_file, lef_folder, overrides=(), cdl_folder=None, views=VIEWS):
-    """Writes the views under out/verilog and out/lib and returns the paths written."""
+def corner_figures(char_folder, corner, cells):
+    if char_folder is None:
+        return None
+    figures = {cell["name"]: read_figures(char_folder, corner["name"], cell["name"]) for cell in cells}
+    for cell in cells:
+        check_figures(cell, figures[cell["name"]])
+    grids = {(tuple(entry["index_1"]), tuple(entry["index_2"])) for entry in figures.values()}
+    if len(grids) != 1:
+        raise ViewsError(f"the figures at {corner['name']} hold {len(grids)} different index grids")
+    return figures
+
+
+def generate(out, description, corners_file, lef_folder, overrides=(), cdl_folder=None, views=VIEWS,
+             char_folder=None):
+    """Writes the views under out/verilog and out/lib and returns the paths written. With char_folder, Liberty
+    holds the characterised figures and Verilog the typical corner's delays."""
     cells = list(read_description(description).values())
     overrides = dict(map(parse_override, overrides))
     if stray := set(overrides) - {cell["name"] for cell in cells}:
@@ -322,16 +493,21 @@ def generate(out, description, corners_file, lef_folder, overrides=(), cdl_folde
     if cdl_folder is not None:
         for cell in cells:
             check_against_cdl(cell, cdl_folder)
+    corners = read_corners(corners_file) if "liberty" in views or char_folder else []
+    figures = {corner["name"]: corner_figures(char_folder, corner, cells) for corner in corners}
 
     files = {}
     if "verilog" in views:
+        typical = figures.get(TYPICAL) if char_folder else None
+        if char_folder and typical is None:
+            raise ViewsError(f"{corners_file} has no corner {TYPICAL}, whose delays the Verilog models take")
         for cell in cells:
-            files[Path(out) / "verilog" / f"{cell['name']}.v"] = verilog(cell)
+            files[Path(out) / "verilog" / f"{cell['name']}.v"] = verilog(cell, typical and typical[cell["name"]])
     if "liberty" in views:
-        corners = read_corners(corners_file)
         areas = {cell["name"]: overrides.get(cell["name"]) or lef_area(lef_folder, cell["name"]) for cell in cells}
         for corner in corners:
-            files[Path(out) / "lib" / f"{LIBRARY_PREFIX}_{corner['name']}.lib"] = liberty(corner, cells, areas)
+            files[Path(out) / "lib" / f"{LIBRARY_PREFIX}_{corner['name']}.lib"] = liberty(
+                corner, cells, areas, figures[corner["name"]])
 
     # everything is read and checked before the first file is written
     for path, text in files.items():
@@ -347,13 +523,14 @@ def main(argv=None):
     parser.add_argument("--corners", type=Path, default=ROOT / "signoff" / "zgs.limits.toml")
     parser.add_argument("--lef-dir", type=Path, default=ROOT / "build" / "lef")
     parser.add_argument("--cdl-dir", type=Path, help="check pins and directions against CELL.cdl there")
+    parser.add_argument("--char-dir", type=Path, help="characterised figures, CORNER/CELL.json (default: none)")
     parser.add_argument("--view", choices=VIEWS, action="append", help="write only these views (default: all)")
     parser.add_argument("--area-override", action="append", default=[], metavar="CELL=UM2",
                         help="for tests only: an area in place of the LEF's")
     args = parser.parse_args(argv)
     try:
         written = generate(args.out, args.description, args.corners, args.lef_dir, args.area_override,
-                           args.cdl_dir, tuple(args.view or VIEWS))
+                           args.cdl_dir, tuple(args.view or VIEWS), args.char_dir)
     except ViewsError as error:
         print(f"views.py: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@ The plan ("ZoneGridSynth architecture") had one design review before any design 
 short trial of signoff's logic check on hand-written netlists of three cells, with no layout.
 R14 had no fix at first. Its cost was measured later on static cells built from netlists that the
 project did not write, and the plan gained a compaction stage, whose own review raised R16 to R19.
-R21 is the plan's later finding on the CI budget. R22 came with the sizing bench. R20 and R23
-belong to the characteriser and the block, and join this table with them.
+R21 is the plan's later finding on the CI budget. R22 came with the sizing bench, and R20 with
+the characteriser. R23 belongs to the block and joins this table with it.
 This page keeps the findings with the evidence that the project itself holds, and it is updated as
 the parts of the plan land.
 
@@ -19,8 +19,11 @@ pex, lef, original and logic checks at tt and ss. The N stacks are re-sized on t
 evaluation path ("Sizing of the core cells"). The droop bench holds every raw node of the five N
 stacks above the threshold of its own keeper inverter, the P output rise bench holds the four P blocks below the threshold of their
 stage-3 reader, and the EZMODL precharge margin bench measures the CK/CKB skew that the footless
-cells tolerate at their rated period. The Liberty and arc checks wait for the characteriser, so
-the verdict is still OPEN.
+cells tolerate at their rated period. Our own characteriser gives every cell Liberty tables at tt
+and ss, and signoff's liberty check passes for all of them. Its arcs check passes every item but
+one bend point of ``zgs_zmodl_gg4_1``, where signoff moves a side input with the related pin
+("Characterisation"). With that item, the routed block and the slice bench still open, the verdict
+is still OPEN.
 zgs compacts the placed columns to the rule minima before routing, routes on the compacted
 columns with pin landings held on the block's track crossings, and builds all eleven core cells
 from their schematics. OpenROAD's pin access reaches every pin of every core cell. The other
@@ -103,9 +106,14 @@ Findings
        input falling, CKB falling exists only where there is a head device, and the EZMODL
        pre-discharge arc is the last low input rising while CKB is high.
      - signoff liberty and arcs on the four P-block cells
-     - Partly in this landing. The four P blocks are in the library, and their Liberty files
-       hold the function only. Their arcs, the EZMODL pre-discharge arc among them, come with the
-       characteriser, and their liberty and arcs items stand in ``signoff/pending`` until then.
+     - In this landing, with one change. The four P blocks have their arcs (CKB falling and
+       rising where a head device exists, each input falling), and signoff's liberty and arcs
+       checks pass on them at tt and ss but for one bend point of ``zgs_zmodl_gg4_1`` (a 'tool:'
+       row of ``signoff/pending``). The EZMODL pre-discharge arc is not written: it starts with
+       CKB high and an input low, where the network and the pre-discharge device fight, and in a
+       probe at tt the output began that arc below 50% of the supply in ``zgs_ezmodl_gp4_1`` and
+       below 80% in ``zgs_ezmodl_gg4_1``, so no delay or slew could be taken. signoff's liberty
+       check, with the legal set of R6, asks for no such arc ("Characterisation").
    * - R6
      - high
      - In an EZMODL cell with CKB high and one input low, the 1.12 um PMOS overpowers the
@@ -118,9 +126,10 @@ Findings
        ``verilog`` at tt and ss on vectors of their own, in which CKB is high only while every
        input is high, and CKB rises with the inputs in one step, as it does when CK falls in the
        block. ``tests/py/test_logic_vectors.py`` holds both lists to that rule and checks that it
-       finds a list that breaks it. The rule is given as a rule of use in "Core cells". A
-       ``legal`` expression was not used, because the vectors set every step, and in a trial
-       signoff did not hold the vectors to it.
+       finds a list that breaks it. The rule is given as a rule of use in "Core cells". With the
+       characteriser, both cells also declare the legal set of the plan and ``precharge = "CKB"``
+       beside their vectors. The logic check still runs on the vectors only, and the liberty and
+       arcs checks then ask for no CKB arc and take every side input high in precharge.
    * - R7
      - high
      - A completion bar of 9 of 11 allowed two misses where the requirement allows one, and a
@@ -296,6 +305,24 @@ Findings
      - In this landing. Every signal pin of every core cell and case has a landing, and
        ``pin_access`` reaches every pin in all four orientations. The routed block (signoff
        routed) is not built yet.
+   * - R20
+     - high
+     - From the plan's review: signoff simulates every arc of a cell again with the cell's one
+       fixture. In ``zgs_modl_gen2_1`` the A0 to EG1_N delay with 10 fF on the sibling G0_N is
+       315 ps at tt and 516 ps at ss, and 208 ps and 334 ps without it. A0 to G0_N moves from
+       61 ps to 130 ps at tt with the same 10 fF. A table taken with a sibling load that the
+       fixture lacks, or the reverse, misses the 5% bar by far.
+     - Every arc is characterised with exactly the loads of the cell's fixture. The stated sibling
+       load joins the fixture on every raw node of a multi-output cell, the tables index the load
+       beyond it, and the datasheet says so.
+     - signoff arcs on ``zgs_modl_gen2_1``, ``zgs_modl_prop2_1`` and ``zgs_modl_ao21d_1``; a second
+       simulation of one EG1_N delay with and without the sibling load
+     - Partly in this landing. ``char/characterise.py`` reads each cell's fixture from
+       ``signoff/zgs.toml`` and characterises every arc inside it, and the tables index the load
+       beyond it. In the run of ``signoff run signoff/zgs.toml --only logic,liberty,arcs`` on this
+       landing's figures, every arcs item of ``zgs_modl_gen2_1`` (57), ``zgs_modl_prop2_1`` (44) and
+       ``zgs_modl_ao21d_1`` (64) passes at tt and ss. The fixtures hold no sibling load yet, and
+       the second simulation with and without it comes with the sibling load.
    * - R21
      - high
      - From the plan's review: the budget does not close on 2 cores. pytest ran on one core, tests

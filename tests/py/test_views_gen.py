@@ -118,10 +118,34 @@ def test_identical_output_when_run_twice(folder):
     assert [path.read_bytes() for path in again] == [path.read_bytes() for path in second]
 
 
-def test_committed_verilog_matches_generator(tmp_path):
-    written = views.generate(tmp_path, ROOT / "char" / "cells.toml", None, None, views=("verilog",))
-    for path in written:
-        assert (ROOT / "verilog" / path.name).read_text() == path.read_text(), path.name
+def test_views_with_figures_are_read_by_iverilog_and_opensta(tmp_path, build_dir):
+    written = views.generate(tmp_path, ROOT / "char" / "cells.toml", ROOT / "signoff" / "zgs.limits.toml",
+                             build_dir / "lef", char_folder=build_dir / "char")
+    models = [str(path) for path in written if path.suffix == ".v"]
+    done = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "models.vvp"), *models], capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    gen2 = (tmp_path / "verilog" / "zgs_modl_gen2_1.v").read_text()
+    assert "`timescale 1ns/1ps" in gen2 and gen2.count(" => ") == 10 and "specify" in gen2
+    for path in (path for path in written if path.suffix == ".lib"):
+        script = tmp_path / "read.tcl"
+        script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        said = done.stdout + done.stderr
+        cells = len(views.read_description(ROOT / "char" / "cells.toml"))
+        assert done.returncode == 0 and f"CELLS {cells}" in said, said
+        assert not re.search(r"(?im)^\[?(warning|error)", said), said
+
+
+def test_a_clock_arc_holds_both_edges_and_its_when():
+    table = [[0.1] * 7 for _ in range(7)]
+    figures = {"index_1": list(range(1, 8)), "index_2": list(range(1, 8))}
+    arc = {"related": "CK", "output": "G0_N", "sense": "negative_unate", "when": "A0 & B0",
+           "tables": {edge: {"delay": table, "transition": table, "energy": table} for edge in ("rise", "fall")}}
+    text = "\n".join(views.timing_lines(arc, figures))
+    for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"):
+        assert text.count(f"{group} (") == 1, group
+    assert text.count('when : "A0 & B0";') == 2 and "timing_type : combinational;" in text
 
 
 # missing and garbled inputs

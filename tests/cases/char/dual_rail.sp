@@ -1,0 +1,23 @@
+* A1 to EG1_N of zgs_modl_gen2_1, A1 rising as A1_N falls, at one point of its table, measured by ngspice's own .meas
+{header}
+.include {gen2}
+.include {kpinv}
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+{levels}
+vck CK 0 PWL(0 0 100p 0 150p {{vdd}})
+* 20% to 80% in 96.6 ps, so the straight ramps last 161 ps
+va1 A1 0 PWL(0 0 1n 0 1.161n {{vdd}})
+va1_n A1_N 0 PWL(0 {{vdd}} 1n {{vdd}} 1.161n 0)
+xdut A0 B0 A1 A1_N B1 B1_N CK G0_N EG1_N VDD VSS zgs_modl_gen2_1
+xkeep0 G0_N g0 VDD VSS zgs_kpinv_1
+xkeep1 EG1_N eg1 VDD VSS zgs_kpinv_1
+cload EG1_N 0 23.4f
+.control
+set num_threads=1
+tran 1p 4n
+meas tran delay trig v(A1) val={half} rise=1 targ v(EG1_N) val={half} fall=1
+meas tran slew trig v(EG1_N) val={upper} fall=1 targ v(EG1_N) val={lower} fall=1
+print delay slew
+.endc
+.end

@@ -10,8 +10,9 @@ time, and the cell template (site, rails, tracks) from the kit's LEF files.
 `zgs` builds all eleven core cells of the plan from their schematics in `cells/`
 (`benches/router.py` reports their completion), and these with the two stronger keeper inverters
 are the library that `signoff` judges. Its verdict is still OPEN (see Sign-off). `doc/core_cells.md`
-describes the dynamic cells, their rules of use and the figures of our benches, and `doc/sizing.md`
-how their devices were sized on the slice's evaluation path.
+describes the dynamic cells, their rules of use and the figures of our benches, `doc/sizing.md`
+how their devices were sized on the slice's evaluation path, and `doc/characterisation.md` how
+their Liberty tables and Verilog delays are taken from our own ngspice runs.
 
 | Cell | Function | Note |
 |---|---|---|
@@ -34,7 +35,7 @@ how their devices were sized on the slice's evaluation path.
 On a fresh machine of the `chip` kind, two commands do everything, including the installation of
 the few packages that the image lacks (through `.ci/setup`):
 
-    make          # builds zgs, the cells and their views in build/
+    make          # builds zgs, the cells, their characterisation and views in build/
     make test     # C++ unit tests (ctest) and Python tests (pytest)
 
 `make test` builds the router cases of `tests/cases` (`make cases`) and the extracted netlists of the
@@ -42,7 +43,11 @@ cells (`make extracted`) once, runs the C++ tests with ctest and the Python test
 with one worker per core, and prints the 15 slowest tests. The tests read those builds and do not
 make them again. `doc/ci.md` gives the time of each CI step against the plan's budget.
 
-`make update-views` copies the views just built into the committed `lef/`, `lib/` and `verilog/`.
+`make characterise` extracts the cells with `signoff extract` and runs one ngspice process per cell
+and corner on those netlists (`char/characterise.py`), one per core, and `make` then writes the
+Liberty and Verilog views from the figures; `doc/characterisation.md` gives its time on this
+machine. `make update-views` copies the views just built into the committed
+`lef/`, `lib/` and `verilog/`.
 Run it after a change that moves a layout or a view, and commit the result. One cell is built with
 
     build/cmake/zgs cells/zgs_kpinv_1.cdl --out build
@@ -74,7 +79,7 @@ own router cases (`make cases`) and runs signoff's drawn checks and logic on the
 |---|---|
 | `src/` | zgs sources, one folder per stage (rules, cdl, grid, place, route, geom, write) |
 | `cells/` | one CDL schematic per cell, the synthesiser's input and the LVS reference |
-| `char/` | view generators (Liberty, Verilog) |
+| `char/` | the characteriser, the view generators (Liberty, Verilog) and the comparison with the kit's cells |
 | `benches/` | ngspice benches of our own studies and their post scripts |
 | `lef/`, `lib/`, `verilog/` | committed views, generated, each naming its generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

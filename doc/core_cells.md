@@ -52,7 +52,7 @@ The last rule is the price of the missing head device. With CKB high and one inp
 
 ## Sign-off of the core cells
 
-All nine dynamic cells are in the library that `signoff` judges, beside the three keeper inverters and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty files keep the function only, so the liberty and arcs items stand in `signoff/pending` until the characteriser writes the tables.
+All nine dynamic cells are in the library that `signoff` judges, beside the three keeper inverters and `zgs_ckdrv_4`. Each passes drc, abutment, lvs, pex, lef, original and logic, and logic runs at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlist that `signoff extract` writes. Their Liberty tables come from our own characteriser ("Characterisation"), and signoff's liberty and arcs checks pass on them at both corners, but for one bend point of `zgs_zmodl_gg4_1` that stands in `signoff/pending` as a 'tool:' row. The P blocks also declare `precharge = "CKB"` beside their vectors, and the EZMODL cells the legal set of their rule of use, which signoff's arcs check reads and its logic check leaves to the vectors.
 
 The Verilog models and the Liberty functions include the clock, for example `G0_N = !(CK & A0 & B0)`, so an output is at its precharge level while CK is low (CKB high for a P block). The models say so in a comment.
 
