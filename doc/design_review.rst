@@ -341,7 +341,9 @@ Findings
        that repeated signoff's drc and lef checks are removed. On two cores the run of 9f948ce took
        1,380 s in all and 294 s in the test step (``doc/ci.md``). The test, router and cases
        steps together still exceed their 240 s (``plan:ci:test_budget`` in ``signoff/pending``).
-       Characterisation and place and route are not built, so their share is not measured.
+       Characterisation of both corners took 300 s on two cores against its 12 minutes, timed by
+       corner under ``taskset -c`` ("Characterisation"). Place and route is not built, so its
+       share is not measured.
    * - R22
      - medium
      - From the plan's review: the sizing bench, the fixtures and the droop row put a

@@ -112,10 +112,10 @@ delays of the path take its value.
 
 ## What signoff simulates again
 
-The characterisation of `make characterise` at 64 arcs gives these results in signoff (run of
-`signoff run signoff/zgs.toml --only logic,liberty,arcs` on this landing's figures):
+The library has 59 arcs per corner. The whole `signoff run signoff/zgs.toml` on this landing's
+figures (commit 7a6cbc6 in the work tree) gave these results:
 
-- liberty passes for every cell at tt and ss.
+- liberty passes for every cell at tt and ss, and so do logic and rebuilt.
 - arcs passes 477 of 479 items. The two that fail are one bend point of `zgs_zmodl_gg4_1`
   (EG3_N to GG3, slew 2,507 ps, load 1 fF) at tt and ss. There signoff lets EG1_N fall together
   with EG3_N, while the arc's `when` has EG1_N low before the edge, which joins the inner node of
@@ -123,10 +123,12 @@ The characterisation of `make characterise` at 64 arcs gives these results in si
   500.1 ps of slew where the table has 500.2 ps, and one with EG1_N moving along gives 325 ps where
   signoff gives 335 ps. The item stands in `signoff/pending` as a 'tool:' row, and
   `test_p_block_bend_point_matches_a_hand_written_deck` stands in for it.
-- signoff does not simulate the 26 data arcs of dual-rail pins in `zgs_modl_gen2_1`,
-  `zgs_modl_prop2_1` and `zgs_dxor2_1`, and says so in a note: no monotonic input sequence moves a
-  pair. `test_dual_rail_arc_matches_a_hand_written_deck` simulates one of them (A1 to EG1_N of
-  `zgs_modl_gen2_1`) a second time. The other 25 are checked by nothing but their own
+- signoff does not simulate the data arcs of dual-rail pins, 20 at each corner in
+  `zgs_modl_gen2_1`, `zgs_modl_prop2_1` and `zgs_dxor2_1`, and says so in a note, because no
+  monotonic input sequence moves a pair. The note counts 26 items and names the first eight, and
+  we found the 20 by comparing the arcs of our figures with the items that signoff did simulate.
+  `test_dual_rail_arc_matches_a_hand_written_deck` simulates one of them (A1 to EG1_N of
+  `zgs_modl_gen2_1`) a second time. The other 19 are checked by nothing but their own
   characterisation.
 - signoff does not compare leakage in the states of the four P blocks whose output floats.
 

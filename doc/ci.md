@@ -1,7 +1,8 @@
 # CI and its budget
 
-`.ci/run` runs six steps: `setup` (`.ci/setup`), `build` (`make all`), `test` (`make test`),
-`router` (`benches/router.py`, the stand-in for signoff's router bench), `signoff` (`signoff run
+`.ci/run` runs seven steps: `setup` (`.ci/setup`), `build` (`make cells`), `characterise` (`make
+characterise views`, the extraction and our own characterisation of every cell at tt and ss),
+`test` (`make test`), `router` (`benches/router.py`, the stand-in for signoff's router bench), `signoff` (`signoff run
 signoff/zgs.toml`, all groups and faults) and `cases` (signoff's drawn checks and logic on the router
 cases of `signoff/cases.toml`). After the verdicts it prints the wall time of each step and its CPU
 time. The CPU time is the user and system time of every process that the step started and waited
@@ -47,15 +48,16 @@ two cores were started under `taskset -c` with two cores, so `nproc` gave 2 and 
 workers. Wall time is in seconds; after the slash comes the CPU time in CPU-seconds, which the runs
 of 171d7f2 did not measure yet.
 
-| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores |
-|---|---|---|---|---|---|
-| setup | | not noted | 0 | 1 / 0 | 1 / 0 |
-| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 |
-| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 |
-| router | | 18 | 22 | 21 / 21 | 17 / 16 |
-| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 |
-| cases | | 55 | 133 | 41 / 216 | 91 / 178 |
-| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 |
+| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores | 7a6cbc6, 8 cores |
+|---|---|---|---|---|---|---|
+| setup | | not noted | 0 | 1 / 0 | 1 / 0 | 1 / 1 |
+| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 | 47 / 154 |
+| characterise | 720 | not built | not built | not built | not built | 110 / 528 |
+| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 | 222 / 703 |
+| router | | 18 | 22 | 21 / 21 | 17 / 16 | 22 / 22 |
+| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 | 477 / 2,339 |
+| cases | | 55 | 133 | 41 / 216 | 91 / 178 | 47 / 233 |
+| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 | 926 / 3,980 |
 
 The run of 171d7f2 on 8 cores is the CI run that landed that commit. The one on two cores ran on
 cores 6 and 7 while other work used the rest of the machine, and so did a run of 08cd927 (the
@@ -75,3 +77,9 @@ the run of 9f948ce, with the same tests.
 - On 8 cores the test step took 172 s, within the 4 minutes that the repair aimed at, and the
   ezmargin estimate test (117 s) sets its length.
 - The whole run of 9f948ce on 8 cores took 637 s, against 985 s for 171d7f2.
+- The run of 7a6cbc6 is the first with the characteriser. Its characterise step includes `signoff
+  extract`, which the test step made before. Timed by corner under `taskset -c`, the
+  characterisation alone took 157 s (tt) and 143 s (ss) on two cores ("Characterisation"), within its
+  720 s. signoff grew by its liberty and arcs checks (96 s for arcs in this run) and by the fault
+  `liberty_delay_halved`. By CPU-seconds over two cores the run would take about 2,000 s, inside the
+  plan's 3,000 s, but no whole run on two cores was made for this landing.
