@@ -74,8 +74,9 @@ $(call case_recipe,$(1))
 endef
 $(foreach dir,$(CASE_DIRS),$(eval $(call case_rule,$(dir))))
 
-# One ngspice process per cell and corner at a time, each with one thread, so make -j shares the cores.
-# The figures of a cell are taken on the netlists that signoff extracts, with the cell's signoff fixture.
+# One characteriser per cell and corner, whose two ngspice processes (probe, then tables) run one after the
+# other with one thread each, so make -j shares the cores. The figures of a cell are taken on the netlists
+# that signoff extracts, with the cell's signoff fixture.
 characterise: $(FIGURES)
 $(CHAR_DIR)/%.json: build/extracted/.made char/characterise.py char/arcs.py char/deck.py char/measure.py \
     char/cells.toml benches/waveforms.py benches/run_study.py signoff/zgs.toml signoff/zgs.limits.toml

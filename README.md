@@ -43,8 +43,8 @@ cells (`make extracted`) once, runs the C++ tests with ctest and the Python test
 with one worker per core, and prints the 15 slowest tests. The tests read those builds and do not
 make them again. `doc/ci.md` gives the time of each CI step against the plan's budget.
 
-`make characterise` extracts the cells with `signoff extract` and runs one ngspice process per cell
-and corner on those netlists (`char/characterise.py`), one per core, and `make` then writes the
+`make characterise` extracts the cells with `signoff extract` and runs our characteriser
+(`char/characterise.py`) once per cell and corner on those netlists, one per core, and `make` then writes the
 Liberty and Verilog views from the figures; `doc/characterisation.md` gives its time on this
 machine. `make update-views` copies the views just built into the committed
 `lef/`, `lib/` and `verilog/`.
