@@ -32,7 +32,7 @@ from waveforms import MeasureError  # noqa: E402
 # the cell's own supply and the fixture's, which signoff's energy and leakage take together
 SUPPLIES = ("v_dut", "v_fix")
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-TEMPLATE = "TIMING_DELAY_7x7ds1"
+TEMPLATE = views.DELAY_TEMPLATE
 
 # schedule of a run, in seconds
 START = 0.1e-9            # first edge
@@ -45,8 +45,8 @@ WINDOW_MARGIN = 2.0       # table windows, as multiples of the middle point's de
 # Largest time step of a run: a tenth of the expected output transition. The input ramp needs no bound,
 # since ngspice puts a time point on each of its corners and it is straight between them.
 STEP_DIVISOR = 10
-MIN_STEP = 5e-12
-MAX_STEP = 200e-12
+SHORTEST_STEP = 5e-12
+LONGEST_STEP = 200e-12
 ANSWER_FLOOR = 0.1
 CAP_SLEW_INDEX = 1        # the kit's slew at which pin charge is taken
 CAP_WINDOW = 1e-9
@@ -170,7 +170,7 @@ def arc_run(cell, arc, state, name, slew, load, windows, corner, levels, answer=
     ramp = levels.ramp(slew * 1e-9)
     pulses, edges = schedule(cell, arc, state, ramp, windows, corner["vdd"])
     loads = {pin["name"]: 0.0 for pin in arc_table.outputs(cell)} | {arc.output: load * 1e-12}
-    step = min(max((answer or ramp) / STEP_DIVISOR, MIN_STEP), MAX_STEP)
+    step = min(max((answer or ramp) / STEP_DIVISOR, SHORTEST_STEP), LONGEST_STEP)
     return decks.Run(name, pulses, loads, edges[-1].end, vectors(arc), step), edges
 
 
@@ -439,7 +439,9 @@ def characterise(cell, corner, paths, folder, report=print):
         settled_currents(read_run(table_folder, run)), state, corner["vdd"])} for state, run in zip(states, leaks)]
     report(f"{cell['name']} {corner['name']}: {len(chosen)} arcs, {len(table_plan)} points in "
            f"{clock.monotonic() - started:.1f} s")
+    levels = context["levels"]
     return {"cell": cell["name"], "corner": corner["name"], "generator": "char/characterise.py",
+            "thresholds": {"delay": levels.delay, "lower": levels.lower, "upper": levels.upper},
             "index_1": context["grid"][0], "index_2": context["grid"][1],
             "fixture": context["fixture"].strip(), "arcs": [describe(entry) for entry in collected],
             "capacitance": capacitance, "leakage": leakage}

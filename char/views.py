@@ -24,6 +24,9 @@ VIEWS = ("verilog", "liberty")
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 TYPICAL = "typ_1p20V_25C"
+TIMESCALE = "`timescale 1ns/1ps"
+# the kit's delay and slew points, which Liberty states without figures; with figures, their own
+THRESHOLDS = {"delay": 0.5, "lower": 0.2, "upper": 0.8}
 
 
 class ViewsError(Exception):
@@ -278,7 +281,7 @@ def read_figures(char_folder, corner_name, cell_name):
         raise ViewsError(f"{path}: {error}") from None
     if not isinstance(figures, dict) or figures.get("cell") != cell_name or figures.get("corner") != corner_name:
         raise ViewsError(f"{path}: not the figures of {cell_name} at {corner_name}")
-    for key in ("index_1", "index_2", "arcs", "capacitance", "leakage"):
+    for key in ("index_1", "index_2", "thresholds", "arcs", "capacitance", "leakage"):
         if key not in figures:
             raise ViewsError(f"{path}: no {key}")
     return figures
@@ -307,10 +310,6 @@ def check_figures(cell, figures):
 
 # writers
 
-def timescale():
-    return "`timescale 1ns/1ps"
-
-
 def specify_condition(text):
     """A Liberty condition (pins, !pin, joined by &) in Verilog."""
     terms = []
@@ -335,7 +334,7 @@ def specify(figures):
 
 def verilog(cell, figures=None):
     ports = [pin["name"] for pin in cell["pins"]]
-    lines = [f"// {HEADER}", timescale() if figures else None, f"module {cell['name']} ({', '.join(ports)});"]
+    lines = [f"// {HEADER}", TIMESCALE if figures else None, f"module {cell['name']} ({', '.join(ports)});"]
     lines = [line for line in lines if line is not None]
     lines += [f"  {pin['direction']} {pin['name']};" for pin in cell["pins"]]
     lines.append("")
@@ -425,7 +424,11 @@ def template_lines(figures):
     return lines
 
 
-def library_header(corner, name):
+def percent(share):
+    return number(100 * share)
+
+
+def library_header(corner, name, thresholds):
     vdd, temp = number(corner["vdd"]), number(corner["temp"])
     lines = [f"/* {HEADER} */", f"library ({name}) {{",
              "  delay_model : table_lookup;",
@@ -439,8 +442,10 @@ def library_header(corner, name):
              f"  nom_voltage : {vdd};",
              f"  nom_temperature : {temp};"]
     for edge in ("rise", "fall"):
-        lines += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;",
-                  f"  slew_lower_threshold_pct_{edge} : 20;", f"  slew_upper_threshold_pct_{edge} : 80;"]
+        lines += [f"  input_threshold_pct_{edge} : {percent(thresholds['delay'])};",
+                  f"  output_threshold_pct_{edge} : {percent(thresholds['delay'])};",
+                  f"  slew_lower_threshold_pct_{edge} : {percent(thresholds['lower'])};",
+                  f"  slew_upper_threshold_pct_{edge} : {percent(thresholds['upper'])};"]
     return lines + ["  slew_derate_from_library : 1;",
                     f"  voltage_map ({POWER}, {vdd});",
                     f"  voltage_map ({GROUND}, 0);",
@@ -455,9 +460,10 @@ def library_header(corner, name):
 def liberty(corner, cells, areas, figures=None):
     """One library; figures maps a cell name to its characterised figures at this corner, or is None."""
     name = f"{LIBRARY_PREFIX}_{corner['name']}"
-    lines = library_header(corner, name)
-    if figures:
-        lines += template_lines(next(iter(figures.values())))
+    first = next(iter(figures.values())) if figures else None
+    lines = library_header(corner, name, first["thresholds"] if first else THRESHOLDS)
+    if first:
+        lines += template_lines(first)
     for cell in cells:
         own = figures[cell["name"]] if figures else None
         lines += [f"  cell ({cell['name']}) {{", f"    area : {number(areas[cell['name']])};", *leakage_lines(own),
@@ -479,6 +485,9 @@ def corner_figures(char_folder, corner, cells):
     grids = {(tuple(entry["index_1"]), tuple(entry["index_2"])) for entry in figures.values()}
     if len(grids) != 1:
         raise ViewsError(f"the figures at {corner['name']} hold {len(grids)} different index grids")
+    thresholds = {tuple(sorted(entry["thresholds"].items())) for entry in figures.values()}
+    if len(thresholds) != 1 or set(dict(next(iter(thresholds)))) != set(THRESHOLDS):
+        raise ViewsError(f"the figures at {corner['name']} do not share one set of delay and slew thresholds")
     return figures
 
 

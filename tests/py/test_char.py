@@ -153,6 +153,7 @@ def test_a_garbled_index_fails(tmp_path):
 def small_figures():
     table = [[0.1] * 7 for _ in range(7)]
     return {"cell": "zgs_kpinv_1", "corner": TYPICAL, "index_1": list(range(1, 8)), "index_2": list(range(1, 8)),
+            "thresholds": dict(views.THRESHOLDS),
             "capacitance": {"X": {"rise": 0.004, "fall": 0.005}}, "leakage": [{"when": "!X", "power": 1.0}],
             "arcs": [{"output": "Y", "related": "X", "tables": {"fall": {"delay": table, "transition": table,
                                                                          "energy": table}}}]}
@@ -347,3 +348,14 @@ def test_the_slowest_kit_arc_is_taken_in_either_order(order):
 
 def test_comparison_fails_without_figures(tmp_path):
     assert compare_kit.main(["--char-dir", str(tmp_path)]) == 1
+
+
+def test_figures_with_other_thresholds_fail(tmp_path):
+    cells = [described("zgs_kpinv_1"), described("zgs_kpinv_2")]
+    (tmp_path / TYPICAL).mkdir()
+    for cell, lower in zip(cells, (0.2, 0.1)):
+        found = small_figures() | {"cell": cell["name"]}
+        found["thresholds"]["lower"] = lower
+        (tmp_path / TYPICAL / f"{cell['name']}.json").write_text(json.dumps(found))
+    with pytest.raises(views.ViewsError, match="thresholds"):
+        views.corner_figures(tmp_path, {"name": TYPICAL}, cells)

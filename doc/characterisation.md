@@ -20,7 +20,8 @@ alters the sources and loads between transients, and `make -j` runs them side by
 
 The index values and thresholds are the kit's own, read from the `TIMING_DELAY_7x7ds1` template
 of `sg13g2_stdcell` at the same corner (slews 18.6 ps to 2,507 ps, loads 1 fF to 300 fF, delay at
-50%, slew from 20% to 80%). Inputs are driven by a straight ramp whose 20% to 80% time is the table's
+50%, slew from 20% to 80%), and the Liberty header states the thresholds that the figures were taken
+with. Inputs are driven by a straight ramp whose 20% to 80% time is the table's
 slew, which is the waveform that signoff's arcs check uses when the configuration names none.
 The header of every deck loads the kit's models at the corner as signoff's header does.
 
