@@ -4,13 +4,17 @@
 import argparse
 import json
 import os
-import re
 import sys
+import tomllib
 from pathlib import Path
+
+import liberty_tables
+# between and interpolate are also read from here by the comparison's tests
+from liberty_tables import LibertyError as CompareError, between, interpolate  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+CONFIG = ROOT / "signoff" / "zgs.toml"
 
 # the output that is compared and the kit cell of the same function, or the nearest one
 NEAREST = {
@@ -33,50 +37,20 @@ NEAREST = {
 POINT = (1, 1)
 
 
-class CompareError(Exception):
-    pass
-
-
-def kit_cell(text, name):
-    start = re.search(rf"^\s*cell\s*\(\s*{re.escape(name)}\s*\)\s*\{{", text, re.M)
-    if not start:
-        raise CompareError(f"the kit's Liberty has no cell {name}")
-    following = re.search(r"^\s*cell\s*\(", text[start.end():], re.M)
-    return text[start.end(): start.end() + following.start() if following else len(text)]
-
-
-def between(index, value):
-    """The two neighbouring positions of a value in a rising index and the share of the way to the second."""
-    if not index[0] <= value <= index[-1]:
-        raise CompareError(f"{value} lies outside the kit's index {index[0]} to {index[-1]}")
-    for position in range(len(index) - 1):
-        if value <= index[position + 1]:
-            return position, (value - index[position]) / (index[position + 1] - index[position])
-    return len(index) - 2, 1.0
-
-
-def interpolate(index_1, index_2, values, slew, load):
-    (row, across), (column, down) = between(index_1, slew), between(index_2, load)
-    top = values[row][column] * (1 - down) + values[row][column + 1] * down
-    bottom = values[row + 1][column] * (1 - down) + values[row + 1][column + 1] * down
-    return top * (1 - across) + bottom * across
-
-
 def kit_slowest(text, name, slew, load):
     """The kit cell's longest delay at a slew and load, over every arc and both output edges, in ns; the kit's
     tables of larger drives have other load indices, so the point is interpolated."""
-    found = []
-    for table in re.finditer(r"cell_(?:rise|fall)\s*\(\s*\w+\s*\)\s*\{(.*?)\}", kit_cell(text, name), re.S):
-        body = table[1]
-        indices = [re.search(rf'{key}\s*\(\s*"([^"]*)"', body) for key in ("index_1", "index_2")]
-        if not all(indices):
-            raise CompareError(f"{name}: a delay table without its index")
-        index_1, index_2 = ([float(value) for value in index[1].split(",")] for index in indices)
-        values = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', body[body.index("values"):])]
-        found.append(interpolate(index_1, index_2, values, slew, load))
-    if not found:
-        raise CompareError(f"{name}: no delay table")
-    return max(found)
+    return liberty_tables.slowest(liberty_tables.kit_cell(text, name), "the kit's Liberty", slew, load)
+
+
+def corners(config=CONFIG, root=ROOT):
+    """The corners of the signoff configuration whose Liberty files are all present."""
+    try:
+        table = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"{config}: {error}") from None
+    return [corner["name"] for corner in table.get("corner", [])
+            if all((Path(root) / path).is_file() for path in corner.get("lib", []))]
 
 
 def ours(figures, output):
@@ -100,7 +74,7 @@ def ours(figures, output):
 def rows(char_folder, pdk_root):
     lines = ["| Cell | Output | Corner | Slowest input (ps) | Clock, evaluate (ps) | Kit cell | Kit, slowest arc (ps) |",
              "|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner in corners():
         text = (Path(pdk_root) / KIT_LIB.format(corner=corner)).read_text()
         for cell, (output, kit) in NEAREST.items():
             path = Path(char_folder) / corner / f"{cell}.json"
