@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 JOBS ?= $(shell nproc)
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 CELLS := $(basename $(notdir $(wildcard cells/*.cdl)))
 CMAKE_DIR ?= build/cmake
@@ -14,6 +14,7 @@ LIBS := $(CORNERS:%=build/lib/zgs_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_DIR := build/char
 FIGURES := $(foreach corner,$(CORNERS),$(CELLS:%=$(CHAR_DIR)/$(corner)/%.json))
+WINDOWS := $(foreach corner,$(CORNERS),$(CELLS:%=$(CHAR_DIR)/$(corner)/%.window.json))
 
 # Router cases, each named by its folder and file (tests/cases/stress/nand4.cdl is stress_nand4). They
 # are built in a folder of their own to keep them out of build/lef, which update-views copies into lef/
@@ -27,8 +28,8 @@ LISTED := $(filter $(CASES),$(foreach dir,$(CASE_DIRS),$(shell grep -v '^\#' tes
 CASE_VIEWS := $(foreach case,$(filter-out $(LISTED),$(CASES)),$(CASE_OUT)/gds/$(case).gds $(CASE_OUT)/lef/$(case).lef) \
     $(LISTED:%=$(CASE_OUT)/reports/%.txt)
 
-.PHONY: all setup zgs cells characterise views cases extracted update-views update-lef rewrite-views test test-cpp \
-    test-py signoff clean
+.PHONY: all setup zgs cells characterise views cases extracted update-views update-lef rewrite-views datasheets \
+    window-check test test-cpp test-py signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -75,15 +76,22 @@ endef
 $(foreach dir,$(CASE_DIRS),$(eval $(call case_rule,$(dir))))
 
 # One characteriser per cell and corner, whose two ngspice processes (probe, then tables) run one after the
-# other with one thread each, so make -j shares the cores. The figures of a cell are taken on the netlists
+# other with one thread each, and one input window search, so make -j shares the cores. The figures of a cell are taken on the netlists
 # that signoff extracts, with the cell's signoff fixture.
-characterise: $(FIGURES)
+characterise: $(FIGURES) $(WINDOWS)
 $(CHAR_DIR)/%.json: build/extracted/.made char/characterise.py char/arcs.py char/deck.py char/measure.py \
     char/cells.toml benches/waveforms.py benches/run_study.py signoff/zgs.toml signoff/zgs.limits.toml
 	$(PYTHON) char/characterise.py $(*F) --corner $(*D) --out $(CHAR_DIR) >/dev/null
 
+# The input window of each cell and corner: one ngspice process in pipe mode, steered by a search per
+# constraint. A cell without a window gets an empty list.
+$(CHAR_DIR)/%.window.json: build/extracted/.made char/window.py char/characterise.py char/arcs.py char/deck.py \
+    char/cells.toml benches/keepers.py benches/waveforms.py benches/run_study.py signoff/zgs.toml \
+    signoff/zgs.limits.toml
+	$(PYTHON) char/window.py $(*F) --corner $(*D) --out $(CHAR_DIR) >/dev/null
+
 views: $(LIBS) $(VERILOG)
-$(LIBS) $(VERILOG) &: char/views.py char/cells.toml $(GDS) $(FIGURES)
+$(LIBS) $(VERILOG) &: char/views.py char/window_views.py char/cells.toml $(GDS) $(FIGURES) $(WINDOWS)
 	$(PYTHON) char/views.py --lef-dir build/lef --cdl-dir cells --char-dir $(CHAR_DIR) build
 
 # the committed views, which signoff's rebuilt check holds equal to build/
@@ -101,6 +109,16 @@ rewrite-views:
 	$(PYTHON) char/views.py --lef-dir build/lef --cdl-dir cells --char-dir $(CHAR_DIR) build
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# One datasheet per cell in doc/cells/ from the committed views, and the layout pictures that they link to
+# in build/doc/cells/.
+datasheets: cells
+	$(PYTHON) char/datasheet.py --pictures
+
+# The constraints of the committed Liberty that signoff's arcs check does not simulate, each simulated at
+# its value and 30% short of it, at the typical and slow corners.
+window-check: extracted
+	$(PYTHON) char/window_check.py --corner typ_1p20V_25C --corner slow_1p08V_125C
 
 test: all test-cpp test-py
 

@@ -28,6 +28,8 @@ KEEPERS = {
 
 # a fixture line: instance, raw node, restored net, supplies, inverter
 FIXTURE_LINE = re.compile(r"\s*x\S+\s+(\S+)\s+\S+\s+VDD\s+VSS\s+(\S+)\s*", re.IGNORECASE)
+# a sibling load: capacitor, raw node, ground, femtofarads
+SIBLING_LINE = re.compile(r"\s*c\S+\s+(\S+)\s+0\s+([0-9.]+)f\s*", re.IGNORECASE)
 
 
 def keeper(cell, pin):
@@ -59,16 +61,32 @@ def fixture_keepers(config=CONFIG):
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    found = {}
+    return fixture_lines(table, path)[0]
+
+
+def fixture_loads(config=CONFIG):
+    """{(cell, raw node): sibling load in fF} from the capacitors of the configuration's fixtures."""
+    path = Path(config)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return fixture_lines(table, path)[1]
+
+
+def fixture_lines(table, path):
+    """The keeper inverters and the sibling loads of every fixture; any other line is an error."""
+    keeping, loads = {}, {}
     for entry in table.get("cell", []):
         for line in entry.get("fixture", "").splitlines():
             if not line.strip():
                 continue
-            words = FIXTURE_LINE.fullmatch(line)
-            if not words:
+            inverter, load = FIXTURE_LINE.fullmatch(line), SIBLING_LINE.fullmatch(line)
+            if not (inverter or load):
                 raise MeasureError(f"{path}: {entry.get('name')}: cannot read fixture line '{line.strip()}'")
+            found, words = (keeping, inverter) if inverter else (loads, load)
             key = (entry["name"], words[1])
             if key in found:
-                raise MeasureError(f"{path}: {key[0]}: raw node {key[1]} has two fixture lines")
-            found[key] = words[2]
-    return found
+                raise MeasureError(f"{path}: {key[0]}: raw node {key[1]} has two fixture lines of one kind")
+            found[key] = words[2] if inverter else float(words[2])
+    return keeping, loads

@@ -179,7 +179,9 @@ def data_arc(cell, pin, related, input_edge, evaluated, clock, active, legal, pa
     Side states that are allowed in precharge come first. Where legal allows none (a footless P block, whose
     inputs must all be high while CKB is), the side inputs move to their levels early in evaluation."""
     fixed, resting = {clock: active}, {clock: 1 - active}
-    for rest in (resting, None):
+    # A P block with a head device reads raw nodes, which are high while CKB is, so its side inputs fall early
+    # in evaluation. A footless one takes sides allowed while CKB is high first, as its legal set asks.
+    for rest in (None,) if kind_of(cell) == "p_block" and cell.get("head", True) else (resting, None):
         for edge in (input_edge, OPPOSITE[input_edge]) if related in pairs else (input_edge,):
             states = candidates(cell, pin, related, edge, evaluated, fixed, legal, pairs, rest)
             if states:

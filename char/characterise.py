@@ -100,11 +100,14 @@ def kit_thresholds(path, text):
     return Thresholds(delay.pop(), lower.pop(), upper.pop())
 
 
-def read_corner(limits, name):
+def read_corner(limits, name, config=None):
+    """A corner of the specification, or one that the configuration adds beside them."""
     try:
         table = run_study.corners(limits)
+        added = run_study.corners(config) if config is not None else {}
     except run_study.RunError as error:
         raise CharError(str(error)) from None
+    table = added | table
     if name not in table:
         raise CharError(f"unknown corner {name}; {limits} has {', '.join(table)}")
     corner = table[name]
@@ -463,7 +466,7 @@ def main(argv=None):
         cells = views.read_description(args.description)
         if args.cell not in cells:
             raise CharError(f"{args.description} describes no cell {args.cell}")
-        corner = read_corner(args.limits, args.corner)
+        corner = read_corner(args.limits, args.corner, args.config)
         folder = (args.work or args.out / args.corner / args.cell).resolve()
         figures = characterise(cells[args.cell], corner, paths, folder,
                                report=lambda line: print(line, file=sys.stderr))

@@ -87,6 +87,14 @@ def harness(cell, cell_ports, inputs, outputs, fixture):
     return lines
 
 
+def run_commands(run):
+    """The commands of one transient: its sources and loads, the run, its waveforms written, its plot freed."""
+    lines = [f"alter @v_{pin.lower()}[pulse] = [ {pulse_text(values)} ]" for pin, values in run.pulses.items()]
+    lines += [f"alter c_{pin.lower()} = {max(load, 1e-18):.6g}" for pin, load in run.loads.items()]
+    return lines + [f"tran {run.max_step / 2:.3g} {run.stop:.6g} 0 {run.max_step:.3g}",
+                    f"wrdata {run.name}.txt {' '.join(run.vectors)}", "destroy all"]
+
+
 def control(runs):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     method = "trap"
@@ -94,15 +102,13 @@ def control(runs):
         if run.method != method:
             lines.append(f"option method={run.method}")
             method = run.method
-        lines += [f"alter @v_{pin.lower()}[pulse] = [ {pulse_text(values)} ]" for pin, values in run.pulses.items()]
-        lines += [f"alter c_{pin.lower()} = {max(load, 1e-18):.6g}" for pin, load in run.loads.items()]
-        lines += [f"tran {run.max_step / 2:.3g} {run.stop:.6g} 0 {run.max_step:.3g}",
-                  f"wrdata {run.name}.txt {' '.join(run.vectors)}", "destroy all"]
+        lines += run_commands(run)
     return lines + ["quit", ".endc"]
 
 
 def deck(cell, corner, netlists, fixture, inputs, outputs, runs, pdk_root):
-    """Deck text; netlists maps each cell that the deck instantiates to its extracted netlist's text."""
+    """Deck text; netlists maps each cell that the deck instantiates to its extracted netlist's text. Without
+    runs (None) the deck has no .control block, for an interactive session."""
     if cell not in netlists:
         raise DeckError(f"no extracted netlist of {cell}")
     for name in fixture_cells(fixture):
@@ -115,7 +121,8 @@ def deck(cell, corner, netlists, fixture, inputs, outputs, runs, pdk_root):
     for name in [cell, *fixture_cells(fixture)]:
         lines.append(netlists[name].strip())
     lines += harness(cell, cell_ports, inputs, outputs, fixture)
-    lines += control(runs)
+    if runs is not None:
+        lines += control(runs)
     return "\n".join(lines + [".end", ""])
 
 

@@ -317,12 +317,14 @@ Findings
        beyond it, and the datasheet says so.
      - signoff arcs on ``zgs_modl_gen2_1``, ``zgs_modl_prop2_1`` and ``zgs_modl_ao21d_1``; a second
        simulation of one EG1_N delay with and without the sibling load
-     - Partly in this landing. ``char/characterise.py`` reads each cell's fixture from
-       ``signoff/zgs.toml`` and characterises every arc inside it, and the tables index the load
-       beyond it. In the run of ``signoff run signoff/zgs.toml --only logic,liberty,arcs`` on this
-       landing's figures, every arcs item of ``zgs_modl_gen2_1`` (57), ``zgs_modl_prop2_1`` (44) and
-       ``zgs_modl_ao21d_1`` (64) passes at tt and ss. The fixtures hold no sibling load yet, and
-       the second simulation with and without it comes with the sibling load.
+     - In this landing. Every raw node of ``zgs_modl_gen2_1``, ``zgs_modl_prop2_1`` and
+       ``zgs_modl_ao21d_1`` carries a stated 16 fF in the fixture, written as its
+       ``max_capacitance``, and ``char/sibling_load.py`` checks that it covers the largest load of
+       such a node in the sizing bench's slice (15.7 fF on EP3_N at ff). ``char/sibling_shift.py``
+       simulates A0 to EG1_N of ``zgs_modl_gen2_1`` at the middle point with G0_N at 0 and 16 fF:
+       848.3 ps and 962.4 ps at tt (+13.5%), 1,331.3 ps and 1,508.9 ps at ss (+13.3%), and the
+       loaded figure lies within 0.4% of the table. The arcs items of the three cells pass at tt, ss
+       and ff, except the holds to CK's fall that signoff refuses (``signoff/pending``).
    * - R21
      - high
      - From the plan's review: the budget does not close on 2 cores. pytest ran on one core, tests
@@ -436,7 +438,11 @@ and one of them is built.
      - Nothing states in which clock phase the data inputs may change, and Liberty has no setup
        or hold constraint for the data edges that are not monotonic.
      - characteriser and datasheets
-     - not built yet
+     - In this landing. ``char/window.py`` writes a setup to CK's rise and holds to its rise and
+       fall for every data input of the N stacks, and a setup and hold to CKB's fall for the
+       P blocks with a head device, as Liberty constraints and Verilog ``$setup`` and ``$hold``
+       checks, and each datasheet states them. signoff simulates 114 of them, and
+       ``char/window_check.py`` stands in for the rest at tt and ss.
    * - 3
      - The EZMODL skew margin is judged without a clock period, so a slow bench passes it. The
        rated rate must be a period at which the margin still holds.
@@ -446,4 +452,4 @@ and one of them is built.
    * - 4
      - Liberty delays of a cell with more than one output ignore the load on the other output.
      - characteriser
-     - not built yet
+     - In this landing, as R20 describes.

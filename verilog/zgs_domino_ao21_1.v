@@ -9,12 +9,29 @@ module zgs_domino_ao21_1 (A, B, C, CK, F1_N);
 
   // precharge while CK = 0, which sets every output to its precharge level;
   // evaluation while CK = 1
-  assign F1_N = ~(CK & (A | (B & C)));
+  reg q_f1_n;
+  always @(A or B or C or CK) begin
+    if (~CK) begin
+      q_f1_n = 1'b1;
+    end else begin
+      if (!(~(CK & (A | (B & C))))) q_f1_n = 1'b0;
+    end
+  end
+  assign F1_N = q_f1_n;
 
   specify
     if (A == 1'b0 && B == 1'b1 && C == 1'b1) (CK => F1_N) = (0.624212, 0.382184);
     if (B == 1'b1 && C == 1'b0 && CK == 1'b1) (A => F1_N) = (0.319983, 0.319983);
     if (A == 1'b0 && C == 1'b1 && CK == 1'b1) (B => F1_N) = (0.420992, 0.420992);
     if (A == 1'b0 && B == 1'b1 && CK == 1'b1) (C => F1_N) = (0.416632, 0.416632);
+    $setup(negedge A, posedge CK, -0.0324);
+    $hold(posedge CK, negedge A, 0.3053);
+    $hold(negedge CK, posedge A, -0.0221);
+    $setup(negedge B, posedge CK, -0.0453);
+    $hold(posedge CK, negedge B, 0.3218);
+    $hold(negedge CK, posedge B, -0.0318);
+    $setup(negedge C, posedge CK, -0.0417);
+    $hold(posedge CK, negedge C, 0.3103);
+    $hold(negedge CK, posedge C, -0.0343);
   endspecify
 endmodule

@@ -10,7 +10,15 @@ module zgs_dxor2_1 (P, P_N, C, C_N, CK, S_N);
 
   // precharge while CK = 0, which sets every output to its precharge level;
   // evaluation while CK = 1
-  assign S_N = ~(CK & ((P & C_N) | (P_N & C)));
+  reg q_s_n;
+  always @(P or P_N or C or C_N or CK) begin
+    if (~CK) begin
+      q_s_n = 1'b1;
+    end else begin
+      if (!(~(CK & ((P & C_N) | (P_N & C))))) q_s_n = 1'b0;
+    end
+  end
+  assign S_N = q_s_n;
 
   specify
     if (P == 1'b1 && P_N == 1'b0 && C == 1'b0 && C_N == 1'b1) (CK => S_N) = (0.614222, 0.37523);
@@ -18,5 +26,17 @@ module zgs_dxor2_1 (P, P_N, C, C_N, CK, S_N);
     if (C == 1'b1 && C_N == 1'b0 && CK == 1'b1) (P_N => S_N) = (0.412389, 0.412389);
     if (P == 1'b0 && P_N == 1'b1 && CK == 1'b1) (C => S_N) = (0.410064, 0.410064);
     if (P == 1'b1 && P_N == 1'b0 && CK == 1'b1) (C_N => S_N) = (0.412711, 0.412711);
+    $setup(negedge P, posedge CK, -0.0473);
+    $hold(posedge CK, negedge P, 0.308);
+    $hold(negedge CK, posedge P, -0.0259);
+    $setup(negedge P_N, posedge CK, -0.0474);
+    $hold(posedge CK, negedge P_N, 0.3081);
+    $hold(negedge CK, posedge P_N, -0.0259);
+    $setup(negedge C, posedge CK, -0.0409);
+    $hold(posedge CK, negedge C, 0.2882);
+    $hold(negedge CK, posedge C, -0.0313);
+    $setup(negedge C_N, posedge CK, -0.0377);
+    $hold(posedge CK, negedge C_N, 0.2817);
+    $hold(negedge CK, posedge C_N, -0.0339);
   endspecify
 endmodule

@@ -15,14 +15,26 @@ module zgs_modl_ao21d_1 (A, B, C, D, CK, F1_N, F2_N);
   assign F2_N = ~(CK & D & (A | (B & C)));
 
   specify
-    if (A == 1'b0 && B == 1'b1 && C == 1'b1 && D == 1'b1) (CK => F1_N) = (0.456872, 0.381454);
-    if (B == 1'b1 && C == 1'b0 && D == 1'b1 && CK == 1'b1) (A => F1_N) = (0.31926, 0.31926);
-    if (A == 1'b0 && C == 1'b1 && D == 1'b1 && CK == 1'b1) (B => F1_N) = (0.421077, 0.421077);
-    if (A == 1'b0 && B == 1'b1 && D == 1'b1 && CK == 1'b1) (C => F1_N) = (0.417488, 0.417488);
-    if (A == 1'b0 && B == 1'b1 && C == 1'b1 && D == 1'b1) (CK => F2_N) = (0.45085, 0.550159);
-    if (B == 1'b1 && C == 1'b0 && D == 1'b1 && CK == 1'b1) (A => F2_N) = (0.463167, 0.463167);
-    if (A == 1'b0 && C == 1'b1 && D == 1'b1 && CK == 1'b1) (B => F2_N) = (0.590186, 0.590186);
-    if (A == 1'b0 && B == 1'b1 && D == 1'b1 && CK == 1'b1) (C => F2_N) = (0.582641, 0.582641);
-    if (A == 1'b0 && B == 1'b1 && C == 1'b1 && CK == 1'b1) (D => F2_N) = (0.522624, 0.522624);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1 && D == 1'b1) (CK => F1_N) = (0.558765, 0.445988);
+    if (B == 1'b1 && C == 1'b0 && D == 1'b1 && CK == 1'b1) (A => F1_N) = (0.358101, 0.358101);
+    if (A == 1'b0 && C == 1'b1 && D == 1'b1 && CK == 1'b1) (B => F1_N) = (0.484844, 0.484844);
+    if (A == 1'b0 && B == 1'b1 && D == 1'b1 && CK == 1'b1) (C => F1_N) = (0.481816, 0.481816);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1 && D == 1'b1) (CK => F2_N) = (0.552747, 0.741342);
+    if (B == 1'b1 && C == 1'b0 && D == 1'b1 && CK == 1'b1) (A => F2_N) = (0.598869, 0.598869);
+    if (A == 1'b0 && C == 1'b1 && D == 1'b1 && CK == 1'b1) (B => F2_N) = (0.781655, 0.781655);
+    if (A == 1'b0 && B == 1'b1 && D == 1'b1 && CK == 1'b1) (C => F2_N) = (0.775524, 0.775524);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1 && CK == 1'b1) (D => F2_N) = (0.591087, 0.591087);
+    $setup(negedge A, posedge CK, -0.0676);
+    $hold(posedge CK, negedge A, 0.638);
+    $hold(negedge CK, posedge A, -0.0572);
+    $setup(negedge B, posedge CK, -0.1031);
+    $hold(posedge CK, negedge B, 0.7405);
+    $hold(negedge CK, posedge B, -0.0912);
+    $setup(negedge C, posedge CK, -0.0983);
+    $hold(posedge CK, negedge C, 0.7222);
+    $hold(negedge CK, posedge C, -0.0949);
+    $setup(negedge D, posedge CK, -0.1667);
+    $hold(posedge CK, negedge D, 0.753);
+    $hold(negedge CK, posedge D, -0.061);
   endspecify
 endmodule

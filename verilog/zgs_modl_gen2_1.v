@@ -13,19 +13,47 @@ module zgs_modl_gen2_1 (A0, B0, A1, A1_N, B1, B1_N, CK, G0_N, EG1_N);
 
   // precharge while CK = 0, which sets every output to its precharge level;
   // evaluation while CK = 1
-  assign G0_N = ~(CK & A0 & B0);
-  assign EG1_N = ~(CK & ((A1 & B1) | (((A1 & B1_N) | (A1_N & B1)) & A0 & B0)));
+  reg q_g0_n, q_eg1_n;
+  always @(A0 or B0 or A1 or A1_N or B1 or B1_N or CK) begin
+    if (~CK) begin
+      q_g0_n = 1'b1;
+      q_eg1_n = 1'b1;
+    end else begin
+      if (!(~(CK & A0 & B0))) q_g0_n = 1'b0;
+      if (!(~(CK & ((A1 & B1) | (((A1 & B1_N) | (A1_N & B1)) & A0 & B0))))) q_eg1_n = 1'b0;
+    end
+  end
+  assign G0_N = q_g0_n;
+  assign EG1_N = q_eg1_n;
 
   specify
-    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b1 && B1_N == 1'b0) (CK => G0_N) = (0.521152, 0.41472);
-    if (B0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A0 => G0_N) = (0.420001, 0.420001);
-    if (A0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0 => G0_N) = (0.416411, 0.416411);
-    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0) (CK => EG1_N) = (0.479747, 0.691916);
-    if (B0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A0 => EG1_N) = (0.729081, 0.729081);
-    if (A0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (B0 => EG1_N) = (0.723298, 0.723298);
-    if (A0 == 1'b1 && B0 == 1'b1 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A1 => EG1_N) = (0.642132, 0.642132);
-    if (A0 == 1'b1 && B0 == 1'b1 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A1_N => EG1_N) = (0.642132, 0.642132);
-    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && CK == 1'b1) (B1 => EG1_N) = (0.649187, 0.649187);
-    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && CK == 1'b1) (B1_N => EG1_N) = (0.649187, 0.649187);
+    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b1 && B1_N == 1'b0) (CK => G0_N) = (0.624027, 0.505475);
+    if (B0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A0 => G0_N) = (0.483102, 0.483102);
+    if (A0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0 => G0_N) = (0.479908, 0.479908);
+    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0) (CK => EG1_N) = (0.581215, 0.918327);
+    if (B0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A0 => EG1_N) = (0.958592, 0.958592);
+    if (A0 == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (B0 => EG1_N) = (0.952454, 0.952454);
+    if (A0 == 1'b1 && B0 == 1'b1 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A1 => EG1_N) = (0.74393, 0.74393);
+    if (A0 == 1'b1 && B0 == 1'b1 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A1_N => EG1_N) = (0.74393, 0.74393);
+    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && CK == 1'b1) (B1 => EG1_N) = (0.750795, 0.750795);
+    if (A0 == 1'b1 && B0 == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && CK == 1'b1) (B1_N => EG1_N) = (0.750795, 0.750795);
+    $setup(negedge A0, posedge CK, -0.1043);
+    $hold(posedge CK, negedge A0, 0.8097);
+    $hold(negedge CK, posedge A0, -0.0876);
+    $setup(negedge B0, posedge CK, -0.0997);
+    $hold(posedge CK, negedge B0, 0.7965);
+    $hold(negedge CK, posedge B0, -0.0914);
+    $setup(negedge A1, posedge CK, -0.1066);
+    $hold(negedge CK, negedge A1, -0.7702);
+    $hold(negedge CK, posedge A1, -0.0919);
+    $setup(posedge A1_N, posedge CK, -0.1066);
+    $hold(negedge CK, posedge A1_N, -0.7702);
+    $hold(negedge CK, negedge A1_N, -0.0919);
+    $setup(negedge B1, posedge CK, -0.1013);
+    $hold(negedge CK, negedge B1, -0.8311);
+    $hold(negedge CK, posedge B1, -0.0966);
+    $setup(posedge B1_N, posedge CK, -0.1013);
+    $hold(negedge CK, posedge B1_N, -0.8311);
+    $hold(negedge CK, negedge B1_N, -0.0966);
   endspecify
 endmodule

@@ -15,23 +15,57 @@ module zgs_modl_prop2_1 (A0, A0_N, B0, B0_N, A1, A1_N, B1, B1_N, CK, P0_N, EP1_N
 
   // precharge while CK = 0, which sets every output to its precharge level;
   // evaluation while CK = 1
-  assign P0_N = ~(CK & ((A0 & B0_N) | (A0_N & B0)));
-  assign EP1_N = ~(CK & ((A1 & B1_N) | (A1_N & B1)) & ((A0 & B0_N) | (A0_N & B0)));
+  reg q_p0_n, q_ep1_n;
+  always @(A0 or A0_N or B0 or B0_N or A1 or A1_N or B1 or B1_N or CK) begin
+    if (~CK) begin
+      q_p0_n = 1'b1;
+      q_ep1_n = 1'b1;
+    end else begin
+      if (!(~(CK & ((A0 & B0_N) | (A0_N & B0))))) q_p0_n = 1'b0;
+      if (!(~(CK & ((A1 & B1_N) | (A1_N & B1)) & ((A0 & B0_N) | (A0_N & B0))))) q_ep1_n = 1'b0;
+    end
+  end
+  assign P0_N = q_p0_n;
+  assign EP1_N = q_ep1_n;
 
   specify
-    if (A0 == 1'b1 && A0_N == 1'b0 && B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0) (CK => P0_N) = (0.498663, 0.39109);
-    if (B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A0 => P0_N) = (0.424243, 0.424243);
-    if (B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A0_N => P0_N) = (0.424401, 0.424401);
-    if (A0 == 1'b0 && A0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0 => P0_N) = (0.423914, 0.423914);
-    if (A0 == 1'b1 && A0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0_N => P0_N) = (0.424508, 0.424508);
-    if (A0 == 1'b1 && A0_N == 1'b0 && B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0) (CK => EP1_N) = (0.481755, 0.69951);
-    if (B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A0 => EP1_N) = (0.728724, 0.728724);
-    if (B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A0_N => EP1_N) = (0.734701, 0.734701);
-    if (A0 == 1'b0 && A0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0 => EP1_N) = (0.72846, 0.72846);
-    if (A0 == 1'b1 && A0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0_N => EP1_N) = (0.728084, 0.728084);
-    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A1 => EP1_N) = (0.628961, 0.628961);
-    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A1_N => EP1_N) = (0.62708, 0.62708);
-    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && CK == 1'b1) (B1 => EP1_N) = (0.639844, 0.639844);
-    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b1 && A1_N == 1'b0 && CK == 1'b1) (B1_N => EP1_N) = (0.64186, 0.64186);
+    if (A0 == 1'b1 && A0_N == 1'b0 && B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1) (CK => P0_N) = (0.601104, 0.456207);
+    if (B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A0 => P0_N) = (0.487283, 0.487283);
+    if (B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A0_N => P0_N) = (0.487447, 0.487447);
+    if (A0 == 1'b0 && A0_N == 1'b1 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (B0 => P0_N) = (0.48745, 0.48745);
+    if (A0 == 1'b1 && A0_N == 1'b0 && A1 == 1'b1 && A1_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (B0_N => P0_N) = (0.488083, 0.488083);
+    if (A0 == 1'b1 && A0_N == 1'b0 && B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0) (CK => EP1_N) = (0.582277, 0.925883);
+    if (B0 == 1'b0 && B0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A0 => EP1_N) = (0.955635, 0.955635);
+    if (B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A0_N => EP1_N) = (0.961433, 0.961433);
+    if (A0 == 1'b0 && A0_N == 1'b1 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0 => EP1_N) = (0.956473, 0.956473);
+    if (A0 == 1'b1 && A0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (B0_N => EP1_N) = (0.956143, 0.956143);
+    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && B1 == 1'b0 && B1_N == 1'b1 && CK == 1'b1) (A1 => EP1_N) = (0.730705, 0.730705);
+    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && B1 == 1'b1 && B1_N == 1'b0 && CK == 1'b1) (A1_N => EP1_N) = (0.728793, 0.728793);
+    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b0 && A1_N == 1'b1 && CK == 1'b1) (B1 => EP1_N) = (0.741474, 0.741474);
+    if (A0 == 1'b0 && A0_N == 1'b1 && B0 == 1'b1 && B0_N == 1'b0 && A1 == 1'b1 && A1_N == 1'b0 && CK == 1'b1) (B1_N => EP1_N) = (0.743483, 0.743483);
+    $setup(negedge A0, posedge CK, -0.1168);
+    $hold(posedge CK, negedge A0, 0.8222);
+    $hold(negedge CK, posedge A0, -0.0948);
+    $setup(negedge A0_N, posedge CK, -0.1165);
+    $hold(posedge CK, negedge A0_N, 0.8164);
+    $hold(negedge CK, posedge A0_N, -0.095);
+    $setup(negedge B0, posedge CK, -0.1084);
+    $hold(posedge CK, negedge B0, 0.7909);
+    $hold(negedge CK, posedge B0, -0.102);
+    $setup(negedge B0_N, posedge CK, -0.1077);
+    $hold(posedge CK, negedge B0_N, 0.791);
+    $hold(negedge CK, posedge B0_N, -0.1024);
+    $setup(negedge A1, posedge CK, -0.3628);
+    $hold(posedge CK, negedge A1, 0.8466);
+    $hold(negedge CK, posedge A1, -0.1185);
+    $setup(negedge A1_N, posedge CK, -0.3644);
+    $hold(posedge CK, negedge A1_N, 0.8478);
+    $hold(negedge CK, posedge A1_N, -0.1155);
+    $setup(negedge B1, posedge CK, -0.3531);
+    $hold(posedge CK, negedge B1, 0.8218);
+    $hold(negedge CK, posedge B1, -0.1356);
+    $setup(negedge B1_N, posedge CK, -0.3509);
+    $hold(posedge CK, negedge B1_N, 0.8183);
+    $hold(negedge CK, posedge B1_N, -0.137);
   endspecify
 endmodule

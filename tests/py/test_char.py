@@ -51,10 +51,11 @@ def the_arc(found, related, output, edge=None):
 
 # a second simulation of one point, measured by ngspice's own .meas
 
-def hand_deck(tmp_path, build_dir, template, when, driven):
+def hand_deck(tmp_path, build_dir, template, when, driven, corner_name=TYPICAL, **extra):
     """Runs a deck of tests/cases/char with the side pins of a when held at their levels; pins that the deck
     drives itself are left out."""
-    corner = run_study.corners()[TYPICAL]
+    corner = characterise.read_corner(ROOT / "signoff" / "zgs.limits.toml", corner_name, ROOT / "signoff" / "zgs.toml")
+    vdd = corner["vdd"]
     terms = [term.strip() for term in when.split("&")]
     levels = {term.lstrip("!"): not term.startswith("!") for term in terms if term.lstrip("!") not in driven}
     sources = "\n".join(f"v{pin.lower()} {pin} 0 {{vdd}}" if high else f"v{pin.lower()} {pin} 0 0"
@@ -63,7 +64,7 @@ def hand_deck(tmp_path, build_dir, template, when, driven):
     text = (ROOT / "tests" / "cases" / "char" / template).read_text().format(
         header="\n".join(deck.header(corner, PDK_ROOT)), gen2=extracted / "zgs_modl_gen2_1.spice",
         kpinv=extracted / "zgs_kpinv_1.spice", gg4=extracted / "zgs_zmodl_gg4_1.spice", levels=sources,
-        half=0.5 * VDD, upper=0.8 * VDD, lower=0.2 * VDD)
+        half=0.5 * vdd, upper=0.8 * vdd, lower=0.2 * vdd, **extra)
     run_study.prepare(tmp_path, PDK_ROOT)
     (tmp_path / "run.sp").write_text(text)
     log = run_study.simulate(tmp_path, PDK_ROOT)
@@ -96,15 +97,19 @@ def test_dual_rail_arc_matches_a_hand_written_deck(tmp_path, build_dir):
     assert table["transition"][1][1] == pytest.approx(slew, rel=0.03, abs=0.002)
 
 
-# Stands in for signoff at one bend point (signoff/pending): there signoff lets EG1_N fall with EG3_N, while
-# the arc's when has EG1_N low before the edge, which joins the series branch's inner node to GG3.
-def test_p_block_bend_point_matches_a_hand_written_deck(tmp_path, build_dir):
-    arc = the_arc(figures(build_dir, "zgs_zmodl_gg4_1"), "EG3_N", "GG3")
+# Stands in for signoff at the points of this arc that signoff/pending lists: there signoff lets EG1_N fall with
+# EG3_N, while the arc's when has EG1_N low before the edge, as our run has it, falling early in evaluation.
+@pytest.mark.parametrize("corner, row", [(TYPICAL, 6), ("slow_1p08V_125C", 6), ("fast_1p32V_m40C", 5)])
+def test_p_block_points_that_signoff_starts_otherwise_match_a_hand_written_deck(tmp_path, build_dir, corner, row):
+    found = figures(build_dir, "zgs_zmodl_gg4_1", corner)
+    arc = the_arc(found, "EG3_N", "GG3")
     assert arc["when"] == "EP3_N & !EG1_N & !CKB"
-    delay, slew = hand_deck(tmp_path, build_dir, "p_block_bend.sp", arc["when"], {"CKB", "EG3_N"})
+    ramp = found["index_1"][row] / 0.6
+    delay, slew = hand_deck(tmp_path, build_dir, "p_block_bend.sp", arc["when"], {"CKB", "EG3_N", "EG1_N"}, corner,
+                            ramp_end=1 + ramp, ramp=ramp, stop=2 + 2 * ramp)
     table = arc["tables"]["rise"]
-    assert table["delay"][6][0] == pytest.approx(delay, rel=0.05, abs=0.002)
-    assert table["transition"][6][0] == pytest.approx(slew, rel=0.05, abs=0.002)
+    assert table["delay"][row][0] == pytest.approx(delay, rel=0.05, abs=0.002)
+    assert table["transition"][row][0] == pytest.approx(slew, rel=0.05, abs=0.002)
 
 
 # the slowest side state

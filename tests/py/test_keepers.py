@@ -40,12 +40,31 @@ def test_every_raw_node_has_exactly_one_fixture_line():
     assert {entry["name"] for entry in stacks} == {cell for cell, _ in keepers.KEEPERS}
     for entry in stacks:
         raw = sorted(pin["name"] for pin in cells[entry["name"]]["pins"] if pin["direction"] == "output")
-        lines = [line for line in entry["fixture"].splitlines() if line.strip()]
+        lines = [line for line in entry["fixture"].splitlines() if line.strip() and not keepers.SIBLING_LINE.fullmatch(line)]
         nodes = sorted(line.split()[1] for line in lines)
         assert nodes == raw, entry["name"]
         for line in lines:
             words = line.split()
             assert words[-1] == keepers.keeper(entry["name"], words[1]), line
+
+
+def test_every_raw_node_of_a_cell_with_two_outputs_carries_one_sibling_load():
+    cells = views.read_description(ROOT / "char" / "cells.toml")
+    loads = keepers.fixture_loads()
+    for entry in n_stacks():
+        raw = [pin["name"] for pin in cells[entry["name"]]["pins"] if pin["direction"] == "output"]
+        carried = sorted(node for cell, node in loads if cell == entry["name"])
+        assert carried == (sorted(raw) if len(raw) > 1 else []), entry["name"]
+
+
+def test_sibling_load_line_is_read_in_femtofarads(tmp_path):
+    loads = keepers.fixture_loads(config_with(tmp_path, "xkeep0 G0_N g0 VDD VSS zgs_kpinv_1\ncsibling0 G0_N 0 16f"))
+    assert loads == {("zgs_modl_gen2_1", "G0_N"): 16.0}
+
+
+def test_two_sibling_loads_on_one_node_fail(tmp_path):
+    with pytest.raises(MeasureError, match="two fixture lines"):
+        keepers.fixture_loads(config_with(tmp_path, "csibling0 G0_N 0 16f\ncsibling1 G0_N 0 8f"))
 
 
 def test_every_variant_of_the_table_is_a_library_cell():

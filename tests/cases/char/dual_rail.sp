@@ -12,6 +12,9 @@ va1_n A1_N 0 PWL(0 {{vdd}} 1n {{vdd}} 1.161n 0)
 xdut A0 B0 A1 A1_N B1 B1_N CK G0_N EG1_N VDD VSS zgs_modl_gen2_1
 xkeep0 G0_N g0 VDD VSS zgs_kpinv_1
 xkeep1 EG1_N eg1 VDD VSS zgs_kpinv_1
+* the sibling loads of the fixture
+csibling0 G0_N 0 16f
+csibling1 EG1_N 0 16f
 cload EG1_N 0 23.4f
 .control
 set num_threads=1

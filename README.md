@@ -12,7 +12,8 @@ time, and the cell template (site, rails, tracks) from the kit's LEF files.
 are the library that `signoff` judges. Its verdict is still OPEN (see Sign-off). `doc/core_cells.md`
 describes the dynamic cells, their rules of use and the figures of our benches, `doc/sizing.md`
 how their devices were sized on the slice's evaluation path, and `doc/characterisation.md` how
-their Liberty tables and Verilog delays are taken from our own ngspice runs.
+their Liberty tables, input windows and Verilog delays are taken from our own ngspice runs.
+`doc/cells/` holds one generated datasheet per cell.
 
 | Cell | Function | Note |
 |---|---|---|
@@ -44,10 +45,14 @@ with one worker per core, and prints the 15 slowest tests. The tests read those 
 make them again. `doc/ci.md` gives the time of each CI step against the plan's budget.
 
 `make characterise` extracts the cells with `signoff extract` and runs our characteriser
-(`char/characterise.py`) once per cell and corner on those netlists, one per core, and `make` then writes the
+(`char/characterise.py`) and input window search (`char/window.py`) once per cell and corner on
+those netlists, one per core, at the typical, slow and fast corners, and `make` then writes the
 Liberty and Verilog views from the figures; `doc/characterisation.md` gives its time on this
 machine. `make update-views` copies the views just built into the committed
-`lef/`, `lib/` and `verilog/`.
+`lef/`, `lib/` and `verilog/`. `make datasheets` writes the datasheets of `doc/cells/` from the
+committed views and renders the layout pictures that they link to into `build/doc/cells/`, and
+`make window-check` simulates the constraints that signoff does not simulate at their values and
+30% short of them.
 Run it after a change that moves a layout or a view, and commit the result. One cell is built with
 
     build/cmake/zgs cells/zgs_kpinv_1.cdl --out build

@@ -4,8 +4,9 @@ Every cell of the library is characterised by our own ngspice runs on the netlis
 extract` writes (`build/extracted/CELL.spice`), with the cell's signoff fixture around it, so the
 Liberty files describe exactly the circuit that signoff simulates again. `make characterise` runs
 `char/characterise.py` once per cell and corner and writes `build/char/CORNER/CELL.json`, and
-`char/views.py` turns those figures into `build/lib/zgs_CORNER.lib` and the `specify` blocks of
-`build/verilog/CELL.v`. `make update-views` copies them into the committed `lib/` and `verilog/`,
+`char/window.py` measures the input window of every dynamic cell into
+`build/char/CORNER/CELL.window.json`, and `char/views.py` turns those figures into
+`build/lib/zgs_CORNER.lib` and the `specify` blocks of `build/verilog/CELL.v`. `make update-views` copies them into the committed `lib/` and `verilog/`,
 and signoff's rebuilt check holds the two equal on every landing.
 
 ## Method
@@ -33,9 +34,14 @@ bound of its own, because ngspice puts a time point on each corner of the ramp.
 
 ### Arcs by cell type
 
-A domino output is modelled as a combinational function of its inputs and clock, for example
-`F1_N = !(CK & (A | B & C))`. Its inputs move one way during evaluation, so each data input has
-one arc, in the direction in which it moves then.
+The raw node of an N stack is written in Liberty as held state, a `statetable` with one internal
+node per output: the node rises while CK is low, falls while CK is high and its stack conducts, and
+otherwise keeps its level. `zgs_modl_ao21d_1` is the exception (section Input window). The Verilog model holds it in a register in the same way. signoff
+simulates a setup or hold only where the order of the data and clock edges changes the final state,
+and only held state gives it that (section Input window). A P block's output stays a combinational
+function of its inputs and clock, for example `GG3 = !CKB & (!EG3_N | !EP3_N & !EG1_N)`, because
+signoff judges the P blocks on vectors. Inputs move one way during evaluation, so each data input
+has one arc, in the direction in which it moves then.
 
 | Cell type | Clock arc (both edges) | Data arcs |
 |---|---|---|
@@ -56,11 +62,14 @@ never discharges EG1_N, so the arc of A1_N is A1_N falling as A1 rises.
 
 Every side state that lets the related pin's edge move the output is a candidate, and the probe
 keeps the one with the longest delay at the middle point. The arc's `when` states that side state
-in full. A side state must also be allowed while the clock precharges, since that is where the side
-inputs settle before evaluation. A footless P block may have CKB high only while every input is
-high (design review, R6), so its data arcs take the other inputs high where a sensitising state
-allows it. The series branch (EP3_N with EG1_N low, for example) allows no such state, and there
-the side input falls early in evaluation, before the related pin.
+in full. The side inputs of an N stack settle while the clock precharges, so a side state must be
+allowed there. A P block reads raw nodes, which are high while CKB is, so its side inputs that are
+low in the state fall early in evaluation, 0.5 ns before the related pin. That order also sets
+the charge of the inner node of a series branch (EP3_N and EG1_N, for example) as the block gives
+it. Taken with EG1_N low from the start of pre-discharge instead, EP3_N to GG3 of
+`zgs_zmodl_gg4_1` at the fast corner was 48.3 ps at slew 640.8 ps where signoff's run, in which
+EG1_N falls during evaluation, gave 64.5 ps; with the side input falling early in evaluation our
+table gives 62.6 ps.
 
 The footless P blocks have no CKB arc, because CKB moves their output only when an input is low
 while CKB is high, which their legal set excludes. Their pre-discharge is not written as an arc
@@ -75,9 +84,18 @@ bench measures.
 
 signoff simulates every arc again with the cell's one fixture, so every arc is characterised with
 exactly that fixture (design review, R20). Each raw node carries the keeper inverter of
-`benches/keepers.py`, and the table's load is the capacitance beyond it. A table's zero load
-therefore means the keeper inverter alone, with its output unloaded. The fixtures hold no sibling
-load yet.
+`benches/keepers.py`, and the table's load is the capacitance beyond it. In the cells with two
+outputs (`zgs_modl_gen2_1`, `zgs_modl_prop2_1` and `zgs_modl_ao21d_1`) every raw node also carries
+the stated sibling load of 16 fF, so an arc to one output is taken with its sibling fully loaded.
+For these cells a table's zero load means the keeper inverter and 16 fF, and for the others the
+keeper inverter alone, with the inverter's output unloaded.
+
+The stated load is written as the output's `max_capacitance`. It lies above the largest load that a
+raw node of these cells drives in the slice of the sizing bench, which is EP3_N with four P-block
+gates and 10 fF of stated wire (15.4 fF at tt, 15.2 fF at ss and 15.7 fF at ff, from the pin
+capacitances of our Liberty). `char/sibling_load.py` checks this on the Liberty of every corner.
+A block that keeps every such node at or below its `max_capacitance` is timed on the safe side,
+because the table then holds the node's own load plus 16 fF and the sibling at most 16 fF.
 
 ### Energy, leakage and capacitance
 
@@ -104,33 +122,212 @@ a P block (whose precharge would fight a footless network with an input low). Fo
 for any clock pin, the other inputs take the first allowed state in which the pin's edges move no
 output.
 
+## Input window
+
+The data inputs of an N stack may change only while CK is low, and the inputs of a P block only as
+the raw nodes that drive them do. `char/window.py` writes this window as constraints against the
+clock, for the edges that would discharge a raw node falsely or leave it short of its level.
+
+| Constraint | Liberty | Verilog | Data edge | What goes wrong when it is missed |
+|---|---|---|---|---|
+| setup to the start of evaluation | `setup_rising` of CK | `$setup(negedge D, posedge CK, t)` | D leaves its evaluating level | the raw node is discharged falsely as evaluation starts |
+| hold to the start of evaluation | `hold_rising` of CK | `$hold(posedge CK, negedge D, t)` | D leaves its evaluating level | the raw node is left short of ground |
+| hold to the end of evaluation | `hold_falling` of CK | `$hold(negedge CK, posedge D, t)` | D reaches its evaluating level for the next cycle | the raw node is discharged falsely as evaluation ends |
+| setup of a P block | `setup_falling` of CKB | `$setup(posedge D, negedge CKB, t)` | D rises | the output is charged falsely |
+| hold of a P block | `hold_falling` of CKB | `$hold(negedge CKB, posedge D, t)` | D rises | the output is left short of VDD |
+
+The evaluating level of an input is high for an N stack and low for a P block, and a dual-rail
+partner always moves against its pin. A setup counts before the clock's edge and a hold after it,
+both between the 50% points, so a negative setup lets the data edge come after the clock's.
+
+Some inputs may not leave their level at any time during evaluation. In `zgs_modl_gen2_1`, for
+example, EG1_N discharges through A1 and B1 while A0 and B0 are low. If A1 then swaps with A1_N,
+the XOR joins EG1_N to G0_N, which is still precharged and carries its keeper, and EG1_N comes
+back to the supply (`test_a1_swapping_during_evaluation_brings_eg1_n_back_up`). `char/cells.toml`
+lists these inputs as `hold_to_end`. Each gets a hold to the end of evaluation on the edge that
+leaves its level (`hold_falling` of CK, `$hold(negedge CK, negedge A1, t)`) in place of the hold to
+the start: the evaluated node must keep its level until CK falls, and no other raw node of the cell
+may be discharged falsely before it. The XOR of `zgs_modl_prop2_1` joins EP1_N to P0_N in the same
+way, but EP1_N can fall only while P0_N is low, so a swap there joins two nodes at one level and
+its inputs keep the hold to the start.
+
+In `zgs_modl_ao21d_1`, D joins the inner node F1_N to F2_N. If B falls after F1_N has fallen and D
+rises after that, F1_N comes back to 1.1 V at tt, and F2_N shares its charge. signoff's logic check
+of a statetable applies exactly that sequence (B down while CK is high, then D up), where the state
+says 0, so this cell's outputs stay functions of the inputs and the clock (`held_state = false` in
+`char/cells.toml`), and its constraints are measured with D at a fixed level. The rule of use that
+inputs change only while CK is low already forbids the sequence.
+
+A cell works when every raw node that the edge concerns does what the constraint asks:
+
+- A raw node that must keep its precharge level keeps its restored output (the keeper inverter's
+  output in the fixture) within 10% of the swing of ground. The raw node itself may dip further and
+  come back, as it does by charge sharing.
+- A raw node that must evaluate comes within 10% of the swing of ground, and its restored output
+  ends within 10% of VDD. A later bump from charge sharing is the droop bench's to judge.
+- A P block's output that must stay low may rise to a quarter of the swing, because it rises by
+  about 0.1 V through charge sharing in normal use and its stage-3 reader turns on near 0.4 V. One
+  that must rise ends within 10% of VDD.
+
+The search sets the data edge at a lag from the clock's edge, from minus to plus a span of 0.3 ns
+and 0.75 times both ramps, and doubles the span up to three times where an end does not bracket the
+knee. False position with the Illinois halving narrows the lag to 1 ps within at most 24
+transients, with a largest time step of 20 ps. The value is written 1 ps on the safe side of the
+working end and rounded outward to 0.1 ps. For a hold to CK's fall, evaluation starts at least
+1.5 ns before the earliest data edge, so that every raw node has settled by then (the slowest falls
+in about 1 ns at ss). One ngspice process per cell and corner holds the deck in pipe mode while Python steers
+the search, so no process starts per transient. The tables are 2 by 2, on the first two points of
+the kit's `CONSTRAINT_4x4` index (18.6 ps and 516.4 ps), for the data slew (`index_1`) and the
+clock slew (`index_2`). Every side state in which the input moves a raw node is searched at the
+first point, and the worst of them is used at the other three. The Verilog checks take the
+largest value of the typical table.
+
+The footless P blocks have no constraint. Their legal set keeps every input high while CKB is high,
+so no input can be low as evaluation starts, and their inputs rise with CKB at its end, which is the
+skew that the EZMODL margin bench measures.
+
+The first point of every table (18.6 ps on the data and the clock) at each corner, from the
+characterisation of this landing (`make characterise` in the work tree before commit):
+
+| Cell | Input | Constraint | Data edge | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|---|---|---|
+| `zgs_domino_ao21_1` | A | setup_rising | fall | -32.4 | -47.2 | -25.6 |
+| `zgs_domino_ao21_1` | A | hold_rising | fall | 69.9 | 106.5 | 51.4 |
+| `zgs_domino_ao21_1` | A | hold_falling | rise | -22.1 | -30.9 | -17.3 |
+| `zgs_domino_ao21_1` | B | setup_rising | fall | -45.3 | -69.4 | -34.1 |
+| `zgs_domino_ao21_1` | B | hold_rising | fall | 90.8 | 140.5 | 66.2 |
+| `zgs_domino_ao21_1` | B | hold_falling | rise | -31.8 | -49.2 | -22.8 |
+| `zgs_domino_ao21_1` | C | setup_rising | fall | -41.7 | -64.8 | -30.9 |
+| `zgs_domino_ao21_1` | C | hold_rising | fall | 92.6 | 144.2 | 68.2 |
+| `zgs_domino_ao21_1` | C | hold_falling | rise | -34.3 | -55.1 | -25.4 |
+| `zgs_dxor2_1` | P | setup_rising | fall | -47.3 | -72.9 | -34.4 |
+| `zgs_dxor2_1` | P | hold_rising | fall | 89.0 | 135.7 | 67.3 |
+| `zgs_dxor2_1` | P | hold_falling | rise | -25.9 | -39.6 | -18.4 |
+| `zgs_dxor2_1` | P_N | setup_rising | fall | -47.4 | -73.0 | -34.5 |
+| `zgs_dxor2_1` | P_N | hold_rising | fall | 89.0 | 136.0 | 67.3 |
+| `zgs_dxor2_1` | P_N | hold_falling | rise | -25.9 | -39.4 | -18.4 |
+| `zgs_dxor2_1` | C | setup_rising | fall | -40.9 | -63.9 | -29.0 |
+| `zgs_dxor2_1` | C | hold_rising | fall | 83.3 | 130.8 | 60.5 |
+| `zgs_dxor2_1` | C | hold_falling | rise | -31.3 | -48.3 | -22.1 |
+| `zgs_dxor2_1` | C_N | setup_rising | fall | -37.7 | -58.0 | -27.0 |
+| `zgs_dxor2_1` | C_N | hold_rising | fall | 76.7 | 119.0 | 56.8 |
+| `zgs_dxor2_1` | C_N | hold_falling | rise | -33.9 | -53.4 | -23.2 |
+| `zgs_modl_ao21d_1` | A | setup_rising | fall | -67.6 | -106.3 | -47.7 |
+| `zgs_modl_ao21d_1` | A | hold_rising | fall | 320.2 | 518.3 | 228.7 |
+| `zgs_modl_ao21d_1` | A | hold_falling | rise | -57.2 | -93.4 | -39.7 |
+| `zgs_modl_ao21d_1` | B | setup_rising | fall | -103.1 | -166.5 | -71.6 |
+| `zgs_modl_ao21d_1` | B | hold_rising | fall | 469.9 | 761.4 | 335.6 |
+| `zgs_modl_ao21d_1` | B | hold_falling | rise | -91.2 | -150.7 | -61.8 |
+| `zgs_modl_ao21d_1` | C | setup_rising | fall | -98.3 | -159.8 | -67.6 |
+| `zgs_modl_ao21d_1` | C | hold_rising | fall | 470.9 | 763.3 | 337.3 |
+| `zgs_modl_ao21d_1` | C | hold_falling | rise | -94.9 | -156.9 | -64.8 |
+| `zgs_modl_ao21d_1` | D | setup_rising | fall | -166.7 | -269.4 | -117.5 |
+| `zgs_modl_ao21d_1` | D | hold_rising | fall | 473.4 | 767.8 | 339.0 |
+| `zgs_modl_ao21d_1` | D | hold_falling | rise | -61.0 | -100.6 | -40.1 |
+| `zgs_modl_gen2_1` | A0 | setup_rising | fall | -104.3 | -168.2 | -72.7 |
+| `zgs_modl_gen2_1` | A0 | hold_rising | fall | 560.7 | 915.2 | 400.0 |
+| `zgs_modl_gen2_1` | A0 | hold_falling | rise | -87.6 | -146.0 | -59.3 |
+| `zgs_modl_gen2_1` | B0 | setup_rising | fall | -99.7 | -161.7 | -68.9 |
+| `zgs_modl_gen2_1` | B0 | hold_rising | fall | 562.5 | 916.9 | 401.8 |
+| `zgs_modl_gen2_1` | B0 | hold_falling | rise | -91.4 | -153.5 | -62.2 |
+| `zgs_modl_gen2_1` | A1 | setup_rising | fall | -106.6 | -172.2 | -73.9 |
+| `zgs_modl_gen2_1` | A1 | hold_falling | fall | -799.1 | -1693.1 | -372.1 |
+| `zgs_modl_gen2_1` | A1 | hold_falling | rise | -91.9 | -151.8 | -61.9 |
+| `zgs_modl_gen2_1` | A1_N | setup_rising | rise | -106.6 | -172.2 | -73.9 |
+| `zgs_modl_gen2_1` | A1_N | hold_falling | rise | -799.1 | -1693.1 | -372.1 |
+| `zgs_modl_gen2_1` | A1_N | hold_falling | fall | -91.9 | -151.8 | -61.9 |
+| `zgs_modl_gen2_1` | B1 | setup_rising | fall | -101.3 | -164.4 | -69.7 |
+| `zgs_modl_gen2_1` | B1 | hold_falling | fall | -859.3 | -1803.1 | -404.8 |
+| `zgs_modl_gen2_1` | B1 | hold_falling | rise | -96.6 | -160.1 | -65.9 |
+| `zgs_modl_gen2_1` | B1_N | setup_rising | rise | -101.3 | -164.4 | -69.7 |
+| `zgs_modl_gen2_1` | B1_N | hold_falling | rise | -859.3 | -1803.1 | -404.8 |
+| `zgs_modl_gen2_1` | B1_N | hold_falling | fall | -96.6 | -160.1 | -65.9 |
+| `zgs_modl_prop2_1` | A0 | setup_rising | fall | -116.8 | -189.3 | -80.5 |
+| `zgs_modl_prop2_1` | A0 | hold_rising | fall | 590.7 | 961.7 | 420.9 |
+| `zgs_modl_prop2_1` | A0 | hold_falling | rise | -94.8 | -157.3 | -64.2 |
+| `zgs_modl_prop2_1` | A0_N | setup_rising | fall | -116.5 | -188.9 | -80.2 |
+| `zgs_modl_prop2_1` | A0_N | hold_rising | fall | 571.3 | 933.2 | 407.2 |
+| `zgs_modl_prop2_1` | A0_N | hold_falling | rise | -95.0 | -157.5 | -64.3 |
+| `zgs_modl_prop2_1` | B0 | setup_rising | fall | -108.4 | -176.8 | -74.5 |
+| `zgs_modl_prop2_1` | B0 | hold_rising | fall | 552.7 | 903.5 | 393.9 |
+| `zgs_modl_prop2_1` | B0 | hold_falling | rise | -102.0 | -169.0 | -68.8 |
+| `zgs_modl_prop2_1` | B0_N | setup_rising | fall | -107.7 | -175.8 | -73.8 |
+| `zgs_modl_prop2_1` | B0_N | hold_rising | fall | 552.6 | 903.3 | 393.9 |
+| `zgs_modl_prop2_1` | B0_N | hold_falling | rise | -102.4 | -170.0 | -69.5 |
+| `zgs_modl_prop2_1` | A1 | setup_rising | fall | -362.8 | -599.5 | -249.3 |
+| `zgs_modl_prop2_1` | A1 | hold_rising | fall | 584.4 | 952.0 | 418.7 |
+| `zgs_modl_prop2_1` | A1 | hold_falling | rise | -123.7 | -211.6 | -81.0 |
+| `zgs_modl_prop2_1` | A1_N | setup_rising | fall | -364.4 | -603.2 | -250.9 |
+| `zgs_modl_prop2_1` | A1_N | hold_rising | fall | 587.9 | 958.1 | 421.4 |
+| `zgs_modl_prop2_1` | A1_N | hold_falling | rise | -121.7 | -208.7 | -79.4 |
+| `zgs_modl_prop2_1` | B1 | setup_rising | fall | -353.1 | -584.7 | -243.0 |
+| `zgs_modl_prop2_1` | B1 | hold_rising | fall | 572.2 | 934.2 | 408.6 |
+| `zgs_modl_prop2_1` | B1 | hold_falling | rise | -135.6 | -231.5 | -88.5 |
+| `zgs_modl_prop2_1` | B1_N | setup_rising | fall | -350.9 | -580.3 | -241.5 |
+| `zgs_modl_prop2_1` | B1_N | hold_rising | fall | 564.9 | 922.5 | 402.6 |
+| `zgs_modl_prop2_1` | B1_N | hold_falling | rise | -137.0 | -234.5 | -89.8 |
+| `zgs_zmodl_gg4_1` | EG3_N | setup_falling | rise | -4.1 | -26.7 | -3.6 |
+| `zgs_zmodl_gg4_1` | EG3_N | hold_falling | rise | 74.5 | 115.1 | 48.8 |
+| `zgs_zmodl_gg4_1` | EP3_N | setup_falling | rise | -34.0 | -49.7 | -23.9 |
+| `zgs_zmodl_gg4_1` | EP3_N | hold_falling | rise | 74.5 | 115.1 | 48.7 |
+| `zgs_zmodl_gg4_1` | EG1_N | setup_falling | rise | -3.3 | -10.0 | -2.6 |
+| `zgs_zmodl_gg4_1` | EG1_N | hold_falling | rise | 71.9 | 109.8 | 47.4 |
+| `zgs_zmodl_gp4_1` | EP3_N | setup_falling | rise | -26.5 | -38.0 | -19.8 |
+| `zgs_zmodl_gp4_1` | EP3_N | hold_falling | rise | 60.3 | 92.1 | 41.1 |
+| `zgs_zmodl_gp4_1` | EP1_N | setup_falling | rise | -0.4 | 0.1 | -0.2 |
+| `zgs_zmodl_gp4_1` | EP1_N | hold_falling | rise | 61.4 | 93.3 | 42.3 |
+
+### What signoff simulates of the window
+
+signoff simulates a setup or hold only where the order of the data and clock edges changes the
+final state, which is why the raw nodes are held state. It simulates the setup and the hold to the
+start of evaluation of every N stack at one point of each table, with its own worst side state. It
+gives the hold to the end of evaluation no item and no note, because the raw node ends precharged
+whichever edge comes first, and it simulates no constraint of the P blocks, which are judged on
+vectors. Those constraints stand in `signoff/pending` as 'tool:' rows under keys of our own, and
+`char/window_check.py` (`make window-check`, a step of `.ci/run`) stands in for signoff. At the
+first point of each such table, at tt and ss, it simulates every side state with the data edge at
+the constraint, where every state must work, and 30% short of it, where at least one must fail.
+Short means towards the failing side, and by at least 5 ps, because 30% of a value near zero lies
+inside the search's tolerance. A
+hand-written deck (`tests/cases/char/hold_end.sp`) simulates the hold of A to the end of the
+evaluation of `zgs_domino_ao21_1` a second time, at the constraint and 30% short of it.
+
 ## Verilog
 
 Each model holds a `specify` block with one path per Liberty arc. The path's condition is the
 arc's `when` and its delays are the typical corner's table values at the middle point (slew
 329.4 ps, load 64.8 fF), as signoff's liberty check asks. Where an arc has one edge, both
-delays of the path take its value.
+delays of the path take its value. The input window follows as `$setup` and `$hold` checks. The
+model of an N stack holds each raw node in a register that the clock sets and the stack clears.
 
 ## What signoff simulates again
 
-The library has 59 arcs per corner. The whole `signoff run signoff/zgs.toml` on this landing's
-figures (commit 7a6cbc6 in the work tree) gave these results:
+The library has 59 arcs per corner. `signoff run signoff/zgs.toml --only liberty,arcs` on the
+figures of this landing's characteriser (the work tree before commit, all three corners) gave:
 
-- liberty passes for every cell at tt and ss, and so do logic and rebuilt.
-- arcs passes 477 of 479 items. The two that fail are one bend point of `zgs_zmodl_gg4_1`
-  (EG3_N to GG3, slew 2,507 ps, load 1 fF) at tt and ss. There signoff lets EG1_N fall together
-  with EG3_N, while the arc's `when` has EG1_N low before the edge, which joins the inner node of
-  the EP3_N and EG1_N branch to GG3. A second simulation with EG1_N low before the edge gives
-  500.1 ps of slew where the table has 500.2 ps, and one with EG1_N moving along gives 325 ps where
-  signoff gives 335 ps. The item stands in `signoff/pending` as a 'tool:' row, and
-  `test_p_block_bend_point_matches_a_hand_written_deck` stands in for it.
+- liberty passes all 220 items, logic (from the whole run before it) all 103.
+- arcs passes 846 of 867 items. Every item that fails stands in `signoff/pending`:
+  - The arc EG3_N to GG3 of `zgs_zmodl_gg4_1` at its slowest slews (2,507 ps at tt and ss, and
+    1,263 ps at ff), 8 items. signoff starts it with EG1_N high and lets EG1_N fall with EG3_N,
+    while the arc's `when` has EG1_N low before the edge, as our run has it. A hand-written deck
+    with EG1_N falling early in evaluation gives -114.9 ps and 478.5 ps at tt where the table has
+    -114.8 ps and 478.6 ps, -83.7 ps and 257.8 ps at ff where the table has the same, and 71.9 ps
+    and 558.7 ps at ss against 72.1 ps and 558.8 ps
+    (`test_p_block_points_that_signoff_starts_otherwise_match_a_hand_written_deck`).
+  - EG1_N to GG3 of `zgs_zmodl_gg4_1` at ff, slew 174 ps and 1 fF, where the table gives
+    41.67 ps and signoff 39.54 ps (5.4% against a bar of 5% or 2 ps). signoff reaches the state
+    through a long sequence in which EP3_N fell several cycles before. A run with a 1 ps step gives
+    the same 41.67 ps, and the cause is not found yet.
+  - The hold of A1, A1_N, B1 and B1_N of `zgs_modl_gen2_1` to CK's fall, at every corner (12
+    items), which signoff refuses (section Input window).
+- signoff simulates the setup and the hold to the start of evaluation of every N stack held as
+  state, 114 items over the three corners, and all pass.
 - signoff does not simulate the data arcs of dual-rail pins, 20 at each corner in
   `zgs_modl_gen2_1`, `zgs_modl_prop2_1` and `zgs_dxor2_1`, and says so in a note, because no
-  monotonic input sequence moves a pair. The note counts 26 items and names the first eight, and
-  we found the 20 by comparing the arcs of our figures with the items that signoff did simulate.
-  `test_dual_rail_arc_matches_a_hand_written_deck` simulates one of them (A1 to EG1_N of
-  `zgs_modl_gen2_1`) a second time. The other 19 are checked by nothing but their own
-  characterisation.
+  monotonic input sequence moves a pair. `test_dual_rail_arc_matches_a_hand_written_deck`
+  simulates one of them (A1 to EG1_N of `zgs_modl_gen2_1`) a second time. The other 19 are checked
+  by nothing but their own characterisation.
 - signoff does not compare leakage in the states of the four P blocks whose output floats.
 
 ## Checks of our own
@@ -141,12 +338,12 @@ figures (commit 7a6cbc6 in the work tree) gave these results:
 
 | Arc | Figure | Table | Hand-written deck |
 |---|---|---|---|
-| CK to G0_N of `zgs_modl_gen2_1`, evaluate | delay | 181.14 ps | 180.87 ps |
-| | slew | 183.96 ps | 183.73 ps |
-| A1 to EG1_N of `zgs_modl_gen2_1`, dual rail | delay | 256.00 ps | 256.78 ps |
-| | slew | 322.36 ps | 322.02 ps |
+| CK to G0_N of `zgs_modl_gen2_1`, evaluate | delay | 265.27 ps | 265.12 ps |
+| | slew | 284.54 ps | 284.26 ps |
+| A1 to EG1_N of `zgs_modl_gen2_1`, dual rail | delay | 357.09 ps | 358.60 ps |
+| | slew | 478.56 ps | 478.35 ps |
 
-The precharge edge of the first arc differs from the evaluate edge by more than 10%, so a swapped
+Both decks carry the fixture's 16 fF sibling loads. The precharge edge of the first arc differs from the evaluate edge by more than 10%, so a swapped
 edge would fail the test. The other tests pick the slowest side state from unequal delays in both
 orders, refuse a slew index of eight points, a table of seven by eight, a missing or garbled
 waveform or figures file, an output that never moves or stops short of its rail, and a legal set
@@ -158,7 +355,8 @@ One delay per cell at slew 96.6 ps and load 23.4 fF, printed by `char/compare_ki
 figures of `make characterise` on this landing. "Slowest input" is the longest data arc of the
 output named, on the edge of evaluation, and "clock, evaluate" the clock's evaluate edge. The kit
 column is the longest arc of the kit cell, over both output edges, interpolated at the same point.
-For a dynamic output our delay drives the keeper inverter of the fixture as well as the load.
+For a dynamic output our delay drives the keeper inverter of the fixture as well as the load, and in
+the cells with two outputs also the 16 fF sibling load on each raw node.
 
 | Cell | Output | Corner | Slowest input (ps) | Clock, evaluate (ps) | Kit cell | Kit, slowest arc (ps) |
 |---|---|---|---|---|---|---|
@@ -166,28 +364,41 @@ For a dynamic output our delay drives the keeper inverter of the fixture as well
 | `zgs_kpinv_2` | Y | typ_1p20V_25C | 101.8 | none | `sg13g2_inv_2` | 79.2 |
 | `zgs_kpinv_4` | Y | typ_1p20V_25C | 77.0 | none | `sg13g2_inv_4` | 54.2 |
 | `zgs_ckdrv_4` | CK | typ_1p20V_25C | 109.1 | none | `sg13g2_buf_4` | 131.1 |
-| `zgs_modl_gen2_1` | G0_N | typ_1p20V_25C | 165.1 | 181.1 | `sg13g2_nand2_1` | 165.6 |
-| `zgs_modl_prop2_1` | P0_N | typ_1p20V_25C | 173.1 | 174.1 | `sg13g2_xnor2_1` | 218.6 |
-| `zgs_zmodl_gg4_1` | GG3 | typ_1p20V_25C | 282.9 | 292.7 | `sg13g2_o21ai_1` | 256.0 |
-| `zgs_zmodl_gp4_1` | GP3 | typ_1p20V_25C | 284.4 | 282.4 | `sg13g2_nor2_1` | 204.0 |
+| `zgs_modl_gen2_1` | G0_N | typ_1p20V_25C | 229.7 | 265.3 | `sg13g2_nand2_1` | 165.6 |
+| `zgs_modl_prop2_1` | P0_N | typ_1p20V_25C | 237.9 | 239.0 | `sg13g2_xnor2_1` | 218.6 |
+| `zgs_zmodl_gg4_1` | GG3 | typ_1p20V_25C | 291.9 | 292.7 | `sg13g2_o21ai_1` | 256.0 |
+| `zgs_zmodl_gp4_1` | GP3 | typ_1p20V_25C | 293.2 | 282.4 | `sg13g2_nor2_1` | 204.0 |
 | `zgs_ezmodl_gg4_1` | GG3 | typ_1p20V_25C | 203.8 | none | `sg13g2_o21ai_1` | 256.0 |
 | `zgs_ezmodl_gp4_1` | GP3 | typ_1p20V_25C | 201.8 | none | `sg13g2_nor2_1` | 204.0 |
 | `zgs_domino_ao21_1` | F1_N | typ_1p20V_25C | 165.9 | 165.6 | `sg13g2_a21oi_1` | 219.6 |
-| `zgs_modl_ao21d_1` | F1_N | typ_1p20V_25C | 165.7 | 164.8 | `sg13g2_a21oi_1` | 219.6 |
+| `zgs_modl_ao21d_1` | F1_N | typ_1p20V_25C | 230.4 | 230.1 | `sg13g2_a21oi_1` | 219.6 |
 | `zgs_dxor2_1` | S_N | typ_1p20V_25C | 162.4 | 159.8 | `sg13g2_xnor2_1` | 218.6 |
 | `zgs_kpinv_1` | Y | slow_1p08V_125C | 235.0 | none | `sg13g2_inv_1` | 172.2 |
 | `zgs_kpinv_2` | Y | slow_1p08V_125C | 141.6 | none | `sg13g2_inv_2` | 107.9 |
 | `zgs_kpinv_4` | Y | slow_1p08V_125C | 100.6 | none | `sg13g2_inv_4` | 75.0 |
 | `zgs_ckdrv_4` | CK | slow_1p08V_125C | 151.1 | none | `sg13g2_buf_4` | 183.4 |
-| `zgs_modl_gen2_1` | G0_N | slow_1p08V_125C | 250.8 | 280.3 | `sg13g2_nand2_1` | 246.0 |
-| `zgs_modl_prop2_1` | P0_N | slow_1p08V_125C | 265.2 | 273.6 | `sg13g2_xnor2_1` | 323.7 |
-| `zgs_zmodl_gg4_1` | GG3 | slow_1p08V_125C | 428.9 | 446.5 | `sg13g2_o21ai_1` | 374.0 |
-| `zgs_zmodl_gp4_1` | GP3 | slow_1p08V_125C | 430.9 | 432.2 | `sg13g2_nor2_1` | 301.2 |
+| `zgs_modl_gen2_1` | G0_N | slow_1p08V_125C | 358.0 | 420.0 | `sg13g2_nand2_1` | 246.0 |
+| `zgs_modl_prop2_1` | P0_N | slow_1p08V_125C | 372.2 | 381.1 | `sg13g2_xnor2_1` | 323.7 |
+| `zgs_zmodl_gg4_1` | GG3 | slow_1p08V_125C | 443.2 | 446.5 | `sg13g2_o21ai_1` | 374.0 |
+| `zgs_zmodl_gp4_1` | GP3 | slow_1p08V_125C | 445.3 | 432.2 | `sg13g2_nor2_1` | 301.2 |
 | `zgs_ezmodl_gg4_1` | GG3 | slow_1p08V_125C | 305.2 | none | `sg13g2_o21ai_1` | 374.0 |
 | `zgs_ezmodl_gp4_1` | GP3 | slow_1p08V_125C | 302.0 | none | `sg13g2_nor2_1` | 301.2 |
 | `zgs_domino_ao21_1` | F1_N | slow_1p08V_125C | 251.8 | 258.1 | `sg13g2_a21oi_1` | 324.1 |
-| `zgs_modl_ao21d_1` | F1_N | slow_1p08V_125C | 252.2 | 257.4 | `sg13g2_a21oi_1` | 324.1 |
+| `zgs_modl_ao21d_1` | F1_N | slow_1p08V_125C | 358.6 | 362.2 | `sg13g2_a21oi_1` | 324.1 |
 | `zgs_dxor2_1` | S_N | slow_1p08V_125C | 246.8 | 249.9 | `sg13g2_xnor2_1` | 323.7 |
+| `zgs_kpinv_1` | Y | fast_1p32V_m40C | 115.5 | none | `sg13g2_inv_1` | 93.8 |
+| `zgs_kpinv_2` | Y | fast_1p32V_m40C | 80.5 | none | `sg13g2_inv_2` | 57.4 |
+| `zgs_kpinv_4` | Y | fast_1p32V_m40C | 60.7 | none | `sg13g2_inv_4` | 38.4 |
+| `zgs_ckdrv_4` | CK | fast_1p32V_m40C | 80.3 | none | `sg13g2_buf_4` | 97.1 |
+| `zgs_modl_gen2_1` | G0_N | fast_1p32V_m40C | 167.3 | 189.9 | `sg13g2_nand2_1` | 124.8 |
+| `zgs_modl_prop2_1` | P0_N | fast_1p32V_m40C | 172.4 | 168.5 | `sg13g2_xnor2_1` | 150.7 |
+| `zgs_zmodl_gg4_1` | GG3 | fast_1p32V_m40C | 189.8 | 189.5 | `sg13g2_o21ai_1` | 177.1 |
+| `zgs_zmodl_gp4_1` | GP3 | fast_1p32V_m40C | 190.9 | 182.6 | `sg13g2_nor2_1` | 141.9 |
+| `zgs_ezmodl_gg4_1` | GG3 | fast_1p32V_m40C | 135.7 | none | `sg13g2_o21ai_1` | 177.1 |
+| `zgs_ezmodl_gp4_1` | GP3 | fast_1p32V_m40C | 134.4 | none | `sg13g2_nor2_1` | 141.9 |
+| `zgs_domino_ao21_1` | F1_N | fast_1p32V_m40C | 123.6 | 117.9 | `sg13g2_a21oi_1` | 148.9 |
+| `zgs_modl_ao21d_1` | F1_N | fast_1p32V_m40C | 168.0 | 162.4 | `sg13g2_a21oi_1` | 148.9 |
+| `zgs_dxor2_1` | S_N | fast_1p32V_m40C | 119.6 | 113.1 | `sg13g2_xnor2_1` | 150.7 |
 
 The kit has no clock buffer, so `zgs_ckdrv_4` stands beside `sg13g2_buf_4`. The keeper inverters
 are slower than the kit's inverters of the same drive, because their NMOS is narrower (0.42 um
