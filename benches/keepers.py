@@ -56,26 +56,21 @@ def used():
 
 def fixture_keepers(config=CONFIG):
     """{(cell, raw node): inverter} from the fixtures of the configuration's [[cell]] entries."""
-    path = Path(config)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    return fixture_lines(table, path)[0]
+    return fixture_lines(config)[0]
 
 
 def fixture_loads(config=CONFIG):
     """{(cell, raw node): sibling load in fF} from the capacitors of the configuration's fixtures."""
+    return fixture_lines(config)[1]
+
+
+def fixture_lines(config):
+    """The keeper inverters and the sibling loads of every fixture; any other line is an error."""
     path = Path(config)
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    return fixture_lines(table, path)[1]
-
-
-def fixture_lines(table, path):
-    """The keeper inverters and the sibling loads of every fixture; any other line is an error."""
     keeping, loads = {}, {}
     for entry in table.get("cell", []):
         for line in entry.get("fixture", "").splitlines():

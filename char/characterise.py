@@ -450,18 +450,27 @@ def characterise(cell, corner, paths, folder, report=print):
             "capacitance": capacitance, "leakage": leakage}
 
 
+def add_input_options(parser):
+    """The description, configuration, limits and extracted netlists that every simulation of a cell reads."""
+    parser.add_argument("--description", type=Path, default=ROOT / "char" / "cells.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "zgs.toml")
+    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zgs.limits.toml")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+
+
+def input_paths(args):
+    return {"config": args.config, "extracted": args.extracted, "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cell")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "char", help="writes OUT/CORNER/CELL.json")
     parser.add_argument("--work", type=Path, help="run folder (default: OUT/CORNER/CELL)")
-    parser.add_argument("--description", type=Path, default=ROOT / "char" / "cells.toml")
-    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "zgs.toml")
-    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zgs.limits.toml")
-    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    add_input_options(parser)
     args = parser.parse_args(argv)
-    paths = {"config": args.config, "extracted": args.extracted, "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    paths = input_paths(args)
     try:
         cells = views.read_description(args.description)
         if args.cell not in cells:

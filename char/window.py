@@ -479,12 +479,9 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "char",
                         help="writes OUT/CORNER/CELL.window.json")
     parser.add_argument("--work", type=Path, help="run folder (default: OUT/CORNER/CELL)")
-    parser.add_argument("--description", type=Path, default=ROOT / "char" / "cells.toml")
-    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "zgs.toml")
-    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zgs.limits.toml")
-    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    characterise.add_input_options(parser)
     args = parser.parse_args(argv)
-    paths = {"config": args.config, "extracted": args.extracted, "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    paths = characterise.input_paths(args)
     try:
         cells = views.read_description(args.description)
         if args.cell not in cells:

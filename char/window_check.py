@@ -130,12 +130,9 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", help="only these cells (default: every cell)")
     parser.add_argument("--lib-dir", type=Path, default=ROOT / "lib", help="folder of zgs_CORNER.lib")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "window_check")
-    parser.add_argument("--description", type=Path, default=ROOT / "char" / "cells.toml")
-    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "zgs.toml")
-    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zgs.limits.toml")
-    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    characterise.add_input_options(parser)
     args = parser.parse_args(argv)
-    paths = {"config": args.config, "extracted": args.extracted, "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    paths = characterise.input_paths(args)
     failures = []
     try:
         cells = views.read_description(args.description)

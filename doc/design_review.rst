@@ -345,7 +345,9 @@ Findings
        steps together still exceed their 240 s (``plan:ci:test_budget`` in ``signoff/pending``).
        Characterisation of both corners took 300 s on two cores against its 12 minutes, timed by
        corner under ``taskset -c`` ("Characterisation"). Place and route is not built, so its
-       share is not measured.
+       share is not measured. The fast corner and the input window have joined since: the
+       ``.ci/run`` of 2785d9a took 1,695 s and 8,358 CPU-s on 8 cores, about 70 minutes on two, and
+       its characterise step 3,372 CPU-s, most of it the input window (``plan:ci:characterise_budget``).
    * - R22
      - medium
      - From the plan's review: the sizing bench, the fixtures and the droop row put a

@@ -55,7 +55,7 @@ def run(folder, lib, capsys, cells=("zgs_kpinv_1",)):
 
 
 def bilinear(index_1, index_2, rows, slew, load):
-    """By hand, from the four numbers around the point."""
+    """Worked out here from the four numbers around the point, apart from the generator's own lookup."""
     i = max(position for position in range(len(index_1) - 1) if index_1[position] <= slew)
     j = max(position for position in range(len(index_2) - 1) if index_2[position] <= load)
     across = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])

@@ -242,7 +242,7 @@ def test_a_garbled_window_table_fails(tmp_path):
 
 
 # a second simulation of one constraint that signoff does not simulate: the hold of A to the end of the
-# evaluation of zgs_domino_ao21_1, at the table's first point, by a deck written by hand
+# evaluation of zgs_domino_ao21_1, at the table's first point, by a hand-written deck
 
 def committed_constraint(pin, timing_type, edge, corner=TYPICAL, lib=None):
     path = lib or ROOT / "lib" / f"zgs_{corner}.lib"

@@ -343,6 +343,13 @@ figures of this landing's characteriser (the work tree before commit, all three 
 | A1 to EG1_N of `zgs_modl_gen2_1`, dual rail | delay | 357.09 ps | 358.60 ps |
 | | slew | 478.56 ps | 478.35 ps |
 
+Two planted faults of `signoff/zgs.toml` guard the writer. `liberty_delay_halved` halves one delay
+table and `setup_doubled` doubles every setup to CK's rise, which lets the data edge come later,
+and signoff's arcs check must report `zgs_modl_gen2_1` for each. A first form of the second fault
+halved the setups instead, and signoff passed it: its setup check accepts a wide band, and in
+`zgs_domino_ao21_1` even the doubled setups pass, so for that cell signoff bounds the setup loosely
+(a run of `signoff run signoff/zgs.toml --only arcs` on a copy with the doubled setups).
+
 Both decks carry the fixture's 16 fF sibling loads. The precharge edge of the first arc differs from the evaluate edge by more than 10%, so a swapped
 edge would fail the test. The other tests pick the slowest side state from unequal delays in both
 orders, refuse a slew index of eight points, a table of seven by eight, a missing or garbled
@@ -408,18 +415,21 @@ slower than the kit's OAI and NOR, because they pull up through two or three PMO
 
 ## Run time
 
-Each corner was timed on this machine with `make -jN` of that corner's 13 figures files alone,
-under `taskset -c` with N cores, from the same extracted netlists (runs of this landing's
-characteriser, whose figures came out identical on 2 and on 8 cores).
+The characterise step of `.ci/run` on 2785d9a (8 cores, all three corners) took 583 s of wall time
+and 3,372 CPU-s. The delay tables of the three corners alone, under `make -j8` in the work tree,
+took 159 s and about 850 CPU-s, and the input window takes the rest. On 8 cores the wall time is
+that of the input windows of `zgs_modl_gen2_1` and `zgs_modl_prop2_1`, whose 18 and 24 constraints
+take one process 6 to 9 minutes per corner. The plan allows 12 minutes on 2 cores for the step,
+and at about 28 minutes it is over (`signoff/pending`).
+
+Before the input window and the fast corner, each corner was timed with `make -jN` of its 13
+figures files alone, under `taskset -c` with N cores (runs of the characteriser of 7a6cbc6, whose
+figures came out identical on 2 and on 8 cores).
 
 | Corner | 8 cores | 2 cores |
 |---|---|---|
 | `typ_1p20V_25C` | 86 s | 157 s |
 | `slow_1p08V_125C` | 76 s | 143 s |
-
-Both corners together under `make -j8` took 98 s of wall time and about 520 CPU-s. On 8 cores the
-wall time is that of `zgs_modl_prop2_1`, whose 14 arcs take one process 67 s to 93 s. The plan
-allows 12 minutes on 2 cores for both corners, and they take 300 s.
 
 Each point is one transient in the `.control` loop. In a trial on this machine (A0 to G0_N of
 `zgs_modl_gen2_1` at tt), the 49 points as copies of the cell in one transient took 26 s, and 49

@@ -1,8 +1,10 @@
 # CI and its budget
 
-`.ci/run` runs seven steps: `setup` (`.ci/setup`), `build` (`make cells`), `characterise` (`make
-characterise views`, the extraction and our own characterisation of every cell at tt and ss),
-`test` (`make test`), `router` (`benches/router.py`, the stand-in for signoff's router bench), `signoff` (`signoff run
+`.ci/run` runs nine steps: `setup` (`.ci/setup`), `build` (`make cells`), `characterise` (`make
+characterise views`, the extraction and our own characterisation and input window search of every
+cell at tt, ss and ff), `datasheets` (`make datasheets`), `test` (`make test`), `window` (`make
+window-check`, the stand-in for the constraints that signoff does not simulate), `router`
+(`benches/router.py`, the stand-in for signoff's router bench), `signoff` (`signoff run
 signoff/zgs.toml`, all groups and faults) and `cases` (signoff's drawn checks and logic on the router
 cases of `signoff/cases.toml`). After the verdicts it prints the wall time of each step and its CPU
 time. The CPU time is the user and system time of every process that the step started and waited
@@ -48,16 +50,26 @@ two cores were started under `taskset -c` with two cores, so `nproc` gave 2 and 
 workers. Wall time is in seconds; after the slash comes the CPU time in CPU-seconds, which the runs
 of 171d7f2 did not measure yet.
 
-| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores | 7a6cbc6, 8 cores |
-|---|---|---|---|---|---|---|
-| setup | | not noted | 0 | 1 / 0 | 1 / 0 | 1 / 1 |
-| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 | 47 / 154 |
-| characterise | 720 | not built | not built | not built | not built | 110 / 528 |
-| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 | 222 / 703 |
-| router | | 18 | 22 | 21 / 21 | 17 / 16 | 22 / 22 |
-| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 | 477 / 2,339 |
-| cases | | 55 | 133 | 41 / 216 | 91 / 178 | 47 / 233 |
-| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 | 926 / 3,980 |
+| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores | 7a6cbc6, 8 cores | 2785d9a, 8 cores |
+|---|---|---|---|---|---|---|---|
+| setup | | not noted | 0 | 1 / 0 | 1 / 0 | 1 / 1 | 1 / 1 |
+| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 | 47 / 154 | 53 / 164 |
+| characterise | 720 | not built | not built | not built | not built | 110 / 528 | 583 / 3,372 |
+| datasheets | | not built | not built | not built | not built | not built | 5 / 4 |
+| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 | 222 / 703 | 255 / 782 |
+| window | | not built | not built | not built | not built | not built | 62 / 62 |
+| router | | 18 | 22 | 21 / 21 | 17 / 16 | 22 / 22 | 23 / 23 |
+| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 | 477 / 2,339 | 663 / 3,699 |
+| cases | | 55 | 133 | 41 / 216 | 91 / 178 | 47 / 233 | 50 / 251 |
+| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 | 926 / 3,980 | 1,695 / 8,358 |
+
+The run of 2785d9a characterises and judges three corners and searches the input window of every
+dynamic cell. Its characterise step spent about 850 CPU-s on the delay tables of the three corners
+and the rest on the input window, where `zgs_modl_gen2_1` and `zgs_modl_prop2_1` take one process
+6 to 9 minutes per corner. Its signoff step failed on the fault `setup_halved`, which signoff's arcs check did not catch, and
+which this landing replaces by `setup_doubled` ("Checks of our own" in `doc/characterisation.md`). At 8,358 CPU-s the whole run would take
+about 70 minutes on two cores, over the plan's 50, and the characterise step alone about 28 minutes
+against its 12; `signoff/pending` keeps the overrun as a row.
 
 The run of 171d7f2 on 8 cores is the CI run that landed that commit. The one on two cores ran on
 cores 6 and 7 while other work used the rest of the machine, and so did a run of 08cd927 (the
