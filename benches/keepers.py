@@ -65,7 +65,7 @@ def fixture_loads(config=CONFIG):
 
 
 def fixture_lines(config):
-    """The keeper inverters and the sibling loads of every fixture; any other line is an error."""
+    """The keeper inverters and the sibling loads of every fixture of a configuration, by (cell, raw node)."""
     path = Path(config)
     try:
         table = tomllib.loads(path.read_text())
@@ -73,15 +73,24 @@ def fixture_lines(config):
         raise MeasureError(f"{path}: {error}") from None
     keeping, loads = {}, {}
     for entry in table.get("cell", []):
-        for line in entry.get("fixture", "").splitlines():
-            if not line.strip():
-                continue
-            inverter, load = FIXTURE_LINE.fullmatch(line), SIBLING_LINE.fullmatch(line)
-            if not (inverter or load):
-                raise MeasureError(f"{path}: {entry.get('name')}: cannot read fixture line '{line.strip()}'")
-            found, words = (keeping, inverter) if inverter else (loads, load)
-            key = (entry["name"], words[1])
-            if key in found:
-                raise MeasureError(f"{path}: {key[0]}: raw node {key[1]} has two fixture lines of one kind")
-            found[key] = words[2] if inverter else float(words[2])
+        restored, stated = read_fixture(entry.get("fixture", ""), f"{path}: {entry.get('name')}")
+        keeping |= {(entry["name"], node): inverter for node, (_, inverter) in restored.items()}
+        loads |= {(entry["name"], node): load for node, load in stated.items()}
+    return keeping, loads
+
+
+def read_fixture(text, where):
+    """{raw node: (restored net, inverter)} and {raw node: sibling load in fF} of one fixture's lines; any
+    other line, or a second line of one kind on a node, is an error."""
+    keeping, loads = {}, {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        inverter, load = FIXTURE_LINE.fullmatch(line), SIBLING_LINE.fullmatch(line)
+        if not (inverter or load):
+            raise MeasureError(f"{where}: cannot read fixture line '{line.strip()}'")
+        found, words = (keeping, inverter) if inverter else (loads, load)
+        if words[1] in found:
+            raise MeasureError(f"{where}: raw node {words[1]} has two fixture lines of one kind")
+        found[words[1]] = (line.split()[2], words[2]) if inverter else float(words[2])
     return keeping, loads

@@ -69,17 +69,22 @@ def kit_grid(path):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise CharError(f"{path}: {error.strerror}") from None
-    template = re.search(rf"lu_table_template\s*\(\s*{TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, re.S)
-    if not template:
-        raise CharError(f"{path}: no lu_table_template ({TEMPLATE})")
-    indices = dict(re.findall(r"(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", template[1]))
-    try:
-        slews, loads = ([float(value) for value in indices[key].split(",")] for key in ("index_1", "index_2"))
-    except (KeyError, ValueError):
-        raise CharError(f"{path}: {TEMPLATE} has no numeric index_1 and index_2") from None
+    slews, loads = template_indices(path, text, TEMPLATE, ("index_1", "index_2"))
     if len(slews) != 7 or len(loads) != 7 or slews != sorted(slews) or loads != sorted(loads) or slews[0] <= 0:
         raise CharError(f"{path}: {TEMPLATE} index values are not 7 rising positive numbers each")
     return slews, loads, kit_thresholds(path, text)
+
+
+def template_indices(path, text, name, keys):
+    """The named index lists of one lu_table_template of a Liberty text, as numbers."""
+    template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", text, re.S)
+    if not template:
+        raise CharError(f"{path}: no lu_table_template ({name})")
+    indices = dict(re.findall(r"(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", template[1]))
+    try:
+        return [[float(value) for value in indices[key].split(",")] for key in keys]
+    except (KeyError, ValueError):
+        raise CharError(f"{path}: {name} has no numeric {' and '.join(keys)}") from None
 
 
 def kit_thresholds(path, text):

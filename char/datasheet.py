@@ -17,10 +17,16 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+import arcs
 import compare_kit
 import liberty_tables
 import views
 from liberty_tables import LibertyError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import keepers  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "char/datasheet.py"
@@ -45,7 +51,6 @@ TIME = {"ps": 1.0, "ns": 1e3, "us": 1e6}
 CAPACITANCE = {"ff": 1.0, "pf": 1e3}
 POWER = {"pw": 1.0, "nw": 1e3, "uw": 1e6, "mw": 1e9}
 VOLTAGE = {"mv": 1e-3, "v": 1.0}
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class DatasheetError(Exception):
@@ -340,39 +345,19 @@ def transistors(path, name, root):
     return counts
 
 
-def spice_value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise DatasheetError(f"fixture value '{text}' is not a number")
-    suffix = match[2].lower()
-    return float(match[1]) * (1e6 if suffix.startswith("meg") else SPICE_SCALE.get(suffix[:1], 1.0))
-
-
 def fixture_loads(text, name, config):
-    """Each raw node of a fixture with the cell on it and any capacitance stated on it, in fF."""
-    nodes = {}
-    for words in cards(text or ""):
-        kind = words[0][0].lower()
-        if kind == "x" and len(words) >= 3:
-            nodes.setdefault(words[1], {"cells": [], "capacitance": 0.0})["cells"].append(words[-1])
-        elif kind == "c" and len(words) >= 4:
-            node = words[2] if words[1] in ("0", "VSS") else words[1]
-            nodes.setdefault(node, {"cells": [], "capacitance": 0.0})["capacitance"] += spice_value(words[3]) * 1e15
-        else:
-            raise DatasheetError(f"{config}: the fixture of {name} has '{' '.join(words)}', which is neither a "
-                                 "subcircuit nor a capacitor")
+    """Each raw node of a fixture with its keeper inverter and the capacitance stated on it, in fF."""
+    try:
+        keeping, stated = keepers.read_fixture(text or "", f"{config}: the fixture of {name}")
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    nodes = {node: {"cells": [inverter], "capacitance": 0.0} for node, (_, inverter) in keeping.items()}
+    for node, load in stated.items():
+        nodes.setdefault(node, {"cells": [], "capacitance": 0.0})["capacitance"] = load
     return nodes
 
 
 # function in words
-
-def kind_of(cell):
-    if cell["precharge"] == f"!{cell['clock']}":
-        return "n_stack"
-    if cell["precharge"] == cell["clock"] and cell["precharge"]:
-        return "p_block"
-    return "static"
-
 
 def condition(tree, clock, kind):
     """The part of a dynamic output's function that decides its evaluation, or None for another shape."""
@@ -389,7 +374,7 @@ def condition(tree, clock, kind):
 
 
 def function_lines(cell):
-    kind, clock, name = kind_of(cell), cell["clock"], cell["name"]
+    kind, clock, name = arcs.kind_of(cell), cell["clock"], cell["name"]
     outputs = [pin for pin in cell["pins"] if pin["direction"] == "output"]
     if kind == "n_stack":
         lines = [f"`{name}` is a precharged N stack. While {clock} is low it precharges, and every output is high. "
@@ -412,7 +397,7 @@ def function_lines(cell):
 # rules of use
 
 def phase_lines(cell, rules):
-    kind, clock, precharge = kind_of(cell), cell["clock"], rules.get("precharge", cell["precharge"])
+    kind, clock, precharge = arcs.kind_of(cell), cell["clock"], rules.get("precharge", cell["precharge"])
     if kind == "n_stack":
         lines = [f"The inputs may change only while {clock} is low, in precharge (`precharge = \"{precharge}\"`), "
                  "so during evaluation they can only rise."]
@@ -594,7 +579,7 @@ def page(name, inputs):
              *timing_lines(corners, sheets, nearest, kits), *energy_lines(corners, sheets),
              *leakage_lines(corners, sheets), *window_lines(corners, sheets),
              *picture_lines(name, config["layout"].format(cell=name))]
-    summary = {"name": name, "kind": kind_of(cell), "area": area(lef), "transistors": sum(counts.values()),
+    summary = {"name": name, "kind": arcs.kind_of(cell), "area": area(lef), "transistors": sum(counts.values()),
                "outputs": [pin["name"] for pin in cell["pins"] if pin["direction"] == "output"]}
     return "\n".join(lines) + "\n", summary
 

@@ -22,6 +22,7 @@ import keepers  # noqa: E402
 import liberty_tables  # noqa: E402
 import run_study  # noqa: E402
 import views  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 CELL = "zgs_modl_gen2_1"
 RELATED, OUTPUT, SIBLING = "A0", "EG1_N", "G0_N"
@@ -107,23 +108,20 @@ def side_state(when, inputs):
     return state
 
 
-def stated_loads(fixture):
+def stated_loads(fixture, source):
     """{raw node: sibling load in fF} of the fixture's capacitors."""
-    found = {}
-    for line in fixture.splitlines():
-        words = keepers.SIBLING_LINE.fullmatch(line)
-        if words:
-            found[words[1]] = float(words[2])
-    return found
+    try:
+        return keepers.read_fixture(fixture, source)[1]
+    except MeasureError as error:
+        raise ShiftError(str(error)) from None
 
 
 def check_keepers(fixture, source):
     """The figures were taken with the keeper inverter of this deck on both raw nodes."""
-    found = {}
-    for line in fixture.splitlines():
-        words = keepers.FIXTURE_LINE.fullmatch(line)
-        if words:
-            found[words[1]] = words[2]
+    try:
+        found = {node: inverter for node, (_, inverter) in keepers.read_fixture(fixture, source)[0].items()}
+    except MeasureError as error:
+        raise ShiftError(str(error)) from None
     for node in RESTORED:
         if found.get(node) != KEEPER:
             raise ShiftError(f"{source}: the fixture keeps {node} with {found.get(node)}, where this deck has {KEEPER}")
@@ -134,7 +132,7 @@ def arc_of(figures, source, inputs):
     found = [arc for arc in figures.get("arcs", []) if arc.get("related") == RELATED and arc.get("output") == OUTPUT]
     if len(found) != 1:
         raise ShiftError(f"{source}: {len(found)} arcs from {RELATED} to {OUTPUT}, not one")
-    loads = stated_loads(figures.get("fixture", ""))
+    loads = stated_loads(figures.get("fixture", ""), source)
     if SIBLING not in loads or OUTPUT not in loads:
         raise ShiftError(f"{source}: the fixture states no sibling load on {SIBLING} and {OUTPUT}")
     try:

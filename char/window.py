@@ -2,17 +2,16 @@
 """Input window of the dynamic cells: how late a data input may leave its evaluating level around the edge that
 starts evaluation, and how soon after the edge that ends it the next value may arrive.
 
-For each data input, its edge is set at a distance (lag) from a clock edge, and a bisection of fixed length
+For each data input, its edge is set at a distance (lag) from a clock edge, and a search of bounded length
 finds where the cell stops working: where a raw node that must keep its level is falsely discharged (a setup,
 or a hold to the end of evaluation), or where one that must fall is left short of its level (a hold to the
-start). One ngspice process per cell and corner holds the deck in pipe mode while the bisection steers it.
+start). One ngspice process per cell and corner holds the deck in pipe mode while the search steers it.
 """
 
 import argparse
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import time as clock
@@ -31,6 +30,7 @@ import keepers  # noqa: E402
 import run_study  # noqa: E402
 import views  # noqa: E402
 import waveforms  # noqa: E402
+import window_views  # noqa: E402
 from waveforms import MeasureError  # noqa: E402
 
 # A node works when it ends within this share of the swing of its level, and a restored output that must
@@ -87,7 +87,8 @@ class Window:
     timing_type: str          # setup_rising, hold_rising, setup_falling or hold_falling
     edge: str                 # the data pin's edge: rise or fall
     clock_edge: str
-    outcome: str              # keeps: sensitive outputs keep their precharge level; evaluates: they evaluate
+    outcome: str              # keeps: sensitive outputs keep their precharge level; evaluates: they evaluate;
+                              # stays: they evaluate and keep that level until the clock ends evaluation
     later_is_better: bool
     states: list = field(default_factory=list)    # (side state, sensitive outputs)
 
@@ -137,9 +138,9 @@ def cell_windows(cell, cell_arcs):
     """The constraints of each data input of an N stack or a headed P block; none for other cells. An input that
     the description holds to the end of evaluation gets a hold to CK's fall on the edge that leaves its
     evaluating level, in place of a hold to CK's rise."""
-    kind = arc_table.kind_of(cell)
-    if kind == "static" or (kind == "p_block" and not cell.get("head", True)):
+    if not window_views.has_window(cell):
         return []
+    kind = arc_table.kind_of(cell)
     windows = []
     for pin, entry in evaluating_edges(cell_arcs).items():
         back = arc_table.OPPOSITE[entry["edge"]]
@@ -201,11 +202,7 @@ def trial_schedule(cell, window, state, lag, ramps, vdd, width=None):
 
 def judged_nodes(cell, fixture, outputs):
     """Each sensitive output and the net that restores it, or None for a P block's output."""
-    restored = {}
-    for line in fixture.splitlines():
-        match = keepers.FIXTURE_LINE.fullmatch(line)
-        if match:
-            restored[match[1]] = match[0].split()[2]
+    restored = {node: nets[0] for node, nets in keepers.read_fixture(fixture, cell["name"])[0].items()}
     nodes = []
     for output in outputs:
         if arc_table.kind_of(cell) == "n_stack" and output not in restored:
@@ -246,7 +243,7 @@ def excess(waves, nodes, outcome, kind, first_edge, vdd):
     needs, and one-sided, since a node that the data edge's coupling pushes past its rail has not failed. A raw
     node that must evaluate has to come within the margin of ground, and its restored output to end high."""
     after = column(waves, "time") >= first_edge
-    low_rest = kind == "n_stack"             # a raw node's restorer rests low, a P block's output rests low
+    stack = kind == "n_stack"                # a raw node's restorer rests low, and so does a P block's output
     found = []
     for output, restorer in nodes:
         raw = column(waves, f"v({output.lower()})") / vdd
@@ -254,7 +251,7 @@ def excess(waves, nodes, outcome, kind, first_edge, vdd):
             found.append(float(column(waves, f"v({restorer.lower()})")[after].max() / vdd))
         elif outcome == "keeps":
             found.append(float(raw[after].max()))
-        elif low_rest:
+        elif stack:
             # reached its level once: a later bump from a partner's inner node is charge sharing, which the
             # droop bench judges
             found.append(float(raw[after].min()))
@@ -263,7 +260,7 @@ def excess(waves, nodes, outcome, kind, first_edge, vdd):
             found.append(float(1.0 - raw[-1]))
     if not found:
         raise WindowError("no output is sensitive to the edge")
-    return max(found) - (P_MARGIN if outcome == "keeps" and not low_rest else MARGIN)
+    return max(found) - (P_MARGIN if outcome == "keeps" and not stack else MARGIN)
 
 
 # the ngspice session
@@ -319,7 +316,7 @@ def simulate(session, schedule, outputs, restorers, name):
     return waveforms.read_waveforms(path, vectors)
 
 
-# the bisection
+# the search
 
 def knee(trial, later_is_better, width, tolerance=TOLERANCE, limit=MAX_TRIALS):
     """The working lag nearest the failing side, within tolerance. trial(lag) gives the excess (above zero,
@@ -438,15 +435,11 @@ def window_table(session, cell, window, index, context):
 
 def constraint_index(path):
     """The kit's constraint index values in ns, at the chosen points."""
-    text = Path(path).read_text(errors="replace")
-    template = re.search(rf"lu_table_template\s*\(\s*{CONSTRAINT_TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, re.S)
-    if not template:
-        raise WindowError(f"{path}: no lu_table_template ({CONSTRAINT_TEMPLATE})")
-    match = re.search(r"index_1\s*\(\s*\"([^\"]*)\"\s*\)", template[1])
     try:
-        values = [float(value) for value in match[1].split(",")]
-    except (TypeError, ValueError):
-        raise WindowError(f"{path}: {CONSTRAINT_TEMPLATE} has no numeric index_1") from None
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise WindowError(f"{path}: {error.strerror}") from None
+    values = characterise.template_indices(path, text, CONSTRAINT_TEMPLATE, ("index_1",))[0]
     return [values[point] for point in INDEX_POINTS]
 
 
