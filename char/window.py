@@ -276,7 +276,8 @@ class Session:
         self.log = (self.folder / "run.log").open("w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, env=environment, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.send(["set wr_singlescale", "set wr_vecnames", "option method=gear"])
+        # 15 digits of time, since steps shorter than the default's 9 digits resolve follow a breakpoint
+        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "option method=gear"])
 
     def send(self, commands):
         self.count += 1
@@ -307,9 +308,9 @@ class Session:
         self.log.close()
 
 
-def simulate(session, schedule, outputs, restorers, name):
+def simulate(session, schedule, outputs, restorers, name, step):
     vectors = [f"v({net.lower()})" for net in [*outputs, *restorers]]
-    run = decks.Run(name, schedule.pulses, {}, schedule.stop, vectors, MAX_STEP)
+    run = decks.Run(name, schedule.pulses, {}, schedule.stop, vectors, step)
     path = session.folder / f"{name}.txt"
     path.unlink(missing_ok=True)
     session.send(decks.run_commands(run))
@@ -380,26 +381,27 @@ def worst(values):
     return best
 
 
-def trial_excess(session, cell, window, state, outputs, lag, ramps, context, width=None, name="trial"):
-    """One run with the data edge at lag, judged as the window asks."""
+def trial_excess(session, cell, window, state, outputs, lag, ramps, context, width=None, name="trial",
+                 step=MAX_STEP):
+    """One run with the data edge at lag and a largest time step of step, judged as the window asks."""
     vdd, kind = context["corner"]["vdd"], arc_table.kind_of(cell)
     nodes = judged_nodes(cell, context["fixture"], outputs)
     keeping = judged_nodes(cell, context["fixture"], keeping_outputs(cell, window, state)) \
         if window.outcome == "stays" else []
     restorers = [restorer for _, restorer in nodes + keeping if restorer]
     schedule = trial_schedule(cell, window, state, lag, ramps, vdd, width)
-    waves = simulate(session, schedule, [*outputs, *(output for output, _ in keeping)], restorers, name)
+    waves = simulate(session, schedule, [*outputs, *(output for output, _ in keeping)], restorers, name, step)
     if window.outcome == "stays":
         return stays_excess(waves, nodes, keeping, schedule, vdd)
     return excess(waves, nodes, window.outcome, kind, schedule.first_edge, vdd)
 
 
-def measure_window(session, cell, window, states, ramps, context):
+def measure_window(session, cell, window, states, ramps, context, step=MAX_STEP):
     """The window's constraint at one pair of slews, worst over the given side states."""
     found = []
     for state, outputs in states:
         def trial(lag, width, state=state, outputs=outputs):
-            return trial_excess(session, cell, window, state, outputs, lag, ramps, context, width)
+            return trial_excess(session, cell, window, state, outputs, lag, ramps, context, width, step=step)
 
         try:
             lag = widening_knee(trial, window.later_is_better, span(ramps))

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import arcs  # noqa: E402
+import characterise  # noqa: E402
 import deck  # noqa: E402
 import run_study  # noqa: E402
 import views  # noqa: E402
@@ -244,9 +245,9 @@ def test_a_garbled_window_table_fails(tmp_path):
 # a second simulation of one constraint that signoff does not simulate: the hold of A to the end of the
 # evaluation of zgs_domino_ao21_1, at the table's first point, by a hand-written deck
 
-def committed_constraint(pin, timing_type, edge, corner=TYPICAL, lib=None):
+def committed_constraint(pin, timing_type, edge, corner=TYPICAL, lib=None, cell="zgs_domino_ao21_1"):
     path = lib or ROOT / "lib" / f"zgs_{corner}.lib"
-    found = [entry for entry in window_check.library_constraints(path, "zgs_domino_ao21_1")
+    found = [entry for entry in window_check.library_constraints(path, cell)
              if entry[0] == pin and entry[2] == timing_type and entry[3] == edge]
     assert len(found) == 1, f"{path} has no {timing_type} {edge} of {pin}"
     return found[0]
@@ -286,6 +287,39 @@ def test_hold_to_the_end_of_evaluation_matches_a_hand_written_deck(tmp_path, bui
     assert related == "CK"
     assert hold_end_deck(tmp_path / "at", build_dir, value, slews) <= window.MARGIN + 0.01
     assert hold_end_deck(tmp_path / "short", build_dir, window_check.short_of(value), slews) > window.MARGIN
+
+
+# A constraint of the committed Liberty searched again with a largest step of 1 ps, at which the knee has
+# converged, must lie within the band of signoff's arcs check: 5% or 2 ps, whichever is larger.
+REFERENCE_STEP = 1e-12
+BAND = 0.05
+BAND_FLOOR = 2e-3
+
+
+def searched_again(tmp_path, build_dir, cell_name, pin, timing_type, slews, step):
+    """The constraint in ns at the given slews (ns), searched over every side state with this largest step."""
+    cell = described(cell_name)
+    found = [entry for entry in cell_windows(cell_name) if entry.pin == pin and entry.timing_type == timing_type]
+    assert len(found) == 1
+    corner = characterise.read_corner(ROOT / "signoff" / "zgs.limits.toml", TYPICAL, ROOT / "signoff" / "zgs.toml")
+    paths = {"config": ROOT / "signoff" / "zgs.toml", "extracted": build_dir / "extracted", "pdk_root": PDK_ROOT}
+    context = characterise.context_for(cell, corner, paths, tmp_path)
+    ramps = [context["levels"].ramp(slew * 1e-9) for slew in slews]
+    session = window.Session(tmp_path / "window", context["deck"](None), PDK_ROOT)
+    try:
+        value, _ = window.measure_window(session, cell, found[0], found[0].states, ramps, context, step=step)
+    finally:
+        session.close()
+    return value * 1e9
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the window search's 20 ps step leaves the Liberty's hold "
+                                       "of C_N about 6 ps short of a converged search")
+def test_a_hold_searched_again_with_a_1_ps_step_matches_the_liberty(tmp_path, build_dir):
+    _, related, _, _, slews, value = committed_constraint("C_N", "hold_rising", "fall", cell="zgs_dxor2_1")
+    assert related == "CK"
+    reference = searched_again(tmp_path, build_dir, "zgs_dxor2_1", "C_N", "hold_rising", slews, REFERENCE_STEP)
+    assert abs(value - reference) <= max(BAND * abs(reference), BAND_FLOOR), (value, reference)
 
 
 # the stand-in check, on the committed Liberty and on copies with a planted edge
