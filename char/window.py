@@ -48,6 +48,11 @@ TOLERANCE = 1e-12
 MAX_TRIALS = 24
 WIDENINGS = 3
 MAX_STEP = 20e-12
+# ngspice's step control ignores a charge error below chgtol, 10 fC by default, which is of the order of a raw
+# node's whole charge, so MAX_STEP alone would set the step through the discharge that a knee depends on. With
+# these tolerances the step follows the discharge, and halving MAX_STEP moves a knee by less than 0.5 ps.
+CHARGE_TOLERANCE = 1e-17
+TRUNCATION_TOLERANCE = 1
 LEAD_IN = 0.3e-9          # from the start of a run to the earliest edge
 SETTLE = 0.6e-9           # from the last edge to the end of a run
 SETUP_RAMP = 50e-12       # the clock edge that only starts evaluation before a hold to its end
@@ -277,7 +282,8 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, env=environment, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         # 15 digits of time, since steps shorter than the default's 9 digits resolve follow a breakpoint
-        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "option method=gear"])
+        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "option method=gear",
+                   f"option chgtol={CHARGE_TOLERANCE:g}", f"option trtol={TRUNCATION_TOLERANCE:g}"])
 
     def send(self, commands):
         self.count += 1

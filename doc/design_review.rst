@@ -444,7 +444,8 @@ and one of them is built.
        fall for every data input of the N stacks, and a setup and hold to CKB's fall for the
        P blocks with a head device, as Liberty constraints and Verilog ``$setup`` and ``$hold``
        checks, and each datasheet states them. signoff simulates 114 of them, and
-       ``char/window_check.py`` stands in for the rest at tt and ss.
+       ``char/window_check.py`` stands in for the rest at tt and ss. The search's time step follows
+       the raw node's discharge, and a search of one hold with a 1 ps step agrees with the Liberty.
    * - 3
      - The EZMODL skew margin is judged without a clock period, so a slow bench passes it. The
        rated rate must be a period at which the margin still holds.

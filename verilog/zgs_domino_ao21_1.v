@@ -24,14 +24,14 @@ module zgs_domino_ao21_1 (A, B, C, CK, F1_N);
     if (B == 1'b1 && C == 1'b0 && CK == 1'b1) (A => F1_N) = (0.319983, 0.319983);
     if (A == 1'b0 && C == 1'b1 && CK == 1'b1) (B => F1_N) = (0.420992, 0.420992);
     if (A == 1'b0 && B == 1'b1 && CK == 1'b1) (C => F1_N) = (0.416632, 0.416632);
-    $setup(negedge A, posedge CK, -0.0324);
-    $hold(posedge CK, negedge A, 0.3053);
-    $hold(negedge CK, posedge A, -0.0221);
-    $setup(negedge B, posedge CK, -0.0453);
-    $hold(posedge CK, negedge B, 0.3218);
-    $hold(negedge CK, posedge B, -0.0318);
-    $setup(negedge C, posedge CK, -0.0417);
-    $hold(posedge CK, negedge C, 0.3103);
-    $hold(negedge CK, posedge C, -0.0343);
+    $setup(negedge A, posedge CK, -0.0374);
+    $hold(posedge CK, negedge A, 0.3046);
+    $hold(negedge CK, posedge A, -0.0237);
+    $setup(negedge B, posedge CK, -0.0506);
+    $hold(posedge CK, negedge B, 0.3211);
+    $hold(negedge CK, posedge B, -0.0329);
+    $setup(negedge C, posedge CK, -0.0465);
+    $hold(posedge CK, negedge C, 0.3096);
+    $hold(negedge CK, posedge C, -0.0368);
   endspecify
 endmodule

@@ -24,17 +24,17 @@ module zgs_modl_ao21d_1 (A, B, C, D, CK, F1_N, F2_N);
     if (A == 1'b0 && C == 1'b1 && D == 1'b1 && CK == 1'b1) (B => F2_N) = (0.781655, 0.781655);
     if (A == 1'b0 && B == 1'b1 && D == 1'b1 && CK == 1'b1) (C => F2_N) = (0.775524, 0.775524);
     if (A == 1'b0 && B == 1'b1 && C == 1'b1 && CK == 1'b1) (D => F2_N) = (0.591087, 0.591087);
-    $setup(negedge A, posedge CK, -0.0676);
-    $hold(posedge CK, negedge A, 0.638);
-    $hold(negedge CK, posedge A, -0.0572);
-    $setup(negedge B, posedge CK, -0.1031);
+    $setup(negedge A, posedge CK, -0.072);
+    $hold(posedge CK, negedge A, 0.6381);
+    $hold(negedge CK, posedge A, -0.0602);
+    $setup(negedge B, posedge CK, -0.1081);
     $hold(posedge CK, negedge B, 0.7405);
-    $hold(negedge CK, posedge B, -0.0912);
-    $setup(negedge C, posedge CK, -0.0983);
-    $hold(posedge CK, negedge C, 0.7222);
-    $hold(negedge CK, posedge C, -0.0949);
-    $setup(negedge D, posedge CK, -0.1667);
-    $hold(posedge CK, negedge D, 0.753);
-    $hold(negedge CK, posedge D, -0.061);
+    $hold(negedge CK, posedge B, -0.0924);
+    $setup(negedge C, posedge CK, -0.1037);
+    $hold(posedge CK, negedge C, 0.7217);
+    $hold(negedge CK, posedge C, -0.0969);
+    $setup(negedge D, posedge CK, -0.1713);
+    $hold(posedge CK, negedge D, 0.7529);
+    $hold(negedge CK, posedge D, -0.0609);
   endspecify
 endmodule

@@ -16,11 +16,11 @@ module zgs_zmodl_gg4_1 (EG3_N, EP3_N, EG1_N, CKB, GG3);
     if (EP3_N == 1'b1 && EG1_N == 1'b0 && CKB == 1'b0) (EG3_N => GG3) = (0.517508, 0.517508);
     if (EG3_N == 1'b1 && EG1_N == 1'b0 && CKB == 1'b0) (EP3_N => GG3) = (0.72289, 0.72289);
     if (EG3_N == 1'b1 && EP3_N == 1'b0 && CKB == 1'b0) (EG1_N => GG3) = (0.69455, 0.69455);
-    $setup(posedge EG3_N, negedge CKB, 0.0251);
-    $hold(negedge CKB, posedge EG3_N, 0.2721);
-    $setup(posedge EP3_N, negedge CKB, -0.034);
-    $hold(negedge CKB, posedge EP3_N, 0.2719);
-    $setup(posedge EG1_N, negedge CKB, 0.0275);
-    $hold(negedge CKB, posedge EG1_N, 0.2464);
+    $setup(posedge EG3_N, negedge CKB, 0.0187);
+    $hold(negedge CKB, posedge EG3_N, 0.2711);
+    $setup(posedge EP3_N, negedge CKB, -0.0372);
+    $hold(negedge CKB, posedge EP3_N, 0.2709);
+    $setup(posedge EG1_N, negedge CKB, 0.0157);
+    $hold(negedge CKB, posedge EG1_N, 0.2449);
   endspecify
 endmodule

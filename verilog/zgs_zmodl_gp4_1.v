@@ -14,9 +14,9 @@ module zgs_zmodl_gp4_1 (EP3_N, EP1_N, CKB, GP3);
     if (EP3_N == 1'b0 && EP1_N == 1'b0) (CKB => GP3) = (0.703354, 0.402609);
     if (EP1_N == 1'b0 && CKB == 1'b0) (EP3_N => GP3) = (0.724753, 0.724753);
     if (EP3_N == 1'b0 && CKB == 1'b0) (EP1_N => GP3) = (0.691984, 0.691984);
-    $setup(posedge EP3_N, negedge CKB, -0.0265);
-    $hold(negedge CKB, posedge EP3_N, 0.2267);
-    $setup(posedge EP1_N, negedge CKB, 0.0446);
-    $hold(negedge CKB, posedge EP1_N, 0.2064);
+    $setup(posedge EP3_N, negedge CKB, -0.0292);
+    $hold(negedge CKB, posedge EP3_N, 0.2259);
+    $setup(posedge EP1_N, negedge CKB, 0.0302);
+    $hold(negedge CKB, posedge EP1_N, 0.2054);
   endspecify
 endmodule

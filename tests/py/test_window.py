@@ -313,13 +313,18 @@ def searched_again(tmp_path, build_dir, cell_name, pin, timing_type, slews, step
     return value * 1e9
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the window search's 20 ps step leaves the Liberty's hold "
-                                       "of C_N about 6 ps short of a converged search")
 def test_a_hold_searched_again_with_a_1_ps_step_matches_the_liberty(tmp_path, build_dir):
     _, related, _, _, slews, value = committed_constraint("C_N", "hold_rising", "fall", cell="zgs_dxor2_1")
     assert related == "CK"
     reference = searched_again(tmp_path, build_dir, "zgs_dxor2_1", "C_N", "hold_rising", slews, REFERENCE_STEP)
     assert abs(value - reference) <= max(BAND * abs(reference), BAND_FLOOR), (value, reference)
+
+
+def test_the_knee_has_converged_at_the_largest_step(tmp_path, build_dir):
+    _, _, _, _, slews, _ = committed_constraint("C_N", "hold_rising", "fall", cell="zgs_dxor2_1")
+    found = [searched_again(tmp_path / f"step_{index}", build_dir, "zgs_dxor2_1", "C_N", "hold_rising", slews, step)
+             for index, step in enumerate((window.MAX_STEP, window.MAX_STEP / 2))]
+    assert abs(found[0] - found[1]) < 0.5e-3, found
 
 
 # the stand-in check, on the committed Liberty and on copies with a planted edge

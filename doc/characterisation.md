@@ -172,8 +172,15 @@ A cell works when every raw node that the edge concerns does what the constraint
 The search sets the data edge at a lag from the clock's edge, from minus to plus a span of 0.3 ns
 and 0.75 times both ramps, and doubles the span up to three times where an end does not bracket the
 knee. False position with the Illinois halving narrows the lag to 1 ps within at most 24
-transients, with a largest time step of 20 ps. The value is written 1 ps on the safe side of the
-working end and rounded outward to 0.1 ps. For a hold to CK's fall, evaluation starts at least
+transients, with gear integration and a largest time step of 20 ps. ngspice's step control
+ignores a charge error below its `chgtol`, 10 fC by default, which is of the order of a raw
+node's whole charge, so the search sets `chgtol` to 0.01 fC and `trtol` to 1. The step then
+follows the discharge on which the knee depends. Halving the largest step moves the hold of C_N
+of `zgs_dxor2_1` at the first point by less than 0.5 ps
+(`test_the_knee_has_converged_at_the_largest_step`), and a search of it with a largest step of
+1 ps lies within 5% or 2 ps of the Liberty
+(`test_a_hold_searched_again_with_a_1_ps_step_matches_the_liberty`). The value is written 1 ps on
+the safe side of the working end and rounded outward to 0.1 ps. For a hold to CK's fall, evaluation starts at least
 1.5 ns before the earliest data edge, so that every raw node has settled by then (the slowest falls
 in about 1 ns at ss). One ngspice process per cell and corner holds the deck in pipe mode while Python steers
 the search, so no process starts per transient. The tables are 2 by 2, on the first two points of
@@ -191,91 +198,91 @@ characterisation of this landing (`make characterise` in the work tree before co
 
 | Cell | Input | Constraint | Data edge | tt (ps) | ss (ps) | ff (ps) |
 |---|---|---|---|---|---|---|
-| `zgs_domino_ao21_1` | A | setup_rising | fall | -32.4 | -47.2 | -25.6 |
-| `zgs_domino_ao21_1` | A | hold_rising | fall | 69.9 | 106.5 | 51.4 |
-| `zgs_domino_ao21_1` | A | hold_falling | rise | -22.1 | -30.9 | -17.3 |
-| `zgs_domino_ao21_1` | B | setup_rising | fall | -45.3 | -69.4 | -34.1 |
-| `zgs_domino_ao21_1` | B | hold_rising | fall | 90.8 | 140.5 | 66.2 |
-| `zgs_domino_ao21_1` | B | hold_falling | rise | -31.8 | -49.2 | -22.8 |
-| `zgs_domino_ao21_1` | C | setup_rising | fall | -41.7 | -64.8 | -30.9 |
-| `zgs_domino_ao21_1` | C | hold_rising | fall | 92.6 | 144.2 | 68.2 |
-| `zgs_domino_ao21_1` | C | hold_falling | rise | -34.3 | -55.1 | -25.4 |
-| `zgs_dxor2_1` | P | setup_rising | fall | -47.3 | -72.9 | -34.4 |
-| `zgs_dxor2_1` | P | hold_rising | fall | 89.0 | 135.7 | 67.3 |
-| `zgs_dxor2_1` | P | hold_falling | rise | -25.9 | -39.6 | -18.4 |
-| `zgs_dxor2_1` | P_N | setup_rising | fall | -47.4 | -73.0 | -34.5 |
-| `zgs_dxor2_1` | P_N | hold_rising | fall | 89.0 | 136.0 | 67.3 |
-| `zgs_dxor2_1` | P_N | hold_falling | rise | -25.9 | -39.4 | -18.4 |
-| `zgs_dxor2_1` | C | setup_rising | fall | -40.9 | -63.9 | -29.0 |
-| `zgs_dxor2_1` | C | hold_rising | fall | 83.3 | 130.8 | 60.5 |
-| `zgs_dxor2_1` | C | hold_falling | rise | -31.3 | -48.3 | -22.1 |
-| `zgs_dxor2_1` | C_N | setup_rising | fall | -37.7 | -58.0 | -27.0 |
-| `zgs_dxor2_1` | C_N | hold_rising | fall | 76.7 | 119.0 | 56.8 |
-| `zgs_dxor2_1` | C_N | hold_falling | rise | -33.9 | -53.4 | -23.2 |
-| `zgs_modl_ao21d_1` | A | setup_rising | fall | -67.6 | -106.3 | -47.7 |
-| `zgs_modl_ao21d_1` | A | hold_rising | fall | 320.2 | 518.3 | 228.7 |
-| `zgs_modl_ao21d_1` | A | hold_falling | rise | -57.2 | -93.4 | -39.7 |
-| `zgs_modl_ao21d_1` | B | setup_rising | fall | -103.1 | -166.5 | -71.6 |
-| `zgs_modl_ao21d_1` | B | hold_rising | fall | 469.9 | 761.4 | 335.6 |
-| `zgs_modl_ao21d_1` | B | hold_falling | rise | -91.2 | -150.7 | -61.8 |
-| `zgs_modl_ao21d_1` | C | setup_rising | fall | -98.3 | -159.8 | -67.6 |
-| `zgs_modl_ao21d_1` | C | hold_rising | fall | 470.9 | 763.3 | 337.3 |
-| `zgs_modl_ao21d_1` | C | hold_falling | rise | -94.9 | -156.9 | -64.8 |
-| `zgs_modl_ao21d_1` | D | setup_rising | fall | -166.7 | -269.4 | -117.5 |
-| `zgs_modl_ao21d_1` | D | hold_rising | fall | 473.4 | 767.8 | 339.0 |
-| `zgs_modl_ao21d_1` | D | hold_falling | rise | -61.0 | -100.6 | -40.1 |
-| `zgs_modl_gen2_1` | A0 | setup_rising | fall | -104.3 | -168.2 | -72.7 |
-| `zgs_modl_gen2_1` | A0 | hold_rising | fall | 560.7 | 915.2 | 400.0 |
-| `zgs_modl_gen2_1` | A0 | hold_falling | rise | -87.6 | -146.0 | -59.3 |
-| `zgs_modl_gen2_1` | B0 | setup_rising | fall | -99.7 | -161.7 | -68.9 |
-| `zgs_modl_gen2_1` | B0 | hold_rising | fall | 562.5 | 916.9 | 401.8 |
-| `zgs_modl_gen2_1` | B0 | hold_falling | rise | -91.4 | -153.5 | -62.2 |
-| `zgs_modl_gen2_1` | A1 | setup_rising | fall | -106.6 | -172.2 | -73.9 |
-| `zgs_modl_gen2_1` | A1 | hold_falling | fall | -799.1 | -1693.1 | -372.1 |
-| `zgs_modl_gen2_1` | A1 | hold_falling | rise | -91.9 | -151.8 | -61.9 |
-| `zgs_modl_gen2_1` | A1_N | setup_rising | rise | -106.6 | -172.2 | -73.9 |
-| `zgs_modl_gen2_1` | A1_N | hold_falling | rise | -799.1 | -1693.1 | -372.1 |
-| `zgs_modl_gen2_1` | A1_N | hold_falling | fall | -91.9 | -151.8 | -61.9 |
-| `zgs_modl_gen2_1` | B1 | setup_rising | fall | -101.3 | -164.4 | -69.7 |
-| `zgs_modl_gen2_1` | B1 | hold_falling | fall | -859.3 | -1803.1 | -404.8 |
-| `zgs_modl_gen2_1` | B1 | hold_falling | rise | -96.6 | -160.1 | -65.9 |
-| `zgs_modl_gen2_1` | B1_N | setup_rising | rise | -101.3 | -164.4 | -69.7 |
-| `zgs_modl_gen2_1` | B1_N | hold_falling | rise | -859.3 | -1803.1 | -404.8 |
-| `zgs_modl_gen2_1` | B1_N | hold_falling | fall | -96.6 | -160.1 | -65.9 |
-| `zgs_modl_prop2_1` | A0 | setup_rising | fall | -116.8 | -189.3 | -80.5 |
-| `zgs_modl_prop2_1` | A0 | hold_rising | fall | 590.7 | 961.7 | 420.9 |
-| `zgs_modl_prop2_1` | A0 | hold_falling | rise | -94.8 | -157.3 | -64.2 |
-| `zgs_modl_prop2_1` | A0_N | setup_rising | fall | -116.5 | -188.9 | -80.2 |
-| `zgs_modl_prop2_1` | A0_N | hold_rising | fall | 571.3 | 933.2 | 407.2 |
-| `zgs_modl_prop2_1` | A0_N | hold_falling | rise | -95.0 | -157.5 | -64.3 |
-| `zgs_modl_prop2_1` | B0 | setup_rising | fall | -108.4 | -176.8 | -74.5 |
-| `zgs_modl_prop2_1` | B0 | hold_rising | fall | 552.7 | 903.5 | 393.9 |
-| `zgs_modl_prop2_1` | B0 | hold_falling | rise | -102.0 | -169.0 | -68.8 |
-| `zgs_modl_prop2_1` | B0_N | setup_rising | fall | -107.7 | -175.8 | -73.8 |
-| `zgs_modl_prop2_1` | B0_N | hold_rising | fall | 552.6 | 903.3 | 393.9 |
-| `zgs_modl_prop2_1` | B0_N | hold_falling | rise | -102.4 | -170.0 | -69.5 |
-| `zgs_modl_prop2_1` | A1 | setup_rising | fall | -362.8 | -599.5 | -249.3 |
-| `zgs_modl_prop2_1` | A1 | hold_rising | fall | 584.4 | 952.0 | 418.7 |
-| `zgs_modl_prop2_1` | A1 | hold_falling | rise | -123.7 | -211.6 | -81.0 |
-| `zgs_modl_prop2_1` | A1_N | setup_rising | fall | -364.4 | -603.2 | -250.9 |
-| `zgs_modl_prop2_1` | A1_N | hold_rising | fall | 587.9 | 958.1 | 421.4 |
-| `zgs_modl_prop2_1` | A1_N | hold_falling | rise | -121.7 | -208.7 | -79.4 |
-| `zgs_modl_prop2_1` | B1 | setup_rising | fall | -353.1 | -584.7 | -243.0 |
-| `zgs_modl_prop2_1` | B1 | hold_rising | fall | 572.2 | 934.2 | 408.6 |
-| `zgs_modl_prop2_1` | B1 | hold_falling | rise | -135.6 | -231.5 | -88.5 |
-| `zgs_modl_prop2_1` | B1_N | setup_rising | fall | -350.9 | -580.3 | -241.5 |
-| `zgs_modl_prop2_1` | B1_N | hold_rising | fall | 564.9 | 922.5 | 402.6 |
-| `zgs_modl_prop2_1` | B1_N | hold_falling | rise | -137.0 | -234.5 | -89.8 |
-| `zgs_zmodl_gg4_1` | EG3_N | setup_falling | rise | -4.1 | -26.7 | -3.6 |
-| `zgs_zmodl_gg4_1` | EG3_N | hold_falling | rise | 74.5 | 115.1 | 48.8 |
-| `zgs_zmodl_gg4_1` | EP3_N | setup_falling | rise | -34.0 | -49.7 | -23.9 |
-| `zgs_zmodl_gg4_1` | EP3_N | hold_falling | rise | 74.5 | 115.1 | 48.7 |
-| `zgs_zmodl_gg4_1` | EG1_N | setup_falling | rise | -3.3 | -10.0 | -2.6 |
-| `zgs_zmodl_gg4_1` | EG1_N | hold_falling | rise | 71.9 | 109.8 | 47.4 |
-| `zgs_zmodl_gp4_1` | EP3_N | setup_falling | rise | -26.5 | -38.0 | -19.8 |
-| `zgs_zmodl_gp4_1` | EP3_N | hold_falling | rise | 60.3 | 92.1 | 41.1 |
-| `zgs_zmodl_gp4_1` | EP1_N | setup_falling | rise | -0.4 | 0.1 | -0.2 |
-| `zgs_zmodl_gp4_1` | EP1_N | hold_falling | rise | 61.4 | 93.3 | 42.3 |
+| `zgs_domino_ao21_1` | A | setup_rising | fall | -37.4 | -52.3 | -28.9 |
+| `zgs_domino_ao21_1` | A | hold_rising | fall | 74.8 | 110.8 | 55.4 |
+| `zgs_domino_ao21_1` | A | hold_falling | rise | -23.7 | -33.7 | -17.5 |
+| `zgs_domino_ao21_1` | B | setup_rising | fall | -50.6 | -74.0 | -37.9 |
+| `zgs_domino_ao21_1` | B | hold_rising | fall | 95.4 | 145.0 | 70.5 |
+| `zgs_domino_ao21_1` | B | hold_falling | rise | -32.9 | -50.8 | -23.6 |
+| `zgs_domino_ao21_1` | C | setup_rising | fall | -46.5 | -69.1 | -35.0 |
+| `zgs_domino_ao21_1` | C | hold_rising | fall | 97.3 | 148.3 | 72.3 |
+| `zgs_domino_ao21_1` | C | hold_falling | rise | -36.8 | -56.3 | -25.9 |
+| `zgs_dxor2_1` | P | setup_rising | fall | -51.0 | -77.1 | -37.5 |
+| `zgs_dxor2_1` | P | hold_rising | fall | 91.7 | 138.7 | 67.8 |
+| `zgs_dxor2_1` | P | hold_falling | rise | -27.0 | -41.6 | -18.9 |
+| `zgs_dxor2_1` | P_N | setup_rising | fall | -51.1 | -77.2 | -37.6 |
+| `zgs_dxor2_1` | P_N | hold_rising | fall | 91.8 | 138.8 | 67.9 |
+| `zgs_dxor2_1` | P_N | hold_falling | rise | -27.0 | -41.6 | -18.9 |
+| `zgs_dxor2_1` | C | setup_rising | fall | -45.5 | -68.3 | -33.5 |
+| `zgs_dxor2_1` | C | hold_rising | fall | 88.6 | 135.1 | 64.9 |
+| `zgs_dxor2_1` | C | hold_falling | rise | -33.1 | -51.0 | -23.2 |
+| `zgs_dxor2_1` | C_N | setup_rising | fall | -42.9 | -63.2 | -31.4 |
+| `zgs_dxor2_1` | C_N | hold_rising | fall | 82.8 | 124.8 | 61.3 |
+| `zgs_dxor2_1` | C_N | hold_falling | rise | -35.6 | -55.2 | -25.0 |
+| `zgs_modl_ao21d_1` | A | setup_rising | fall | -72.0 | -110.7 | -51.4 |
+| `zgs_modl_ao21d_1` | A | hold_rising | fall | 325.9 | 522.4 | 232.9 |
+| `zgs_modl_ao21d_1` | A | hold_falling | rise | -60.2 | -96.2 | -41.7 |
+| `zgs_modl_ao21d_1` | B | setup_rising | fall | -108.1 | -170.7 | -75.7 |
+| `zgs_modl_ao21d_1` | B | hold_rising | fall | 475.1 | 766.4 | 340.7 |
+| `zgs_modl_ao21d_1` | B | hold_falling | rise | -92.4 | -152.2 | -62.4 |
+| `zgs_modl_ao21d_1` | C | setup_rising | fall | -103.7 | -164.3 | -72.3 |
+| `zgs_modl_ao21d_1` | C | hold_rising | fall | 476.0 | 767.7 | 341.7 |
+| `zgs_modl_ao21d_1` | C | hold_falling | rise | -96.9 | -158.8 | -65.7 |
+| `zgs_modl_ao21d_1` | D | setup_rising | fall | -171.3 | -273.1 | -120.7 |
+| `zgs_modl_ao21d_1` | D | hold_rising | fall | 478.9 | 771.6 | 343.3 |
+| `zgs_modl_ao21d_1` | D | hold_falling | rise | -60.9 | -101.4 | -40.5 |
+| `zgs_modl_gen2_1` | A0 | setup_rising | fall | -109.2 | -172.2 | -76.2 |
+| `zgs_modl_gen2_1` | A0 | hold_rising | fall | 566.5 | 919.9 | 405.3 |
+| `zgs_modl_gen2_1` | A0 | hold_falling | rise | -87.4 | -146.6 | -59.6 |
+| `zgs_modl_gen2_1` | B0 | setup_rising | fall | -105.0 | -165.7 | -73.1 |
+| `zgs_modl_gen2_1` | B0 | hold_rising | fall | 567.8 | 920.9 | 406.6 |
+| `zgs_modl_gen2_1` | B0 | hold_falling | rise | -92.1 | -154.4 | -62.7 |
+| `zgs_modl_gen2_1` | A1 | setup_rising | fall | -111.4 | -176.5 | -77.4 |
+| `zgs_modl_gen2_1` | A1 | hold_falling | fall | -803.7 | -1694.9 | -379.5 |
+| `zgs_modl_gen2_1` | A1 | hold_falling | rise | -92.9 | -153.3 | -62.7 |
+| `zgs_modl_gen2_1` | A1_N | setup_rising | rise | -111.4 | -176.5 | -77.4 |
+| `zgs_modl_gen2_1` | A1_N | hold_falling | rise | -803.7 | -1694.9 | -379.5 |
+| `zgs_modl_gen2_1` | A1_N | hold_falling | fall | -92.9 | -153.3 | -62.7 |
+| `zgs_modl_gen2_1` | B1 | setup_rising | fall | -106.5 | -168.9 | -74.2 |
+| `zgs_modl_gen2_1` | B1 | hold_falling | fall | -863.9 | -1806.2 | -411.9 |
+| `zgs_modl_gen2_1` | B1 | hold_falling | rise | -98.6 | -161.6 | -66.7 |
+| `zgs_modl_gen2_1` | B1_N | setup_rising | rise | -106.5 | -168.9 | -74.2 |
+| `zgs_modl_gen2_1` | B1_N | hold_falling | rise | -863.9 | -1806.2 | -411.9 |
+| `zgs_modl_gen2_1` | B1_N | hold_falling | fall | -98.6 | -161.6 | -66.7 |
+| `zgs_modl_prop2_1` | A0 | setup_rising | fall | -121.1 | -193.4 | -84.2 |
+| `zgs_modl_prop2_1` | A0 | hold_rising | fall | 591.9 | 966.8 | 423.6 |
+| `zgs_modl_prop2_1` | A0 | hold_falling | rise | -96.0 | -158.4 | -64.7 |
+| `zgs_modl_prop2_1` | A0_N | setup_rising | fall | -120.7 | -193.0 | -84.1 |
+| `zgs_modl_prop2_1` | A0_N | hold_rising | fall | 572.4 | 932.6 | 409.5 |
+| `zgs_modl_prop2_1` | A0_N | hold_falling | rise | -96.0 | -158.9 | -64.9 |
+| `zgs_modl_prop2_1` | B0 | setup_rising | fall | -113.5 | -180.7 | -79.0 |
+| `zgs_modl_prop2_1` | B0 | hold_rising | fall | 557.7 | 906.5 | 398.6 |
+| `zgs_modl_prop2_1` | B0 | hold_falling | rise | -103.7 | -170.2 | -69.8 |
+| `zgs_modl_prop2_1` | B0_N | setup_rising | fall | -113.0 | -179.4 | -78.6 |
+| `zgs_modl_prop2_1` | B0_N | hold_rising | fall | 557.6 | 906.4 | 398.6 |
+| `zgs_modl_prop2_1` | B0_N | hold_falling | rise | -104.3 | -171.5 | -70.0 |
+| `zgs_modl_prop2_1` | A1 | setup_rising | fall | -367.2 | -602.9 | -252.8 |
+| `zgs_modl_prop2_1` | A1 | hold_rising | fall | 586.0 | 952.2 | 420.0 |
+| `zgs_modl_prop2_1` | A1 | hold_falling | rise | -122.2 | -210.7 | -79.2 |
+| `zgs_modl_prop2_1` | A1_N | setup_rising | fall | -369.3 | -606.6 | -254.6 |
+| `zgs_modl_prop2_1` | A1_N | hold_rising | fall | 590.0 | 959.1 | 423.0 |
+| `zgs_modl_prop2_1` | A1_N | hold_falling | rise | -120.5 | -207.4 | -77.1 |
+| `zgs_modl_prop2_1` | B1 | setup_rising | fall | -358.7 | -588.9 | -247.4 |
+| `zgs_modl_prop2_1` | B1 | hold_rising | fall | 576.7 | 937.4 | 412.3 |
+| `zgs_modl_prop2_1` | B1 | hold_falling | rise | -134.1 | -230.8 | -86.9 |
+| `zgs_modl_prop2_1` | B1_N | setup_rising | fall | -355.5 | -584.1 | -245.4 |
+| `zgs_modl_prop2_1` | B1_N | hold_rising | fall | 569.4 | 925.7 | 407.2 |
+| `zgs_modl_prop2_1` | B1_N | hold_falling | rise | -136.4 | -234.2 | -88.2 |
+| `zgs_zmodl_gg4_1` | EG3_N | setup_falling | rise | -5.1 | -31.0 | -4.1 |
+| `zgs_zmodl_gg4_1` | EG3_N | hold_falling | rise | 79.0 | 118.7 | 53.0 |
+| `zgs_zmodl_gg4_1` | EP3_N | setup_falling | rise | -37.2 | -53.5 | -26.1 |
+| `zgs_zmodl_gg4_1` | EP3_N | hold_falling | rise | 78.7 | 118.7 | 53.0 |
+| `zgs_zmodl_gg4_1` | EG1_N | setup_falling | rise | -3.8 | -11.4 | -3.4 |
+| `zgs_zmodl_gg4_1` | EG1_N | hold_falling | rise | 75.6 | 113.6 | 51.1 |
+| `zgs_zmodl_gp4_1` | EP3_N | setup_falling | rise | -29.2 | -41.6 | -21.1 |
+| `zgs_zmodl_gp4_1` | EP3_N | hold_falling | rise | 64.8 | 96.3 | 44.0 |
+| `zgs_zmodl_gp4_1` | EP1_N | setup_falling | rise | 0.0 | -0.2 | -1.0 |
+| `zgs_zmodl_gp4_1` | EP1_N | hold_falling | rise | 65.7 | 97.6 | 44.7 |
 
 ### What signoff simulates of the window
 

@@ -123,15 +123,15 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| A | CK | setup | A fall, CK rise | -61.2 | -87.9 | -40.9 |
-| A | CK | hold | A fall, CK rise | 109.4 | 157.9 | 77.1 |
-| A | CK | hold | A rise, CK fall | -44.2 | -63.1 | -27.9 |
-| B | CK | setup | B fall, CK rise | -76.8 | -112.3 | -52.5 |
-| B | CK | hold | B fall, CK rise | 128.2 | 189.0 | 90.7 |
-| B | CK | hold | B rise, CK fall | -56.3 | -82.7 | -36.6 |
-| C | CK | setup | C fall, CK rise | -72.4 | -107.3 | -47.6 |
-| C | CK | hold | C fall, CK rise | 128.4 | 190.3 | 90.8 |
-| C | CK | hold | C rise, CK fall | -60.8 | -91.1 | -40.0 |
+| A | CK | setup | A fall, CK rise | -65.2 | -92.2 | -43.6 |
+| A | CK | hold | A fall, CK rise | 113.5 | 161.5 | 80.6 |
+| A | CK | hold | A rise, CK fall | -44.7 | -64.9 | -27.1 |
+| B | CK | setup | B fall, CK rise | -81.2 | -116.2 | -55.6 |
+| B | CK | hold | B fall, CK rise | 132.2 | 192.7 | 94.5 |
+| B | CK | hold | B rise, CK fall | -56.4 | -83.7 | -36.2 |
+| C | CK | setup | C fall, CK rise | -76.4 | -110.9 | -51.1 |
+| C | CK | hold | C fall, CK rise | 132.4 | 193.9 | 94.4 |
+| C | CK | hold | C rise, CK fall | -62.1 | -91.8 | -39.5 |
 
 ## Layout
 

@@ -132,18 +132,18 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| P | CK | setup | P fall, CK rise | -76.8 | -113.7 | -51.1 |
-| P | CK | hold | P fall, CK rise | 124.7 | 182.5 | 89.6 |
-| P | CK | hold | P rise, CK fall | -47.4 | -70.7 | -29.5 |
-| P_N | CK | setup | P_N fall, CK rise | -76.9 | -113.8 | -51.1 |
-| P_N | CK | hold | P_N fall, CK rise | 124.8 | 182.9 | 89.7 |
-| P_N | CK | hold | P_N rise, CK fall | -47.3 | -70.4 | -29.4 |
-| C | CK | setup | C fall, CK rise | -69.8 | -104.5 | -44.7 |
-| C | CK | hold | C fall, CK rise | 116.9 | 175.0 | 80.9 |
-| C | CK | hold | C rise, CK fall | -54.8 | -82.1 | -34.2 |
-| C_N | CK | setup | C_N fall, CK rise | -66.3 | -98.7 | -42.3 |
-| C_N | CK | hold | C_N fall, CK rise | 110.6 | 164.0 | 77.1 |
-| C_N | CK | hold | C_N rise, CK fall | -57.9 | -87.4 | -35.7 |
+| P | CK | setup | P fall, CK rise | -80.0 | -117.3 | -53.5 |
+| P | CK | hold | P fall, CK rise | 126.9 | 185.0 | 90.2 |
+| P | CK | hold | P rise, CK fall | -47.5 | -71.7 | -28.7 |
+| P_N | CK | setup | P_N fall, CK rise | -80.1 | -117.4 | -53.6 |
+| P_N | CK | hold | P_N fall, CK rise | 127.0 | 185.1 | 90.3 |
+| P_N | CK | hold | P_N rise, CK fall | -47.5 | -71.7 | -28.7 |
+| C | CK | setup | C fall, CK rise | -73.6 | -108.2 | -48.3 |
+| C | CK | hold | C fall, CK rise | 121.4 | 178.7 | 84.9 |
+| C | CK | hold | C rise, CK fall | -55.9 | -83.8 | -34.1 |
+| C_N | CK | setup | C_N fall, CK rise | -70.5 | -103.0 | -45.8 |
+| C_N | CK | hold | C_N fall, CK rise | 115.6 | 168.8 | 81.1 |
+| C_N | CK | hold | C_N rise, CK fall | -58.7 | -88.4 | -36.2 |
 
 ## Layout
 

@@ -160,18 +160,18 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| A | CK | setup | A fall, CK rise | -111.8 | -162.1 | -77.5 |
-| A | CK | hold | A fall, CK rise | 370.6 | 573.3 | 271.0 |
-| A | CK | hold | A rise, CK fall | -97.7 | -144.0 | -66.7 |
-| B | CK | setup | B fall, CK rise | -147.4 | -220.3 | -102.9 |
-| B | CK | hold | B fall, CK rise | 512.2 | 809.2 | 370.4 |
-| B | CK | hold | B rise, CK fall | -130.4 | -197.3 | -89.7 |
-| C | CK | setup | C fall, CK rise | -140.2 | -211.5 | -96.0 |
-| C | CK | hold | C fall, CK rise | 510.3 | 808.6 | 367.7 |
-| C | CK | hold | C rise, CK fall | -133.1 | -203.1 | -91.0 |
-| D | CK | setup | D fall, CK rise | -222.1 | -334.3 | -159.2 |
-| D | CK | hold | D fall, CK rise | 517.2 | 815.5 | 375.3 |
-| D | CK | hold | D rise, CK fall | -91.5 | -138.2 | -61.2 |
+| A | CK | setup | A fall, CK rise | -115.4 | -165.7 | -80.7 |
+| A | CK | hold | A fall, CK rise | 375.1 | 576.8 | 274.3 |
+| A | CK | hold | A rise, CK fall | -99.9 | -146.2 | -68.1 |
+| B | CK | setup | B fall, CK rise | -151.5 | -223.9 | -106.2 |
+| B | CK | hold | B fall, CK rise | 516.6 | 813.3 | 374.5 |
+| B | CK | hold | B rise, CK fall | -131.2 | -198.5 | -89.9 |
+| C | CK | setup | C fall, CK rise | -144.6 | -215.3 | -99.8 |
+| C | CK | hold | C fall, CK rise | 514.6 | 812.2 | 371.3 |
+| C | CK | hold | C rise, CK fall | -134.6 | -204.5 | -91.6 |
+| D | CK | setup | D fall, CK rise | -225.8 | -337.3 | -161.9 |
+| D | CK | hold | D fall, CK rise | 521.8 | 818.8 | 378.7 |
+| D | CK | hold | D rise, CK fall | -91.5 | -138.8 | -61.4 |
 
 ## Layout
 

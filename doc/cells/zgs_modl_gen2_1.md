@@ -170,24 +170,24 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| A0 | CK | setup | A0 fall, CK rise | -148.7 | -222.2 | -104.4 |
-| A0 | CK | hold | A0 fall, CK rise | 599.8 | 959.8 | 430.1 |
-| A0 | CK | hold | A0 rise, CK fall | -120.0 | -184.4 | -82.4 |
-| B0 | CK | setup | B0 fall, CK rise | -141.6 | -213.2 | -97.6 |
-| B0 | CK | hold | B0 fall, CK rise | 599.1 | 959.8 | 428.7 |
-| B0 | CK | hold | B0 rise, CK fall | -123.2 | -191.7 | -83.9 |
-| A1 | CK | setup | A1 fall, CK rise | -150.9 | -225.8 | -105.4 |
-| A1 | CK | hold | A1 fall, CK fall | -833.5 | -1733.3 | -406.5 |
-| A1 | CK | hold | A1 rise, CK fall | -130.8 | -198.0 | -89.7 |
-| A1_N | CK | setup | A1_N rise, CK rise | -150.9 | -225.8 | -105.4 |
-| A1_N | CK | hold | A1_N rise, CK fall | -833.5 | -1733.3 | -406.5 |
-| A1_N | CK | hold | A1_N fall, CK fall | -130.8 | -198.0 | -89.7 |
-| B1 | CK | setup | B1 fall, CK rise | -143.3 | -216.1 | -98.8 |
-| B1 | CK | hold | B1 fall, CK fall | -895.2 | -1845.5 | -439.1 |
-| B1 | CK | hold | B1 rise, CK fall | -134.8 | -205.7 | -92.3 |
-| B1_N | CK | setup | B1_N rise, CK rise | -143.3 | -216.1 | -98.8 |
-| B1_N | CK | hold | B1_N rise, CK fall | -895.2 | -1845.5 | -439.1 |
-| B1_N | CK | hold | B1_N fall, CK fall | -134.8 | -205.7 | -92.3 |
+| A0 | CK | setup | A0 fall, CK rise | -152.9 | -225.5 | -107.5 |
+| A0 | CK | hold | A0 fall, CK rise | 604.5 | 963.8 | 434.4 |
+| A0 | CK | hold | A0 rise, CK fall | -119.7 | -184.8 | -82.3 |
+| B0 | CK | setup | B0 fall, CK rise | -146.0 | -216.7 | -101.2 |
+| B0 | CK | hold | B0 fall, CK rise | 603.5 | 963.1 | 432.6 |
+| B0 | CK | hold | B0 rise, CK fall | -123.8 | -192.4 | -84.1 |
+| A1 | CK | setup | A1 fall, CK rise | -154.7 | -229.4 | -108.2 |
+| A1 | CK | hold | A1 fall, CK fall | -839.1 | -1736.4 | -411.2 |
+| A1 | CK | hold | A1 rise, CK fall | -131.4 | -199.1 | -90.0 |
+| A1_N | CK | setup | A1_N rise, CK rise | -154.7 | -229.4 | -108.2 |
+| A1_N | CK | hold | A1_N rise, CK fall | -839.1 | -1736.4 | -411.2 |
+| A1_N | CK | hold | A1_N fall, CK fall | -131.4 | -199.1 | -90.0 |
+| B1 | CK | setup | B1 fall, CK rise | -147.8 | -219.9 | -102.4 |
+| B1 | CK | hold | B1 fall, CK fall | -900.0 | -1849.9 | -443.8 |
+| B1 | CK | hold | B1 rise, CK fall | -136.2 | -206.9 | -92.6 |
+| B1_N | CK | setup | B1_N rise, CK rise | -147.8 | -219.9 | -102.4 |
+| B1_N | CK | hold | B1_N rise, CK fall | -900.0 | -1849.9 | -443.8 |
+| B1_N | CK | hold | B1_N fall, CK fall | -136.2 | -206.9 | -92.6 |
 
 ## Layout
 

@@ -197,30 +197,30 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| A0 | CK | setup | A0 fall, CK rise | -162.4 | -244.2 | -113.6 |
-| A0 | CK | hold | A0 fall, CK rise | 626.9 | 1002.0 | 449.1 |
-| A0 | CK | hold | A0 rise, CK fall | -134.7 | -204.2 | -93.0 |
-| A0_N | CK | setup | A0_N fall, CK rise | -162.2 | -243.8 | -113.4 |
-| A0_N | CK | hold | A0_N fall, CK rise | 609.6 | 976.2 | 437.0 |
-| A0_N | CK | hold | A0_N rise, CK fall | -134.9 | -204.4 | -93.2 |
-| B0 | CK | setup | B0 fall, CK rise | -151.7 | -229.6 | -104.7 |
-| B0 | CK | hold | B0 fall, CK rise | 590.0 | 947.1 | 421.5 |
-| B0 | CK | hold | B0 rise, CK fall | -140.9 | -215.1 | -96.1 |
-| B0_N | CK | setup | B0_N fall, CK rise | -150.9 | -228.6 | -104.0 |
-| B0_N | CK | hold | B0_N fall, CK rise | 590.0 | 947.0 | 421.5 |
-| B0_N | CK | hold | B0_N rise, CK fall | -141.3 | -216.1 | -96.7 |
-| A1 | CK | setup | A1 fall, CK rise | -415.0 | -658.0 | -291.5 |
-| A1 | CK | hold | A1 fall, CK rise | 625.5 | 996.9 | 452.3 |
-| A1 | CK | hold | A1 rise, CK fall | -152.1 | -240.0 | -104.4 |
-| A1_N | CK | setup | A1_N fall, CK rise | -416.6 | -661.4 | -293.0 |
-| A1_N | CK | hold | A1_N fall, CK rise | 628.7 | 1002.7 | 454.6 |
-| A1_N | CK | hold | A1_N rise, CK fall | -150.0 | -237.0 | -102.7 |
-| B1 | CK | setup | B1 fall, CK rise | -403.8 | -642.0 | -283.6 |
-| B1 | CK | hold | B1 fall, CK rise | 611.3 | 978.2 | 439.4 |
-| B1 | CK | hold | B1 rise, CK fall | -163.0 | -260.0 | -110.4 |
-| B1_N | CK | setup | B1_N fall, CK rise | -401.7 | -637.9 | -282.0 |
-| B1_N | CK | hold | B1_N fall, CK rise | 604.6 | 967.3 | 434.1 |
-| B1_N | CK | hold | B1_N rise, CK fall | -164.7 | -263.0 | -111.8 |
+| A0 | CK | setup | A0 fall, CK rise | -166.0 | -247.4 | -116.6 |
+| A0 | CK | hold | A0 fall, CK rise | 628.0 | 1006.2 | 451.4 |
+| A0 | CK | hold | A0 rise, CK fall | -135.5 | -205.0 | -93.1 |
+| A0_N | CK | setup | A0_N fall, CK rise | -165.6 | -247.1 | -116.6 |
+| A0_N | CK | hold | A0_N fall, CK rise | 610.6 | 975.7 | 438.9 |
+| A0_N | CK | hold | A0_N rise, CK fall | -135.7 | -205.4 | -93.3 |
+| B0 | CK | setup | B0 fall, CK rise | -155.9 | -232.9 | -108.3 |
+| B0 | CK | hold | B0 fall, CK rise | 594.2 | 949.8 | 425.4 |
+| B0 | CK | hold | B0 rise, CK fall | -142.1 | -216.1 | -96.6 |
+| B0_N | CK | setup | B0_N fall, CK rise | -155.4 | -231.7 | -107.9 |
+| B0_N | CK | hold | B0_N fall, CK rise | 594.2 | 949.7 | 425.4 |
+| B0_N | CK | hold | B0_N rise, CK fall | -142.8 | -217.3 | -96.9 |
+| A1 | CK | setup | A1 fall, CK rise | -418.8 | -660.8 | -294.4 |
+| A1 | CK | hold | A1 fall, CK rise | 626.8 | 997.2 | 453.3 |
+| A1 | CK | hold | A1 rise, CK fall | -150.7 | -239.2 | -102.7 |
+| A1_N | CK | setup | A1_N fall, CK rise | -420.7 | -664.3 | -296.1 |
+| A1_N | CK | hold | A1_N fall, CK rise | 630.5 | 1003.4 | 456.1 |
+| A1_N | CK | hold | A1_N rise, CK fall | -148.8 | -235.9 | -100.8 |
+| B1 | CK | setup | B1 fall, CK rise | -408.3 | -645.5 | -286.8 |
+| B1 | CK | hold | B1 fall, CK rise | 615.2 | 981.0 | 442.5 |
+| B1 | CK | hold | B1 rise, CK fall | -161.9 | -259.7 | -108.9 |
+| B1_N | CK | setup | B1_N fall, CK rise | -405.5 | -641.2 | -285.0 |
+| B1_N | CK | hold | B1_N fall, CK rise | 608.4 | 970.1 | 437.9 |
+| B1_N | CK | hold | B1_N rise, CK fall | -164.1 | -263.0 | -110.2 |
 
 ## Layout
 

@@ -119,12 +119,12 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| EG3_N | CKB | setup | EG3_N rise, CKB fall | -4.4 | -25.2 | 7.2 |
-| EG3_N | CKB | hold | EG3_N rise, CKB fall | 107.1 | 160.6 | 67.2 |
-| EP3_N | CKB | setup | EP3_N rise, CKB fall | -46.0 | -75.8 | -21.5 |
-| EP3_N | CKB | hold | EP3_N rise, CKB fall | 107.2 | 160.5 | 67.1 |
-| EG1_N | CKB | setup | EG1_N rise, CKB fall | -3.3 | -13.7 | 3.7 |
-| EG1_N | CKB | hold | EG1_N rise, CKB fall | 97.0 | 149.3 | 57.4 |
+| EG3_N | CKB | setup | EG3_N rise, CKB fall | -5.8 | -28.8 | 5.6 |
+| EG3_N | CKB | hold | EG3_N rise, CKB fall | 111.0 | 163.8 | 70.7 |
+| EP3_N | CKB | setup | EP3_N rise, CKB fall | -49.1 | -79.6 | -23.6 |
+| EP3_N | CKB | hold | EP3_N rise, CKB fall | 110.7 | 163.9 | 70.6 |
+| EG1_N | CKB | setup | EG1_N rise, CKB fall | -5.1 | -15.4 | 0.6 |
+| EG1_N | CKB | hold | EG1_N rise, CKB fall | 100.6 | 152.5 | 61.4 |
 
 ## Layout
 

@@ -112,10 +112,10 @@ Setup and hold from the Liberty's constraint groups, read at a slew of 96.6 ps o
 
 | Pin | Related pin | Check | Edges | typ_1p20V_25C (tt, 1.2 V, 25 C) | slow_1p08V_125C (ss, 1.08 V, 125 C) | fast_1p32V_m40C (ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
-| EP3_N | CKB | setup | EP3_N rise, CKB fall | -34.9 | -59.1 | -15.6 |
-| EP3_N | CKB | hold | EP3_N rise, CKB fall | 89.5 | 134.0 | 57.1 |
-| EP1_N | CKB | setup | EP1_N rise, CKB fall | 4.4 | 0.2 | 9.3 |
-| EP1_N | CKB | hold | EP1_N rise, CKB fall | 81.6 | 127.3 | 48.8 |
+| EP3_N | CKB | setup | EP3_N rise, CKB fall | -37.2 | -62.1 | -16.9 |
+| EP3_N | CKB | hold | EP3_N rise, CKB fall | 93.2 | 137.6 | 59.6 |
+| EP1_N | CKB | setup | EP1_N rise, CKB fall | 2.9 | -0.8 | 6.4 |
+| EP1_N | CKB | hold | EP1_N rise, CKB fall | 85.9 | 130.9 | 51.7 |
 
 ## Layout
 
