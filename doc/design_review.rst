@@ -346,8 +346,8 @@ Findings
        Characterisation of both corners took 300 s on two cores against its 12 minutes, timed by
        corner under ``taskset -c`` ("Characterisation"). Place and route is not built, so its
        share is not measured. The fast corner and the input window have joined since: the
-       ``.ci/run`` of 2785d9a took 1,695 s and 8,358 CPU-s on 8 cores, about 70 minutes on two, and
-       its characterise step 3,372 CPU-s, most of it the input window (``plan:ci:characterise_budget``).
+       ``.ci/run`` of b584497 took 1,610 s and 8,540 CPU-s on 8 cores, about 71 minutes on two, and
+       its characterise step 4,301 CPU-s, most of it the input window (``plan:ci:characterise_budget``).
    * - R22
      - medium
      - From the plan's review: the sizing bench, the fixtures and the droop row put a

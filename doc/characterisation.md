@@ -422,12 +422,13 @@ slower than the kit's OAI and NOR, because they pull up through two or three PMO
 
 ## Run time
 
-The characterise step of `.ci/run` on 2785d9a (8 cores, all three corners) took 583 s of wall time
-and 3,372 CPU-s. The delay tables of the three corners alone, under `make -j8` in the work tree,
-took 159 s and about 850 CPU-s, and the input window takes the rest. On 8 cores the wall time is
-that of the input windows of `zgs_modl_gen2_1` and `zgs_modl_prop2_1`, whose 18 and 24 constraints
-take one process 6 to 9 minutes per corner. The plan allows 12 minutes on 2 cores for the step,
-and at about 28 minutes it is over (`signoff/pending`).
+The characterise step of `.ci/run` on b584497 (8 cores, all three corners) took 732 s of wall time
+and 4,301 CPU-s. The delay tables of the three corners alone, under `make -j8` in the work tree,
+took 159 s and about 850 CPU-s on 2785d9a, and the input window takes the rest. The window search
+alone, under `make -j8` in the work tree before b584497, took 679 s and 3,822 CPU-s. On 8 cores the
+wall time is that of the input windows of `zgs_modl_gen2_1` and `zgs_modl_prop2_1`, whose 18 and 24
+constraints took one process 8 to 9 and 7 minutes per corner in that run. The plan allows 12
+minutes on 2 cores for the step, and at about 36 minutes it is over (`signoff/pending`).
 
 Before the input window and the fast corner, each corner was timed with `make -jN` of its 13
 figures files alone, under `taskset -c` with N cores (runs of the characteriser of 7a6cbc6, whose

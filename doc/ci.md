@@ -50,18 +50,18 @@ two cores were started under `taskset -c` with two cores, so `nproc` gave 2 and 
 workers. Wall time is in seconds; after the slash comes the CPU time in CPU-seconds, which the runs
 of 171d7f2 did not measure yet.
 
-| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores | 7a6cbc6, 8 cores | 2785d9a, 8 cores |
-|---|---|---|---|---|---|---|---|
-| setup | | not noted | 0 | 1 / 0 | 1 / 0 | 1 / 1 | 1 / 1 |
-| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 | 47 / 154 | 53 / 164 |
-| characterise | 720 | not built | not built | not built | not built | 110 / 528 | 583 / 3,372 |
-| datasheets | | not built | not built | not built | not built | not built | 5 / 4 |
-| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 | 222 / 703 | 255 / 782 |
-| window | | not built | not built | not built | not built | not built | 62 / 62 |
-| router | | 18 | 22 | 21 / 21 | 17 / 16 | 22 / 22 | 23 / 23 |
-| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 | 477 / 2,339 | 663 / 3,699 |
-| cases | | 55 | 133 | 41 / 216 | 91 / 178 | 47 / 233 | 50 / 251 |
-| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 | 926 / 3,980 | 1,695 / 8,358 |
+| Step | Plan's budget on 2 cores | 171d7f2, 8 cores | 171d7f2, 2 cores | 9f948ce, 8 cores | 9f948ce, 2 cores | 7a6cbc6, 8 cores | 2785d9a, 8 cores | b584497, 8 cores |
+|---|---|---|---|---|---|---|---|---|
+| setup | | not noted | 0 | 1 / 0 | 1 / 0 | 1 / 1 | 1 / 1 | 0 / 0 |
+| build | 120 | 37 | 72 | 43 / 147 | 82 / 141 | 47 / 154 | 53 / 164 | 44 / 146 |
+| characterise | 720 | not built | not built | not built | not built | 110 / 528 | 583 / 3,372 | 732 / 4,301 |
+| datasheets | | not built | not built | not built | not built | not built | 5 / 4 | 4 / 4 |
+| test | 240, with router and cases | 526 | 664 | 172 / 544 | 294 / 538 | 222 / 703 | 255 / 782 | 195 / 678 |
+| window | | not built | not built | not built | not built | not built | 62 / 62 | 78 / 79 |
+| router | | 18 | 22 | 21 / 21 | 17 / 16 | 22 / 22 | 23 / 23 | 15 / 15 |
+| signoff | 1,560 | 349 | 823 | 359 / 1,700 | 895 / 1,681 | 477 / 2,339 | 663 / 3,699 | 504 / 3,119 |
+| cases | | 55 | 133 | 41 / 216 | 91 / 178 | 47 / 233 | 50 / 251 | 38 / 198 |
+| whole run | 3,000 | 985 | 1,714 | 637 / 2,628 | 1,380 / 2,554 | 926 / 3,980 | 1,695 / 8,358 | 1,610 / 8,540 |
 
 The run of 2785d9a characterises and judges three corners and searches the input window of every
 dynamic cell. Its characterise step spent about 850 CPU-s on the delay tables of the three corners
@@ -70,6 +70,12 @@ and the rest on the input window, where `zgs_modl_gen2_1` and `zgs_modl_prop2_1`
 which this landing replaces by `setup_doubled` ("Checks of our own" in `doc/characterisation.md`). At 8,358 CPU-s the whole run would take
 about 70 minutes on two cores, over the plan's 50, and the characterise step alone about 28 minutes
 against its 12; `signoff/pending` keeps the overrun as a row.
+
+The run of b584497 searches the input window with ngspice's step control on the raw nodes'
+charge ("Input window" in `doc/characterisation.md`), which costs about twice the CPU time of the
+default step control (searches of single constraints in the work tree before that commit). Its
+characterise step took 4,301 CPU-s, about 36 minutes on two cores against its 12, and the whole
+run's 8,540 CPU-s make about 71 minutes on two cores against the plan's 50.
 
 The run of 171d7f2 on 8 cores is the CI run that landed that commit. The one on two cores ran on
 cores 6 and 7 while other work used the rest of the machine, and so did a run of 08cd927 (the
