@@ -281,7 +281,7 @@ class Session:
         self.log = (self.folder / "run.log").open("w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, env=environment, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        # 15 digits of time, since steps shorter than the default's 9 digits resolve follow a breakpoint
+        # time with 15 digits, because the steps just after a breakpoint are finer than the default 9 resolve
         self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "option method=gear",
                    f"option chgtol={CHARGE_TOLERANCE:g}", f"option trtol={TRUNCATION_TOLERANCE:g}"])
 
