@@ -50,7 +50,8 @@ WIDENINGS = 3
 MAX_STEP = 20e-12
 # ngspice's step control ignores a charge error below chgtol, 10 fC by default, which is of the order of a raw
 # node's whole charge, so MAX_STEP alone would set the step through the discharge that a knee depends on. With
-# these tolerances the step follows the discharge, and halving MAX_STEP moves a knee by less than 0.5 ps.
+# these tolerances the step follows the discharge, and halving MAX_STEP moves a knee at the first point by
+# 0.5 ps at most in the constraints tried, and a hold to the end of evaluation of 1.7 ns by 2 ps.
 CHARGE_TOLERANCE = 1e-17
 TRUNCATION_TOLERANCE = 1
 LEAD_IN = 0.3e-9          # from the start of a run to the earliest edge

@@ -179,7 +179,9 @@ follows the discharge on which the knee depends. Halving the largest step moves 
 of `zgs_dxor2_1` at the first point by less than 0.5 ps
 (`test_the_knee_has_converged_at_the_largest_step`), and a search of it with a largest step of
 1 ps lies within 5% or 2 ps of the Liberty
-(`test_a_hold_searched_again_with_a_1_ps_step_matches_the_liberty`). The value is written 1 ps on
+(`test_a_hold_searched_again_with_a_1_ps_step_matches_the_liberty`). In searches of seven other
+constraints in the work tree, halving moved the first point by 0.5 ps at most, except the hold of
+A1 of `zgs_modl_gen2_1` to the end of evaluation at ss, which moved by 2 ps of 1.7 ns. The value is written 1 ps on
 the safe side of the working end and rounded outward to 0.1 ps. For a hold to CK's fall, evaluation starts at least
 1.5 ns before the earliest data edge, so that every raw node has settled by then (the slowest falls
 in about 1 ns at ss). One ngspice process per cell and corner holds the deck in pipe mode while Python steers
